@@ -1,0 +1,28 @@
+* ac: closed-loop gain and bandwidth
+.include cells/ina.spice
+
+vdd vdd 0 {vdd}
+vref refs 0 0.7
+rref refs ref 100
+vinp inps 0 {vcm} ac 0.5
+vinn inns 0 {vcm} ac -0.5
+rinp inps inp 1k
+rinn inns inn 1k
+xdut vdd 0 inp inn ref out ina
+cl out 0 10p
+rl out 0 1meg
+
+.control
+ac dec 20 1 1meg
+let diff = v(out) - v(ref)
+let real_part = real(diff)
+let magnitude = mag(diff)
+meas ac gain find real_part at=100
+meas ac gain_1hz find magnitude at=1
+let corner_level = gain_1hz / sqrt(2)
+meas ac bw when magnitude=corner_level fall=1
+let bw_khz = bw / 1000
+echo "gain = $&gain"
+echo "bw_khz = $&bw_khz"
+.endc
+.end

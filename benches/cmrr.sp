@@ -1,0 +1,24 @@
+* cmrr: common-mode rejection at 50 Hz
+.include cells/ina.spice
+
+vdd vdd 0 {vdd}
+vref refs 0 0.7
+rref refs ref 100
+vinp inps 0 {vcm} ac 0.5
+vinn inns 0 {vcm} ac 0.5 180
+rinp inps inp 1k
+rinn inns inn 1k
+xdut vdd 0 inp inn ref out ina
+cl out 0 10p
+rl out 0 1meg
+
+.control
+ac lin 1 50 50
+let differential = mag(v(out) - v(ref))
+alter @vinn[acphase] = 0
+ac lin 1 50 50
+let common = mag(v(out) - v(ref))
+let cmrr_db = 20 * log10(ac1.differential / common)
+echo "cmrr_db = $&cmrr_db"
+.endc
+.end

@@ -1,0 +1,22 @@
+* thd: distortion for 50 mVpp differential at 200 Hz
+.include cells/ina.spice
+.options reltol=1e-5
+
+vdd vdd 0 {vdd}
+vref refs 0 0.7
+rref refs ref 100
+vinp inps 0 sin({vcm} 12.5m 200)
+vinn inns 0 sin({vcm} -12.5m 200)
+rinp inps inp 1k
+rinn inns inn 1k
+xdut vdd 0 inp inn ref out ina
+cl out 0 10p
+rl out 0 1meg
+
+.control
+save inp inn out ref
+* Two periods settle, the last four are analysed; the step is a tenth of period / 2000.
+tran 1u 30m 0 0.25u
+wrdata wave.txt v(inp,inn) v(out,ref)
+.endc
+.end

@@ -1,0 +1,84 @@
+.subckt ina_bias VDD VSS VBP VBPC VBN VBNC
+
+* CORE
+* The resistor sits between the two stack gates instead of under the wide stack, so both of
+* its ends are internal nodes and the reference current can be read from rref_top and rref_bot.
+
+* Resistor side
+xtail_left left_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit, 1 uA at the density of the VBP loads
+xcasc_left rref_top VBPC left_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode unit, density of the VBPC loads
+xrref1 rref_top rref_1 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 13 units, about 129 kOhm at tt
+xrref2 rref_1 rref_2 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xrref3 rref_2 rref_3 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xrref4 rref_3 rref_4 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xrref5 rref_4 rref_5 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xrref6 rref_5 rref_6 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xrref7 rref_6 rref_7 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xrref8 rref_7 rref_8 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xrref9 rref_8 rref_9 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xrref10 rref_9 rref_10 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xrref11 rref_10 rref_11 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xrref12 rref_11 rref_12 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xrref13 rref_12 rref_bot VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
+xcasc_left_n rref_bot VBNC left_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit, density of the VBNC loads
+xstack_left1 left_stack rref_top stack_left_4 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ unit stack, gate one IR drop above the wide stack
+xstack_left2 stack_left_4 rref_top stack_left_3 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+xstack_left3 stack_left_3 rref_top stack_left_2 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+xstack_left4 stack_left_2 rref_top stack_left_1 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+xstack_left5 stack_left_1 rref_top VSS VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+
+* VBP diode side
+xtail_right right_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
+xcasc_right VBP VBPC right_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode unit
+xcasc_right_n VBP VBNC right_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit
+xstack_right1 right_stack rref_bot stack_right_4 VSS sky130_fd_pr__nfet_01v8 w=53 l=20 nf=1 ad=15.37 as=15.37 pd=106.58 ps=106.58 $ 3.7 times the unit stack, trims the current to 1.0 uA at tt
+xstack_right2 stack_right_4 rref_bot stack_right_3 VSS sky130_fd_pr__nfet_01v8 w=53 l=20 nf=1 ad=15.37 as=15.37 pd=106.58 ps=106.58 $ stack unit
+xstack_right3 stack_right_3 rref_bot stack_right_2 VSS sky130_fd_pr__nfet_01v8 w=53 l=20 nf=1 ad=15.37 as=15.37 pd=106.58 ps=106.58 $ stack unit
+xstack_right4 stack_right_2 rref_bot stack_right_1 VSS sky130_fd_pr__nfet_01v8 w=53 l=20 nf=1 ad=15.37 as=15.37 pd=106.58 ps=106.58 $ stack unit
+xstack_right5 stack_right_1 rref_bot VSS VSS sky130_fd_pr__nfet_01v8 w=53 l=20 nf=1 ad=15.37 as=15.37 pd=106.58 ps=106.58 $ stack unit
+
+* VBN OUTPUT
+
+xtail_vbn vbn_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
+xcasc_vbn VBN VBPC vbn_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode unit
+xcasc_vbn_n VBN VBNC vbn_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit, holds the replica at the FOLD voltage
+xstack_vbn1 vbn_stack VBN stack_vbn_4 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ W=100 sinks scaled down to 1 uA
+xstack_vbn2 stack_vbn_4 VBN stack_vbn_3 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+xstack_vbn3 stack_vbn_3 VBN stack_vbn_2 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+xstack_vbn4 stack_vbn_2 VBN stack_vbn_1 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+xstack_vbn5 stack_vbn_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+
+* VBNC OUTPUT
+
+xtail_vbnc vbnc_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
+xcasc_vbnc VBNC VBPC vbnc_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode unit
+xdiode_vbnc VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1.35 l=20 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ puts FOLD 58 to 78 mV above stack saturation
+
+* VBPC OUTPUT
+
+xdiode_vbpc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=10 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ leaves the VBP loads 49 to 56 mV above Vdsat
+xcasc_vbpc_n VBPC VBNC vbpc_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit
+xstack_vbpc1 vbpc_stack VBN stack_vbpc_4 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ mirror unit
+xstack_vbpc2 stack_vbpc_4 VBN stack_vbpc_3 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+xstack_vbpc3 stack_vbpc_3 VBN stack_vbpc_2 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+xstack_vbpc4 stack_vbpc_2 VBN stack_vbpc_1 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+xstack_vbpc5 stack_vbpc_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+
+* START-UP
+
+* Bias sense
+xpullup1 pullup_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regular threshold and 80 um of length hold the standing current near 0.14 uA
+xpullup2 pullup_2 VSS pullup_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up unit
+xpullup3 pullup_3 VSS pullup_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up unit
+xpullup4 start VSS pullup_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up unit
+xsense start VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks several times the pull-up current once the bias runs
+
+* Leg
+* Both VBP and VBPC are pulled down. With VBP alone the cascodes see VBPC near VDD and stay
+* off, and the leg then holds VBP at ground for good.
+xleg_vbp VBP start leg_top VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small switch, the leg resistor limits the kick
+xleg_vbpc VBPC start leg_top VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small switch
+xleg leg_top leg_bot VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit, so the leg current reads against rref
+xleg_return leg_bot start VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps leg_bot off VSS for the readout
+
+.ends ina_bias

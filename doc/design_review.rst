@@ -1,0 +1,97 @@
+Design review coverage
+======================
+
+The plan was reviewed before design work for ordinary operation, for limits, corners and transitions, and
+for its budgets. Each finding is listed with the case that broke the plan, its severity, the fix now in the
+design, and the bench, row or recorded run that covers it. The recorded runs are in ``doc/results.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PMOS pairs give I(FOLDA) - I(FOLDB) = -Gm [(INP - INN) - (FB - REF)]; wired for the NMOS sign the loop
+       latches, yet a balanced ``.ac`` still reads a gain magnitude of 10
+     - serious
+     - Mirror diode on FOLDB, class-AB branch on FOLDA; every gain is printed signed
+     - Rows ``gain`` (real part at 100 Hz), ``function``, ``function_typical`` and ``startup`` (signed
+       ratios), all five corners
+   * - R2
+     - ``ina_out`` had no bias input, so the translinear stacks carried no current
+     - serious
+     - ``ina_out`` takes VBP and VBN and makes VCP and VCN for ``ina_fc``
+     - ``make op-table``: output quiescent current and stack margins at every corner
+   * - R3
+     - Fold sinks at 7 uA referred through Gm near 20 uS give about 9 uVrms
+     - serious
+     - Rdeg 2 x 10 kOhm (Gm near 31 uS); sinks are five-device stacks of 100/20 um, 10,000 um2 each
+     - Row ``noise`` at every corner and both CM ends; per-device table in each noise log; budget
+       comparison at tt and ff_hot in ``doc/results.md``
+   * - R4
+     - A one-sided limit on a dB error passes a negative error of any size
+     - minor
+     - Row ``model_agreement`` is two-sided on a signed difference
+     - Pending with the model
+   * - R5
+     - At reltol 1e-3 the step error alone reads near -60 dB
+     - minor
+     - reltol 1e-5, maximum step period / 20,000, Fourier over four whole settled periods
+     - ``tests/test_fourier.py`` (a pure sine reads below -100 dB, known harmonics read exactly); the linear
+       stand-in run of the deck itself is not made yet
+   * - R6
+     - A probe inside the Miller loops measures the local loop
+     - minor
+     - Tian's probe at the top level between ``ina_out``'s OUT (DRIVE) and the divider and load node
+     - Row ``phase_margin``; the loop bench also prints the crossover, compared with the ac bandwidth in
+       ``doc/results.md``
+   * - L1
+     - pfet_01v8 needs about 1.1 V of \|Vgs\| at ss and -10 C, so the class-AB stacks do not fit at 1.62 V
+     - serious
+     - Every PMOS with its Vgs in a stack is pfet_01v8_lvt
+     - ``make op-table`` at every corner
+   * - L2
+     - ss and ff move thresholds only, so the listed corners missed the bias-current extremes
+     - serious
+     - Corners ss_cold_lowbias and ff_hot_highbias
+     - Every row runs at all five locked corners
+   * - L3
+     - Tail headroom at ss_cold with 0.7625 V on a gate
+     - serious
+     - Tails of W/L 40 (Vdsat near 0.1 V), small Rdeg, balanced inputs
+     - ``make op-table`` at ss_cold with vcm = 0.75 V, row ``thd`` at ss_cold, row ``offset``
+   * - L4
+     - A bias stuck at part current, or a leg left on, still gives a gain of 10
+     - serious
+     - Rows ``startup_bias`` and ``startup_leg`` at both ramps
+     - Startup bench at every corner; the planted fault ``tests/faults/startup_leg_on.patch`` fails
+       ``startup_leg``
+   * - B1
+     - Tail noise was budgeted white only
+     - serious
+     - As L3, tails of 4,000 um2
+     - Per-device table of the noise bench
+   * - B2
+     - Noise summed to 5.25 uVrms at ff_hot
+     - serious
+     - As R3
+     - Row ``noise`` at every corner
+   * - B3
+     - Pair line twice the kit's figure
+     - minor
+     - Budget re-allocated
+     - Per-device table of the noise bench
+   * - B4
+     - W/L 100 is moderate inversion, not weak
+     - minor
+     - Budgets use simulated gm
+     - ``make op-table`` prints each pair device's current and gm
+   * - B5
+     - Cc on both GP and GN doubles the effective capacitance
+     - minor
+     - One total of 10 pF split in two 5 pF halves
+     - Row ``phase_margin`` and the loop bench's crossover and loop gain at 200 Hz at every corner
