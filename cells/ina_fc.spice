@@ -19,7 +19,7 @@ xna GN VBNC FOLDA VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=
 xnb dn VBNC FOLDB VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * REPLICA FLOATING PAIR
-xrp dn VCP dp VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ copy of the class-AB pair in ina_out
+xrp dn VCP dp VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ copy of the class-AB pair in ina_out
 xrn dp VCN dn VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * PMOS CASCODE MIRROR
