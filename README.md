@@ -1,0 +1,72 @@
+# jamun-front instrumentation amplifier
+
+A low-noise, gain-of-10 instrumentation amplifier for wearable ECG and EMG front ends, designed at transistor
+level on the SKY130 PDK. It is a differential difference amplifier (DDA) closed by a 9:1 divider of matched
+res_high_po units. Pair A takes the electrode difference and pair B takes the divided output against the
+0.70 V reference, so the loop forces OUT - REF = 10 (INP - INN). Pair A never sees the feedback network, so
+the input stays at the gates and the common-mode rejection depends on pair A alone.
+
+```
+            +---------------------------- ina_core -----------------------------------------+
+ INP ---+   |  ina_gm: pair A (INP, INN)           ina_fc: NMOS sinks and cascodes,          |
+ INN ---+-->|          pair B (FB, REF)     ==>    PMOS mirror (diode on FOLDB), class-AB    |--GP/GN--> ina_out --+--> OUT
+ REF ---+   |  split cascoded tails, Rdeg          replica, output branch on FOLDA           |          class AB,    |
+        |   +----------------------------------------------------------------------------+          Miller Cc    |
+        |          ^ VBP VBPC VBN VBNC                                ^ VCP VCN (from ina_out)                    |
+        |     ina_bias (beta multiplier, cascoded mirrors, start-up leg)                                          |
+        +---------------------------- REF <-- 1 x Ru --- FB <-- 9 x Ru --- ina_div <-----------------------------+
+```
+
+## Blocks
+
+| Block | File | Function | Ports |
+|---|---|---|---|
+| `ina_bias` | `cells/ina_bias.spice` | constant-gm beta multiplier on res_high_po, cascoded mirrors, start-up leg | VDD VSS VBP VBPC VBN VBNC |
+| `ina_gm` | `cells/ina_gm.spice` | two pfet_01v8_lvt pairs (500/5 um), split cascoded tails, 2 x 10 kOhm Rdeg per pair with the centre tap on the pair's n-well | VDD INP INN FB REF FOLDA FOLDB VBP VBPC |
+| `ina_fc` | `cells/ina_fc.spice` | fold sinks (five 100/20 um nfet_01v8 in series), NMOS cascodes, low-voltage PMOS cascode mirror, replica floating pair | VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN |
+| `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, the block to be drawn as one matched core | VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN |
+| `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1 | VDD VSS GP GN OUT VBP VBN VCP VCN |
+| `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units, nine to one, with dummies | OUT FB REF VSS |
+| `ina` | `cells/ina.spice` | top level (`ina_amp` brings the output-stage drains out apart from the feedback node for the loop probe) | VDD VSS INP INN REF OUT |
+
+## Results
+
+All figures are from `signoff run signoff/ina.toml` on the schematic netlists (junction areas and estimated
+wire loads, no layout yet), over the five locked corners (tt, ss_cold, ss_cold_lowbias, ff_hot,
+ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30 fixed-seed samples at tt.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 10.062 V/V | ss_cold, vcm 0.30 V |
+| -3 dB bandwidth | at least 2 kHz | 38.0 kHz | ss_cold_lowbias |
+| Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.81 uVrms | ff_hot, vcm 0.30 V |
+| THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -79.7 dB | ss_cold |
+| CMRR at 50 Hz, 30 samples | at least 70 dB | 96.2 dB | tt, vcm 0.30 V |
+| Input offset, 30 samples | within 4 mV | -1.18 mV | tt, vcm 0.75 V |
+| Loop phase margin | at least 55 deg | 79.1 deg | ff_hot_highbias |
+| Supply current at tt | at most 60 uA | 27.8 uA | tt |
+| Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 10.062 V/V | ss_cold, vcm 0.30 V |
+| Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.033 V/V | ss_cold, 1 us ramp |
+| Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
+| Start-up leg current over bias current | at most 0.01 | 1.6e-6 | ff_hot, 1 us ramp |
+| Model gain minus transistor gain | -0.1 to 0.1 dB | not built | |
+
+The stretch rows are met on the schematic too (noise 2.81 uVrms against 3, CMRR 96.2 dB against 90). Open
+items are listed in `signoff/pending`. Margins, the noise budget and the loop checks are in `doc/results.md`,
+and design failures met on the way in `doc/notes.md`.
+
+## Running
+
+The sign-off command `signoff` is required and must be installed on the machine; it is not part of this
+repository. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure
+is on the pending list. ngspice and the sky130A PDK under `$PDK_ROOT` are also needed.
+
+```
+python3 -m pip install numpy pytest
+make check
+```
+
+`make check` runs the unit tests of the project's own measurement code, then `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`. `make op-table` prints the operating-point margins
+of every device at every corner (recorded in `doc/op_table.txt`). While designing, a single bench runs with
+`signoff sim signoff/ina.toml BENCH --corner tt`.
