@@ -7,7 +7,6 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: check
 
-# Nothing is compiled yet; the Verilog-A model will be built here.
 build:
 
 test:

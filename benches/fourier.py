@@ -1,19 +1,10 @@
-"""Fundamental and harmonics of a transient record over whole periods.
-
-Usage: fourier.py gain|thd FREQUENCY [PERIODS]
-
-Reads $SIGNOFF_DIR/wave.txt, written by the deck's wrdata as rows of
-(time, input, time, output), and prints `gain = ...` (signed ratio of the
-output's fundamental to the input's) or `thd_db = ...` (harmonics 2 to 10 of
-the output over its fundamental).
-"""
-
 import math
 import os
 import sys
 
 import numpy
 
+USAGE = "usage: fourier.py gain|thd FREQUENCY [PERIODS], reading $SIGNOFF_DIR/wave.txt (time, input, time, output)"
 HARMONICS = 10
 POINTS_PER_PERIOD = 4096
 
@@ -63,7 +54,7 @@ def thd_db(time, response, frequency, periods):
 
 def main(arguments):
     if len(arguments) not in (2, 3) or arguments[0] not in ("gain", "thd"):
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     frequency = float(arguments[1])
     periods = int(arguments[2]) if len(arguments) == 3 else 2
     folder = os.environ.get("SIGNOFF_DIR")
