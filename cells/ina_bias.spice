@@ -6,7 +6,7 @@
 
 * Resistor side
 xtail_left left_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit, 1 uA at the density of the VBP loads
-xcasc_left rref_top VBPC left_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode unit, density of the VBPC loads
+xcasc_left rref_top VBPC left_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode unit, density of the VBPC loads
 xrref1 rref_top rref_1 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 13 units, about 129 kOhm at tt
 xrref2 rref_1 rref_2 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
 xrref3 rref_2 rref_3 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
@@ -29,7 +29,7 @@ xstack_left5 stack_left_1 rref_top VSS VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 n
 
 * VBP diode side
 xtail_right right_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
-xcasc_right VBP VBPC right_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode unit
+xcasc_right VBP VBPC right_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode unit
 xcasc_right_n VBP VBNC right_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit
 xstack_right1 right_stack rref_bot stack_right_4 VSS sky130_fd_pr__nfet_01v8 w=53 l=20 nf=1 ad=15.37 as=15.37 pd=106.58 ps=106.58 $ 3.7 times the unit stack, trims the current to 1.0 uA at tt
 xstack_right2 stack_right_4 rref_bot stack_right_3 VSS sky130_fd_pr__nfet_01v8 w=53 l=20 nf=1 ad=15.37 as=15.37 pd=106.58 ps=106.58 $ stack unit
@@ -40,7 +40,7 @@ xstack_right5 stack_right_1 rref_bot VSS VSS sky130_fd_pr__nfet_01v8 w=53 l=20 n
 * VBN OUTPUT
 
 xtail_vbn vbn_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
-xcasc_vbn VBN VBPC vbn_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode unit
+xcasc_vbn VBN VBPC vbn_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode unit
 xcasc_vbn_n VBN VBNC vbn_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit, holds the replica at the FOLD voltage
 xstack_vbn1 vbn_stack VBN stack_vbn_4 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ W=100 sinks scaled down to 1 uA
 xstack_vbn2 stack_vbn_4 VBN stack_vbn_3 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
@@ -51,12 +51,12 @@ xstack_vbn5 stack_vbn_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=
 * VBNC OUTPUT
 
 xtail_vbnc vbnc_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
-xcasc_vbnc VBNC VBPC vbnc_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode unit
+xcasc_vbnc VBNC VBPC vbnc_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode unit
 xdiode_vbnc VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1.35 l=20 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ puts FOLD 58 to 78 mV above stack saturation
 
 * VBPC OUTPUT
 
-xdiode_vbpc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=10 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ leaves the VBP loads 49 to 56 mV above Vdsat
+xdiode_vbpc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=10 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ sets the tail and mirror Vsd near 0.13 V, between the sf_cold tail stack and the fs_hot mirror
 xcasc_vbpc_n VBPC VBNC vbpc_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit
 xstack_vbpc1 vbpc_stack VBN stack_vbpc_4 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ mirror unit
 xstack_vbpc2 stack_vbpc_4 VBN stack_vbpc_3 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit

@@ -1,32 +1,34 @@
 .subckt ina_fc VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN
 
+* Every device is drawn as two-finger units (source, drain, source), as in ina_gm.
+
 * FOLD SINKS
 * Each sink is five L = 20 um devices in series, because the kit has no longer bin. The long channel keeps
 * the sink in strong inversion, so its flicker and thermal noise reach the input scaled down by gm_sink / Gm.
-xsa1 FOLDA VBN sa1 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6  $ 7 uA, 10,000 um2 a stack
-xsa2 sa1 VBN sa2 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6
-xsa3 sa2 VBN sa3 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6
-xsa4 sa3 VBN sa4 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6
-xsa5 sa4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6
-xsb1 FOLDB VBN sb1 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6
-xsb2 sb1 VBN sb2 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6
-xsb3 sb2 VBN sb3 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6
-xsb4 sb3 VBN sb4 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6
-xsb5 sb4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6
+xsa1 FOLDA VBN sa1 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16  $ 7 uA, 10,000 um2 a stack
+xsa2 sa1 VBN sa2 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+xsa3 sa2 VBN sa3 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+xsa4 sa3 VBN sa4 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+xsa5 sa4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+xsb1 FOLDB VBN sb1 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+xsb2 sb1 VBN sb2 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+xsb3 sb2 VBN sb3 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+xsb4 sb3 VBN sb4 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+xsb5 sb4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
 
 * NMOS CASCODES
-xna GN VBNC FOLDA VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ weak inversion, low Vdsat above the fold
-xnb dn VBNC FOLDB VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xna GN VBNC FOLDA VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ weak inversion, low Vdsat above the fold
+xnb dn VBNC FOLDB VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * REPLICA FLOATING PAIR
-xrp dn VCP dp VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ copy of the class-AB pair in ina_out
-xrn dp VCN dn VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xrp dn VCP dp VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16  $ copy of the class-AB pair in ina_out
+xrn dp VCN dn VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * PMOS CASCODE MIRROR
 * The diode is on the FOLDB branch, so a rise on INP pulls GP and GN down.
-xmb mb dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=10 ad=92.8 as=92.8 pd=640.6 ps=640.6  $ tail density, so VBPC fits both
-xcb dp VBPC mb VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xma ma dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=10 ad=92.8 as=92.8 pd=640.6 ps=640.6
-xca GP VBPC ma VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmb mb dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=10 nf=8 ad=46.4 as=92.8 pd=322.32 ps=644.64  $ tail density, so VBPC fits both
+xcb dp VBPC mb VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=4 ad=23.2 as=46.4 pd=161.16 ps=322.32
+xma ma dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=10 nf=8 ad=46.4 as=92.8 pd=322.32 ps=644.64
+xca GP VBPC ma VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=4 ad=23.2 as=46.4 pd=161.16 ps=322.32
 
 .ends ina_fc
