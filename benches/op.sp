@@ -12,12 +12,116 @@ xdut vdd 0 inp inn ref out ina
 cl out 0 10p
 rl out 0 1meg
 
+* SINK STACK COPIES
+* A stack saturates as one long device, so the top device's Vdsat says little. Copies of one fold sink,
+* gated from the amplifier's VBN, sit at 0.6 V and at V(FOLDA) - 100 mV to V(FOLDA) + 40 mV. The drain
+* voltage at which a copy gives 99 % of the current at 0.6 V is the stack's edge.
+vcopy_top copy_top 0 0.6
+xcopy_top copy_top copy_gate 0 copy_stack
+ecopy_gate copy_gate 0 xdut.xamp.vbn 0 1
+ecopy0 copy_drive0 0 xdut.xamp.xcore.folda 0 1
+vcopy0 copy_drive0 copy_drain0 0.1
+xcopy0 copy_drain0 copy_gate 0 copy_stack
+ecopy1 copy_drive1 0 xdut.xamp.xcore.folda 0 1
+vcopy1 copy_drive1 copy_drain1 0.095
+xcopy1 copy_drain1 copy_gate 0 copy_stack
+ecopy2 copy_drive2 0 xdut.xamp.xcore.folda 0 1
+vcopy2 copy_drive2 copy_drain2 0.09
+xcopy2 copy_drain2 copy_gate 0 copy_stack
+ecopy3 copy_drive3 0 xdut.xamp.xcore.folda 0 1
+vcopy3 copy_drive3 copy_drain3 0.085
+xcopy3 copy_drain3 copy_gate 0 copy_stack
+ecopy4 copy_drive4 0 xdut.xamp.xcore.folda 0 1
+vcopy4 copy_drive4 copy_drain4 0.08
+xcopy4 copy_drain4 copy_gate 0 copy_stack
+ecopy5 copy_drive5 0 xdut.xamp.xcore.folda 0 1
+vcopy5 copy_drive5 copy_drain5 0.075
+xcopy5 copy_drain5 copy_gate 0 copy_stack
+ecopy6 copy_drive6 0 xdut.xamp.xcore.folda 0 1
+vcopy6 copy_drive6 copy_drain6 0.07
+xcopy6 copy_drain6 copy_gate 0 copy_stack
+ecopy7 copy_drive7 0 xdut.xamp.xcore.folda 0 1
+vcopy7 copy_drive7 copy_drain7 0.065
+xcopy7 copy_drain7 copy_gate 0 copy_stack
+ecopy8 copy_drive8 0 xdut.xamp.xcore.folda 0 1
+vcopy8 copy_drive8 copy_drain8 0.06
+xcopy8 copy_drain8 copy_gate 0 copy_stack
+ecopy9 copy_drive9 0 xdut.xamp.xcore.folda 0 1
+vcopy9 copy_drive9 copy_drain9 0.055
+xcopy9 copy_drain9 copy_gate 0 copy_stack
+ecopy10 copy_drive10 0 xdut.xamp.xcore.folda 0 1
+vcopy10 copy_drive10 copy_drain10 0.05
+xcopy10 copy_drain10 copy_gate 0 copy_stack
+ecopy11 copy_drive11 0 xdut.xamp.xcore.folda 0 1
+vcopy11 copy_drive11 copy_drain11 0.045
+xcopy11 copy_drain11 copy_gate 0 copy_stack
+ecopy12 copy_drive12 0 xdut.xamp.xcore.folda 0 1
+vcopy12 copy_drive12 copy_drain12 0.04
+xcopy12 copy_drain12 copy_gate 0 copy_stack
+ecopy13 copy_drive13 0 xdut.xamp.xcore.folda 0 1
+vcopy13 copy_drive13 copy_drain13 0.035
+xcopy13 copy_drain13 copy_gate 0 copy_stack
+ecopy14 copy_drive14 0 xdut.xamp.xcore.folda 0 1
+vcopy14 copy_drive14 copy_drain14 0.03
+xcopy14 copy_drain14 copy_gate 0 copy_stack
+ecopy15 copy_drive15 0 xdut.xamp.xcore.folda 0 1
+vcopy15 copy_drive15 copy_drain15 0.025
+xcopy15 copy_drain15 copy_gate 0 copy_stack
+ecopy16 copy_drive16 0 xdut.xamp.xcore.folda 0 1
+vcopy16 copy_drive16 copy_drain16 0.02
+xcopy16 copy_drain16 copy_gate 0 copy_stack
+ecopy17 copy_drive17 0 xdut.xamp.xcore.folda 0 1
+vcopy17 copy_drive17 copy_drain17 0.015
+xcopy17 copy_drain17 copy_gate 0 copy_stack
+ecopy18 copy_drive18 0 xdut.xamp.xcore.folda 0 1
+vcopy18 copy_drive18 copy_drain18 0.01
+xcopy18 copy_drain18 copy_gate 0 copy_stack
+ecopy19 copy_drive19 0 xdut.xamp.xcore.folda 0 1
+vcopy19 copy_drive19 copy_drain19 0.005
+xcopy19 copy_drain19 copy_gate 0 copy_stack
+ecopy20 copy_drive20 0 xdut.xamp.xcore.folda 0 1
+vcopy20 copy_drive20 copy_drain20 0
+xcopy20 copy_drain20 copy_gate 0 copy_stack
+ecopy21 copy_drive21 0 xdut.xamp.xcore.folda 0 1
+vcopy21 copy_drive21 copy_drain21 -0.005
+xcopy21 copy_drain21 copy_gate 0 copy_stack
+ecopy22 copy_drive22 0 xdut.xamp.xcore.folda 0 1
+vcopy22 copy_drive22 copy_drain22 -0.01
+xcopy22 copy_drain22 copy_gate 0 copy_stack
+ecopy23 copy_drive23 0 xdut.xamp.xcore.folda 0 1
+vcopy23 copy_drive23 copy_drain23 -0.015
+xcopy23 copy_drain23 copy_gate 0 copy_stack
+ecopy24 copy_drive24 0 xdut.xamp.xcore.folda 0 1
+vcopy24 copy_drive24 copy_drain24 -0.02
+xcopy24 copy_drain24 copy_gate 0 copy_stack
+ecopy25 copy_drive25 0 xdut.xamp.xcore.folda 0 1
+vcopy25 copy_drive25 copy_drain25 -0.025
+xcopy25 copy_drain25 copy_gate 0 copy_stack
+ecopy26 copy_drive26 0 xdut.xamp.xcore.folda 0 1
+vcopy26 copy_drive26 copy_drain26 -0.03
+xcopy26 copy_drain26 copy_gate 0 copy_stack
+ecopy27 copy_drive27 0 xdut.xamp.xcore.folda 0 1
+vcopy27 copy_drive27 copy_drain27 -0.035
+xcopy27 copy_drain27 copy_gate 0 copy_stack
+ecopy28 copy_drive28 0 xdut.xamp.xcore.folda 0 1
+vcopy28 copy_drive28 copy_drain28 -0.04
+xcopy28 copy_drain28 copy_gate 0 copy_stack
+
+.subckt copy_stack drain gate bulk
+xs1 drain gate s1 bulk sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xs2 s1 gate s2 bulk sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xs3 s2 gate s3 bulk sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xs4 s3 gate s4 bulk sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xs5 s4 gate bulk bulk sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+.ends copy_stack
+
+
 .control
 * The offset and supply benches confirm this operating point from a transient after a supply ramp.
 op
 echo "device vds(V) vdsat(V) margin(V) id(uA) gm(uS)"
 let worst_margin = 10
-foreach device xcore.xgm.xta1 xcore.xgm.xca1 xcore.xgm.xa1 xcore.xgm.xa2 xcore.xgm.xtb1 xcore.xgm.xcb1 xcore.xgm.xb1 xcore.xgm.xb2 xcore.xfc.xma xcore.xfc.xca xcore.xfc.xmb xcore.xfc.xcb xout.xop xout.xfp xout.xp1 xout.xp2 xout.xns
+foreach device xcore.xgm.xta1 xcore.xgm.xca1 xcore.xgm.xa1 xcore.xgm.xa2 xcore.xgm.xtb1 xcore.xgm.xcb1 xcore.xgm.xb1 xcore.xgm.xb2 xcore.xfc.xma xcore.xfc.xca xcore.xfc.xmb xcore.xfc.xcb xcore.xfc.xrp xout.xop xout.xfp xout.xp1 xout.xp2 xout.xns
   set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__pfet_01v8_lvt
   set vds_name = {$instance}[vds]
   set vdsat_name = {$instance}[vdsat]
@@ -33,7 +137,7 @@ foreach device xcore.xgm.xta1 xcore.xgm.xca1 xcore.xgm.xa1 xcore.xgm.xa2 xcore.x
     let worst_margin = margin
   end
 end
-foreach device xcore.xfc.xsa1 xcore.xfc.xsb1 xcore.xfc.xna xcore.xfc.xnb xout.xon xout.xfn xout.xn1 xout.xn2 xout.xps1
+foreach device xcore.xfc.xna xcore.xfc.xnb xcore.xfc.xrn xout.xon xout.xfn xout.xn1 xout.xn2
   set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__nfet_01v8
   set vds_name = {$instance}[vds]
   set vdsat_name = {$instance}[vdsat]
@@ -49,21 +153,82 @@ foreach device xcore.xfc.xsa1 xcore.xfc.xsb1 xcore.xfc.xna xcore.xfc.xnb xout.xo
     let worst_margin = margin
   end
 end
-let sink_stack_vds = v(xdut.xamp.xcore.folda)
-echo "node folda $&sink_stack_vds"
+
+* Stack tops, printed only
+foreach device xcore.xfc.xsa1 xcore.xfc.xsb1 xout.xps1
+  set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__nfet_01v8
+  set vds_name = {$instance}[vds]
+  set vdsat_name = {$instance}[vdsat]
+  set id_name = {$instance}[id]
+  set gm_name = {$instance}[gm]
+  let vds = abs($vds_name)
+  let vdsat = abs($vdsat_name)
+  let margin = vds - vdsat
+  let id = abs($id_name) * 1e6
+  let gm = abs($gm_name) * 1e6
+  echo "$device $&vds $&vdsat $&margin $&id $&gm"
+end
+
+* Nodes
+let folda = v(xdut.xamp.xcore.folda)
 let foldb = v(xdut.xamp.xcore.foldb)
-echo "node foldb $&foldb"
 let gp = v(xdut.xamp.gp)
 let gn = v(xdut.xamp.gn)
+let vcp = v(xdut.xamp.vcp)
+let vcn = v(xdut.xamp.vcn)
+let dp_gp = v(xdut.xamp.xcore.xfc.dp) - v(xdut.xamp.gp)
+let dn_gn = v(xdut.xamp.xcore.xfc.dn) - v(xdut.xamp.gn)
+echo "node folda $&folda"
+echo "node foldb $&foldb"
 echo "node gp $&gp"
 echo "node gn $&gn"
-let replica_vds = v(xdut.xamp.xcore.xfc.dp) - v(xdut.xamp.xcore.xfc.dn)
-echo "node dp-dn $&replica_vds"
-let worst_margin_mv = worst_margin * 1000
+echo "node vcp $&vcp"
+echo "node vcn $&vcn"
+echo "node dp-gp $&dp_gp"
+echo "node dn-gn $&dn_gn"
+
+* Class-AB pair and its replica
 let iq_out_ua = abs(@m.xdut.xamp.xout.xon.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let v_folda = v(xdut.xamp.xcore.folda)
+let replica_p_ua = abs(@m.xdut.xamp.xcore.xfc.xrp.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let replica_n_ua = abs(@m.xdut.xamp.xcore.xfc.xrn.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let floating_p_ua = abs(@m.xdut.xamp.xout.xfp.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let floating_n_ua = abs(@m.xdut.xamp.xout.xfn.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let dn_gn_mv = dn_gn * 1000
+* Stack edge from the copies
+* No crossing inside the window leaves sink_edge undefined, and the run fails.
+let copy_full = -i(vcopy_top)
+let previous_ratio = 0
+let previous_offset = 0
+let offset = -0.1
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
+  let ratio = i(vcopy$index) / copy_full
+  if ratio >= 0.99
+    if previous_ratio < 0.99
+      if $index > 0
+        let sink_edge = folda + previous_offset + (offset - previous_offset) * (0.99 - previous_ratio) / (ratio - previous_ratio)
+      end
+    end
+  end
+  let previous_ratio = ratio
+  let previous_offset = offset
+  let offset = offset + 0.005
+end
+let fold_margin = min(folda, foldb) - sink_edge
+let vcp_margin = vcp - sink_edge
+let worst_margin = min(worst_margin, min(fold_margin, vcp_margin))
+let fold_margin_mv = fold_margin * 1000
+let vcp_margin_mv = vcp_margin * 1000
+let worst_margin_mv = worst_margin * 1000
+echo "sink_edge = $&sink_edge"
+echo "fold_margin_mv = $&fold_margin_mv"
+echo "vcp_margin_mv = $&vcp_margin_mv"
 echo "worst_margin_mv = $&worst_margin_mv"
 echo "iq_out_ua = $&iq_out_ua"
-echo "v_folda = $&v_folda"
+echo "v_folda = $&folda"
+echo "replica_p_ua = $&replica_p_ua"
+echo "replica_n_ua = $&replica_n_ua"
+echo "floating_p_ua = $&floating_p_ua"
+echo "floating_n_ua = $&floating_n_ua"
+echo "dn_gn_mv = $&dn_gn_mv"
 .endc
 .end

@@ -42,36 +42,44 @@ xstack_right5 stack_right_1 rref_bot VSS VSS sky130_fd_pr__nfet_01v8 w=53 l=20 n
 xtail_vbn vbn_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
 xcasc_vbn VBN VBPC vbn_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode unit
 xcasc_vbn_n VBN VBNC vbn_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit, holds the replica at the FOLD voltage
-xstack_vbn1 vbn_stack VBN stack_vbn_4 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ W=100 sinks scaled down to 1 uA
-xstack_vbn2 stack_vbn_4 VBN stack_vbn_3 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
-xstack_vbn3 stack_vbn_3 VBN stack_vbn_2 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
-xstack_vbn4 stack_vbn_2 VBN stack_vbn_1 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
-xstack_vbn5 stack_vbn_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+xstack_vbn1 vbn_stack VBN stack_vbn_4 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ W=100 sinks scaled down to 1 uA
+xstack_vbn2 stack_vbn_4 VBN stack_vbn_3 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit
+xstack_vbn3 stack_vbn_3 VBN stack_vbn_2 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit
+xstack_vbn4 stack_vbn_2 VBN stack_vbn_1 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit
+xstack_vbn5 stack_vbn_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit
 
 * VBNC OUTPUT
 
 xtail_vbnc vbnc_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
 xcasc_vbnc VBNC VBPC vbnc_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode unit
-xdiode_vbnc VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1.35 l=20 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ puts FOLD 58 to 78 mV above stack saturation
+* The replica stack runs at 94 % of the fold sink density, so it sits just inside triode at a fixed share of
+* the sink's saturation voltage. The diode above it is eight times denser than the fold cascodes, which puts
+* V(FOLD) a few Ut above the replica's drain.
+xdiode_vbnc VBNC VBNC vbnc_replica VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sets the step above the stack edge
+xreplica1 vbnc_replica VBN replica_4 VSS sky130_fd_pr__nfet_01v8 w=30.5 l=20 nf=1 ad=8.845 as=8.845 pd=61.58 ps=61.58 $ 28.6 would be the sink density at 1 uA
+xreplica2 replica_4 VBN replica_3 VSS sky130_fd_pr__nfet_01v8 w=30.5 l=20 nf=1 ad=8.845 as=8.845 pd=61.58 ps=61.58
+xreplica3 replica_3 VBN replica_2 VSS sky130_fd_pr__nfet_01v8 w=30.5 l=20 nf=1 ad=8.845 as=8.845 pd=61.58 ps=61.58
+xreplica4 replica_2 VBN replica_1 VSS sky130_fd_pr__nfet_01v8 w=30.5 l=20 nf=1 ad=8.845 as=8.845 pd=61.58 ps=61.58
+xreplica5 replica_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30.5 l=20 nf=1 ad=8.845 as=8.845 pd=61.58 ps=61.58
 
 * VBPC OUTPUT
 
 xdiode_vbpc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=10 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ sets the tail and mirror Vsd near 0.13 V, between the sf_cold tail stack and the fs_hot mirror
 xcasc_vbpc_n VBPC VBNC vbpc_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit
-xstack_vbpc1 vbpc_stack VBN stack_vbpc_4 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ mirror unit
-xstack_vbpc2 stack_vbpc_4 VBN stack_vbpc_3 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
-xstack_vbpc3 stack_vbpc_3 VBN stack_vbpc_2 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
-xstack_vbpc4 stack_vbpc_2 VBN stack_vbpc_1 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
-xstack_vbpc5 stack_vbpc_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
+xstack_vbpc1 vbpc_stack VBN stack_vbpc_4 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ mirror unit
+xstack_vbpc2 stack_vbpc_4 VBN stack_vbpc_3 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit
+xstack_vbpc3 stack_vbpc_3 VBN stack_vbpc_2 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit
+xstack_vbpc4 stack_vbpc_2 VBN stack_vbpc_1 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit
+xstack_vbpc5 stack_vbpc_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit
 
 * START-UP
 
 * Bias sense
-xpullup1 pullup_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regular threshold and 80 um of length hold the standing current near 0.14 uA
-xpullup2 pullup_2 VSS pullup_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up unit
-xpullup3 pullup_3 VSS pullup_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up unit
-xpullup4 start VSS pullup_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up unit
-xsense start VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks several times the pull-up current once the bias runs
+xpullup1 pullup_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ regular threshold and 80 um of length hold the standing current near 0.2 uA; the 0.42 um bin fails the model check at ss
+xpullup2 pullup_2 VSS pullup_1 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ pull-up unit
+xpullup3 pullup_3 VSS pullup_2 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ pull-up unit
+xpullup4 start VSS pullup_3 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ pull-up unit
+xsense start VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks several times the pull-up current once the bias runs
 
 * Leg
 * Both VBP and VBPC are pulled down. With VBP alone the cascodes see VBPC near VDD and stay

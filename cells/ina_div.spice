@@ -1,17 +1,17 @@
 .subckt ina_div OUT FB REF VSS
-* 50 kOhm units (w 0.69, l 105), so 0.9 Ru of thermal noise is about 0.6 uVrms at the input
-xr1 OUT r1 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-xr4 r3 r4 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-xr8 r7 r8 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-xr9 r8 FB VSS sky130_fd_pr__res_high_po w=0.69 l=105
-xr10 FB REF VSS sky130_fd_pr__res_high_po w=0.69 l=105
+* 50 kOhm units (w 1.38, l 210), large enough that their mismatch adds about 0.12 % sigma to the gain, and 0.9 Ru of thermal noise is about 0.6 uVrms at the input
+xr1 OUT r1 VSS sky130_fd_pr__res_high_po w=1.38 l=210
+xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1.38 l=210
+xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1.38 l=210
+xr4 r3 r4 VSS sky130_fd_pr__res_high_po w=1.38 l=210
+xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=1.38 l=210
+xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=1.38 l=210
+xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=1.38 l=210
+xr8 r7 r8 VSS sky130_fd_pr__res_high_po w=1.38 l=210
+xr9 r8 FB VSS sky130_fd_pr__res_high_po w=1.38 l=210
+xr10 FB REF VSS sky130_fd_pr__res_high_po w=1.38 l=210
 
 * DUMMIES
-xrd1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=105
-xrd2 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=105
+xrd1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.38 l=210
+xrd2 VSS VSS VSS sky130_fd_pr__res_high_po w=1.38 l=210
 .ends ina_div

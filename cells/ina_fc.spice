@@ -5,30 +5,30 @@
 * FOLD SINKS
 * Each sink is five L = 20 um devices in series, because the kit has no longer bin. The long channel keeps
 * the sink in strong inversion, so its flicker and thermal noise reach the input scaled down by gm_sink / Gm.
-xsa1 FOLDA VBN sa1 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16  $ 7 uA, 10,000 um2 a stack
-xsa2 sa1 VBN sa2 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-xsa3 sa2 VBN sa3 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-xsa4 sa3 VBN sa4 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-xsa5 sa4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-xsb1 FOLDB VBN sb1 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-xsb2 sb1 VBN sb2 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-xsb3 sb2 VBN sb3 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-xsb4 sb3 VBN sb4 VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-xsb5 sb4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+xsa1 FOLDA VBN sa1 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32  $ 7 uA, 10,000 um2 a stack
+xsa2 sa1 VBN sa2 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xsa3 sa2 VBN sa3 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xsa4 sa3 VBN sa4 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xsa5 sa4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xsb1 FOLDB VBN sb1 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xsb2 sb1 VBN sb2 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xsb3 sb2 VBN sb3 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xsb4 sb3 VBN sb4 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xsb5 sb4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
 
 * NMOS CASCODES
 xna GN VBNC FOLDA VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ weak inversion, low Vdsat above the fold
 xnb dn VBNC FOLDB VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * REPLICA FLOATING PAIR
-xrp dn VCP dp VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16  $ copy of the class-AB pair in ina_out
+xrp dn VCP dp VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=8 ad=69.6 as=139.2 pd=482.32 ps=964.64  $ copy of the class-AB pair in ina_out
 xrn dp VCN dn VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * PMOS CASCODE MIRROR
 * The diode is on the FOLDB branch, so a rise on INP pulls GP and GN down.
-xmb mb dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=10 nf=8 ad=46.4 as=92.8 pd=322.32 ps=644.64  $ tail density, so VBPC fits both
-xcb dp VBPC mb VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=4 ad=23.2 as=46.4 pd=161.16 ps=322.32
-xma ma dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=10 nf=8 ad=46.4 as=92.8 pd=322.32 ps=644.64
-xca GP VBPC ma VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=4 ad=23.2 as=46.4 pd=161.16 ps=322.32
+xmb mb dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=10 nf=4 ad=29 as=58 pd=201.16 ps=402.32  $ tail density, so VBPC fits both
+xcb dp VBPC mb VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=4 ad=17.4 as=34.8 pd=121.16 ps=242.32
+xma ma dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=10 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xca GP VBPC ma VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=4 ad=17.4 as=34.8 pd=121.16 ps=242.32
 
 .ends ina_fc

@@ -1,22 +1,22 @@
 .subckt ina_out VDD VSS GP GN OUT VBP VBN VCP VCN
 
 * OUTPUT DEVICES
-xop OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ 5 uA with |Vgs| >= 0.35 V at ff, room for the mirror and its cascode
+xop OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ 5 uA with |Vgs| >= 0.35 V at ff, room for the mirror and its cascode
 xon OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 5 uA with V(GN) >= 0.55 V at ff
 
 * FLOATING PAIR
-xfp GN VCP GP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ 1 uA, weak inversion keeps VDD - VCP small
+xfp GN VCP GP VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 ad=139.2 as=139.2 pd=960.58 ps=960.58  $ 1 uA, weak inversion keeps VDD - VCP small
 xfn GP VCN GN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 1 uA
 
 * PMOS TRANSLINEAR STACK
 * xp1 is xop scaled down by 5 and xp2 equals xfp, so xop idles at 5 times the stack current.
-xp1 p1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xp2 VCP VCP p1 VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xps1 VCP VBN ps1 VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ 1 uA, same stack as the fold sinks
-xps2 ps1 VBN ps2 VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.6 ps=30.6
-xps3 ps2 VBN ps3 VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.6 ps=30.6
-xps4 ps3 VBN ps4 VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.6 ps=30.6
-xps5 ps4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.6 ps=30.6
+xp1 p1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xp2 VCP VCP p1 VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 ad=139.2 as=139.2 pd=960.58 ps=960.58
+xps1 VCP VBN ps1 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 1 uA, same stack as the fold sinks
+xps2 ps1 VBN ps2 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xps3 ps2 VBN ps3 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xps4 ps3 VBN ps4 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xps5 ps4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * NMOS TRANSLINEAR STACK
 xn1 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ xon scaled down by 5
