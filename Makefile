@@ -3,11 +3,18 @@ CORNERS := tt ss_cold ss_cold_lowbias ff_hot ff_hot_highbias
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test signoff check op-table pending clean
+.PHONY: all build layout test signoff check op-table pending clean
 
 all: check
 
-build:
+build: layout
+
+layout:
+	mkdir -p build/layout
+	$(PYTHON) layout/ina_core.py > build/layout/ina_core.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ina_core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s build/layout/ina_core.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
