@@ -3,7 +3,7 @@ CORNERS := tt ss_cold ss_cold_lowbias ff_hot ff_hot_highbias
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout test signoff check op-table pending clean
+.PHONY: all build layout picture test signoff check op-table pending clean
 
 all: check
 
@@ -15,6 +15,10 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ina_core.tcl > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	test -s build/layout/ina_core.gds
+
+# KLayout's Python, not the project's, renders the picture.
+picture: layout
+	$$PYTHON_EXE layout/picture.py
 
 test:
 	$(PYTHON) -m pytest -q tests
