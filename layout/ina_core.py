@@ -1,4 +1,3 @@
-"""Writes the Magic script that draws ina_core (print it and run it with the kit's magicrc)."""
 import sys
 
 # DEVICE SIZES
@@ -7,7 +6,9 @@ SIZES = {
     "pair": ("sky130_fd_pr__pfet_01v8_lvt", 500, 5, 8),
     "tail": ("sky130_fd_pr__pfet_01v8_lvt", 400, 10, 8),
     "tail_cascode": ("sky130_fd_pr__pfet_01v8_lvt", 200, 4, 4),
-    "sink": ("sky130_fd_pr__nfet_01v8", 100, 20, 4),  # 25 um fingers, so every drain lies within 15 um of a tap
+    # The schematic lists the sinks with two 50 um fingers. They are drawn with four of 25 um, because the middle
+    # of a 50 um drain lies more than 15 um from any tap (LU.2). LVS merges the parallel fingers.
+    "sink": ("sky130_fd_pr__nfet_01v8", 100, 20, 4),
     "fold_cascode": ("sky130_fd_pr__nfet_01v8", 20, 1, 2),
     "replica_p": ("sky130_fd_pr__pfet_01v8_lvt", 60, 1, 2),
     "replica_n": ("sky130_fd_pr__nfet_01v8", 10, 1, 2),
@@ -70,7 +71,7 @@ TIERS = [
      ("pair_b", "wellb", [
         "xrb1 dummy:xb1 xb1 xb2 xb2 xb1 dummy:xb1 blank:xrb2",
         "blank:xrb1 dummy:xb1 xb2 xb1 xb1 xb2 dummy:xb1 xrb2"])],
-    [("sinks", "VSS", [
+    [("nmos", "VSS", [
         "dummy:xsa1 xsa1 xsb1 xsa2 xsb2 xsa3 dummy:xsa1",
         "dummy:xsa1 xsb3 xsa4 xsb4 xsa5 xsb5 dummy:xsa1",
         "dummy:xsa1 xsb5 xsa5 xsb4 xsa4 xsb3 dummy:xsa1",
@@ -136,7 +137,7 @@ def finger(device):
     return nm(width / fingers), nm(length), half
 
 
-def parse_row(row, body):
+def parse_row(row):
     slots = []
     for word in row.split():
         role, _, device = word.rpartition(":")
@@ -152,14 +153,14 @@ def check_units():
     for tier in TIERS:
         for name, body, rows in tier:
             for row in rows:
-                for role, device, _ in parse_row(row, body):
+                for role, device, _ in parse_row(row):
                     if role == "unit":
                         counts[device] = counts.get(device, 0) + 1
                         assert DEVICES[device][-1] == body, (device, body)
     for device, entry in DEVICES.items():
         kind, width, length, fingers = SIZES[entry[0]]
         wanted = 1 if is_resistor(device) else fingers // 2
-        if is_resistor(device) is False and fingers % 2:
+        if not is_resistor(device) and fingers % 2:
             sys.exit(f"{device}: {fingers} fingers do not split into two-finger units")
         if counts.get(device, 0) != wanted:
             sys.exit(f"{device}: {counts.get(device, 0)} units placed, {wanted} wanted")
@@ -183,7 +184,6 @@ def connections(role, device, body):
 def build():
     check_units()
     script = Script()
-    prototypes = {}
     units = []          # (tier, band, group, x centre, role, device, body)
     columns = []        # (tier, band, x centre) of tap columns between units
     groups = []         # [name, body, tier, rows, x0, x1]
@@ -194,7 +194,7 @@ def build():
         for name, body, rows in tier:
             widths = []
             for row in rows:
-                slots = parse_row(row, body)
+                slots = parse_row(row)
                 total = sum(width for _, _, width in slots)
                 for left, right in zip(slots, slots[1:]):
                     resistor = any(s[1] and is_resistor(s[1]) for s in (left, right))
@@ -204,7 +204,7 @@ def build():
             groups.append([name, body, tier_index, rows, x, x + group_width + 2 * (RING_MARGIN + RING)])
             inner = x + RING + RING_MARGIN
             for band_index, row in enumerate(rows):
-                slots = parse_row(row, body)
+                slots = parse_row(row)
                 cursor = inner + (group_width - widths[band_index]) // 2
                 previous = None
                 for role, device, width in slots:
