@@ -55,6 +55,33 @@ The stretch rows are met on the schematic too (noise 2.81 uVrms against 3, CMRR 
 items are listed in `signoff/pending`. Margins, the noise budget and the loop checks are in `doc/results.md`,
 and design failures met on the way in `doc/notes.md`.
 
+## Layout
+
+`ina_core` is drawn by `layout/ina_core.py`, which writes a Magic script that places units from the kit's own
+device generators and paints straight wires. `make layout` writes `build/layout/ina_core.gds`, and `make build`
+depends on it. The size table at the top of the script holds each device's total width, length and fingers.
+
+- Every MOS device is split into two-finger units (source, drain, source), and every row has a dummy unit at
+  each end.
+- Pair A and pair B are each two rows of four units in common centroid (ABBA over BAAB), each in its own n-well
+  tied to its Rdeg centre tap. The two Rdeg halves stand at opposite corners of their pair, point-symmetric
+  about its centre.
+- The four tails are one common-centroid array of two rows, with their cascodes in the row below.
+- Each sink device is two units placed point-symmetrically in a four-row array, so all ten sinks share one
+  centroid.
+- The mirror halves alternate (ABBA ABBA), with the mirror cascodes and the replica PMOS in the row below.
+- Each array has its own tap ring, and every row has a tap strip above and below and a tap column between
+  units, so that every diffusion lies within 15 um of a tap.
+- Metal1 stubs run from every source, drain and gate to metal2 tracks below and above the row. Nets that leave
+  a row go to metal3 spines in a channel on the right, and the ports are labelled on those spines.
+
+The sinks are drawn with four 25 um fingers, where the schematic lists two of 50 um, because the middle of a
+50 um drain lies more than 15 um from any tap (LU.2). LVS merges parallel fingers, so the two match.
+
+`signoff/ina_core.toml` holds the drawn core to DRC, LVS and the transient gain row `function_core`, with the
+other blocks simulated from their schematics (`benches/tran_core.sp`). `doc/ina_core_layout.png` is rendered
+from the GDS by `layout/picture.py` (`make picture`, with KLayout's Python).
+
 ## Running
 
 The sign-off command `signoff` is required and must be installed on the machine; it is not part of this
