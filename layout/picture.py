@@ -1,4 +1,3 @@
-"""Renders build/layout/ina_core.gds to doc/ina_core_layout.png (run with KLayout's Python)."""
 import os
 import sys
 
@@ -8,9 +7,8 @@ GDS = "build/layout/ina_core.gds"
 PNG = "doc/ina_core_layout.png"
 HEIGHT = 1000           # pixels; the width follows the layout's aspect ratio
 
-# Implant, marker and cut layers hide the devices at this scale.
-HIDDEN = {"64/20": False, "93/44": True, "94/20": True, "95/20": True, "125/44": True, "86/20": True,
-          "66/44": True, "67/44": True, "68/44": True, "69/44": True, "70/44": True, "66/13": False}
+# Implants, markers, contact cuts, labels and pins hide the devices at this scale.
+HIDDEN = {"93/44", "94/20", "95/20", "125/44", "86/20", "66/44", "67/44", "68/44", "69/44", "70/44"}
 
 
 def main():
@@ -22,14 +20,11 @@ def main():
     view.max_hier()
     for layer in view.each_layer():
         source = f"{layer.source_layer}/{layer.source_datatype}"
-        if HIDDEN.get(source):
-            layer.visible = False
-        elif source.endswith("/5") or source.endswith("/16"):
+        if source in HIDDEN or layer.source_datatype in (5, 16):
             layer.visible = False
     box = view.cellview(0).layout().top_cell().dbbox()
     view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
-    width = int(HEIGHT * box.width() / box.height())
-    view.save_image(PNG, width, HEIGHT)
+    view.save_image(PNG, int(HEIGHT * box.width() / box.height()), HEIGHT)
 
 
 if __name__ == "__main__":
