@@ -82,6 +82,15 @@ The sinks are drawn with four 25 um fingers, where the schematic lists two of 50
 other blocks simulated from their schematics (`benches/tran_core.sp`). `doc/ina_core_layout.png` is rendered
 from the GDS by `layout/picture.py` (`make picture`, with KLayout's Python).
 
+| Check | Result from `signoff run signoff/ina_core.toml` |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no errors |
+| LVS | 34 devices and 14 ports match |
+| Area | 293,470 um2 (385 by 760 um) |
+| Extracted wiring capacitance | 19.1 pF in all, 8.5 pF of it between VDD and VSS |
+| `function_core`, five corners, vcm 0.30 and 0.75 V | 9.952 to 10.039 V/V, except 9.573 V/V at fs_hot with vcm 0.30 V (9.576 V/V on the schematic) |
+| Layout fault `pair_a_drain_on_folda` | caught by LVS |
+
 ## Running
 
 The sign-off command `signoff` is required and must be installed on the machine; it is not part of this
