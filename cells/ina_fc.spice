@@ -1,20 +1,21 @@
 .subckt ina_fc VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN
 
-* Every device is drawn as two-finger units (source, drain, source), as in ina_gm.
+* Every device is drawn as two-finger units (source, drain, source), as in ina_gm. The sinks have 25 um
+* fingers, so that no drain lies more than 15 um from a tap.
 
 * FOLD SINKS
 * Each sink is five L = 20 um devices in series, because the kit has no longer bin. The long channel keeps
 * the sink in strong inversion, so its flicker and thermal noise reach the input scaled down by gm_sink / Gm.
-xsa1 FOLDA VBN sa1 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32  $ 7 uA, 10,000 um2 a stack
-xsa2 sa1 VBN sa2 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
-xsa3 sa2 VBN sa3 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
-xsa4 sa3 VBN sa4 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
-xsa5 sa4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
-xsb1 FOLDB VBN sb1 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
-xsb2 sb1 VBN sb2 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
-xsb3 sb2 VBN sb3 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
-xsb4 sb3 VBN sb4 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
-xsb5 sb4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xsa1 FOLDA VBN sa1 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64  $ 7 uA, 10,000 um2 a stack
+xsa2 sa1 VBN sa2 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
+xsa3 sa2 VBN sa3 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
+xsa4 sa3 VBN sa4 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
+xsa5 sa4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
+xsb1 FOLDB VBN sb1 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
+xsb2 sb1 VBN sb2 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
+xsb3 sb2 VBN sb3 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
+xsb4 sb3 VBN sb4 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
+xsb5 sb4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
 
 * NMOS CASCODES
 xna GN VBNC FOLDA VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ weak inversion, low Vdsat above the fold

@@ -6,14 +6,12 @@ SIZES = {
     "pair": ("sky130_fd_pr__pfet_01v8_lvt", 500, 5, 8),
     "tail": ("sky130_fd_pr__pfet_01v8_lvt", 400, 10, 8),
     "tail_cascode": ("sky130_fd_pr__pfet_01v8_lvt", 200, 4, 4),
-    # The schematic lists the sinks with two 50 um fingers. They are drawn with four of 25 um, because the middle
-    # of a 50 um drain lies more than 15 um from any tap (LU.2). LVS merges the parallel fingers.
-    "sink": ("sky130_fd_pr__nfet_01v8", 100, 20, 4),
+    "sink": ("sky130_fd_pr__nfet_01v8", 200, 20, 8),
     "fold_cascode": ("sky130_fd_pr__nfet_01v8", 20, 1, 2),
-    "replica_p": ("sky130_fd_pr__pfet_01v8_lvt", 60, 1, 2),
+    "replica_p": ("sky130_fd_pr__pfet_01v8_lvt", 480, 1, 8),
     "replica_n": ("sky130_fd_pr__nfet_01v8", 10, 1, 2),
-    "mirror": ("sky130_fd_pr__pfet_01v8_lvt", 320, 10, 8),
-    "mirror_cascode": ("sky130_fd_pr__pfet_01v8_lvt", 160, 4, 4),
+    "mirror": ("sky130_fd_pr__pfet_01v8_lvt", 200, 10, 4),
+    "mirror_cascode": ("sky130_fd_pr__pfet_01v8_lvt", 120, 2, 4),
     "rdeg": ("sky130_fd_pr__res_high_po_1p41", 1.41, 42, 1),
 }
 
@@ -76,10 +74,14 @@ TIERS = [
         "dummy:xsa1 xsb3 xsa4 xsb4 xsa5 xsb5 dummy:xsa1",
         "dummy:xsa1 xsb5 xsa5 xsb4 xsa4 xsb3 dummy:xsa1",
         "dummy:xsa1 xsa3 xsb2 xsa2 xsb1 xsa1 dummy:xsa1",
+        "dummy:xsa1 xsa1 xsb1 xsa2 xsb2 xsa3 dummy:xsa1",
+        "dummy:xsa1 xsb3 xsa4 xsb4 xsa5 xsb5 dummy:xsa1",
+        "dummy:xsa1 xsb5 xsa5 xsb4 xsa4 xsb3 dummy:xsa1",
+        "dummy:xsa1 xsa3 xsb2 xsa2 xsb1 xsa1 dummy:xsa1",
         "dummy:xna xna xnb dummy:xna gap:4 dummy:xrn xrn dummy:xrn"])],
     [("mirror", "VDD", [
-        "dummy:xma xma xmb xmb xma xma xmb xmb xma dummy:xma",
-        "dummy:xca xca xcb xcb xca dummy:xca gap:4 dummy:xrp xrp dummy:xrp"])],
+        "dummy:xma xma xmb xmb xma dummy:xma",
+        "dummy:xca xca xcb xcb xca dummy:xca gap:4 dummy:xrp xrp xrp xrp xrp dummy:xrp"])],
 ]
 
 PORTS = "VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN".split()
