@@ -13,12 +13,13 @@ cl out 0 10p
 rl out 0 1meg
 
 .control
+* Each gain is taken over its own input, 1 V differential and 0.5 V common mode.
 ac lin 1 50 50
-let differential = mag(v(out) - v(ref))
+let differential_gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
 alter @vinn[acphase] = 0
 ac lin 1 50 50
-let common = mag(v(out) - v(ref))
-let cmrr_db = 20 * log10(ac1.differential / common)
+let common_gain = mag(v(out) - v(ref)) / mag((v(inp) + v(inn)) / 2)
+let cmrr_db = 20 * log10(ac1.differential_gain / common_gain)
 echo "cmrr_db = $&cmrr_db"
 .endc
 .end

@@ -1,0 +1,3 @@
+.subckt ina VDD VSS INP INN REF OUT
+bout OUT REF v = 10 * (v(INP) - v(INN)) + {leak} * ((v(INP) + v(INN)) / 2 - {vcm})
+.ends ina
