@@ -3,7 +3,7 @@ CORNERS := tt ss_cold ss_cold_lowbias ff_hot ff_hot_highbias
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test signoff check op-table pending clean
+.PHONY: all build test signoff check op-table pending crossings mismatch modcheck clean
 
 all: check
 
@@ -30,6 +30,26 @@ op-table: build
 			echo "== $$(basename $$(dirname $$log))"; sed -n '/^device/,/^v_folda/p' $$log; \
 		done; \
 	done
+
+# RECORD RUNS
+# Outside CI. signoff sim exits 1 when a row is missed, which these runs expect, and 2 when it cannot run.
+# The scripts fail on any missing figure, and every run folder is emptied first so no old figure is read.
+CROSSING_CONFIG := crossings/ina_crossings.toml
+CROSSING_CORNERS := ss_cold,ff_hot,sf_hot,fs_cold,ss_hot,ff_cold,sf_cold_highrc,fs_hot_highrc,tt_1v62,tt_1v98
+LOCKED_CORNERS := tt,sf_cold,ss_cold_lowbias,fs_hot,ff_hot_highbias
+VCM_ENDS := 0.3,0.75
+SIM = signoff sim -j 2
+RECORD = $(1) > $(2) 2>&1; status=$$?; [ $$status -le 1 ] || { cat $(2); exit $$status; }
+
+crossings: build
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@$(call RECORD,$(SIM) $(CROSSING_CONFIG) op --corner $(CROSSING_CORNERS) --schematic --at vcm=$(VCM_ENDS) --out build/crossings/op,build/crossings/op.log)
+	@$(call RECORD,$(SIM) $(CROSSING_CONFIG) ac --corner $(CROSSING_CORNERS) --at vcm=$(VCM_ENDS) --out build/crossings/ac,build/crossings/ac.log)
+	@$(call RECORD,$(SIM) $(CROSSING_CONFIG) loop --corner $(CROSSING_CORNERS) --at vcm=$(VCM_ENDS) --out build/crossings/loop,build/crossings/loop.log)
+	@$(call RECORD,$(SIM) $(CROSSING_CONFIG) startup --corner $(CROSSING_CORNERS) --at ramp=1u --out build/crossings/startup,build/crossings/startup.log)
+	@$(PYTHON) scripts/crossings.py --corners $(CROSSING_CORNERS) --vcm $(VCM_ENDS) --ramp 1u \
+		build/crossings/op/spec/values.csv build/crossings/ac/spec/values.csv \
+		build/crossings/loop/spec/values.csv build/crossings/startup/spec/values.csv
 
 clean:
 	rm -rf build
