@@ -34,10 +34,13 @@ op-table: build
 # RECORD RUNS
 # Outside CI. signoff sim exits 1 when a row is missed, which these runs expect, and 2 when it cannot run.
 # The scripts fail on any missing figure, and every run folder is emptied first so no old figure is read.
+# Lists with commas go in variables, because $(call) splits its arguments at commas.
 CROSSING_CONFIG := crossings/ina_crossings.toml
 CROSSING_CORNERS := ss_cold,ff_hot,sf_hot,fs_cold,ss_hot,ff_cold,sf_cold_highrc,fs_hot_highrc,tt_1v62,tt_1v98
 LOCKED_CORNERS := tt,sf_cold,ss_cold_lowbias,fs_hot,ff_hot_highbias
+MISMATCH_CORNERS := fs_hot,ff_hot_highbias
 VCM_ENDS := 0.3,0.75
+SAMPLES := 30
 SIM = signoff sim -j 2
 RECORD = $(1) > $(2) 2>&1; status=$$?; [ $$status -le 1 ] || { cat $(2); exit $$status; }
 
@@ -50,6 +53,19 @@ crossings: build
 	@$(PYTHON) scripts/crossings.py --corners $(CROSSING_CORNERS) --vcm $(VCM_ENDS) --ramp 1u \
 		build/crossings/op/spec/values.csv build/crossings/ac/spec/values.csv \
 		build/crossings/loop/spec/values.csv build/crossings/startup/spec/values.csv
+
+mismatch: build
+	@rm -rf build/mismatch && mkdir -p build/mismatch
+	@$(call RECORD,$(SIM) signoff/ina.toml cmrr --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) --at vcm=$(VCM_ENDS) --out build/mismatch/cmrr,build/mismatch/cmrr.log)
+	@$(call RECORD,$(SIM) signoff/ina.toml ac --corner $(LOCKED_CORNERS) --at vcm=$(VCM_ENDS) --out build/mismatch/ac_nominal,build/mismatch/ac_nominal.log)
+	@worst=$$($(PYTHON) scripts/mismatch.py worst --corners $(LOCKED_CORNERS) --vcm $(VCM_ENDS) \
+		build/mismatch/ac_nominal/spec/values.csv) || exit 1; \
+	set -- $$worst; \
+	echo "Nominal gain furthest from 10: $$3 at $$1, vcm $$2"; \
+	$(call RECORD,$(SIM) crossings/ina_mismatch.toml ac --corner $$1 --samples $(SAMPLES) --at vcm=$$2 --out build/mismatch/ac_samples,build/mismatch/ac_samples.log); \
+	$(PYTHON) scripts/mismatch.py summary --samples $(SAMPLES) \
+		--group cmrr cmrr build/mismatch/cmrr/spec/values.csv $(MISMATCH_CORNERS) $(VCM_ENDS) \
+		--group gain_samples gain build/mismatch/ac_samples/spec/values.csv $$1 $$2
 
 clean:
 	rm -rf build
