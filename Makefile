@@ -67,5 +67,13 @@ mismatch: build
 		--group cmrr cmrr build/mismatch/cmrr/spec/values.csv $(MISMATCH_CORNERS) $(VCM_ENDS) \
 		--group gain_samples gain build/mismatch/ac_samples/spec/values.csv $$1 $$2
 
+# BSIM's parameter check depends on size, corner and temperature, not on bias, so one common mode serves.
+MODCHECK_VCM := 0.3
+modcheck: build
+	@rm -rf build/modcheck && mkdir -p build/modcheck
+	@$(call RECORD,$(SIM) signoff/ina.toml op --corner $(LOCKED_CORNERS) --schematic --at vcm=$(MODCHECK_VCM) --out build/modcheck/sim,build/modcheck/sim.log)
+	@$(PYTHON) scripts/modcheck.py --corners $(LOCKED_CORNERS) --vcm $(MODCHECK_VCM) --init build/modcheck/sim/spice/.spiceinit \
+		build/modcheck/sim/spec/op build/modcheck/check
+
 clean:
 	rm -rf build
