@@ -106,3 +106,12 @@ make check
 configuration in `signoff/`, and prints `signoff/pending`. `make op-table` prints the operating-point margins
 of every device at every corner (recorded in `doc/op_table.txt`). While designing, a single bench runs with
 `signoff sim signoff/ina.toml BENCH --corner tt`.
+
+Three record runs stand outside `make check`, because no locked row depends on them. Each empties its own
+folder under `build/` first and fails when a run or a figure is missing.
+
+| Target | Runs | Prints |
+|---|---|---|
+| `make crossings` | op, ac, loop and startup (1 us ramp) at the ten corners of `crossings/ina_crossings.toml`, vcm 0.30 and 0.75 V | one row per corner and common mode, with every value outside its locked limit marked |
+| `make mismatch` | 30 samples of cmrr at fs_hot and ff_hot_highbias, and of ac where the nominal gain lies furthest from 10 | count, range, mean, sigma and misses of each |
+| `make modcheck` | the op deck at the five locked corners, rerun without `ng_nomodcheck` | BSIM's fatal parameter errors, or that the check passed; fails on any |
