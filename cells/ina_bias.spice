@@ -52,15 +52,15 @@ xstack_vbn5 stack_vbn_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=
 
 xtail_vbnc vbnc_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
 xcasc_vbnc VBNC VBPC vbnc_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode unit
-* The replica stack runs at 94 % of the fold sink density, so it sits just inside triode at a fixed share of
+* The replica stack runs at 95 % of the fold sink density, so it sits just inside triode at a fixed share of
 * the sink's saturation voltage. The diode above it is eight times denser than the fold cascodes, which puts
 * V(FOLD) a few Ut above the replica's drain.
 xdiode_vbnc VBNC VBNC vbnc_replica VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sets the step above the stack edge
-xreplica1 vbnc_replica VBN replica_4 VSS sky130_fd_pr__nfet_01v8 w=30.5 l=20 nf=1 ad=8.845 as=8.845 pd=61.58 ps=61.58 $ 28.6 would be the sink density at 1 uA
-xreplica2 replica_4 VBN replica_3 VSS sky130_fd_pr__nfet_01v8 w=30.5 l=20 nf=1 ad=8.845 as=8.845 pd=61.58 ps=61.58
-xreplica3 replica_3 VBN replica_2 VSS sky130_fd_pr__nfet_01v8 w=30.5 l=20 nf=1 ad=8.845 as=8.845 pd=61.58 ps=61.58
-xreplica4 replica_2 VBN replica_1 VSS sky130_fd_pr__nfet_01v8 w=30.5 l=20 nf=1 ad=8.845 as=8.845 pd=61.58 ps=61.58
-xreplica5 replica_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30.5 l=20 nf=1 ad=8.845 as=8.845 pd=61.58 ps=61.58
+xreplica1 vbnc_replica VBN replica_4 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 28.6 would be the sink density at 1 uA
+xreplica2 replica_4 VBN replica_3 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xreplica3 replica_3 VBN replica_2 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xreplica4 replica_2 VBN replica_1 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xreplica5 replica_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * VBPC OUTPUT
 

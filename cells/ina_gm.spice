@@ -10,8 +10,8 @@ xta2 ta2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=10 nf=8 ad=58 as=116 pd
 xca2 sa2 VBPC ta2 VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=4 ad=29 as=58 pd=201.16 ps=402.32
 
 * PAIR A
-xa1 FOLDA INP sa1 wella sky130_fd_pr__pfet_01v8_lvt w=500 l=5 nf=8 ad=72.5 as=145 pd=502.32 ps=1004.64  $ 2500 um2 for flicker and matching
-xa2 FOLDB INN sa2 wella sky130_fd_pr__pfet_01v8_lvt w=500 l=5 nf=8 ad=72.5 as=145 pd=502.32 ps=1004.64
+xa1 FOLDA INP sa1 wella sky130_fd_pr__pfet_01v8_lvt w=500 l=8 nf=8 ad=72.5 as=145 pd=502.32 ps=1004.64  $ 4000 um2 for flicker and matching, and L = 8 raises |Vgs| so pair A clears the fold at fs_hot
+xa2 FOLDB INN sa2 wella sky130_fd_pr__pfet_01v8_lvt w=500 l=8 nf=8 ad=72.5 as=145 pd=502.32 ps=1004.64
 xra1 sa1 wella wella sky130_fd_pr__res_high_po w=1.41 l=42  $ 10 kOhm half, gm Rdeg / 2 near 0.5
 xra2 wella sa2 wella sky130_fd_pr__res_high_po w=1.41 l=42
 
@@ -22,8 +22,8 @@ xtb2 tb2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=10 nf=8 ad=58 as=116 pd
 xcb2 sb2 VBPC tb2 VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=4 ad=29 as=58 pd=201.16 ps=402.32
 
 * PAIR B
-xb1 FOLDB FB sb1 wellb sky130_fd_pr__pfet_01v8_lvt w=500 l=5 nf=8 ad=72.5 as=145 pd=502.32 ps=1004.64
-xb2 FOLDA REF sb2 wellb sky130_fd_pr__pfet_01v8_lvt w=500 l=5 nf=8 ad=72.5 as=145 pd=502.32 ps=1004.64
+xb1 FOLDB FB sb1 wellb sky130_fd_pr__pfet_01v8_lvt w=500 l=8 nf=8 ad=72.5 as=145 pd=502.32 ps=1004.64
+xb2 FOLDA REF sb2 wellb sky130_fd_pr__pfet_01v8_lvt w=500 l=8 nf=8 ad=72.5 as=145 pd=502.32 ps=1004.64
 xrb1 sb1 wellb wellb sky130_fd_pr__res_high_po w=1.41 l=42
 xrb2 wellb sb2 wellb sky130_fd_pr__res_high_po w=1.41 l=42
 

@@ -3,7 +3,7 @@ import sys
 # DEVICE SIZES
 # Total width and length in um, and fingers. Every MOS device is drawn as nf / 2 units of two fingers.
 SIZES = {
-    "pair": ("sky130_fd_pr__pfet_01v8_lvt", 500, 5, 8),
+    "pair": ("sky130_fd_pr__pfet_01v8_lvt", 500, 8, 8),
     "tail": ("sky130_fd_pr__pfet_01v8_lvt", 400, 10, 8),
     "tail_cascode": ("sky130_fd_pr__pfet_01v8_lvt", 200, 4, 4),
     "sink": ("sky130_fd_pr__nfet_01v8", 200, 20, 8),
