@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CORNERS := tt ss_cold ss_cold_lowbias ff_hot ff_hot_highbias
+CORNERS := tt sf_cold ss_cold_lowbias fs_hot ff_hot_highbias
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -38,7 +38,7 @@ op-table: build
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/ina.toml op --corner $$corner --schematic --at vcm=0.3,0.75 >/dev/null || exit 1; \
 		for log in build/signoff/ina.sim.op/spec/op/*/run.log; do \
-			echo "== $$(basename $$(dirname $$log))"; sed -n '/^device/,/^v_folda/p' $$log; \
+			echo "== $$(basename $$(dirname $$log))"; sed -n '/^device/,/^dn_gn_mv/p' $$log; \
 		done; \
 	done
 

@@ -95,3 +95,75 @@ design, and the bench, row or recorded run that covers it. The recorded runs are
      - minor
      - One total of 10 pF split in two 5 pF halves
      - Row ``phase_margin`` and the loop bench's crossover and loop gain at 200 Hz at every corner
+
+Review of the first circuit
+===========================
+
+The first schematic was run at the crossings of the specification's ranges and with 30 mismatch samples at
+the hot and cold corners. The skew corners sf and fs move the pfet_01v8_lvt threshold by 0.15 V, so the
+locked corners had not reached the PMOS extremes. The findings and what covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At fs_hot with vcm 0.30 V pair A had 0.107 V across it, and the gain read 9.576, because V(FOLD)
+       followed the overdrive of one VBNC diode
+     - serious
+     - VBNC comes from a dense diode on a replica of the sink stack run at 95 % of the sink density, so
+       V(FOLD) sits a few Ut above the stack edge. The sinks are 200/20 um, which lowers the edge, and the
+       pairs are 500/8 um, which raises pair A's source
+     - Rows ``gain`` and ``function`` at fs_hot; ``make op-table`` prints the stack edge and
+       ``fold_margin_mv`` from copies of the sink stack
+   * - D2
+     - The replica floating pair carried no NMOS current and its PMOS was in triode, so V(dn) sat 0.6 V above
+       V(GN) and the fold converted common mode into a differential signal
+     - serious
+     - The top of the PMOS translinear stack is a half-width copy of the mirror device, so V(GP) equals the
+       mirror diode voltage and the replica copies the class-AB pair's state
+     - ``make op-table`` prints both replica currents, V(dp) - V(GP) and V(dn) - V(GN); ``make mismatch``
+       records CMRR at fs_hot and ff_hot_highbias, both CM ends
+   * - D3
+     - At ss_cold with vcm 0.30 V the gain read +0.62 %, from the tail current following the input CM through
+       1 um cascodes, and 30 samples spread to 10.105
+     - serious
+     - Tail cascodes 200/4 um, divider units 1.38/210 um (four times the area)
+     - ``make mismatch``: 30 samples of the ac bench at the corner and CM end where the gain is worst
+   * - D4
+     - The cmrr bench divided the outputs without their input amplitudes and read 6.02 dB high
+     - serious
+     - Each output is divided by its own input amplitude
+     - ``tests/test_cmrr_bench.py`` runs the bench text on a linear stand-in with two known common-mode
+       leaks; the recorded figures are corrected
+   * - D5
+     - The VCP sink stack was in triode at sf_cold and the output quiescent current followed the supply
+     - moderate
+     - xfp, xp2 and the replica PMOS are 480/1 um
+     - ``make op-table`` at sf_cold (``vcp_margin_mv``)
+   * - D6
+     - The locked corners missed the PMOS extremes
+     - moderate
+     - Locked corners tt, sf_cold, ss_cold_lowbias, fs_hot and ff_hot_highbias
+     - Every row at the five corners; ``make crossings`` at the other ten
+   * - D7
+     - The start-up pull-ups (pfet_01v8 0.42/20 um) had a negative Pclm at ss, hidden by ``ng_nomodcheck``
+     - minor
+     - Pull-ups of 0.55/20 um
+     - ``make modcheck`` at the five locked corners
+   * - D8
+     - The bandwidth is far above its limit, so signoff doubted its unit
+     - minor
+     - ``as_printed = ["bw_khz"]`` on the ac bench
+     - Row ``bandwidth``
+   * - D9
+     - The core was not ready to draw: one finger per device and single-finger junction areas
+     - minor
+     - Every core device carries the finger count of the layout and the junction areas of two-finger units
+     - LVS of ``signoff/ina_core.toml``; the planted fault ``tests/faults/pair_a_drain_on_folda.patch`` fails
+       ``lvs``

@@ -21,39 +21,45 @@ the input stays at the gates and the common-mode rejection depends on pair A alo
 
 | Block | File | Function | Ports |
 |---|---|---|---|
-| `ina_bias` | `cells/ina_bias.spice` | constant-gm beta multiplier on res_high_po, cascoded mirrors, start-up leg | VDD VSS VBP VBPC VBN VBNC |
-| `ina_gm` | `cells/ina_gm.spice` | two pfet_01v8_lvt pairs (500/5 um), split cascoded tails, 2 x 10 kOhm Rdeg per pair with the centre tap on the pair's n-well | VDD INP INN FB REF FOLDA FOLDB VBP VBPC |
-| `ina_fc` | `cells/ina_fc.spice` | fold sinks (five 100/20 um nfet_01v8 in series), NMOS cascodes, low-voltage PMOS cascode mirror, replica floating pair | VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN |
-| `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, the block to be drawn as one matched core | VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN |
+| `ina_bias` | `cells/ina_bias.spice` | constant-gm beta multiplier on res_high_po, cascoded mirrors, start-up leg, VBNC from a replica of the fold sink stack | VDD VSS VBP VBPC VBN VBNC |
+| `ina_gm` | `cells/ina_gm.spice` | two pfet_01v8_lvt pairs (500/8 um), split tails with 4 um cascodes, 2 x 10 kOhm Rdeg per pair with the centre tap on the pair's n-well | VDD INP INN FB REF FOLDA FOLDB VBP VBPC |
+| `ina_fc` | `cells/ina_fc.spice` | fold sinks (five 200/20 um nfet_01v8 in series), NMOS cascodes, low-voltage PMOS cascode mirror, replica floating pair | VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN |
+| `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core | VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN |
 | `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1 | VDD VSS GP GN OUT VBP VBN VCP VCN |
-| `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units, nine to one, with dummies | OUT FB REF VSS |
+| `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units (1.38/210 um), nine to one, with dummies | OUT FB REF VSS |
 | `ina` | `cells/ina.spice` | top level (`ina_amp` brings the output-stage drains out apart from the feedback node for the loop probe) | VDD VSS INP INN REF OUT |
+
+The fold voltage is set from a replica of the sink stack, so V(FOLD) follows the stack's own saturation edge
+over process and temperature. The top of the PMOS translinear stack is a copy of the mirror device, so V(GP)
+sits at the mirror diode voltage and the replica floating pair in the diode branch runs in the state of the
+class-AB pair.
 
 ## Results
 
-All figures are from `signoff run signoff/ina.toml` on the schematic netlists (junction areas and estimated
-wire loads, no layout yet), over the five locked corners (tt, ss_cold, ss_cold_lowbias, ff_hot,
+All figures are from `signoff run signoff/ina.toml` with the drawn core extracted (capacitance only) and the
+other blocks from their schematics, over the five locked corners (tt, sf_cold, ss_cold_lowbias, fs_hot,
 ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30 fixed-seed samples at tt.
 
-| Row | Limit | Worst | Where |
+| Row | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
-| Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 10.062 V/V | ss_cold, vcm 0.30 V |
-| -3 dB bandwidth | at least 2 kHz | 38.0 kHz | ss_cold_lowbias |
-| Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.81 uVrms | ff_hot, vcm 0.30 V |
-| THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -79.7 dB | ss_cold |
-| CMRR at 50 Hz, 30 samples | at least 70 dB | 96.2 dB | tt, vcm 0.30 V |
-| Input offset, 30 samples | within 4 mV | -1.18 mV | tt, vcm 0.75 V |
-| Loop phase margin | at least 55 deg | 79.1 deg | ff_hot_highbias |
-| Supply current at tt | at most 60 uA | 27.8 uA | tt |
-| Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 10.062 V/V | ss_cold, vcm 0.30 V |
-| Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.033 V/V | ss_cold, 1 us ramp |
+| Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.989 and 10.030 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| -3 dB bandwidth | at least 2 kHz | 38.9 kHz | ss_cold_lowbias |
+| Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.59 uVrms | ss_cold_lowbias, vcm 0.75 V |
+| THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -82.8 dB | sf_cold |
+| CMRR at 50 Hz, 30 samples | at least 70 dB | 106.1 dB | tt, vcm 0.30 V |
+| Input offset, 30 samples | within 4 mV | +0.88 mV | tt |
+| Loop phase margin | at least 55 deg | 76.3 deg | ff_hot_highbias |
+| Supply current at tt | at most 60 uA | 28.5 uA | tt |
+| Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.989 and 10.030 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.017 V/V | sf_cold |
 | Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
-| Start-up leg current over bias current | at most 0.01 | 1.6e-6 | ff_hot, 1 us ramp |
+| Start-up leg current over bias current | at most 0.01 | 1.1e-6 | ff_hot_highbias |
 | Model gain minus transistor gain | -0.1 to 0.1 dB | not built | |
 
-The stretch rows are met on the schematic too (noise 2.81 uVrms against 3, CMRR 96.2 dB against 90). Open
-items are listed in `signoff/pending`. Margins, the noise budget and the loop checks are in `doc/results.md`,
-and design failures met on the way in `doc/notes.md`.
+The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 106.1 dB against 90). The CMRR figures are
+true scale, each output divided by its own input amplitude. Open items are listed in `signoff/pending`.
+The operating-point table, the crossing and mismatch records, the model check and the loop checks are in
+`doc/results.md`, and design failures met on the way in `doc/notes.md`.
 
 ## Layout
 
@@ -67,35 +73,32 @@ depends on it. The size table at the top of the script holds each device's total
   tied to its Rdeg centre tap. The two Rdeg halves stand at opposite corners of their pair, point-symmetric
   about its centre.
 - The four tails are one common-centroid array of two rows, with their cascodes in the row below.
-- Each sink device is two units placed point-symmetrically in a four-row array, so all ten sinks share one
-  centroid.
-- The mirror halves alternate (ABBA ABBA), with the mirror cascodes and the replica PMOS in the row below.
+- Each sink device is four units placed point-symmetrically in an eight-row array, so all ten sinks share one
+  centroid. The sinks have 25 um fingers, so that no drain lies more than 15 um from a tap (LU.2).
+- The mirror halves alternate (ABBA), with the mirror cascodes and the replica PMOS in the row below.
 - Each array has its own tap ring, and every row has a tap strip above and below and a tap column between
   units, so that every diffusion lies within 15 um of a tap.
 - Metal1 stubs run from every source, drain and gate to metal2 tracks below and above the row. Nets that leave
   a row go to metal3 spines in a channel on the right, and the ports are labelled on those spines.
 
-The sinks are drawn with four 25 um fingers, where the schematic lists two of 50 um, because the middle of a
-50 um drain lies more than 15 um from any tap (LU.2). LVS merges parallel fingers, so the two match.
-
 `signoff/ina_core.toml` holds the drawn core to DRC, LVS and the transient gain row `function_core`, with the
 other blocks simulated from their schematics (`benches/tran_core.sp`). `doc/ina_core_layout.png` is rendered
 from the GDS by `layout/picture.py` (`make picture`, with KLayout's Python).
 
-| Check | Result from `signoff run signoff/ina_core.toml` |
+| Check | Result from `signoff run signoff/ina_core.toml` (SIGNOFF PASS) |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no errors |
-| LVS | 34 devices and 14 ports match |
-| Area | 293,470 um2 (385 by 760 um) |
-| Extracted wiring capacitance | 19.1 pF in all, 8.5 pF of it between VDD and VSS |
-| `function_core`, five corners, vcm 0.30 and 0.75 V | 9.952 to 10.039 V/V, except 9.573 V/V at fs_hot with vcm 0.30 V (9.576 V/V on the schematic) |
+| LVS | match |
+| Area (`ina_core.area_um2`) | 375,422 um2 |
+| Extracted wiring capacitance (`ina_core.wiring_fF`) | 21.5 pF in all, most of it between VDD and VSS |
+| `function_core`, five corners, vcm 0.30 and 0.75 V | 9.989 to 10.030 V/V |
 | Layout fault `pair_a_drain_on_folda` | caught by LVS |
 
 ## Running
 
 The sign-off command `signoff` is required and must be installed on the machine; it is not part of this
 repository. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure
-is on the pending list. ngspice and the sky130A PDK under `$PDK_ROOT` are also needed.
+is on the pending list. ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT` are also needed.
 
 ```
 python3 -m pip install numpy pytest

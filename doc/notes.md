@@ -33,3 +33,63 @@ to 0.6 %. It must be watched in the mismatch and extracted runs.
   `param` expression.
 - An `ac lin 1` sweep gives scalars, which cannot be indexed. The CMRR deck divides the vectors directly.
 - A parameter named `ln` clashes with the natural logarithm in ngspice expressions.
+
+## Pair A at the edge of the fold at fs_hot
+
+At fs_hot (fast PMOS, slow NMOS, 70 C, 1.62 V) with vcm 0.30 V, pair A had 0.107 V across it and the gain
+read 9.576. Its |Vgs| falls to about 0.2 V there, while V(FOLD) followed the overdrive of a weak VBNC diode
+and rose to 0.40 V. The gain loss is pair A's own output conductance, which grows as exp(-Vsd / Ut). Three
+changes fixed it:
+
+- VBNC is now a dense diode on a replica of the sink stack that runs at 95 % of the sink density, so V(FOLD)
+  follows the stack's own edge instead of a diode's overdrive.
+- The sinks are 200/20 um (flicker current noise does not depend on W at a fixed current), which lowers the
+  stack edge by about 60 mV at fs_hot.
+- The pairs are 500/8 um, which raises |Vgs| by about 35 mV at fs_hot. Pair A's true-scale CMRR at fs_hot,
+  vcm 0.30 V, rose from 71.6 to 77.8 dB (worst of 30 samples) with it.
+
+The window is narrow. V(FOLD) ends 3 mV above the stack edge at ff_cold and 40 mV above it at fs_hot, and
+the step of the VBNC diode grows with temperature.
+
+## Long tail cascodes took the tails' headroom
+
+Lengthening the tail cascodes to 4 um raised their |Vgs|, and with the old VBPC diode the tails kept only
+21 mV of margin at tt. The VBPC diode went from 44/10 to 22/10 um. The tail and mirror Vsd is squeezed from
+two sides: the tail stack at sf_cold with vcm 0.75 V, and the low-voltage mirror at fs_hot, where the mirror
+device's |Vgs| is only about 0.3 V. The mirror went to 200/10 um (higher |Vgs|) and its cascodes to 120/2 um.
+
+## Replica floating pair
+
+The replica pair in the diode branch was in triode with no NMOS current, because the mirror diode sat about
+65 mV above V(GP). The top of the PMOS translinear stack (xp1) is now a half-width copy of the mirror device
+at the same current density, so the translinear loop puts V(GP) at the mirror diode voltage. xop was widened
+to 100/2 um so that the PMOS and NMOS loops agree on the split of the floating pair's current. V(dp) - V(GP)
+and V(dn) - V(GN) are now within 20 mV at every locked corner.
+
+## Bias collapse from a blanket width change
+
+Doubling every 14.3 um stack unit in `ina_bias` to follow the wider sinks also changed the beta multiplier's
+own stack, whose 3.7 to 1 ratio sets the current. The tail current fell from 2.5 to 0.7 uA. The op table
+showed it at once. Only the VBN generator and the VBN loads were meant to change.
+
+## Stack margin by sweep was too slow
+
+The first stack-margin measurement swept a copy of the sink stack with `dc`. Each point re-solved the whole
+amplifier through gmin stepping, and one corner took over ten minutes. The op bench now holds 29 copies at
+fixed offsets from V(FOLDA) and reads the edge from a single operating point.
+
+## Sink fingers too wide for the tap rule
+
+Sinks drawn as 50 um fingers put the middle of a drain more than 15 um from any tap (LU.2). They are drawn
+and listed as 25 um fingers.
+
+## CMRR bench read 6 dB high
+
+The cmrr bench drove 1 V differential and 0.5 V common mode and divided the outputs directly. It now divides
+each output by its own input amplitude, and a test runs the bench on a linear stand-in with a known leak.
+
+## Start-up pull-ups on a rejected model bin
+
+The pull-ups were pfet_01v8 0.42/20 um, whose ss bin has a negative Pclm. signoff sets `ng_nomodcheck`, so
+the runs went on. They are 0.55/20 um now, and `make modcheck` reruns the op deck at every locked corner with
+the check on.

@@ -1,64 +1,120 @@
 # Recorded runs
 
-Every figure here comes from the schematic netlists (no layout is drawn yet). The runs are named in each
-section.
+Each section names the run that made its figures and the netlist it simulated. "Extracted core" means the
+drawn `ina_core` extracted by signoff (capacitance only) with the other blocks from their schematics.
+
+## Sign-off rows
+
+From `signoff run signoff/ina.toml` (extracted core) at the five locked corners, both input common modes. The
+mismatch rows use 30 fixed-seed samples at tt.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.9887 and 10.030 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| -3 dB bandwidth | at least 2 kHz | 38.9 kHz | ss_cold_lowbias |
+| Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.59 uVrms | ss_cold_lowbias, vcm 0.75 V |
+| THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -82.8 dB | sf_cold |
+| CMRR at 50 Hz, 30 samples | at least 70 dB | 106.1 dB | tt, vcm 0.30 V |
+| Input offset, 30 samples | within 4 mV | +0.88 mV | tt |
+| Loop phase margin | at least 55 deg | 76.3 deg | ff_hot_highbias |
+| Supply current at tt | at most 60 uA | 28.5 uA | tt |
+| Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.9886 and 10.030 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| Step gain after a 1 us or 1 ms ramp | 9.9 to 10.1 V/V | 10.017 V/V | sf_cold |
+| Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
+| Start-up leg current over bias current | at most 0.01 | 1.1e-6 | ff_hot_highbias |
+
+The CMRR figures are true scale (each output divided by its own input amplitude). The offset has a mean of
++0.12 mV and a sigma of 0.39 mV over the 30 samples. `signoff run signoff/ina_core.toml` holds the drawn core
+to DRC, LVS and `function_core` at the five corners, which read 9.9886 to 10.030 V/V.
 
 ## Operating point
 
-`make op-table` prints Vds, Vdsat, their difference, the current and gm of every device that must stay
-saturated, at every locked corner and at both ends of the input common-mode range. Its full output is in
-`doc/op_table.txt`. The summary:
+`make op-table` (schematic) prints Vds, Vdsat, their difference, the current and gm of every device that must
+stay saturated, at every locked corner and both ends of the input range. Its output is in `doc/op_table.txt`.
+A stack saturates as one long device, so the fold sinks and the VCP sink are judged by copies of the sink
+stack instead of their top device's Vdsat. The copies find the drain voltage at which the stack gives 99 % of
+its current at 0.6 V (the stack edge), and the table gives V(FOLD) and V(VCP) above that edge.
 
-| Corner | Worst margin (mV) | Device | Output quiescent current (uA) | V(FOLDA) (V) |
-|---|---|---|---|---|
-| tt | 57 | mirror top device (xma, xmb) | 5.85 | 0.299 |
-| ss_cold | 34 | top device of the VCP sink stack (xps1) | 6.37 | 0.299 |
-| ss_cold_lowbias | 53 | tails (xta1, xtb1) | 4.02 | 0.248 |
-| ff_hot | 56 | mirror top device | 5.14 | 0.305 |
-| ff_hot_highbias | 54 | mirror top device | 8.78 | 0.377 |
+| Corner | vcm (V) | Worst device margin (mV) | Device | FOLD above edge (mV) | VCP above edge (mV) | Output quiescent (uA) | Replica P / N (uA) | Floating P / N (uA) | V(dp) - V(GP) (mV) | V(dn) - V(GN) (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.30 | 66 | tail xtb1 | 23 | 711 | 6.35 | 1.25 / 0.78 | 1.02 / 1.01 | 8 | 8 |
+| tt | 0.75 | 66 | tail xta1 | 23 | 711 | 6.35 | 1.24 / 0.78 | 1.02 / 1.01 | 7 | 8 |
+| sf_cold | 0.30 | 60 | tail xtb1 | 15 | 66 | 6.14 | 0.98 / 1.31 | 0.88 / 1.40 | 4 | 0 |
+| sf_cold | 0.75 | 53 | tail cascode xca1 | 14 | 66 | 6.13 | 0.97 / 1.32 | 0.88 / 1.41 | 3 | 0 |
+| ss_cold_lowbias | 0.30 | 60 | tail xtb1 | 15 | 243 | 4.22 | 0.68 / 0.82 | 0.55 / 0.95 | 7 | 3 |
+| ss_cold_lowbias | 0.75 | 60 | tail xta1 | 15 | 243 | 4.22 | 0.67 / 0.83 | 0.55 / 0.95 | 7 | 2 |
+| fs_hot | 0.30 | 48 | mirror cascode xcb | 41 | 922 | 10.22 | 2.22 / 0.89 | 1.89 / 1.22 | 7 | 11 |
+| fs_hot | 0.75 | 48 | mirror cascode xcb | 41 | 922 | 10.21 | 2.22 / 0.90 | 1.89 / 1.22 | 7 | 11 |
+| ff_hot_highbias | 0.30 | 72 | mirror xmb | 29 | 1163 | 10.14 | 2.33 / 0.64 | 1.89 / 1.08 | 9 | 20 |
+| ff_hot_highbias | 0.75 | 72 | mirror xmb | 29 | 1163 | 10.14 | 2.33 / 0.64 | 1.89 / 1.08 | 9 | 20 |
 
-The output quiescent current at tt is 5.85 uA, within 20 % of the planned 5 uA. It follows the bias current
-at the other corners. The margin of a device inside a series stack is only an indicator, because the stack
-saturates as one long device. The replica floating pair in `ina_fc` is left out of the worst margin. It sits
-in triode (about 30 mV across it), because the mirror diode voltage is above V(GP). It only levels the
-diode branch, and the offset run shows no systematic offset from it.
+Both devices of the replica floating pair conduct and are saturated at every corner, and its drains sit
+within 20 mV of GP and GN. The replica PMOS carries 15 to 25 % more than the class-AB PMOS, because the
+mirror diode sits a few mV above V(GP). The output quiescent current at tt is 6.35 uA.
 
-## Noise budget
+## Model check
 
-Per-device contributions from the noise bench logs of the `signoff run` above, summed in quadrature by
-group (uVrms, 0.5 to 500 Hz, input-referred).
+`make modcheck` reran the op deck at the five locked corners without `ng_nomodcheck`. Every corner passed.
+With the former 0.42/20 um start-up pull-ups the same run stopped at ss_cold_lowbias with
+`Fatal: Pclm = -0.00102272 is not positive` for `xbias.xpullup4`. The crossing corners were not model-checked.
 
-| Source | Plan | tt, vcm 0.75 V | ff_hot, vcm 0.30 V |
-|---|---|---|---|
-| pairs A and B | 1.2 | 1.13 | 1.19 |
-| two Rdeg | 0.6 | 0.73 | 0.85 |
-| four tails and their cascodes | 0.7 | 0.50 | 0.54 |
-| two fold sinks | 2.2 | 1.83 | 1.96 |
-| NMOS cascodes | | 0.32 | 0.47 |
-| PMOS mirror and cascodes | 0.8 | 0.87 | 0.94 |
-| divider | 0.6 | 0.61 | 0.71 |
-| output stage, bias, load | | 0.02 | 0.03 |
-| total | 2.9 | 2.58 | 2.81 |
+## Crossings
 
-The fold sinks are still the largest line, as the review expected. The resistors make thermal noise in
-`.noise` (the Rdeg and divider lines), which was checked in these runs.
+`make crossings` ran op (schematic), ac, loop and startup (1 us ramp) once at each crossing corner of
+`crossings/ina_crossings.toml`, with the extracted core in every bench but op. The worst margin includes the
+stacks' distance from their edge.
+
+| Corner | vcm (V) | Worst margin (mV) | Output quiescent (uA) | Gain | Bandwidth (kHz) | Phase margin (deg) | Crossover (kHz) | Step gain | Bias ratio | Leg ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0.30 | 26.3 | 6.71 | 10.028 | 77.7 | 78.5 | 60.5 | 10.015 | 1.000 | 3.9e-10 |
+| ss_cold | 0.75 | 26.2 | 6.71 | 9.994 | 77.7 | 78.5 | 60.5 | 10.015 | 1.000 | 3.9e-10 |
+| ff_hot | 0.30 | 22.0 | 5.80 | 10.011 | 40.3 | 79.6 | 32.4 | 10.007 | 1.000 | 1.5e-6 |
+| ff_hot | 0.75 | 22.0 | 5.80 | 9.996 | 40.3 | 79.6 | 32.4 | 10.007 | 1.000 | 1.5e-6 |
+| sf_hot | 0.30 | 29.3 | 8.66 | 10.015 | 84.1 | 76.9 | 62.7 | 10.008 | 1.000 | 1.1e-6 |
+| sf_hot | 0.75 | 29.2 | 8.66 | 9.997 | 84.1 | 76.9 | 62.7 | 10.008 | 1.000 | 1.1e-6 |
+| fs_cold | 0.30 | 15.1 | 4.66 | 10.028 | 38.0 | 80.9 | 31.5 | 10.015 | 1.000 | 1.4e-8 |
+| fs_cold | 0.75 | 15.1 | 4.66 | 9.995 | 38.0 | 80.9 | 31.5 | 10.015 | 1.000 | 1.4e-8 |
+| ss_hot | 0.30 | 41.0 | 9.37 | 10.014 | 85.7 | 77.0 | 64.1 | 10.008 | 1.000 | 3.2e-7 |
+| ss_hot | 0.75 | 40.9 | 9.36 | 9.997 | 85.7 | 77.0 | 64.1 | 10.008 | 1.000 | 3.2e-7 |
+| ff_cold | 0.30 | 3.5 | 4.24 | 10.029 | 37.1 | 80.8 | 30.7 | 10.015 | 1.000 | 2.9e-8 |
+| ff_cold | 0.75 | 3.5 | 4.24 | 9.995 | 37.1 | 80.8 | 30.7 | 10.015 | 1.000 | 2.9e-8 |
+| sf_cold_highrc | 0.30 | 3.6 | 3.83 | 10.031 | 38.0 | 81.0 | 31.5 | 10.017 | 1.000 | 3.0e-8 |
+| sf_cold_highrc | 0.75 | 3.5 | 3.82 | 9.993 | 38.0 | 81.0 | 31.5 | 10.017 | 1.000 | 3.0e-8 |
+| fs_hot_highrc | 0.30 | 33.1 | 6.43 | 10.000 | 41.2 | 79.6 | 33.1 | 10.004 | 1.000 | 4.3e-7 |
+| fs_hot_highrc | 0.75 | 33.0 | 6.42 | 9.994 | 41.3 | 79.6 | 33.1 | 10.004 | 1.000 | 4.3e-7 |
+| tt_1v62 | 0.30 | 22.7 | 6.06 | 10.021 | 54.5 | 79.1 | 43.2 | 10.011 | 1.000 | 7.0e-8 |
+| tt_1v62 | 0.75 | 22.7 | 6.05 | 9.996 | 54.5 | 79.2 | 43.2 | 10.011 | 1.000 | 7.0e-8 |
+| tt_1v98 | 0.30 | 22.8 | 6.64 | 10.020 | 54.5 | 79.2 | 43.3 | 10.011 | 1.000 | 8.5e-8 |
+| tt_1v98 | 0.75 | 22.8 | 6.64 | 9.996 | 54.5 | 79.2 | 43.3 | 10.011 | 1.000 | 8.5e-8 |
+
+No value lies outside its locked limit, and no block stops working. The smallest margin is the fold sinks'
+at the cold corners with high resistors (3.5 mV above their 99 % edge at ff_cold and sf_cold_highrc). The
+first run of this target, before the pairs were lengthened and the fold step retuned, read -4.2 mV there.
+
+## Mismatch
+
+MISMATCH
 
 ## Loop
 
-The loop bench (Tian's method between DRIVE and OUT) against the ac bench, from the same `signoff run`:
+The loop bench (Tian's method between DRIVE and OUT) against the ac bench, from the `signoff run` above.
 
 | Corner | Crossover (kHz) | Phase margin (deg) | Loop gain at 200 Hz (dB) | Closed-loop bandwidth (kHz) |
 |---|---|---|---|---|
-| tt | 44.0 | 81.1 | 46.9 | 52.8 |
-| ss_cold | 61.1 | 80.6 | 49.7 | 74.2 |
-| ss_cold_lowbias | 32.8 | 82.6 | 44.3 | 38.0 |
-| ff_hot | 33.0 | 81.5 | 44.4 | 39.3 |
-| ff_hot_highbias | 61.4 | 79.1 | 49.8 | 77.4 |
+| tt | 43.3 | 79.2 | 46.7 | 54.5 |
+| sf_cold | 58.9 | 78.3 | 49.4 | 75.9 |
+| ss_cold_lowbias | 32.5 | 81.2 | 44.2 | 38.9 |
+| fs_hot | 61.2 | 76.4 | 49.7 | 83.2 |
+| ff_hot_highbias | 60.1 | 76.3 | 49.6 | 81.7 |
 
-At tt the pair gm is 46 uS (op table), so Gm = gm / (1 + gm Rdeg / 2) is 31.5 uS and beta Gm / (2 pi Cc) is
-50 kHz for Cc = 10 pF. The measured 44 kHz is within 12 % of it. The closed-loop bandwidth is 1.2 times the
-crossover at every corner, as expected for 80 deg of phase margin, so the probe measures the beta = 0.1 loop.
-The loop gain at 200 Hz stays above 44 dB at the slow-bias corners.
+The closed-loop bandwidth is 1.2 to 1.4 times the crossover, as expected for 76 to 81 deg of phase margin,
+so the probe measures the beta = 0.1 loop.
+
+## Noise
+
+The noise row reads 2.33 to 2.59 uVrms over the corners and both common modes (extracted core), under the
+stretch limit of 3 uVrms. The per-device contributions are printed in each noise log of the run. They were
+not regrouped by block for the extracted core, whose devices are numbered by the extraction.
 
 ## THD deck with a linear amplifier
 
