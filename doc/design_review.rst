@@ -30,8 +30,7 @@ design, and the bench, row or recorded run that covers it. The recorded runs are
      - Fold sinks at 7 uA referred through Gm near 20 uS give about 9 uVrms
      - serious
      - Rdeg 2 x 10 kOhm (Gm near 31 uS); sinks are five-device stacks of 100/20 um, 10,000 um2 each
-     - Row ``noise`` at every corner and both CM ends; per-device table in each noise log; budget
-       comparison at tt and ff_hot in ``doc/results.md``
+     - Row ``noise`` at every corner and both CM ends; per-device table in each noise log
    * - R4
      - A one-sided limit on a dB error passes a negative error of any size
      - minor
@@ -63,7 +62,7 @@ design, and the bench, row or recorded run that covers it. The recorded runs are
      - Tail headroom at ss_cold with 0.7625 V on a gate
      - serious
      - Tails of W/L 40 (Vdsat near 0.1 V), small Rdeg, balanced inputs
-     - ``make op-table`` at ss_cold with vcm = 0.75 V, row ``thd`` at ss_cold, row ``offset``
+     - ``make op-table`` at sf_cold (the locked corner with the largest |Vgs|) with vcm = 0.75 V, row ``thd`` at sf_cold, row ``offset``
    * - L4
      - A bias stuck at part current, or a leg left on, still gives a gain of 10
      - serious

@@ -93,7 +93,24 @@ first run of this target, before the pairs were lengthened and the fold step ret
 
 ## Mismatch
 
-MISMATCH
+`make mismatch` ran 30 fixed-seed samples of the cmrr bench at fs_hot and ff_hot_highbias, and of the ac bench
+at the corner and common mode where the nominal gain lies furthest from 10, all with the extracted core.
+
+| Row | Corner | vcm (V) | Samples | Min | Max | Mean | Sigma | Limit | Misses |
+|---|---|---|---|---|---|---|---|---|---|
+| CMRR (dB) | fs_hot | 0.30 | 30 | 76.6 | 141.2 | 91.4 | 13.8 | at least 70 | 0 |
+| CMRR (dB) | fs_hot | 0.75 | 30 | 111.0 | 141.8 | 121.7 | 7.3 | at least 70 | 0 |
+| CMRR (dB) | ff_hot_highbias | 0.30 | 30 | 87.7 | 131.0 | 101.6 | 11.0 | at least 70 | 0 |
+| CMRR (dB) | ff_hot_highbias | 0.75 | 30 | 113.0 | 139.9 | 122.2 | 7.2 | at least 70 | 0 |
+| Gain (V/V) | ss_cold_lowbias | 0.30 | 30 | 9.9884 | 10.0734 | 10.0256 | 0.0248 | 9.9 to 10.1 | 0 |
+
+The nominal gain was furthest from 10 at ss_cold_lowbias with vcm 0.30 V (10.0302). Pair A then runs at a
+lower Vsd than pair B, and its gm / Id is about 0.5 % higher, which degeneration reduces to +0.3 % of gain.
+The gain sigma of 0.25 % comes mostly from the tails' current mismatch and the divider (0.12 %).
+
+True-scale CMRR at vcm 0.30 V is lowest at fs_hot, where pair A has the least Vsd. The first circuit read 37.97
+to 46.48 dB there in 30 samples (55.21 to 60.63 dB at ff_hot_highbias), with the corrected bench, before the
+fold and replica repairs.
 
 ## Loop
 
