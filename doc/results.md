@@ -27,6 +27,12 @@ The CMRR figures are true scale (each output divided by its own input amplitude)
 +0.12 mV and a sigma of 0.39 mV over the 30 samples. `signoff run signoff/ina_core.toml` holds the drawn core
 to DRC, LVS and `function_core` at the five corners, which read 9.9886 to 10.030 V/V.
 
+The same rows were run once on the schematic core, with a copy of `signoff/ina.toml` that has no `layout`
+for `ina_core` (`signoff run --out build/signoff/ina_schematic build/ina_schematic.toml`, not a CI run).
+Every locked row but `model_agreement` was met there too: gain 9.9887 to 10.030 V/V, bandwidth at least
+38.7 kHz, noise at most 2.59 uVrms, THD at most -82.9 dB, CMRR at least 104.1 dB, offset within -1.06 to
++0.97 mV, phase margin at least 77.0 deg and supply current 28.5 uA.
+
 ## Operating point
 
 `make op-table` (schematic) prints Vds, Vdsat, their difference, the current and gm of every device that must
