@@ -42,7 +42,7 @@ xstack_right5 stack_right_1 rref_bot VSS VSS sky130_fd_pr__nfet_01v8 w=53 l=20 n
 xtail_vbn vbn_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
 xcasc_vbn VBN VBPC vbn_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode unit
 xcasc_vbn_n VBN VBNC vbn_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit, holds the replica at the FOLD voltage
-xstack_vbn1 vbn_stack VBN stack_vbn_4 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ W=100 sinks scaled down to 1 uA
+xstack_vbn1 vbn_stack VBN stack_vbn_4 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ W=200 sinks scaled down to 1 uA
 xstack_vbn2 stack_vbn_4 VBN stack_vbn_3 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit
 xstack_vbn3 stack_vbn_3 VBN stack_vbn_2 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit
 xstack_vbn4 stack_vbn_2 VBN stack_vbn_1 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit

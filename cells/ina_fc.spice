@@ -6,7 +6,7 @@
 * FOLD SINKS
 * Each sink is five L = 20 um devices in series, because the kit has no longer bin. The long channel keeps
 * the sink in strong inversion, so its flicker and thermal noise reach the input scaled down by gm_sink / Gm.
-xsa1 FOLDA VBN sa1 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64  $ 7 uA, 10,000 um2 a stack
+xsa1 FOLDA VBN sa1 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64  $ 7 uA, 20,000 um2 a stack
 xsa2 sa1 VBN sa2 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
 xsa3 sa2 VBN sa3 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
 xsa4 sa3 VBN sa4 VSS sky130_fd_pr__nfet_01v8 w=200 l=20 nf=8 ad=29 as=58 pd=202.32 ps=404.64
@@ -27,7 +27,7 @@ xrn dp VCN dn VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 
 
 * PMOS CASCODE MIRROR
 * The diode is on the FOLDB branch, so a rise on INP pulls GP and GN down.
-xmb mb dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=10 nf=4 ad=29 as=58 pd=201.16 ps=402.32  $ tail density, so VBPC fits both
+xmb mb dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=10 nf=4 ad=29 as=58 pd=201.16 ps=402.32  $ denser than the tails, so its |Vgs| leaves the cascode room at fs_hot
 xcb dp VBPC mb VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=4 ad=17.4 as=34.8 pd=121.16 ps=242.32
 xma ma dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=10 nf=4 ad=29 as=58 pd=201.16 ps=402.32
 xca GP VBPC ma VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=4 ad=17.4 as=34.8 pd=121.16 ps=242.32

@@ -1,15 +1,16 @@
 .subckt ina_out VDD VSS GP GN OUT VBP VBN VCP VCN
 
 * OUTPUT DEVICES
-xop OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ 5 uA with |Vgs| >= 0.35 V at ff, room for the mirror and its cascode
-xon OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 5 uA with V(GN) >= 0.55 V at ff
+xop OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ about 6 uA at tt, sized so both translinear loops agree on the floating pair split
+xon OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ V(GN) >= 0.55 V at ff
 
 * FLOATING PAIR
 xfp GN VCP GP VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 ad=139.2 as=139.2 pd=960.58 ps=960.58  $ 1 uA, weak inversion keeps VDD - VCP small
 xfn GP VCN GN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 1 uA
 
 * PMOS TRANSLINEAR STACK
-* xp1 is xop scaled down by 5 and xp2 equals xfp, so xop idles at 5 times the stack current.
+* xp1 is a half-width copy of the mirror device in ina_fc at the same current density, and xp2 equals xfp.
+* The loop then holds V(GP) at the mirror diode voltage, so the replica pair in ina_fc sees what xfp sees.
 xp1 p1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 xp2 VCP VCP p1 VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 ad=139.2 as=139.2 pd=960.58 ps=960.58
 xps1 VCP VBN ps1 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 1 uA, same stack as the fold sinks
