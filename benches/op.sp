@@ -19,6 +19,7 @@ rl out 0 1meg
 vcopy_top copy_top 0 0.6
 xcopy_top copy_top copy_gate 0 copy_stack
 ecopy_gate copy_gate 0 xdut.xamp.vbn 0 1
+* The copies below are written by benches/op_copies.py.
 ecopy0 copy_drive0 0 xdut.xamp.xcore.folda 0 1
 vcopy0 copy_drive0 copy_drain0 0.1
 xcopy0 copy_drain0 copy_gate 0 copy_stack

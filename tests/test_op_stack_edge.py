@@ -2,10 +2,13 @@ import math
 import pathlib
 import re
 import subprocess
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import op_copies  # noqa: E402
 BENCH = ROOT / "benches" / "op.sp"
 CASES = ROOT / "tests" / "cases"
 EDGE = 0.02 * math.log(100.0)
@@ -74,3 +77,11 @@ def test_edge_outside_the_window_gives_no_figure(tmp_path):
     figures, log = run_edge(tmp_path, 0.4, 0.4, 0.5)
     assert "sink_edge" not in figures, log
     assert "fold_margin_mv" not in figures, log
+
+
+def test_copies_match_their_generator():
+    lines = BENCH.read_text().splitlines()
+    start = lines.index("* The copies below are written by benches/op_copies.py.") + 1
+    written = op_copies.copies()
+    assert lines[start:start + len(written)] == written
+    assert lines[start + len(written)] == ""
