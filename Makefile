@@ -3,11 +3,11 @@ CORNERS := tt sf_cold ss_cold_lowbias fs_hot ff_hot_highbias
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout picture test signoff check op-table pending crossings mismatch modcheck clean
+.PHONY: all build layout model picture test signoff check op-table pending crossings mismatch modcheck clean
 
 all: check
 
-build: layout
+build: layout model
 
 layout:
 	mkdir -p build/layout
@@ -15,6 +15,10 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ina_core.tcl > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	test -s build/layout/ina_core.gds
+
+model:
+	mkdir -p build/model
+	openvaf model/ina_dda.va -o build/model/ina_dda.osdi
 
 # KLayout's Python, not the project's, renders the picture.
 picture: layout
