@@ -24,5 +24,11 @@ meas ac bw when magnitude=corner_level fall=1
 let bw_khz = bw / 1000
 echo "gain = $&gain"
 echo "bw_khz = $&bw_khz"
+
+* CURVE
+let phase_deg = cph(diff) * 180 / pi
+set wr_singlescale
+set wr_vecnames
+wrdata gain_curve.txt magnitude phase_deg
 .endc
 .end

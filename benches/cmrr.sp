@@ -21,5 +21,17 @@ ac lin 1 50 50
 let common_gain = mag(v(out) - v(ref)) / mag((v(inp) + v(inn)) / 2)
 let cmrr_db = 20 * log10(ac1.differential_gain / common_gain)
 echo "cmrr_db = $&cmrr_db"
+
+* CURVE
+alter @vinn[acphase] = 180
+ac dec 10 1 100k
+let differential_gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
+alter @vinn[acphase] = 0
+ac dec 10 1 100k
+let common_gain = mag(v(out) - v(ref)) / mag((v(inp) + v(inn)) / 2)
+let cmrr_curve_db = 20 * log10(ac3.differential_gain / common_gain)
+set wr_singlescale
+set wr_vecnames
+wrdata cmrr_curve.txt cmrr_curve_db
 .endc
 .end

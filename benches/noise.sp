@@ -19,5 +19,15 @@ setplot noise2
 let vn_uvrms = inoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
 print all
+
+* CURVES
+* The wide sweep runs after the figure is printed, so it cannot move vn_uvrms.
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_curve.txt inoise_spectrum
+noise v(out,ref) vinp dec 10 0.5 100k
+setplot noise3
+wrdata noise_wide_curve.txt inoise_spectrum
 .endc
 .end
