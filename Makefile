@@ -3,7 +3,7 @@ CORNERS := tt sf_cold ss_cold_lowbias fs_hot ff_hot_highbias
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout picture test signoff check op-table pending crossings mismatch modcheck clean
+.PHONY: all build layout picture test signoff check op-table pending crossings mismatch modcheck datasheet clean
 
 all: check
 
@@ -85,6 +85,10 @@ modcheck: build
 	@$(call RECORD,$(SIM) signoff/ina.toml op --corner $(LOCKED_CORNERS) --schematic --at vcm=$(MODCHECK_VCM) --out build/modcheck/sim,build/modcheck/sim.log)
 	@$(PYTHON) scripts/modcheck.py --corners $(LOCKED_CORNERS) --vcm $(MODCHECK_VCM) --init build/modcheck/sim/spice/.spiceinit \
 		build/modcheck/sim/spec/op build/modcheck/check
+
+# Reads the last whole run and the model records, and starts no simulation.
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

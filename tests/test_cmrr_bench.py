@@ -2,10 +2,14 @@ import math
 import pathlib
 import re
 import subprocess
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet  # noqa: E402
+
 BENCH = ROOT / "benches" / "cmrr.sp"
 CASES = ROOT / "tests" / "cases"
 INCLUDE = ".include cells/ina.spice"
@@ -36,6 +40,13 @@ def run_bench(folder, leak):
 def test_known_leak(tmp_path, leak):
     expected = 20 * math.log10(10 / abs(leak))
     assert run_bench(tmp_path, leak) == pytest.approx(expected, abs=0.1)
+
+
+def test_curve_is_flat_for_a_flat_leak(tmp_path):
+    cmrr = run_bench(tmp_path, 0.01)
+    frequency, curve = datasheet.read_curve(tmp_path / "cmrr_curve.txt", ["cmrr_curve_db"])
+    assert frequency[0] == pytest.approx(1) and frequency[-1] == pytest.approx(1e5)
+    assert curve == pytest.approx([cmrr] * len(curve), abs=0.01)
 
 
 def test_garbled_figure_fails():

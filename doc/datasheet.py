@@ -1,0 +1,683 @@
+import argparse
+import csv
+import math
+import pathlib
+import re
+import statistics
+import sys
+import textwrap
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from signoff_values import read_values, single  # noqa: E402
+
+WHOLE_RUN = "signoff run signoff/ina.toml"
+LIMITS = ROOT / "signoff" / "ina.limits.toml"
+RUN = ROOT / "build" / "signoff" / "ina"
+RECORDS = ROOT / "doc" / "records"
+OUT = ROOT / "doc"
+TOP = ROOT / "cells" / "ina.spice"
+AC_BENCH = ROOT / "benches" / "ac.sp"
+README = ROOT / "README.md"
+LAYOUT_PICTURE = "ina_core_layout.png"
+TYPICAL = "tt"
+PLOT_VCM = "0.75"                # common mode of the corner overlays, the THD row's own
+
+THD_HEADER = ["corner", "level_mvpp", "thd_db", "source"]
+YIELD_HEADER = ["corner", "vcm", "samples", "passed", "seed"]
+FIT_HEADER = ["corner", "parameter", "value", "unit"]
+THD_SOURCES = ("model", "extracted")
+
+PIN_TEXT = {
+    "VDD": ("supply", "Positive supply"),
+    "VSS": ("supply", "Ground and substrate"),
+    "INP": ("input", "Non-inverting input, at the gate of pair A"),
+    "INN": ("input", "Inverting input, at the gate of pair A"),
+    "REF": ("input", "Output reference. OUT - REF = 10 (INP - INN). It also feeds pair B and the foot of the divider"),
+    "OUT": ("output", "Class-AB output, which also drives the feedback divider"),
+}
+
+BLOCKS = [
+    ("ina_bias", "Constant-gm beta multiplier on res_high_po with cascoded mirrors and a start-up leg"),
+    ("ina_gm", "Pair A (INP, INN) and pair B (FB, REF), pfet_01v8_lvt with split cascoded tails and Rdeg"),
+    ("ina_fc", "Folded cascode with NMOS sink stacks, a low-voltage PMOS cascode mirror and a class-AB replica"),
+    ("ina_core", "`ina_gm` and `ina_fc`, drawn as one matched core"),
+    ("ina_out", "Monticelli class-AB output stage with 2 x 5 pF Miller compensation"),
+    ("ina_div", "Nine-to-one divider of ten matched 50 kOhm res_high_po units"),
+    ("ina", "Top cell"),
+]
+
+CORNER_COLOURS = {"tt": "black", "sf_cold": "tab:blue", "ss_cold_lowbias": "tab:purple",
+                  "fs_hot": "tab:red", "ff_hot_highbias": "tab:orange"}
+
+
+# READING
+
+def fail(message):
+    raise SystemExit(f"datasheet: {message}")
+
+
+def read_limits(path):
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"{path}: {error}")
+    if not limits.get("corner") or not limits.get("spec"):
+        fail(f"{path}: no corners or no rows")
+    return limits
+
+
+def read_table(path, header):
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    if not lines or lines[0] != header:
+        fail(f"{path}: expected the header {','.join(header)}")
+    if len(lines) < 2:
+        fail(f"{path}: no records")
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            fail(f"{path}:{number}: expected {len(header)} fields, found {len(fields)}")
+    return [(number, dict(zip(header, fields))) for number, fields in enumerate(lines[1:], start=2)]
+
+
+def number_of(path, line, text, kind=float):
+    try:
+        value = kind(text)
+    except ValueError:
+        fail(f"{path}:{line}: '{text}' is not a number")
+    if not math.isfinite(value):
+        fail(f"{path}:{line}: '{text}' is not finite")
+    return value
+
+
+def known_corner(path, line, corner, corners):
+    if corner not in corners:
+        fail(f"{path}:{line}: '{corner}' is not a locked corner")
+    return corner
+
+
+def read_thd_levels(path, corners):
+    points = []
+    for line, record in read_table(path, THD_HEADER):
+        if record["source"] not in THD_SOURCES:
+            fail(f"{path}:{line}: source '{record['source']}' is neither model nor extracted")
+        points.append((known_corner(path, line, record["corner"], corners),
+                       number_of(path, line, record["level_mvpp"]),
+                       number_of(path, line, record["thd_db"]), record["source"]))
+    for corner in corners:
+        if sum(1 for point in points if point[0] == corner and point[3] == "model") < 2:
+            fail(f"{path}: fewer than two model levels at {corner}")
+    return points
+
+
+def read_yield(path, corners):
+    records = []
+    for line, record in read_table(path, YIELD_HEADER):
+        samples = number_of(path, line, record["samples"], int)
+        passed = number_of(path, line, record["passed"], int)
+        if samples < 1 or not 0 <= passed <= samples:
+            fail(f"{path}:{line}: {passed} passed of {samples} samples")
+        records.append((known_corner(path, line, record["corner"], corners),
+                        number_of(path, line, record["vcm"]), samples, passed, record["seed"]))
+    missing = [corner for corner in corners if corner not in {record[0] for record in records}]
+    if missing:
+        fail(f"{path}: no yield at {', '.join(missing)}")
+    return records
+
+
+def read_fit(path, corners):
+    fit = {}
+    for line, record in read_table(path, FIT_HEADER):
+        corner = known_corner(path, line, record["corner"], corners)
+        parameters = fit.setdefault(corner, {})
+        if record["parameter"] in parameters:
+            fail(f"{path}:{line}: {record['parameter']} given twice at {corner}")
+        parameters[record["parameter"]] = (number_of(path, line, record["value"]), record["unit"])
+    for corner in corners:
+        if corner not in fit:
+            fail(f"{path}: no parameters at {corner}")
+        if list(fit[corner]) != list(fit[corners[0]]):
+            fail(f"{path}: {corner} does not list the parameters of {corners[0]}")
+    return fit
+
+
+def read_curve(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    if not lines or lines[0].split() != ["frequency", *names]:
+        fail(f"{path}: expected the columns frequency {' '.join(names)}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        fail(f"{path}: a value is not a number")
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names) + 1:
+        fail(f"{path}: expected at least two rows of {len(names) + 1} values")
+    if not np.all(np.isfinite(data)):
+        fail(f"{path}: a value is not finite")
+    return data.T
+
+
+def read_pins(path):
+    match = re.search(r"^\.subckt\s+ina\s+(.+)$", pathlib.Path(path).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        fail(f"{path}: no subckt ina")
+    pins = match.group(1).split()
+    if sorted(pins) != sorted(PIN_TEXT):
+        fail(f"{path}: the pins of ina are {' '.join(pins)}, the datasheet describes {' '.join(PIN_TEXT)}")
+    return [(pin, *PIN_TEXT[pin]) for pin in pins]
+
+
+def bench_value(path, element):
+    match = re.search(rf"^{element}\s+\S+\s+\S+\s+(\S+)", pathlib.Path(path).read_text(), re.MULTILINE)
+    if not match:
+        fail(f"{path}: no element {element}")
+    return match.group(1)
+
+
+def read_diagram(path):
+    match = re.search(r"^```\n(.*?)^```", pathlib.Path(path).read_text(), re.MULTILINE | re.DOTALL)
+    if not match:
+        fail(f"{path}: no block diagram")
+    return match.group(1).rstrip("\n")
+
+
+def core_source(run):
+    """How the whole run simulated ina_core, from the netlists that signoff wrote."""
+    netlists = pathlib.Path(run) / "netlists"
+    if (netlists / "ina_core.schematic.spice").exists():
+        return "schematic"
+    if (netlists / "ina_core.spice").exists():
+        return "extracted core"
+    fail(f"{netlists}: no netlist of ina_core, so the source of the figures is unknown")
+
+
+# CHARACTERISTICS
+
+class Characteristic:
+    def __init__(self, row, figures):
+        self.places = [place for place, _ in figures]
+        numbers = [value for _, value in figures]
+        typical = [value for place, value in figures if place[0] == TYPICAL]
+        if not typical:
+            fail(f"{row} has no figure at {TYPICAL}")
+        self.typical = statistics.fmean(typical)
+        single_figure = len(figures) == 1
+        self.least = None if single_figure else min(numbers)
+        self.greatest = None if single_figure else max(numbers)
+
+
+def characteristic(values, row):
+    """Least, typical and greatest figure of a row. Typical is the mean over tt's settings and samples."""
+    places = sorted((key[1:] for key in values if key[0] == row), key=str)
+    if not places:
+        fail(f"missing row: {row} has no figure")
+    return Characteristic(row, [(place, single(values, row, *place)) for place in places])
+
+
+def folded_rows(specs):
+    """Rows for the table. A stretch row, or one narrowed to fewer corners, joins the full row of its figure."""
+    full = {spec["figure"]: spec for spec in specs if not spec.get("stretch") and "corners" not in spec}
+    rows, stretch = [], {}
+    for spec in specs:
+        owner = full.get(spec["figure"])
+        if owner is not None and owner is not spec:
+            if spec.get("stretch"):
+                stretch[owner["name"]] = spec
+            continue
+        rows.append(spec)
+    return rows, stretch
+
+
+def is_model_row(spec):
+    return spec["figure"].startswith("model.")
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def seconds(text):
+    scales = {"n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(text[:-1]) * scales[text[-1]] if text[-1] in scales else float(text)
+
+
+def setting_text(name, texts):
+    if name == "vcm":
+        return "vcm " + " and ".join(f"{float(text):.2f}" for text in sorted(texts, key=float)) + " V"
+    if name == "ramp":
+        units = {"n": " ns", "u": " us", "m": " ms"}
+        return "VDD ramp " + " and ".join(text[:-1] + units.get(text[-1], text[-1])
+                                          for text in sorted(texts, key=seconds))
+    return f"{name} " + " and ".join(sorted(texts))
+
+
+def where_text(places, corners):
+    found = [corner for corner in corners if corner in {place[0] for place in places}]
+    samples = {place[2] for place in places if place[2] is not None}
+    if samples:
+        parts = [f"{len(samples)} mismatch samples at {', '.join(found)}"]
+    elif found == corners:
+        parts = [f"{len(found)} corners"]
+    else:
+        parts = [", ".join(found)]
+    settings = {}
+    for place in places:
+        if place[1]:
+            name, text = place[1].split("=", 1)
+            settings.setdefault(name, set()).add(text)
+    for name, texts in sorted(settings.items()):
+        parts.append(setting_text(name, texts))
+    return ", ".join(parts)
+
+
+def require_rows(values, specs, with_model):
+    for spec in specs:
+        if with_model or not is_model_row(spec):
+            characteristic(values, spec["name"])
+
+
+def spec_lines(values, specs, corners, source, with_model):
+    rows, stretch = folded_rows(specs)
+    lines = []
+    for spec in rows:
+        if is_model_row(spec) and not with_model:
+            continue
+        found = characteristic(values, spec["name"])
+        limit = limit_text(spec)
+        if spec["name"] in stretch:
+            limit += f" (stretch {limit_text(stretch[spec['name']])})"
+        origin = "model minus extracted core" if is_model_row(spec) else source
+        lines.append({"parameter": spec.get("about", spec["name"]), "conditions": where_text(found.places, corners),
+                      "least": found.least, "typical": found.typical, "greatest": found.greatest,
+                      "unit": spec.get("unit", ""), "limit": limit, "source": f"{origin}, `{WHOLE_RUN}`"})
+    return lines
+
+
+def record_lines(thd_levels, yields, corners):
+    model = [point for point in thd_levels if point[3] == "model"]
+    top = max(point[1] for point in model)
+    at_top = {point[0]: point[2] for point in model if point[1] == top}
+    missing = [corner for corner in corners if corner not in at_top]
+    if missing:
+        fail(f"THD record: no model figure at {top:g} mVpp at {', '.join(missing)}")
+    thd = [at_top[corner] for corner in corners]
+
+    shares = [100.0 * passed / samples for _, _, samples, passed, _ in yields]
+    typical = [100.0 * passed / samples for corner, _, samples, passed, _ in yields if corner == TYPICAL]
+    counts = sorted({record[2] for record in yields})
+    common_modes = sorted({record[1] for record in yields})
+    seeds = sorted({record[4] for record in yields})
+    return [
+        {"parameter": f"THD for {top:g} mVpp differential at 200 Hz and 0.75 V common mode",
+         "conditions": f"{len(corners)} corners", "least": min(thd), "typical": at_top[TYPICAL],
+         "greatest": max(thd), "unit": "dB", "limit": "none",
+         "source": "model, `doc/records/thd_level.csv`"},
+        {"parameter": "Yield of the mismatch sweep",
+         "conditions": (f"{len(corners)} corners, vcm " + " and ".join(f"{vcm:.2f}" for vcm in common_modes)
+                        + f" V, {' or '.join(map(str, counts))} samples, seed {', '.join(seeds)}"),
+         "least": min(shares), "typical": statistics.fmean(typical), "greatest": max(shares),
+         "unit": "%", "limit": "none", "source": "model, `doc/records/yield.csv`"},
+    ]
+
+
+# CURVES
+
+def run_folder(spec_dir, bench, corner, setting, sample=None):
+    name = "_".join([corner, setting.replace("=", "_")] + ([f"sample_{sample}"] if sample else []))
+    return pathlib.Path(spec_dir) / bench / name
+
+
+def check_curve(path, frequencies, curve, at, figure, tolerance):
+    """A curve must pass through its run's own figure, so no curve is plotted from another run."""
+    value = float(np.interp(math.log10(at), np.log10(frequencies), curve))
+    if abs(value - figure) > tolerance:
+        fail(f"{path}: reads {value:.6g} at {at:g} Hz, its run printed {figure:.6g}")
+
+
+def read_curves(spec_dir, values, corners):
+    setting = f"vcm={PLOT_VCM}"
+    curves = {"gain": {}, "noise": {}, "noise_band": None, "cmrr": {}}
+    for corner in corners:
+        folder = run_folder(spec_dir, "ac", corner, setting)
+        frequency, magnitude, phase = read_curve(folder / "gain_curve.txt", ["magnitude", "phase_deg"])
+        gain = single(values, "gain", corner, setting)
+        check_curve(folder / "gain_curve.txt", frequency, magnitude, 100.0, gain, 1e-3 * abs(gain))
+        curves["gain"][corner] = (frequency, magnitude, phase)
+
+        folder = run_folder(spec_dir, "noise", corner, setting)
+        band, density = read_curve(folder / "noise_curve.txt", ["inoise_spectrum"])
+        total = 1e6 * math.sqrt(np.trapezoid(density ** 2, band))
+        figure = single(values, "noise", corner, setting)
+        if abs(total - figure) > 0.05 * figure:
+            fail(f"{folder}: the density integrates to {total:.4g} uVrms, its run printed {figure:.4g}")
+        curves["noise"][corner] = read_curve(folder / "noise_wide_curve.txt", ["inoise_spectrum"])
+        curves["noise_band"] = (band[0], band[-1])
+
+    for row, corner, place_setting, sample in sorted(values, key=str):
+        if row != "cmrr":
+            continue
+        folder = run_folder(spec_dir, "cmrr", corner, place_setting, sample)
+        frequency, cmrr = read_curve(folder / "cmrr_curve.txt", ["cmrr_curve_db"])
+        figure = single(values, "cmrr", corner, place_setting, sample)
+        check_curve(folder / "cmrr_curve.txt", frequency, cmrr, 50.0, figure, 0.5)
+        curves["cmrr"][(corner, place_setting, sample)] = (frequency, cmrr)
+    return curves
+
+
+def plot_gain(curves, corners, source, path):
+    import matplotlib.pyplot as plt
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5))
+    for corner in corners:
+        frequency, magnitude, phase = curves[corner]
+        width = 1.6 if corner == TYPICAL else 0.9
+        top.semilogx(frequency, 20 * np.log10(magnitude), color=CORNER_COLOURS.get(corner), lw=width, label=corner)
+        bottom.semilogx(frequency, phase, color=CORNER_COLOURS.get(corner), lw=width)
+    top.set_ylabel("gain (dB)")
+    top.set_title(f"Closed-loop gain, {source}, vcm {float(PLOT_VCM):.2f} V")
+    top.legend(fontsize=8, loc="lower left")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    for axes in (top, bottom):
+        axes.grid(True, which="both", lw=0.3)
+    save(figure, path)
+
+
+def plot_noise(curves, band, corners, source, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(8, 5))
+    axes.axvspan(*band, color="0.92", label=f"{band[0]:g} to {band[1]:g} Hz, the noise row's band")
+    for corner in corners:
+        frequency, density = curves[corner]
+        axes.loglog(frequency, 1e9 * density, color=CORNER_COLOURS.get(corner),
+                    lw=1.6 if corner == TYPICAL else 0.9, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    plain_log_ticks(axes.yaxis)
+    axes.set_title(f"Input-referred noise density, {source}, vcm {float(PLOT_VCM):.2f} V")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
+def plot_cmrr(curves, limit, source, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(8, 5))
+    colours = {}
+    for (corner, setting, sample), (frequency, cmrr) in sorted(curves.items(), key=str):
+        name, text = setting.split("=", 1)
+        label = f"{corner}, {setting_text(name, [text])}"
+        colour = colours.setdefault(label, f"C{len(colours)}")
+        axes.semilogx(frequency, cmrr, color=colour, lw=0.6,
+                      label=label if sample in (None, 1) else None)
+    axes.plot([50], [limit], "kv", label=f"limit at 50 Hz, {limit:g} dB")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("CMRR (dB)")
+    axes.set_title(f"CMRR, {source}, every mismatch sample")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    save(figure, path)
+
+
+def plot_thd(points, corners, limit, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(8, 5))
+    for corner in corners:
+        model = sorted((level, thd) for name, level, thd, source in points if name == corner and source == "model")
+        axes.semilogx(*zip(*model), color=CORNER_COLOURS.get(corner), lw=1.6 if corner == TYPICAL else 0.9,
+                      label=f"{corner}, model")
+        extracted = [(level, thd) for name, level, thd, source in points if name == corner and source == "extracted"]
+        if extracted:
+            axes.semilogx(*zip(*extracted), "o", color=CORNER_COLOURS.get(corner), mfc="none")
+    axes.plot([], [], "o", color="0.3", mfc="none", label="extracted core, 50 mVpp")
+    axes.plot([50], [limit], "kv", label=f"limit at 50 mVpp, {limit:g} dB")
+    axes.set_xlabel("differential input (mVpp)")
+    axes.set_ylabel("THD (dB)")
+    axes.set_title("THD at 200 Hz, vcm 0.75 V, model and extracted core")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
+def plain_log_ticks(axis):
+    from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
+    axis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0)))
+    axis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    axis.set_minor_formatter(NullFormatter())
+
+
+def save(figure, path):
+    """A palette of 64 colours keeps each committed picture near 20 kB."""
+    import io
+
+    import matplotlib.pyplot as plt
+    from PIL import Image
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=80)
+    plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
+
+
+# DOCUMENT
+
+def number(value, unit=None):
+    """Four significant digits, or three decimals for a gain or a ratio, whose limits lie close to 1 or 10."""
+    if value is None:
+        return "–"
+    if value != 0 and abs(value) < 1e-3:
+        text = f"{value:.3g}"
+    elif unit in ("V/V", ""):
+        text = f"{value:.3f}"
+    else:
+        text = f"{value:.4g}"
+    text = re.sub(r"e([+-])0*(\d)", lambda match: "e" + match[1].replace("+", "") + match[2], text)
+    return "0" if text == "-0" else text
+
+
+def spice_quantity(text, unit):
+    prefixes = {"meg": "M", "k": "k", "m": "m", "u": "u", "n": "n", "p": "p"}
+    match = re.fullmatch(r"([0-9.]+)(meg|[kmunp])?", text.lower())
+    if not match:
+        fail(f"cannot read the quantity '{text}'")
+    return f"{match[1]} {prefixes.get(match[2], '')}{unit}"
+
+
+def table(headings, rows):
+    lines = ["| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def prose(text):
+    """One paragraph, wrapped at 110 columns, never inside a code span or between a number and its unit."""
+    glue = "\u00a0"
+    text = " ".join(text.split())
+    text = re.sub(r"`[^`]*`", lambda match: match[0].replace(" ", glue), text)
+    text = re.sub(r"(\d) (V|mV|mVpp|Hz|kHz|pF|MOhm|Ohm|us|ms)\b", rf"\1{glue}\2", text)
+    return textwrap.fill(text, width=110, break_on_hyphens=False).replace(glue, " ")
+
+
+def document(inputs, with_model):
+    corners = inputs["corners"]
+    source = inputs["source"]
+    run = f"`{WHOLE_RUN}`"
+    vcm = f"{float(PLOT_VCM):.2f} V"
+    vdd = [corner["vdd"] for corner in inputs["limits"]["corner"]]
+    temperature = [corner["temp"] for corner in inputs["limits"]["corner"]]
+    typical = next(corner for corner in inputs["limits"]["corner"] if corner["name"] == TYPICAL)
+    common_mode = next(spec for spec in inputs["limits"]["spec"] if spec["name"] == "gain")["at"]["vcm"]
+    records = " and the records in `doc/records/`" if with_model else ""
+    parts = ["# ina instrumentation amplifier",
+             f"Generated by `doc/datasheet.py` (`make datasheet`) from the last {run}{records}."]
+
+    parts.append(prose("""`ina` is a gain-of-10 instrumentation amplifier for wearable ECG and EMG front ends, built
+        from transistors on the SKY130 PDK. It is a differential difference amplifier (DDA) whose loop is closed by
+        a 9:1 divider of matched res_high_po units. Pair A senses the electrode difference and pair B compares the
+        divided output with REF, so the loop sets OUT - REF = 10 (INP - INN). The feedback network never loads the
+        inputs, which see only the gates of pair A, and the common-mode rejection rests on pair A alone."""))
+    parts.append(f"```\n{inputs['diagram']}\n```")
+    parts.append(table(["Block", "Netlist", "Function"],
+                       [[f"`{name}`", f"`cells/{name}.spice`", text] for name, text in BLOCKS]))
+
+    parts.append("## Pins")
+    parts.append("The pins are those of the top cell `ina` in `cells/ina.spice`, in order.")
+    parts.append(table(["Pin", "Direction", "Description"],
+                       [[f"`{pin}`", direction, text] for pin, direction, text in inputs["pins"]]))
+
+    parts.append("## Operating conditions")
+    parts.append(table(["Parameter", "Min", "Typ", "Max", "Unit"], [
+        ["Supply VDD - VSS", f"{min(vdd):.2f}", f"{typical['vdd']:.2f}", f"{max(vdd):.2f}", "V"],
+        ["Temperature", f"{min(temperature):g}", f"{typical['temp']:g}", f"{max(temperature):g}", "C"],
+        ["Input common mode", f"{min(common_mode):.2f}", "–", f"{max(common_mode):.2f}", "V"],
+        ["REF", "–", f"{float(inputs['ref']):.2f}", "–", "V"],
+    ]))
+    parts.append(prose(f"""The load is {inputs["load_c"]} in parallel with {inputs["load_r"]}, from OUT to VSS. The
+        inputs must be AC-coupled and biased from outside within the common-mode range, because `ina` has no input
+        bias network. REF must come from a low-impedance source (the testbenches drive it through 100 Ohm). There
+        is no trim."""))
+
+    parts.append("## Electrical characteristics")
+    parts.append(prose(f"""Minimum and maximum are taken over the locked corners ({", ".join(corners)}) and every
+        condition in the row. Typical is the tt figure, or the mean of the tt figures where a row has several. A
+        row from a mismatch run gives the spread of its samples. "Extracted core" is the drawn `ina_core` as signoff
+        extracts it (capacitance only), with `ina_bias`, `ina_out` and `ina_div` from their schematics."""))
+    rows = inputs["lines"] + (inputs["record_lines"] if with_model else [])
+    parts.append(table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Specification", "Source"],
+                       [[line["parameter"], line["conditions"], number(line["least"], line["unit"]),
+                         number(line["typical"], line["unit"]), number(line["greatest"], line["unit"]),
+                         line["unit"] or "–", line["limit"], line["source"]] for line in rows]))
+    if not with_model:
+        parts.append(prose("""The model rows (model agreement, THD against level and the mismatch yield) are left
+            out of this edition, because the Verilog-A model and its records were not yet in the project."""))
+
+    parts.append("## Curves")
+    parts.append("### Closed-loop gain and phase")
+    parts.append("![Closed-loop gain and phase](datasheet_gain.png)")
+    parts.append(prose(f"""V(OUT) - V(REF) over a 1 V differential input, from the `ac` runs of {run} ({source})
+        at every locked corner and vcm {vcm}, with tt in black."""))
+    parts.append("### Input-referred noise")
+    parts.append("![Input-referred noise density](datasheet_noise.png)")
+    parts.append(prose(f"""From the `noise` runs of {run} ({source}) at every locked corner and vcm {vcm}, with tt
+        in black. The shaded band is the one the noise row integrates."""))
+    parts.append("### THD against input level")
+    if with_model:
+        parts.append("![THD against input level](datasheet_thd.png)")
+        parts.append(prose("""Lines are the Verilog-A model at each locked corner, and circles the extracted core at
+            50 mVpp, both from the record `doc/records/thd_level.csv`."""))
+    else:
+        parts.append("This curve waits for the model record `doc/records/thd_level.csv`.")
+    parts.append("### CMRR against frequency")
+    parts.append("![CMRR against frequency](datasheet_cmrr.png)")
+    parts.append(prose(f"""Every mismatch sample of the `cmrr` runs of {run} ({source}) at tt. Each gain is taken
+        over its own input amplitude, as for the row at 50 Hz."""))
+
+    parts.append("## Layout")
+    parts.append(f"![Layout of ina_core]({LAYOUT_PICTURE})")
+    parts.append(prose("""The drawn `ina_core`, rendered from `build/layout/ina_core.gds` by `layout/picture.py`
+        (`make picture`)."""))
+
+    parts.append("## Using the model")
+    parts.append(prose("""The behavioural model of the DDA is `model/ina_dda.va`. It is compiled with OpenVAF, and
+        ngspice loads the result with `pre_osdi ina_dda.osdi` (in `.spiceinit`):"""))
+    parts.append("```\nopenvaf model/ina_dda.va -o ina_dda.osdi\n```")
+    parts.append(prose("""The model is an N element with the ports INP INN FB REF OUT VDD VSS and a `.model` card
+        of the fitted parameters. `model/ina_model.spice` closes it with the divider `ina_div` as the subckt
+        `ina_model VDD VSS INP INN REF OUT`, which has the pins of `ina`. The parameters are fitted by
+        `model/fit.py`, which the `model` bench runs at each corner."""))
+    if with_model:
+        fit = inputs["fit"]
+        parts.append("The fitted parameters, from the record `doc/records/model_fit.csv`:")
+        parts.append(table(["Parameter", "Unit", *corners],
+                           [[f"`{name}`", unit or "–", *[number(fit[corner][name][0]) for corner in corners]]
+                            for name, (_, unit) in fit[corners[0]].items()]))
+    else:
+        parts.append("The table of fitted parameters waits for the record `doc/records/model_fit.csv`.")
+
+    parts.append("## Netlists")
+    parts.append(prose("""The netlists of every block are in `cells/*.spice`, with the top cell `ina` in
+        `cells/ina.spice`. `make build` draws the core into `build/layout/ina_core.gds`, from which signoff
+        extracts the netlist of the extracted core."""))
+    return "\n\n".join(parts)
+
+
+# MAIN
+
+def spec_limit(limits, name, side):
+    spec = next((spec for spec in limits["spec"] if spec["name"] == name), None)
+    if spec is None or side not in spec:
+        fail(f"the limits have no {side} for {name}")
+    return spec[side]
+
+
+def gather(options):
+    limits = read_limits(options.limits)
+    corners = [corner["name"] for corner in limits["corner"]]
+    if TYPICAL not in corners:
+        fail(f"{options.limits}: no {TYPICAL} corner")
+    inputs = {"limits": limits, "corners": corners}
+
+    values = read_values([pathlib.Path(options.run) / "spec" / "values.csv"])
+    with_model = not options.without_model
+    require_rows(values, limits["spec"], with_model)
+    if with_model:
+        records = pathlib.Path(options.records)
+        inputs["thd"] = read_thd_levels(records / "thd_level.csv", corners)
+        yields = read_yield(records / "yield.csv", corners)
+        inputs["fit"] = read_fit(records / "model_fit.csv", corners)
+        inputs["record_lines"] = record_lines(inputs["thd"], yields, corners)
+
+    inputs["source"] = core_source(options.run)
+    inputs["lines"] = spec_lines(values, limits["spec"], corners, inputs["source"], with_model)
+    inputs["curves"] = read_curves(pathlib.Path(options.run) / "spec", values, corners)
+    inputs["pins"] = read_pins(TOP)
+    inputs["diagram"] = read_diagram(README)
+    inputs["ref"] = bench_value(AC_BENCH, "vref")
+    inputs["load_c"] = spice_quantity(bench_value(AC_BENCH, "cl"), "F")
+    inputs["load_r"] = spice_quantity(bench_value(AC_BENCH, "rl"), "Ohm")
+    inputs["cmrr_limit"] = spec_limit(limits, "cmrr", "min")
+    inputs["thd_limit"] = spec_limit(limits, "thd", "max")
+    if not (OUT / LAYOUT_PICTURE).exists():
+        fail(f"{OUT / LAYOUT_PICTURE} is missing")
+    return inputs
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from the last whole run.")
+    parser.add_argument("--run", default=RUN, help="folder of the whole run (default build/signoff/ina)")
+    parser.add_argument("--records", default=RECORDS, help="folder of the model records")
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--out", default=OUT, help="folder for datasheet.md and the plots")
+    parser.add_argument("--without-model", action="store_true",
+                        help="leave out the model rows, the THD curve and the fitted parameters")
+    options = parser.parse_args(arguments)
+
+    inputs = gather(options)
+    with_model = not options.without_model
+    out = pathlib.Path(options.out)
+    corners, source, curves = inputs["corners"], inputs["source"], inputs["curves"]
+
+    import matplotlib
+    matplotlib.use("Agg")
+    plot_gain(curves["gain"], corners, source, out / "datasheet_gain.png")
+    plot_noise(curves["noise"], curves["noise_band"], corners, source, out / "datasheet_noise.png")
+    plot_cmrr(curves["cmrr"], inputs["cmrr_limit"], source, out / "datasheet_cmrr.png")
+    if with_model:
+        plot_thd(inputs["thd"], corners, inputs["thd_limit"], out / "datasheet_thd.png")
+    (out / "datasheet.md").write_text(document(inputs, with_model) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

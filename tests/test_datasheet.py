@@ -1,0 +1,181 @@
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet  # noqa: E402
+
+SCRIPT = ROOT / "doc" / "datasheet.py"
+CASES = ROOT / "tests" / "cases"
+VALUES = CASES / "datasheet_values.csv"
+RECORDS = CASES / "datasheet_records"
+CORNERS = ["tt", "sf_cold", "ss_cold_lowbias", "fs_hot", "ff_hot_highbias"]
+
+
+def write_values(folder, text):
+    path = folder / "values.csv"
+    path.write_text(text)
+    return datasheet.read_values([path])
+
+
+def run_folder(folder, text):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(text)
+    return folder
+
+
+def generate(run, records=RECORDS, *extra):
+    return subprocess.run([sys.executable, str(SCRIPT), "--run", str(run), "--records", str(records),
+                           "--out", str(run), *extra], capture_output=True, text=True)
+
+
+# PICKING
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_either_order(tmp_path, order):
+    lines = ["gain,sf_cold vcm=0.3,9.93,V/V,schematic", "gain,ff_hot_highbias vcm=0.3,10.07,V/V,schematic",
+             "gain,tt vcm=0.3,10.0,V/V,schematic"]
+    values = write_values(tmp_path, "\n".join(["row,where,value,unit,netlist", *lines[::order]]) + "\n")
+    found = datasheet.characteristic(values, "gain")
+    assert (found.least, found.typical, found.greatest) == (9.93, 10.0, 10.07)
+
+
+def test_known_answer():
+    values = datasheet.read_values([VALUES])
+    gain = datasheet.characteristic(values, "gain")
+    assert gain.least == 9.95
+    assert gain.greatest == 10.06
+    assert gain.typical == pytest.approx(10.0, abs=1e-9)
+
+    thd = datasheet.characteristic(values, "thd")
+    assert (thd.least, thd.typical, thd.greatest) == (-85.0, -80.0, -70.0)
+
+    supply = datasheet.characteristic(values, "supply_current")
+    assert (supply.least, supply.typical, supply.greatest) == (None, 28.5, None)
+
+
+def test_samples_give_the_spread():
+    values = datasheet.read_values([VALUES])
+    offset = datasheet.characteristic(values, "offset")
+    assert offset.least == -1.5
+    assert offset.greatest == 1.2
+    assert offset.typical == pytest.approx(0.1, abs=1e-9)
+    assert datasheet.where_text(offset.places, CORNERS) == "3 mismatch samples at tt, vcm 0.30 and 0.75 V"
+
+
+def test_table_lines():
+    values = datasheet.read_values([VALUES])
+    specs = datasheet.read_limits(datasheet.LIMITS)["spec"]
+    about = {spec["name"]: spec["about"] for spec in specs}
+    lines = {line["parameter"]: line for line in datasheet.spec_lines(values, specs, CORNERS, "extracted core", True)}
+    assert len(lines) == len(specs) - 3
+    assert about["function_typical"] not in lines and about["noise_stretch"] not in lines
+
+    assert lines[about["noise"]]["limit"] == "at most 5 (stretch at most 3)"
+    assert lines[about["startup"]]["conditions"] == "tt, sf_cold, VDD ramp 1 us and 1 ms"
+    assert lines[about["gain"]]["conditions"] == "tt, sf_cold, ff_hot_highbias, vcm 0.30 and 0.75 V"
+    assert lines[about["gain"]]["source"] == "extracted core, `signoff run signoff/ina.toml`"
+
+    agreement = lines[about["model_agreement"]]
+    assert agreement["source"].startswith("model minus extracted core")
+    assert (agreement["least"], agreement["typical"], agreement["greatest"]) == (-0.04, 0.02, 0.02)
+
+
+def test_records():
+    corners = CORNERS
+    thd = datasheet.read_thd_levels(RECORDS / "thd_level.csv", corners)
+    yields = datasheet.read_yield(RECORDS / "yield.csv", corners)
+    thd_line, yield_line = datasheet.record_lines(thd, yields, corners)
+    assert (thd_line["least"], thd_line["typical"], thd_line["greatest"]) == (-74.0, -70.0, -66.0)
+    assert thd_line["parameter"].startswith("THD for 100 mVpp")
+    assert (yield_line["least"], yield_line["typical"], yield_line["greatest"]) == (94.0, 99.0, 100.0)
+    fit = datasheet.read_fit(RECORDS / "model_fit.csv", corners)
+    assert fit["sf_cold"]["a0"] == (2e5, "V/V")
+
+
+def test_numbers():
+    assert datasheet.number(10.0) == "10"
+    assert datasheet.number(9.98765) == "9.988"
+    assert datasheet.number(1.1e-6) == "1.1e-6"
+    assert datasheet.number(1.234e-8, "") == "1.23e-8"
+    assert datasheet.number(1.65e-4) == "0.000165"
+    assert datasheet.number(2e5) == "2e5"
+    assert datasheet.number(None) == "–"
+
+
+# FAILURES
+
+def test_missing_values_file(tmp_path):
+    result = generate(tmp_path)
+    assert result.returncode != 0
+    assert "values.csv" in result.stderr
+
+
+@pytest.mark.parametrize("row", ["bandwidth", "model_agreement", "cmrr_stretch"])
+def test_missing_row(tmp_path, row):
+    text = "".join(line for line in VALUES.read_text().splitlines(True) if not line.startswith(f"{row},"))
+    result = generate(run_folder(tmp_path, text))
+    assert result.returncode != 0
+    assert f"missing row: {row}" in result.stderr
+
+
+def test_garbled_value(tmp_path):
+    text = VALUES.read_text().replace("thd,sf_cold vcm=0.75,-70.0,", "thd,sf_cold vcm=0.75,abc,")
+    result = generate(run_folder(tmp_path, text))
+    assert result.returncode != 0
+    assert "'abc' is not a number" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["thd_level.csv", "yield.csv", "model_fit.csv"])
+def test_missing_record(tmp_path, name):
+    records = tmp_path / "records"
+    shutil.copytree(RECORDS, records)
+    (records / name).unlink()
+    result = generate(run_folder(tmp_path / "run", VALUES.read_text()), records)
+    assert result.returncode != 0
+    assert name in result.stderr
+
+
+def test_garbled_record(tmp_path):
+    records = tmp_path / "records"
+    shutil.copytree(RECORDS, records)
+    path = records / "thd_level.csv"
+    path.write_text(path.read_text().replace("tt,100,-70.0,model", "tt,100,abc,model"))
+    result = generate(run_folder(tmp_path / "run", VALUES.read_text()), records)
+    assert result.returncode != 0
+    assert "'abc' is not a number" in result.stderr
+
+
+def test_missing_curve(tmp_path):
+    run = run_folder(tmp_path, VALUES.read_text())
+    (run / "netlists").mkdir()
+    (run / "netlists" / "ina_core.spice").write_text("")
+    result = generate(run)
+    assert result.returncode != 0
+    assert "gain_curve.txt" in result.stderr
+    assert not (run / "datasheet.md").exists()
+
+
+def test_curve_must_match_its_run(tmp_path):
+    path = tmp_path / "gain_curve.txt"
+    path.write_text(" frequency magnitude phase_deg\n 10 10.0 0\n 1000 10.0 0\n")
+    frequency, magnitude, _ = datasheet.read_curve(path, ["magnitude", "phase_deg"])
+    datasheet.check_curve(path, frequency, magnitude, 100.0, 10.0, 0.01)
+    with pytest.raises(SystemExit):
+        datasheet.check_curve(path, frequency, magnitude, 100.0, 5.0, 0.01)
+
+
+def test_without_model_still_needs_every_other_row(tmp_path):
+    text = "".join(line for line in VALUES.read_text().splitlines(True) if not line.startswith("model_agreement,"))
+    result = generate(run_folder(tmp_path / "run", text), tmp_path / "no_records", "--without-model")
+    assert result.returncode != 0
+    assert "no netlist of ina_core" in result.stderr
+
+    text = "".join(line for line in text.splitlines(True) if not line.startswith("thd,"))
+    result = generate(run_folder(tmp_path / "other", text), tmp_path / "no_records", "--without-model")
+    assert result.returncode != 0
+    assert "missing row: thd" in result.stderr
