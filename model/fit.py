@@ -19,8 +19,8 @@ RAMP = 5e-3  # duration of each quarter of a transconductance ramp, s
 LOOP_FLOOR = 0.3  # the pole fit ends where the loop gain first falls below this
 
 PARAMETER_UNITS = {
-    "gm1": "S", "gm2": "S", "cubic1": "1/V^2", "cubic2": "1/V^2", "gm1_cm": "1/V", "vos": "V",
-    "kcm": "V/V", "vcm0": "V", "en": "V/sqrt(Hz)", "kf": "V^2", "a0": "V/V", "f1": "Hz", "f2": "Hz",
+    "gm1": "S", "gm2": "S", "cubic1": "1/V^2", "cubic2": "1/V^2", "quad1": "1/V", "gm1_cm": "1/V",
+    "vos": "V", "kcm": "V/V", "vcm0": "V", "en": "V/sqrt(Hz)", "kf": "V^2", "a0": "V/V", "f1": "Hz", "f2": "Hz",
     "rout": "Ohm", "vsat": "V", "idd": "A",
 }
 
@@ -94,6 +94,21 @@ def fit_port(voltage, current, span=PORT_SPAN):
     if slope <= 0:
         raise FitError(f"transconductance {slope:.4g} S is not positive")
     return slope, third / slope
+
+
+def fit_even_difference(voltage, current, gm, span=PORT_SPAN):
+    """Quadratic term of port 1 less that of port 2, over gm, from both ports driven by the same voltage.
+
+    Driven alone, each port sends its whole signal through the fold and mirror, whose even-order terms then
+    show in each port with opposite signs. Driven together, the fold carries only the difference.
+    """
+    voltage = np.asarray(voltage, float)
+    current = np.asarray(current, float)
+    inside = np.abs(voltage) <= span * (1 + 1e-9)
+    if inside.sum() < 9:
+        raise FitError("too few points for a fifth-order fit")
+    coefficients = np.polynomial.polynomial.polyfit(voltage[inside] / span, current[inside], 5)
+    return coefficients[2] / span**2 / gm
 
 
 def fit_pole_pair(frequency, gain):
@@ -226,7 +241,7 @@ def fit_corner(folder, vdd):
 
         # transconductances with the outputs held
         text = render("fit_gm.sp", folder, vcm=vcm, vref=vref, vfb=vfb, vgp=vgp, vgn=vgn, vout=vout,
-                      ramp=RAMP, step=RAMP / 100, stop=17 * RAMP)
+                      ramp=RAMP, step=RAMP / 100, stop=23 * RAMP)
         simulate(folder, f"fit_gm_{tag}.sp", text)
         ramps = read_table(folder / "ramps.txt", 10)
         shutil.move(folder / "ramps.txt", folder / f"ramps_{tag}.txt")
@@ -234,12 +249,14 @@ def fit_corner(folder, vdd):
         first = (time >= RAMP) & (time <= 5 * RAMP)
         second = (time >= 7 * RAMP) & (time <= 11 * RAMP)
         third = (time >= 13 * RAMP) & (time <= 17 * RAMP)
+        fourth = (time >= 19 * RAMP) & (time <= 23 * RAMP)
         gm1, cubic1 = fit_port(port1[first], -core[first])
         port1_gm[vcm] = gm1
         offset[vcm] = (vout - vref) / 10
 
         if vcm == VCM_FIT:
             gm2, cubic2 = fit_port(port2[second], core[second])
+            quad1 = fit_even_difference(port1[fourth], -core[fourth], gm1)
             output_conductance = -np.polyfit(move[third], out[third], 1)[0]
             if output_conductance <= 0:
                 raise FitError(f"output conductance {output_conductance:.4g} S is not positive")
@@ -247,8 +264,8 @@ def fit_corner(folder, vdd):
             loop = read_table(folder / f"loop_gain_{tag}.txt", 4)
             gain = (loop[:, 1] + 1j * loop[:, 3]) / beta
             a0, f1, f2 = fit_pole_pair(*above(loop[:, 0], gain, LOOP_FLOOR / beta))
-            parameters.update(gm1=gm1, gm2=gm2, cubic1=cubic1, cubic2=cubic2, a0=a0, f1=f1, f2=f2,
-                              rout=1 / output_conductance, vsat=max(vdd - high, low), idd=idd)
+            parameters.update(gm1=gm1, gm2=gm2, cubic1=cubic1, cubic2=cubic2, quad1=quad1, a0=a0, f1=f1,
+                              f2=f2, rout=1 / output_conductance, vsat=max(vdd - high, low), idd=idd)
             ratio = divider
 
     # noise with the divider made noiseless, at the fit's common mode

@@ -12,6 +12,7 @@ module ina_dda(INP, INN, FB, REF, OUT, VDD, VSS);
     parameter real gm2 = 40e-6 from (0:inf);        // port 2 (FB - REF) transconductance, S
     parameter real cubic1 = -20 from (-inf:0);      // i1 = gm1 (v + cubic1 v^3) for small v, 1/V^2
     parameter real cubic2 = -20 from (-inf:0);
+    parameter real quad1 = 0;                       // even-order term of port 1 less that of port 2, 1/V
     parameter real gm1_cm = 0;                      // relative change of gm1 per volt of input CM, 1/V
     parameter real vos = 0;                         // input offset at vcm0, V
     parameter real kcm = 0;                         // common-mode leak into port 1, V/V
@@ -58,7 +59,7 @@ module ina_dda(INP, INN, FB, REF, OUT, VDD, VSS);
         g1 = gm1 * (1 + gm1_cm * (vcm - vcm0));
         vlim1 = sqrt(-1 / (3 * cubic1));
         vlim2 = sqrt(-1 / (3 * cubic2));
-        i1 = g1 * bounded(vd1, vlim1);
+        i1 = g1 * (bounded(vd1, vlim1) + quad1 * vd1 * vd1);
         i2 = gm2 * bounded(vd2, vlim2);
 
         // DOMINANT POLE

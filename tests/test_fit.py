@@ -30,6 +30,13 @@ def test_port_ignores_points_beyond_the_span():
     assert cubic == pytest.approx(-5, rel=1e-4)
 
 
+def test_even_difference_is_recovered():
+    voltage = np.linspace(-0.04, 0.04, 161)
+    current = 28e-6 * (2e-3 * voltage + 0.0027 * voltage**2 - 0.01 * voltage**3)
+    assert fit.fit_even_difference(voltage, current, 28e-6) == pytest.approx(0.0027, rel=1e-6)
+    assert fit.fit_even_difference(voltage, -current, 28e-6) == pytest.approx(-0.0027, rel=1e-6)
+
+
 def test_port_with_swapped_sign_fails():
     voltage = np.linspace(-0.04, 0.04, 161)
     with pytest.raises(fit.FitError):
