@@ -20,7 +20,8 @@ LOOP_FLOOR = 0.3  # the pole fit ends where the loop gain first falls below this
 
 PARAMETER_UNITS = {
     "gm1": "S", "gm2": "S", "cubic1": "1/V^2", "cubic2": "1/V^2", "quad1": "1/V", "gm1_cm": "1/V",
-    "vos": "V", "kcm": "V/V", "vcm0": "V", "en": "V/sqrt(Hz)", "kf": "V^2", "a0": "V/V", "f1": "Hz", "f2": "Hz",
+    "vos": "V", "kcm": "V/V", "vcm0": "V", "en": "V/sqrt(Hz)", "kf": "V^2/Hz^(1-af)", "af": "1",
+    "a0": "V/V", "f1": "Hz", "f2": "Hz",
     "rout": "Ohm", "vsat": "V", "idd": "A",
 }
 
@@ -144,16 +145,26 @@ def fit_pole_pair(frequency, gain):
 
 
 def fit_noise(frequency, density):
-    """en and kf of density^2 = en^2 + kf / f, fitted with relative weights."""
+    """en, kf and af of density^2 = en^2 + kf / f^af, fitted with relative weights.
+
+    The blocks' noise falls more slowly than 1/f below the corner, so af is scanned from 0.5 to 1.5 and en^2
+    and kf are solved for at each step.
+    """
     frequency = np.asarray(frequency, float)
     power = np.asarray(density, float) ** 2
     if np.any(power <= 0):
         raise FitError("noise density is not positive")
-    rows = np.column_stack([np.ones_like(frequency), 1 / frequency]) / power[:, None]
-    (white, flicker), *_ = np.linalg.lstsq(rows, np.ones_like(frequency), rcond=None)
-    if white < 0 or flicker < 0:
-        raise FitError(f"noise does not fit white plus flicker (en^2={white:.3g}, kf={flicker:.3g})")
-    return math.sqrt(white), flicker
+    best = None
+    for exponent in np.linspace(0.5, 1.5, 1001):
+        rows = np.column_stack([np.ones_like(frequency), frequency**-exponent]) / power[:, None]
+        (white, flicker), *_ = np.linalg.lstsq(rows, np.ones_like(frequency), rcond=None)
+        residual = float(np.sum((rows @ [white, flicker] - 1) ** 2))
+        if white >= 0 and flicker >= 0 and (best is None or residual < best[0]):
+            best = (residual, white, flicker, exponent)
+    if best is None:
+        raise FitError("noise does not fit white plus flicker")
+    _, white, flicker, exponent = best
+    return math.sqrt(white), flicker, float(exponent)
 
 
 def above(frequency, gain, floor):
@@ -272,7 +283,7 @@ def fit_corner(folder, vdd):
     text = render("fit_noise.sp", folder, vcm=VCM_FIT, rtop=0.9 * ratio, rbottom=0.1 * ratio)
     simulate(folder, "fit_noise.sp", text)
     table = read_table(folder / "noise.txt", 2)
-    parameters["en"], parameters["kf"] = fit_noise(table[:, 0], table[:, 1])
+    parameters["en"], parameters["kf"], parameters["af"] = fit_noise(table[:, 0], table[:, 1])
 
     # offset and its common-mode leak, and gm1 against the common mode
     low_vcm, high_vcm = min(VCM_ENDS), max(VCM_ENDS)
@@ -319,6 +330,12 @@ def main():
         for name, unit in PARAMETER_UNITS.items():
             print(f"parameter {name} {parameters[name]:.6g} {unit}")
         error = compare(folder)
+
+        # bandwidth and noise, printed beside the ac and noise rows and not judged
+        text = render("checks_model.sp", folder, vcm=VCM_FIT, root=ROOT)
+        bandwidth, noise = need(read_values(simulate(folder, "checks_model.sp", text)), "bw_khz", "noise_uvrms")
+        print(f"model at vcm {VCM_FIT:g} V: bandwidth {bandwidth:.2f} kHz, "
+              f"noise {noise:.3f} uVrms from 0.5 to 500 Hz")
     except FitError as problem:
         print(f"model fit failed: {problem}", file=sys.stderr)
         return 1

@@ -21,6 +21,7 @@ module ina_dda(INP, INN, FB, REF, OUT, VDD, VSS);
     // NOISE
     parameter real en = 100e-9 from [0:inf);        // white input noise density, V/sqrt(Hz)
     parameter real kf = 1e-12 from [0:inf);         // flicker input noise power at 1 Hz, V^2/Hz
+    parameter real af = 1 from (0:inf);             // flicker exponent, noise power falls as 1/f^af
 
     // LOOP
     parameter real a0 = 1e5 from (0:inf);           // DC gain from port 2 to OUT, V/V
@@ -68,7 +69,7 @@ module ina_dda(INP, INN, FB, REF, OUT, VDD, VSS);
         c1 = 1 / (2 * `M_PI * f1 * r1);
         I(x) <+ -(i1 - i2) + V(x) / r1 + c1 * ddt(V(x));
         I(x) <+ white_noise(gm1 * gm1 * en * en, "white");
-        I(x) <+ flicker_noise(gm1 * gm1 * kf, 1, "flicker");
+        I(x) <+ flicker_noise(gm1 * gm1 * kf, af, "flicker");
 
         // SECOND POLE
         I(y) <+ V(y) - V(x) + ddt(V(y)) / (2 * `M_PI * f2);

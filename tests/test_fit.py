@@ -77,12 +77,14 @@ def test_pole_fit_range_ends_at_first_low_point():
 
 # NOISE
 
-def test_noise_recovers_white_and_flicker():
+@pytest.mark.parametrize("exponent", [1.0, 0.855])
+def test_noise_recovers_white_and_flicker(exponent):
     frequency = np.logspace(np.log10(0.5), 4, 90)
-    density = np.sqrt((80e-9) ** 2 + 3.6e-13 / frequency)
-    en, kf = fit.fit_noise(frequency, density)
+    density = np.sqrt((80e-9) ** 2 + 3.6e-13 / frequency**exponent)
+    en, kf, af = fit.fit_noise(frequency, density)
     assert en == pytest.approx(80e-9, rel=1e-6)
     assert kf == pytest.approx(3.6e-13, rel=1e-6)
+    assert af == pytest.approx(exponent, abs=1e-9)
 
 
 def test_noise_with_zero_density_fails():
