@@ -35,7 +35,8 @@ design, and the bench, row or recorded run that covers it. The recorded runs are
      - A one-sided limit on a dB error passes a negative error of any size
      - minor
      - Row ``model_agreement`` is two-sided on a signed difference
-     - Pending with the model
+     - ``tests/test_fit.py`` feeds a known +0.2 dB and -0.2 dB difference and reads each back with its sign;
+       the planted fault ``tests/faults/fb_wire_load_unit.patch`` reads -25.6 dB at tt and fails the row
    * - R5
      - At reltol 1e-3 the step error alone reads near -60 dB
      - minor
@@ -166,3 +167,49 @@ locked corners had not reached the PMOS extremes. The findings and what covers e
      - Every core device carries the finger count of the layout and the junction areas of two-finger units
      - LVS of ``signoff/ina_core.toml``; the planted fault ``tests/faults/pair_a_drain_on_folda.patch`` fails
        ``lvs``
+
+Model checks
+============
+
+The Verilog-A model is fitted at each corner from block runs, so its faults are those of the fit and of what
+the blocks cannot show. Each one and what covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The fits build their circuits from the blocks, so a slip in the top level ``ina`` never reaches the
+       model
+     - serious
+     - The model bench compares the model with the whole amplifier, built from ``cells/ina.spice``, at both
+       CM ends of every corner
+     - Row ``model_agreement``; the planted fault ``tests/faults/fb_wire_load_unit.patch`` (the FB wire load
+       without its unit) fails it
+   * - M2
+     - Each port driven alone carries the fold's even-order terms with opposite signs, so HD2 read 13 dB high
+     - moderate
+     - The quadratic term is the difference read with both ports driven together
+     - ``make model-thd``: the model's THD at 50 mVpp beside the transistors' at every corner
+   * - M3
+     - A 1/f flicker term missed the noise density by up to 13 %
+     - moderate
+     - A fitted flicker exponent
+     - The model bench prints the model's noise from 0.5 to 500 Hz beside the ``noise`` row
+   * - M4
+     - A pole fit that runs past the loop's unity gain follows the feedthrough above 300 kHz
+     - minor
+     - The fit ends where the loop gain first falls below 0.3
+     - ``tests/test_fit.py`` (a known pole pair, a high-frequency rise left out, an inverted gain fails); the
+       model bench prints the model's bandwidth beside the ``bandwidth`` row
+   * - M5
+     - A fit that reads a wrong sign or an unparsed line would still give numbers
+     - serious
+     - Every transconductance, pole and noise term must be positive, and every value the fit reads must parse
+       to a finite number, or the bench exits with an error
+     - ``tests/test_fit.py`` (a swapped sign, garbled and missing values and tables)

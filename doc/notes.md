@@ -93,3 +93,35 @@ each output by its own input amplitude, and a test runs the bench on a linear st
 The pull-ups were pfet_01v8 0.42/20 um, whose ss bin has a negative Pclm. signoff sets `ng_nomodcheck`, so
 the runs went on. They are 0.55/20 um now, and `make modcheck` reruns the op deck at every locked corner with
 the check on.
+
+## Model fit: held-output sweeps fell back to gmin stepping
+
+The transconductance fit first swept each input port with `dc` while GP, GN, FB and OUT were held at their
+closed-loop operating point. Every point of that circuit failed Newton and went through gmin stepping, so one
+sweep took three minutes. The fit now ramps the ports slowly in a transient, up and down, which reads the same
+gm within 0.01 % and takes seconds per corner.
+
+## Model fit: even-order terms of a single port
+
+Driven alone, each port sends its whole signal through the fold and the mirror. Their even-order terms then
+appear in both ports with opposite signs, and the fitted quadratic terms predicted an HD2 of -75 dB at tt
+against -88.5 dB in the transistors. The fit now also ramps both ports together, as in the loop, and takes the
+quadratic difference from that ramp. The model's HD2 at 50 mVpp is then -89.1 dB at tt.
+
+## Model fit: flicker noise is not 1/f
+
+With a 1/f flicker term the fitted noise density missed the transistors' by up to 13 % at 0.5 Hz and 10 % at
+50 Hz. The density falls as 1/f^0.855 at every locked corner, so the model has a flicker exponent. The model's
+noise from 0.5 to 500 Hz is then 2.555 uVrms at tt, as in the noise row.
+
+## Model and transistors in one deck
+
+The first comparison deck held the whole amplifier and the closed-loop model side by side. At vcm 0.30 V its
+operating point failed gmin and source stepping and settled with the bias off, so the transistors read a gain
+of -0.03. Each circuit now has its own deck.
+
+## Open-loop gain read at the FB pin
+
+Read at the FB pin, the open-loop gain rose again above 300 kHz, because the divider and pair B's gate
+capacitance form a pole that the loop gain contains and the pin voltage does not. The fit now takes the loop
+gain over the divider ratio, so the model's second pole holds the divider pole as well.

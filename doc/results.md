@@ -22,6 +22,7 @@ mismatch rows use 30 fixed-seed samples at tt.
 | Step gain after a 1 us or 1 ms ramp | 9.9 to 10.1 V/V | 10.017 V/V | sf_cold |
 | Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
 | Start-up leg current over bias current | at most 0.01 | 1.1e-6 | ff_hot_highbias |
+| Model gain minus transistor gain, 100 Hz | -0.1 to 0.1 dB | -0.0126 dB | fs_hot (vcm 0.30 V) |
 
 The CMRR figures are true scale (each output divided by its own input amplitude). The offset has a mean of
 +0.12 mV and a sigma of 0.39 mV over the 30 samples. `signoff run signoff/ina_core.toml` holds the drawn core
@@ -32,6 +33,27 @@ for `ina_core` (`signoff run --out build/signoff/ina_schematic build/ina_schemat
 Every locked row but `model_agreement` was met there too: gain 9.9887 to 10.030 V/V, bandwidth at least
 38.7 kHz, noise at most 2.59 uVrms, THD at most -82.9 dB, CMRR at least 104.1 dB, offset within -1.06 to
 +0.97 mV, phase margin at least 77.0 deg and supply current 28.5 uA.
+
+## Verilog-A model
+
+The `model` bench of the same whole run fits `model/ina_dda.va` at each corner from runs of the blocks (the
+extracted core with the schematic bias, output stage and divider), then compares the closed-loop model with
+the whole amplifier at 100 Hz at both common-mode ends and prints the larger error. It also prints the
+model's bandwidth and noise at vcm 0.75 V, which no row judges. The transistor columns are the `ac` and
+`noise` rows of the same run.
+
+| Corner | Gain error, vcm 0.75 / 0.30 V (dB) | Bandwidth, model / transistors (kHz) | Noise, model / transistors (uVrms) |
+|---|---|---|---|
+| tt | +0.0006 / -0.0003 | 53.7 / 54.5 | 2.555 / 2.555 |
+| sf_cold | +0.0007 / +0.0003 | 74.9 / 75.9 | 2.337 / 2.336 |
+| ss_cold_lowbias | +0.0007 / +0.0002 | 38.5 / 38.9 | 2.591 / 2.591 |
+| fs_hot | +0.0018 / -0.0126 | 81.1 / 83.2 | 2.501 / 2.501 |
+| ff_hot_highbias | +0.0008 / -0.0048 | 79.8 / 81.8 | 2.517 / 2.517 |
+
+The error is largest at fs_hot with vcm 0.30 V. The fit reads gm1 at both common-mode ends but gm2, the
+poles and the even-order term at 0.75 V only, and the cause of the 0.15 % there was not traced further. The
+planted fault `tests/faults/fb_wire_load_unit.patch` read -25.6 dB at tt in a single `signoff sim` run, and
+the whole run's fault check caught it.
 
 ## Operating point
 
