@@ -54,12 +54,34 @@ ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows us
 | Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.017 V/V | sf_cold |
 | Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
 | Start-up leg current over bias current | at most 0.01 | 1.1e-6 | ff_hot_highbias |
-| Model gain minus transistor gain | -0.1 to 0.1 dB | not built | |
+| Model gain minus transistor gain, 100 Hz | -0.1 to 0.1 dB | -0.0126 dB | fs_hot, vcm 0.30 V |
 
-The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 106.1 dB against 90). The CMRR figures are
-true scale, each output divided by its own input amplitude. Open items are listed in `signoff/pending`.
-The operating-point table, the crossing and mismatch records, the model check and the loop checks are in
+The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 106.1 dB against 90), and the whole run ends
+SIGNOFF PASS. The CMRR figures are
+true scale, each output divided by its own input amplitude. Open items are listed in `signoff/pending`. The
+datasheet is `doc/datasheet.md`. The operating-point table, the crossing and mismatch records, the model check and the loop checks are in
 `doc/results.md`, and design failures met on the way in `doc/notes.md`.
+
+## Model
+
+`model/ina_dda.va` is a Verilog-A model of the DDA for OpenVAF and ngspice. Each port has its own
+transconductance with a bounded cubic term, port 1 also has an input offset, a common-mode leak, a
+transconductance that moves with the input common mode and the even-order difference of the two ports, and
+the noise is white plus flicker at the input. A dominant and a second pole lead to an output with its own
+resistance and swing limits. `model/ina_model.spice` closes it with the kit's divider `ina_div`, so the
+divider's noise and loading come from the kit.
+
+`model/fit.py` fits every parameter at one corner from runs of the blocks, never of `ina`:
+
+- the closed-loop operating point, the output swing and the loop gain of the four blocks (`fit_loop.sp`),
+- slow ramps of each port, of both together and of the output stage, with GP, GN and OUT held at that
+  operating point (`fit_gm.sp`),
+- `.noise` with a noiseless divider of the kit's resistance (`fit_noise.sp`).
+
+It writes the `.model` card into the run folder. The `model` bench of `signoff/ina.toml` runs it at every
+corner and prints `gain_error_db`, the model's closed-loop gain at 100 Hz minus that of the whole amplifier,
+the worse of the two common-mode ends. The model's THD against input level and a 200-sample yield sweep are
+make targets (below), and the fitted parameters of each corner are in `doc/records/model_fit.csv`.
 
 ## Layout
 
@@ -98,7 +120,8 @@ from the GDS by `layout/picture.py` (`make picture`, with KLayout's Python).
 
 The sign-off command `signoff` is required and must be installed on the machine; it is not part of this
 repository. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure
-is on the pending list. ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT` are also needed.
+is on the pending list. ngspice, OpenVAF, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT` are
+also needed. The datasheet's plots need matplotlib.
 
 ```
 python3 -m pip install numpy pytest
