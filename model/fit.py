@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -22,7 +23,7 @@ PARAMETER_UNITS = {
     "gm1": "S", "gm2": "S", "cubic1": "1/V^2", "cubic2": "1/V^2", "quad1": "1/V", "gm1_cm": "1/V",
     "vos": "V", "kcm": "V/V", "vcm0": "V", "en": "V/sqrt(Hz)", "kf": "V^2/Hz^(1-af)", "af": "1",
     "a0": "V/V", "f1": "Hz", "f2": "Hz",
-    "rout": "Ohm", "vsat": "V", "idd": "A",
+    "rout": "Ohm", "vsat": "V", "idd": "A", "cin_cm": "F", "cin_dm": "F",
 }
 
 
@@ -113,7 +114,7 @@ def fit_even_difference(voltage, current, gm, span=PORT_SPAN):
 
 
 def fit_pole_pair(frequency, gain):
-    """A0, f1 and f2 of gain = A0 / ((1 + j f / f1) (1 + j f / f2)), fitted on 1 / gain with relative weights."""
+    """A0, f1 and f2 of gain = A0 / ((1 + j f / f1) (1 + j f / f2)), fitted on 1 / gain, relative weights."""
     frequency = np.asarray(frequency, float)
     gain = np.asarray(gain, complex)
     inverse = 1 / gain
@@ -131,7 +132,8 @@ def fit_pole_pair(frequency, gain):
     (a, b, c), *_ = np.linalg.lstsq(rows * weights[:, None], target * weights, rcond=None)
     b, c = b / scale, c / scale**2
     if a <= 0 or b <= 0 or c <= 0:
-        raise FitError(f"open-loop gain does not fit two left-half-plane poles (a={a:.3g}, b={b:.3g}, c={c:.3g})")
+        raise FitError(f"open-loop gain does not fit two left-half-plane poles "
+                       f"(a={a:.3g}, b={b:.3g}, c={c:.3g})")
 
     # 1/f1 and 1/f2 are the roots of x^2 - (b/a) x + c/a
     total, product = b / a, c / a
@@ -167,6 +169,26 @@ def fit_noise(frequency, density):
     return math.sqrt(white), flicker, float(exponent)
 
 
+def input_capacitance(differential, common, frequency=1e3):
+    """C from each input to ground and C between the inputs, from the input current of two drives.
+
+    Each drive is (imaginary part of the current into INP, V(INP), V(INN)), with the voltages real, and
+    I = j w [C_cm V(INP) + C_dm (V(INP) - V(INN))].
+    """
+    omega = 2 * math.pi * frequency
+    current, inp, inn = common
+    if inp == 0 or abs(inn - inp) > 1e-3 * abs(inp):
+        raise FitError("the common-mode drive is not equal on both inputs")
+    c_cm = current / (omega * inp)
+    current, inp, inn = differential
+    if inp == inn:
+        raise FitError("the differential drive is zero")
+    c_dm = (current / omega - c_cm * inp) / (inp - inn)
+    if c_cm <= 0 or c_dm <= 0:
+        raise FitError(f"input capacitance is not positive (common {c_cm:.3g} F, differential {c_dm:.3g} F)")
+    return c_cm, c_dm
+
+
 def above(frequency, gain, floor):
     """The points from the lowest frequency up to where |gain| first falls below floor."""
     below = np.nonzero(np.abs(gain) < floor)[0]
@@ -193,15 +215,14 @@ def gain_error_db(model_gain, transistor_gain):
 
 # RUNS
 
-def render(name, folder, **fields):
-    """Copy model/NAME into the run folder with its @FIELD@ marks filled in."""
+def render(name, **fields):
+    """The text of model/NAME with its @FIELD@ marks filled in."""
     text = (MODEL / name).read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key.upper()}@", str(value))
-    if "@" in text.replace("$&", ""):
-        left = [word for word in text.split() if word.startswith("@")]
-        if left:
-            raise FitError(f"{name}: unfilled fields {left}")
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise FitError(f"{name}: unfilled fields {left}")
     return text
 
 
@@ -243,15 +264,17 @@ def fit_corner(folder, vdd):
         tag = f"{vcm:g}"
 
         # operating point, loop and swing
-        text = render("fit_loop.sp", folder, vcm=vcm)
+        text = render("fit_loop.sp", vcm=vcm)
         op = read_values(simulate(folder, f"fit_loop_{tag}.sp", text))
         vgp, vgn, vfb, vout, vref, idd, divider, beta, high, low = need(
             op, "vgp", "vgn", "vfb", "vout", "vref", "idd", "divider_ohm", "divider_ratio", "swing_high",
             "swing_low")
+        differential = need(op, "differential_current", "differential_inp", "differential_inn")
+        common = need(op, "common_current", "common_inp", "common_inn")
         shutil.move(folder / "loop_gain.txt", folder / f"loop_gain_{tag}.txt")
 
         # transconductances with the outputs held
-        text = render("fit_gm.sp", folder, vcm=vcm, vref=vref, vfb=vfb, vgp=vgp, vgn=vgn, vout=vout,
+        text = render("fit_gm.sp", vcm=vcm, vref=vref, vfb=vfb, vgp=vgp, vgn=vgn, vout=vout,
                       ramp=RAMP, step=RAMP / 100, stop=23 * RAMP)
         simulate(folder, f"fit_gm_{tag}.sp", text)
         ramps = read_table(folder / "ramps.txt", 10)
@@ -275,12 +298,13 @@ def fit_corner(folder, vdd):
             loop = read_table(folder / f"loop_gain_{tag}.txt", 4)
             gain = (loop[:, 1] + 1j * loop[:, 3]) / beta
             a0, f1, f2 = fit_pole_pair(*above(loop[:, 0], gain, LOOP_FLOOR / beta))
+            parameters["cin_cm"], parameters["cin_dm"] = input_capacitance(differential, common)
             parameters.update(gm1=gm1, gm2=gm2, cubic1=cubic1, cubic2=cubic2, quad1=quad1, a0=a0, f1=f1,
                               f2=f2, rout=1 / output_conductance, vsat=max(vdd - high, low), idd=idd)
             ratio = divider
 
     # noise with the divider made noiseless, at the fit's common mode
-    text = render("fit_noise.sp", folder, vcm=VCM_FIT, rtop=0.9 * ratio, rbottom=0.1 * ratio)
+    text = render("fit_noise.sp", vcm=VCM_FIT, rtop=0.9 * ratio, rbottom=0.1 * ratio)
     simulate(folder, "fit_noise.sp", text)
     table = read_table(folder / "noise.txt", 2)
     parameters["en"], parameters["kf"], parameters["af"] = fit_noise(table[:, 0], table[:, 1])
@@ -306,7 +330,7 @@ def compare(folder):
         tag = f"{vcm:g}"
         gains = {}
         for circuit in ("model", "transistors"):
-            text = render(f"gain_{circuit}.sp", folder, vcm=vcm, root=ROOT)
+            text = render(f"gain_{circuit}.sp", vcm=vcm, root=ROOT)
             gains[circuit], = need(read_values(simulate(folder, f"gain_{circuit}_{tag}.sp", text)), "gain")
         error = gain_error_db(gains["model"], gains["transistors"])
         print(f"vcm {vcm:g} V: model {gains['model']:.5f}, transistors {gains['transistors']:.5f}, "
@@ -332,8 +356,9 @@ def main():
         error = compare(folder)
 
         # bandwidth and noise, printed beside the ac and noise rows and not judged
-        text = render("checks_model.sp", folder, vcm=VCM_FIT, root=ROOT)
-        bandwidth, noise = need(read_values(simulate(folder, "checks_model.sp", text)), "bw_khz", "noise_uvrms")
+        text = render("checks_model.sp", vcm=VCM_FIT, root=ROOT)
+        values = read_values(simulate(folder, "checks_model.sp", text))
+        bandwidth, noise = need(values, "bw_khz", "noise_uvrms")
         print(f"model at vcm {VCM_FIT:g} V: bandwidth {bandwidth:.2f} kHz, "
               f"noise {noise:.3f} uVrms from 0.5 to 500 Hz")
     except FitError as problem:

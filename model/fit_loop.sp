@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vref refs 0 0.7
 rref refs ref 100
 vinp inps 0 dc {vcm} ac 0 pwl(0 {vcm} 1m {vcm} 11m {vcm+0.15} 31m {vcm-0.15})
-vinn inns 0 {vcm}
+vinn inns 0 dc {vcm} ac 0
 rinp inps inp 1k
 rinn inns inn 1k
 xbias vdd 0 vbp vbpc vbn vbnc ina_bias
@@ -51,6 +51,28 @@ print fit_divider_ratio
 ac dec 20 1 1meg
 let loop_gain = -v(drive) / v(out)
 wrdata loop_gain.txt real(loop_gain) imag(loop_gain)
+
+* INPUT CAPACITANCE
+* The input current at 1 kHz, with the loop closed, for a differential and then a common-mode drive.
+alter @vinject[acmag] = 0
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+alter @vinn[acphase] = 180
+ac lin 1 1k 1k
+let fit_differential_current = imag(-i(vinp))
+let fit_differential_inp = real(v(inp))
+let fit_differential_inn = real(v(inn))
+print fit_differential_current
+print fit_differential_inp
+print fit_differential_inn
+alter @vinn[acphase] = 0
+ac lin 1 1k 1k
+let fit_common_current = imag(-i(vinp))
+let fit_common_inp = real(v(inp))
+let fit_common_inn = real(v(inn))
+print fit_common_current
+print fit_common_inp
+print fit_common_inn
 
 * OUTPUT SWING
 * A slow ramp drives the output into both rails. A DC sweep falls back to gmin stepping near the rails.

@@ -17,6 +17,8 @@ module ina_dda(INP, INN, FB, REF, OUT, VDD, VSS);
     parameter real vos = 0;                         // input offset at vcm0, V
     parameter real kcm = 0;                         // common-mode leak into port 1, V/V
     parameter real vcm0 = 0.75;                     // input CM of the fit, V
+    parameter real cin_cm = 0 from [0:inf);         // each port 1 input to VSS, F
+    parameter real cin_dm = 0 from [0:inf);         // between INP and INN, F
 
     // NOISE
     parameter real en = 100e-9 from [0:inf);        // white input noise density, V/sqrt(Hz)
@@ -62,6 +64,13 @@ module ina_dda(INP, INN, FB, REF, OUT, VDD, VSS);
         vlim2 = sqrt(-1 / (3 * cubic2));
         i1 = g1 * (bounded(vd1, vlim1) + quad1 * vd1 * vd1);
         i2 = gm2 * bounded(vd2, vlim2);
+
+        // INPUT CAPACITANCE
+        // Port 2 has none, because the loop gain that sets the poles already holds the
+        // pole of the divider on pair B's gates.
+        I(INP, VSS) <+ cin_cm * ddt(V(INP, VSS));
+        I(INN, VSS) <+ cin_cm * ddt(V(INN, VSS));
+        I(INP, INN) <+ cin_dm * ddt(V(INP, INN));
 
         // DOMINANT POLE
         // Node x is the high-impedance node. r1 sets the DC gain a0 from port 2, c1 the pole f1.

@@ -92,6 +92,26 @@ def test_noise_with_zero_density_fails():
         fit.fit_noise([1, 10, 100], [1e-7, 0, 1e-7])
 
 
+# INPUT CAPACITANCE
+
+def test_input_capacitance_is_recovered():
+    omega = 2 * math.pi * 1e3
+    c_cm, c_dm = 3e-12, 7e-12
+    common = (omega * c_cm * 0.9, 0.9, 0.9)
+    differential = (omega * (c_cm * 0.45 + c_dm * 0.9), 0.45, -0.45)
+    assert fit.input_capacitance(differential, common) == pytest.approx((c_cm, c_dm), rel=1e-9)
+
+
+def test_input_capacitance_with_unequal_common_drive_fails():
+    with pytest.raises(fit.FitError):
+        fit.input_capacitance((1e-8, 0.5, -0.5), (1e-8, 1.0, 0.5))
+
+
+def test_negative_input_capacitance_fails():
+    with pytest.raises(fit.FitError):
+        fit.input_capacitance((-1e-8, 0.5, -0.5), (1e-8, 1.0, 1.0))
+
+
 # AGREEMENT
 
 def test_gain_error_is_signed():
@@ -150,6 +170,14 @@ def test_garbled_table_fails():
 def test_short_table_fails():
     with pytest.raises(fit.FitError):
         fit.read_table(CASES / "fit_garbled.txt", 12)
+
+
+def test_unfilled_field_fails(tmp_path, monkeypatch):
+    (tmp_path / "deck.sp").write_text("* deck\nalter @vinp[acmag] = 1\nv1 a 0 @VCM@\n")
+    monkeypatch.setattr(fit, "MODEL", tmp_path)
+    assert "v1 a 0 0.75" in fit.render("deck.sp", vcm=0.75)
+    with pytest.raises(fit.FitError):
+        fit.render("deck.sp")
 
 
 def test_model_card_holds_every_parameter():
