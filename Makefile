@@ -3,7 +3,8 @@ CORNERS := tt sf_cold ss_cold_lowbias fs_hot ff_hot_highbias
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout model picture test signoff check op-table pending crossings mismatch modcheck datasheet clean
+.PHONY: all build layout model picture test signoff check op-table pending crossings mismatch modcheck model-thd \
+	model-yield datasheet clean
 
 all: check
 
@@ -89,6 +90,35 @@ modcheck: build
 	@$(call RECORD,$(SIM) signoff/ina.toml op --corner $(LOCKED_CORNERS) --schematic --at vcm=$(MODCHECK_VCM) --out build/modcheck/sim,build/modcheck/sim.log)
 	@$(PYTHON) scripts/modcheck.py --corners $(LOCKED_CORNERS) --vcm $(MODCHECK_VCM) --init build/modcheck/sim/spice/.spiceinit \
 		build/modcheck/sim/spec/op build/modcheck/check
+
+# Each model record fits the model afresh into its own folder, so neither target reads the other's runs.
+# The yield sweep takes its spreads from the extracted core's mismatch runs at tt. The ac samples need the
+# record row of crossings/ina_mismatch.toml.
+MODEL_VCM := 0.75
+THD_LEVELS := 1,2,5,10,20,50,100
+YIELD_SAMPLES := 200
+YIELD_SEED := 1308
+
+model-thd: build
+	@rm -rf build/records/model build/records/thd build/records/thd_model && mkdir -p build/records doc/records
+	@$(call RECORD,$(SIM) signoff/ina.toml model --corner $(LOCKED_CORNERS) --out build/records/model,build/records/model.log)
+	@$(call RECORD,$(SIM) signoff/ina.toml thd --corner $(LOCKED_CORNERS) --at vcm=$(MODEL_VCM) --out build/records/thd,build/records/thd.log)
+	@$(PYTHON) scripts/model_fit.py --corners $(LOCKED_CORNERS) --fits build/records/model --record doc/records/model_fit.csv
+	@$(PYTHON) scripts/thd_level.py -j 2 --corners $(LOCKED_CORNERS) --levels $(THD_LEVELS) --vcm $(MODEL_VCM) \
+		--fits build/records/model --transistors build/records/thd --out build/records/thd_model \
+		--record doc/records/thd_level.csv
+
+model-yield: build
+	@rm -rf build/records/yield && mkdir -p build/records/yield doc/records
+	@$(call RECORD,$(SIM) signoff/ina.toml model --corner $(LOCKED_CORNERS) --out build/records/yield/model,build/records/yield/model.log)
+	@$(call RECORD,$(SIM) signoff/ina.toml offset --corner tt --samples $(SAMPLES) --at vcm=$(VCM_ENDS) --out build/records/yield/offset,build/records/yield/offset.log)
+	@$(call RECORD,$(SIM) signoff/ina.toml cmrr --corner tt --samples $(SAMPLES) --at vcm=$(VCM_ENDS) --out build/records/yield/cmrr,build/records/yield/cmrr.log)
+	@$(call RECORD,$(SIM) crossings/ina_mismatch.toml ac --corner tt --samples $(SAMPLES) --at vcm=$(VCM_ENDS) --out build/records/yield/ac,build/records/yield/ac.log)
+	@$(PYTHON) scripts/model_yield.py -j 2 --corners $(LOCKED_CORNERS) --vcm $(VCM_ENDS) \
+		--samples $(YIELD_SAMPLES) --seed $(YIELD_SEED) --spread-samples $(SAMPLES) \
+		--offset build/records/yield/offset/spec/values.csv --cmrr build/records/yield/cmrr/spec/values.csv \
+		--gain build/records/yield/ac/spec/values.csv --fits build/records/yield/model \
+		--out build/records/yield/decks --record doc/records/yield.csv
 
 # Reads the last whole run and the model records, and starts no simulation.
 datasheet:

@@ -110,11 +110,14 @@ configuration in `signoff/`, and prints `signoff/pending`. `make op-table` print
 of every device at every corner (recorded in `doc/op_table.txt`). While designing, a single bench runs with
 `signoff sim signoff/ina.toml BENCH --corner tt`.
 
-Three record runs stand outside `make check`, because no locked row depends on them. Each empties its own
-folder under `build/` first and fails when a run or a figure is missing.
+Five record runs stand outside `make check`, because no locked row depends on them. Each empties its own
+folder under `build/` first and fails when a run or a figure is missing. The two model records also rewrite
+their files in `doc/records/`, which `make datasheet` reads.
 
 | Target | Runs | Prints |
 |---|---|---|
 | `make crossings` | op, ac, loop and startup (1 us ramp) at the ten corners of `crossings/ina_crossings.toml`, vcm 0.30 and 0.75 V | one row per corner and common mode, with every value outside its locked limit marked |
 | `make mismatch` | 30 samples of cmrr at fs_hot and ff_hot_highbias, and of ac where the nominal gain lies furthest from 10 | count, range, mean, sigma and misses of each |
 | `make modcheck` | the op deck at the five locked corners, rerun without `ng_nomodcheck` | BSIM's fatal parameter errors, or that the check passed; fails on any |
+| `make model-thd` | the model fit and the thd bench at the five locked corners, then the fitted model (`benches/thd_model.sp`) at 1 to 100 mVpp | THD, HD2 and HD3 of the model at each level beside the extracted core's at 50 mVpp; writes `thd_level.csv` and `model_fit.csv` |
+| `make model-yield` | the model fit at the five locked corners, 30 samples of offset, cmrr and ac at tt, then 200 model samples at each corner and common mode | passed samples, seed and the worst gain, offset and CMRR; writes `yield.csv` |
