@@ -64,6 +64,105 @@ mirror diode sits a few mV above V(GP). The output quiescent current at tt is 6.
 With the former 0.42/20 um start-up pull-ups the same run stopped at ss_cold_lowbias with
 `Fatal: Pclm = -0.00102272 is not positive` for `xbias.xpullup4`. The crossing corners were not model-checked.
 
+## Model records
+
+The Verilog-A model `model/ina_dda.va` is fitted at each locked corner by `model/fit.py` (the `model` bench)
+from block runs of the extracted core with `ina_bias`, `ina_out` and `ina_div` from their schematics. Every
+figure in this section is from that fitted model, closed by the kit's `ina_div`, unless it is marked as the
+extracted core. The fits' own check puts the model's closed-loop gain at 100 Hz within -0.0126 to +0.0018 dB
+of the transistors'. The largest difference is at fs_hot with vcm 0.30 V, where the model reads 9.974 V/V
+against 9.989 V/V. The parameters of
+the five fits are in `doc/records/model_fit.csv`.
+
+### THD against input level
+
+`make model-thd` ran the fit and the thd bench (extracted core) at the five locked corners,
+
+```
+signoff sim -j 2 signoff/ina.toml model --corner tt,sf_cold,ss_cold_lowbias,fs_hot,ff_hot_highbias --out build/records/model
+signoff sim -j 2 signoff/ina.toml thd --corner tt,sf_cold,ss_cold_lowbias,fs_hot,ff_hot_highbias --at vcm=0.75 --out build/records/thd
+```
+
+and then `benches/thd_model.sp` with each corner's fitted model at every level (`scripts/thd_level.py`). The
+model deck wires and steps the amplifier exactly as `benches/thd.sp` does, and both are read by the functions
+of `benches/fourier.py` over the last four periods. THD in dB at 200 Hz and vcm 0.75 V:
+
+| Corner | 1 mVpp | 2 mVpp | 5 mVpp | 10 mVpp | 20 mVpp | 50 mVpp | 100 mVpp | Extracted core, 50 mVpp | Model minus extracted |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -123.24 | -117.22 | -109.25 | -103.20 | -97.07 | -88.37 | -80.39 | -87.99 | -0.38 |
+| sf_cold | -117.22 | -111.20 | -103.24 | -97.21 | -91.16 | -83.01 | -76.33 | -82.76 | -0.25 |
+| ss_cold_lowbias | -119.27 | -113.25 | -105.28 | -99.23 | -93.08 | -84.33 | -76.23 | -83.84 | -0.49 |
+| fs_hot | -128.94 | -122.92 | -114.95 | -108.90 | -102.75 | -94.01 | -85.93 | -93.48 | -0.52 |
+| ff_hot_highbias | -127.52 | -121.50 | -113.53 | -107.47 | -101.29 | -92.38 | -84.00 | -92.36 | -0.02 |
+
+The harmonics at 50 mVpp, model against extracted core:
+
+| Corner | HD2 model (dB) | HD2 extracted (dB) | HD3 model (dB) | HD3 extracted (dB) |
+|---|---|---|---|---|
+| tt | -89.15 | -88.51 | -96.24 | -97.51 |
+| sf_cold | -83.12 | -82.87 | -98.75 | -98.73 |
+| ss_cold_lowbias | -85.15 | -84.56 | -92.00 | -92.04 |
+| fs_hot | -94.88 | -93.84 | -101.40 | -104.48 |
+| ff_hot_highbias | -93.44 | -92.67 | -99.04 | -103.93 |
+
+The model reads 0.02 to 0.52 dB less THD than the extracted core at 50 mVpp, because its HD2 is 0.25 to 1.04 dB
+low. Its HD3 is within 1.3 dB at tt, sf_cold and ss_cold_lowbias, and 3.1 and 4.9 dB high at fs_hot and
+ff_hot_highbias. Below 50 mVpp the THD is almost all HD2 and falls by 6 dB for each halving of the level,
+while HD3 falls by 12 dB.
+
+Each level was also run with quad1 removed and both cubic terms made negligible, to read the floor of the
+deck. That floor is -233.7 to -235.4 dB up to 50 mVpp, so even the smallest harmonic (HD3 of -160 to -169 dB
+at 1 mVpp) stands well clear of it, and no level is near the numerical floor. At 100 mVpp the floor rises to
+-155 to -160 dB, because the output swings to 0.2 V and reaches the soft corner of the model's swing limit.
+
+### Yield
+
+`make model-yield` (seed 1308) fitted the model again into its own folder and ran 30 mismatch samples of the
+offset, cmrr and ac benches on the extracted core at tt,
+
+```
+signoff sim -j 2 signoff/ina.toml model --corner tt,sf_cold,ss_cold_lowbias,fs_hot,ff_hot_highbias --out build/records/yield/model
+signoff sim -j 2 signoff/ina.toml offset --corner tt --samples 30 --at vcm=0.3,0.75 --out build/records/yield/offset
+signoff sim -j 2 signoff/ina.toml cmrr --corner tt --samples 30 --at vcm=0.3,0.75 --out build/records/yield/cmrr
+signoff sim -j 2 crossings/ina_mismatch.toml ac --corner tt --samples 30 --at vcm=0.3,0.75 --out build/records/yield/ac
+```
+
+and then simulated 200 model samples at every corner and common mode (`scripts/model_yield.py`). The ac run
+goes through `crossings/ina_mismatch.toml` because only its record row keeps the gain samples. Each sample adds
+to the fitted card an input offset, a relative change of gm1 and a common-mode leak added to kcm, each a
+normal draw with the spread below. The CMRR bench gives magnitudes only, so the leak has a zero mean and the
+RMS of 1 / CMRR over the 30 samples. The spreads come from tt and are used at every corner. Sample K is the
+same set of three standard normal draws at every corner and common mode. Every sample is a closed-loop model
+instance with its own card and divider. It is judged on the signed gain at 100 Hz, the offset at the DC
+operating point and the CMRR at 50 Hz against the specification's limits (9.9 to 10.1 V/V, within 4 mV, at
+least 70 dB).
+
+| vcm (V) | Offset sigma (mV) | Gain sigma over mean | Common-mode leak, RMS |
+|---|---|---|---|
+| 0.30 | 0.3893 | 0.00226 | 2.089e-6 (113.6 dB) |
+| 0.75 | 0.3891 | 0.00225 | 1.834e-6 (114.7 dB) |
+
+| Corner | vcm (V) | Passed | Worst gain (V/V) | Worst offset (mV) | Lowest CMRR (dB) | Gain misses | Offset misses | CMRR misses |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.30 | 199/200 | 10.1037 | +1.198 | 101.8 | 1 | 0 | 0 |
+| tt | 0.75 | 200/200 | 10.0801 | +1.194 | 102.4 | 0 | 0 | 0 |
+| sf_cold | 0.30 | 198/200 | 10.1138 | +1.202 | 99.1 | 2 | 0 | 0 |
+| sf_cold | 0.75 | 200/200 | 10.0759 | +1.196 | 99.2 | 0 | 0 | 0 |
+| ss_cold_lowbias | 0.30 | 198/200 | 10.1141 | +1.200 | 99.4 | 2 | 0 | 0 |
+| ss_cold_lowbias | 0.75 | 200/200 | 10.0781 | +1.195 | 99.5 | 0 | 0 | 0 |
+| fs_hot | 0.30 | 200/200 | 9.9217 | +1.179 | 100.1 | 0 | 0 | 0 |
+| fs_hot | 0.75 | 200/200 | 10.0807 | +1.181 | 100.7 | 0 | 0 | 0 |
+| ff_hot_highbias | 0.30 | 200/200 | 10.0832 | +1.190 | 103.5 | 0 | 0 | 0 |
+| ff_hot_highbias | 0.75 | 200/200 | 10.0810 | +1.189 | 104.5 | 0 | 0 | 0 |
+
+Five of the 2000 sample runs miss, all on the gain's upper limit at vcm 0.30 V, where the nominal gain is
+highest (10.02 at tt, 10.03 at sf_cold and ss_cold_lowbias). Sample 27 draws gm1 3.69 sigma high and misses
+at all three (10.104 to 10.114), and sample 57 draws 3.12 sigma high and misses at sf_cold and ss_cold_lowbias
+(10.101). No sample misses the offset or CMRR limit. The lowest gain (9.922 at fs_hot, vcm 0.30 V) is about
+0.15 % lower than the transistors would give, because the model's nominal gain is low there. The model's
+common-mode gain also carries gm1_cm times each sample's offset, so its CMRR is not set by the drawn leak
+alone.
+
 ## Crossings
 
 `make crossings` ran op (schematic), ac, loop and startup (1 us ramp) once at each crossing corner of
