@@ -17,9 +17,12 @@ layout:
 		|| { tail -20 magic.log; exit 1; }
 	test -s build/layout/ina_core.gds
 
+# The file is removed first and checked after, so that a failed link never leaves an old or empty model.
 model:
 	mkdir -p build/model
+	rm -f build/model/ina_dda.osdi
 	openvaf model/ina_dda.va -o build/model/ina_dda.osdi
+	test -s build/model/ina_dda.osdi
 
 # KLayout's Python, not the project's, renders the picture.
 picture: layout

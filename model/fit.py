@@ -240,9 +240,10 @@ def simulate(folder, name, text):
 
 def compile_model(folder):
     target = folder / "ina_dda.osdi"
+    target.unlink(missing_ok=True)
     result = subprocess.run(["openvaf", str(MODEL / "ina_dda.va"), "-o", str(target)],
                             capture_output=True, text=True)
-    if result.returncode != 0 or not target.is_file():
+    if result.returncode != 0 or not target.is_file() or target.stat().st_size == 0:
         raise FitError("openvaf failed:\n" + result.stdout + result.stderr)
 
 
