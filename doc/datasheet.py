@@ -316,6 +316,8 @@ def record_lines(thd_levels, yields, corners):
     thd = [at_top[corner] for corner in corners]
 
     shares = [100.0 * passed / samples for _, _, samples, passed, _ in yields]
+    passed_total = sum(record[3] for record in yields)
+    samples_total = sum(record[2] for record in yields)
     typical = [100.0 * passed / samples for corner, _, samples, passed, _ in yields if corner == TYPICAL]
     counts = sorted({record[2] for record in yields})
     common_modes = sorted({record[1] for record in yields})
@@ -325,9 +327,10 @@ def record_lines(thd_levels, yields, corners):
          "conditions": f"{len(corners)} corners", "least": min(thd), "typical": at_top[TYPICAL],
          "greatest": max(thd), "unit": "dB", "limit": "none",
          "source": "model, `doc/records/thd_level.csv`"},
-        {"parameter": "Yield of the mismatch sweep",
+        {"parameter": "Yield against the gain, offset and CMRR limits, mismatch sweep",
          "conditions": (f"{len(corners)} corners, vcm " + " and ".join(f"{vcm:.2f}" for vcm in common_modes)
-                        + f" V, {' or '.join(map(str, counts))} samples, seed {', '.join(seeds)}"),
+                        + f" V, {' or '.join(map(str, counts))} samples each, seed {', '.join(seeds)}, "
+                        + f"{passed_total} of {samples_total} passed"),
          "least": min(shares), "typical": statistics.fmean(typical), "greatest": max(shares),
          "unit": "%", "limit": "none", "source": "model, `doc/records/yield.csv`"},
     ]
@@ -596,7 +599,11 @@ def document(inputs, with_model):
     parts.append(prose("""The model is an N element with the ports INP INN FB REF OUT VDD VSS and a `.model` card
         of the fitted parameters. `model/ina_model.spice` closes it with the divider `ina_div` as the subckt
         `ina_model VDD VSS INP INN REF OUT`, which has the pins of `ina`. The parameters are fitted by
-        `model/fit.py`, which the `model` bench runs at each corner."""))
+        `model/fit.py`, which the `model` bench runs at each corner and which writes the card
+        `ina_dda.model` into the bench's run folder. For example, `signoff sim signoff/ina.toml model --corner
+        tt` leaves the typical card in `build/signoff/ina.sim.model/spec/model/tt/`. The model has no input
+        capacitance at FB and REF, because the fitted poles already hold the pole of the divider on pair B's
+        gates, and it makes no noise in a transient."""))
     if with_model:
         fit = inputs["fit"]
         parts.append("The fitted parameters, from the record `doc/records/model_fit.csv`:")

@@ -57,10 +57,18 @@ ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows us
 | Model gain minus transistor gain, 100 Hz | -0.1 to 0.1 dB | -0.0126 dB | fs_hot, vcm 0.30 V |
 
 The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 106.1 dB against 90), and the whole run ends
-SIGNOFF PASS. The CMRR figures are
-true scale, each output divided by its own input amplitude. Open items are listed in `signoff/pending`. The
-datasheet is `doc/datasheet.md`. The operating-point table, the crossing and mismatch records, the model check and the loop checks are in
-`doc/results.md`, and design failures met on the way in `doc/notes.md`.
+SIGNOFF PASS.
+
+Two records use the Verilog-A model, fitted at each corner from the same blocks. A 200-sample yield sweep at
+each locked corner and both common-mode ends (`make model-yield`, seed 1308) passed 1995 of 2000 sample runs
+against the gain, offset and CMRR limits. The five misses are gains of 10.101 to 10.114 V/V at vcm 0.30 V,
+from two samples whose gm1 draws are 3.1 and 3.7 sigma high. The model's THD at 50 mVpp is within 0.52 dB
+of the extracted core's at every corner, and it is -80.4 dB at 100 mVpp at tt (`make model-thd`).
+
+The CMRR figures are true scale, each output divided by its own input amplitude. Open items are listed in
+`signoff/pending`. The datasheet is `doc/datasheet.md`. The operating-point table, the crossing, mismatch and
+model records, the model check and the loop checks are in `doc/results.md`, and design failures met on the
+way in `doc/notes.md`.
 
 ## Model
 
