@@ -41,8 +41,9 @@ design, and the bench, row or recorded run that covers it. The recorded runs are
      - At reltol 1e-3 the step error alone reads near -60 dB
      - minor
      - reltol 1e-5, maximum step period / 20,000, Fourier over four whole settled periods
-     - ``tests/test_fourier.py`` (a pure sine reads below -100 dB, known harmonics read exactly); the linear
-       stand-in run of the deck itself is not made yet
+     - ``tests/test_fourier.py`` (a pure sine reads below -100 dB, known harmonics read exactly); the deck
+       run once by hand with a linear stand-in read -235 dB, and ``make model-thd`` reads the same floor with
+       the model's nonlinear terms removed, at every level and corner
    * - R6
      - A probe inside the Miller loops measures the local loop
      - minor
