@@ -1,8 +1,7 @@
 import argparse
-import csv
 import sys
 
-from model_runs import RecordError, fit_folder, read_fit
+from model_runs import RecordError, fit_folder, read_fit, write_csv
 
 HEADER = ["corner", "parameter", "value", "unit"]
 
@@ -20,13 +19,6 @@ def fit_rows(fits, corners):
     return rows
 
 
-def write_fit_record(path, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(HEADER)
-        writer.writerows(rows)
-
-
 def main(arguments):
     parser = argparse.ArgumentParser(description="Write the fitted parameters of every corner as a record.")
     parser.add_argument("--corners", required=True)
@@ -36,7 +28,7 @@ def main(arguments):
 
     corners = options.corners.split(",")
     rows = fit_rows(options.fits, corners)
-    write_fit_record(options.record, rows)
+    write_csv(options.record, HEADER, rows)
     names = list(dict.fromkeys(row[1] for row in rows))
     width = max(map(len, names))
     print("parameter".ljust(width), "unit".ljust(10), "  ".join(corner.rjust(15) for corner in corners))

@@ -1,4 +1,5 @@
 import concurrent.futures
+import csv
 import math
 import pathlib
 import re
@@ -157,3 +158,10 @@ def finite(text, where):
     if not math.isfinite(value):
         raise RecordError(f"{where}: '{text}' is not finite")
     return value
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(header)
+        writer.writerows(rows)

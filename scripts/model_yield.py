@@ -10,7 +10,7 @@ import numpy
 
 from mismatch import samples_of
 from model_runs import (RecordError, fit_folder, model_card, prepare, read_fit, read_printed, run_all, simulate,
-                        spiceinit)
+                        spiceinit, write_csv)
 from signoff_values import outside, read_values, row_limits
 
 HEADER = ["corner", "vcm", "samples", "passed", "seed"]
@@ -142,13 +142,6 @@ def read_limits(path):
 
 # RECORD
 
-def write_record(path, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(HEADER)
-        writer.writerows(rows)
-
-
 def write_samples(path, figures):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
@@ -220,7 +213,7 @@ def main(arguments):
         rows.append([corner, vcm, options.samples, passed, options.seed])
 
     print("\n".join(table_lines(results, options.samples, options.seed)))
-    write_record(options.record, rows)
+    write_csv(options.record, HEADER, rows)
     print(f"wrote {options.record}")
 
 

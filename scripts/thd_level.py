@@ -1,11 +1,11 @@
 import argparse
-import csv
 import math
 import pathlib
 import shutil
 import sys
 
-from model_runs import ROOT, RecordError, fit_folder, model_card, prepare, read_fit, run_all, simulate, spiceinit
+from model_runs import (ROOT, RecordError, fit_folder, model_card, prepare, read_fit, run_all, simulate, spiceinit,
+                        write_csv)
 from signoff_values import read_values, single
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -86,13 +86,6 @@ def record_rows(model, transistors):
     return rows
 
 
-def write_record(path, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(HEADER)
-        writer.writerows(rows)
-
-
 def table_lines(model, floor, transistors):
     headings = ["corner", "mVpp", "model THD", "HD2", "HD3", "floor", "extracted THD", "HD2", "HD3",
                 "model - extracted", "note"]
@@ -156,7 +149,7 @@ def main(arguments):
 
     rows = record_rows(model, transistors)
     print("\n".join(table_lines(model, floor, transistors)))
-    write_record(options.record, rows)
+    write_csv(options.record, HEADER, rows)
     print(f"THD in dB at {FREQUENCY:g} Hz, vcm {options.vcm:g} V. The floor is the same deck with the DDA's "
           f"quad1 and cubic terms removed.")
     print(f"wrote {options.record}")

@@ -1,6 +1,5 @@
 import math
 import pathlib
-import subprocess
 import sys
 
 import numpy
@@ -134,7 +133,7 @@ def test_worst_of_nothing_fails():
 
 def test_record_is_read_by_the_datasheet(tmp_path):
     rows = [[corner, vcm, 200, 200 - index, 1308] for index, corner in enumerate(CORNERS) for vcm in ("0.3", "0.75")]
-    model_yield.write_record(tmp_path / "yield.csv", rows)
+    model_runs.write_csv(tmp_path / "yield.csv", model_yield.HEADER, rows)
     records = datasheet.read_yield(tmp_path / "yield.csv", CORNERS)
     assert records[0] == ("tt", 0.3, 200, 200, "1308")
     assert records[-1] == ("ff_hot_highbias", 0.75, 200, 196, "1308")
@@ -143,18 +142,9 @@ def test_record_is_read_by_the_datasheet(tmp_path):
 # DECK
 
 @pytest.fixture(scope="module")
-def fit(tmp_path_factory):
-    """A fit folder with the compiled model, an ideal 9:1 divider and a card with equal ports and a 140 dB CMRR."""
-    folder = tmp_path_factory.mktemp("fit")
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "ina_dda.va"), "-o", str(folder / "ina_dda.osdi")],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    (folder / "header.spice").write_text(".param vdd=1.8\n.temp 27\n")
-    (folder / "cells.spice").write_text((CASES / "model_divider.spice").read_text())
-    card = model_runs.read_card(CASES / "model_fit_card.model")
-    card.update(gm2=card["gm1"], gm1_cm=0.0, vos=0.0, kcm=1e-7)
-    (folder / "ina_dda.model").write_text(model_runs.model_card("ina_dda_fit", card) + "\n")
-    return folder, card
+def fit(model_fit_folder):
+    """A card with equal ports and a 140 dB CMRR."""
+    return model_fit_folder(gm1_cm=0.0, vos=0.0, kcm=1e-7)
 
 
 def test_deck_known_answers(fit, tmp_path):

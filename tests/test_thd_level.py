@@ -1,6 +1,5 @@
 import math
 import pathlib
-import subprocess
 import sys
 
 import numpy
@@ -97,7 +96,7 @@ def test_record_is_read_by_the_datasheet(tmp_path):
     rows = thd_level.record_rows(model_levels(), transistors)
     assert rows[:4] == [["tt", "1", "-120.00", "model"], ["tt", "50", "-88.00", "model"],
                         ["tt", "100", "-82.00", "model"], ["tt", "50", "-87.50", "extracted"]]
-    thd_level.write_record(tmp_path / "thd_level.csv", rows)
+    model_runs.write_csv(tmp_path / "thd_level.csv", thd_level.HEADER, rows)
     points = datasheet.read_thd_levels(tmp_path / "thd_level.csv", CORNERS)
     assert ("ff_hot_highbias", 50.0, -91.5, "extracted") in points
     assert len(points) == 4 * len(CORNERS)
@@ -127,17 +126,8 @@ def test_table_marks_the_floor_and_the_difference():
 # DECK
 
 @pytest.fixture(scope="module")
-def fit(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("fit")
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "ina_dda.va"), "-o", str(folder / "ina_dda.osdi")],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    (folder / "header.spice").write_text(".param vdd=1.8\n.temp 27\n")
-    (folder / "cells.spice").write_text((CASES / "model_divider.spice").read_text())
-    card = model_runs.read_card(CASES / "model_fit_card.model")
-    card.update(gm2=card["gm1"], vos=0.0, quad1=0.0, cubic1=-8.0, cubic2=thd_level.LINEAR_CUBIC)
-    (folder / "ina_dda.model").write_text(model_runs.model_card("ina_dda_fit", card) + "\n")
-    return folder, card
+def fit(model_fit_folder):
+    return model_fit_folder(vos=0.0, quad1=0.0, cubic1=-8.0, cubic2=thd_level.LINEAR_CUBIC)
 
 
 def test_deck_known_third_harmonic(fit, tmp_path):
