@@ -226,16 +226,21 @@ def render(name, **fields):
     return text
 
 
-def simulate(folder, name, text):
-    deck = folder / name
-    deck.write_text(text)
+def run_ngspice(folder, name):
+    """Runs ngspice on folder/name and returns its output, kept beside the deck. An error message fails it."""
+    deck = Path(folder) / name
     log = deck.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     output = result.stdout + result.stderr
+    log.write_text(output)
     if result.returncode != 0 or "Error" in output or "error:" in output.lower():
-        raise FitError(f"ngspice failed on {name}, see {log}")
+        raise FitError(f"ngspice failed on {deck}, see {log}")
     return output
+
+
+def simulate(folder, name, text):
+    (folder / name).write_text(text)
+    return run_ngspice(folder, name)
 
 
 def compile_model(folder):
@@ -264,19 +269,17 @@ def fit_corner(folder, vdd):
     for vcm in VCM_ENDS:
         tag = f"{vcm:g}"
 
-        # operating point, loop and swing
-        text = render("fit_loop.sp", vcm=vcm)
-        op = read_values(simulate(folder, f"fit_loop_{tag}.sp", text))
-        vgp, vgn, vfb, vout, vref, idd, divider, beta, high, low = need(
-            op, "vgp", "vgn", "vfb", "vout", "vref", "idd", "divider_ohm", "divider_ratio", "swing_high",
-            "swing_low")
-        differential = need(op, "differential_current", "differential_inp", "differential_inn")
-        common = need(op, "common_current", "common_inp", "common_inn")
-        shutil.move(folder / "loop_gain.txt", folder / f"loop_gain_{tag}.txt")
+        full = vcm == VCM_FIT
 
-        # transconductances with the outputs held
+        # operating point, and at the fit's common mode the loop, input capacitance and swing
+        text = render("fit_loop.sp", vcm=vcm, full=int(full))
+        op = read_values(simulate(folder, f"fit_loop_{tag}.sp", text))
+        vgp, vgn, vfb, vout, vref, idd, divider, beta = need(
+            op, "vgp", "vgn", "vfb", "vout", "vref", "idd", "divider_ohm", "divider_ratio")
+
+        # transconductances with the outputs held; elsewhere only port 1's ramp is needed
         text = render("fit_gm.sp", vcm=vcm, vref=vref, vfb=vfb, vgp=vgp, vgn=vgn, vout=vout,
-                      ramp=RAMP, step=RAMP / 100, stop=23 * RAMP)
+                      ramp=RAMP, step=RAMP / 100, stop=(23 if full else 5) * RAMP)
         simulate(folder, f"fit_gm_{tag}.sp", text)
         ramps = read_table(folder / "ramps.txt", 10)
         shutil.move(folder / "ramps.txt", folder / f"ramps_{tag}.txt")
@@ -289,7 +292,11 @@ def fit_corner(folder, vdd):
         port1_gm[vcm] = gm1
         offset[vcm] = (vout - vref) / 10
 
-        if vcm == VCM_FIT:
+        if full:
+            high, low = need(op, "swing_high", "swing_low")
+            differential = need(op, "differential_current", "differential_inp", "differential_inn")
+            common = need(op, "common_current", "common_inp", "common_inn")
+            shutil.move(folder / "loop_gain.txt", folder / f"loop_gain_{tag}.txt")
             gm2, cubic2 = fit_port(port2[second], core[second])
             quad1 = fit_even_difference(port1[fourth], -core[fourth], gm1)
             output_conductance = -np.polyfit(move[third], out[third], 1)[0]
@@ -302,10 +309,10 @@ def fit_corner(folder, vdd):
             parameters["cin_cm"], parameters["cin_dm"] = input_capacitance(differential, common)
             parameters.update(gm1=gm1, gm2=gm2, cubic1=cubic1, cubic2=cubic2, quad1=quad1, a0=a0, f1=f1,
                               f2=f2, rout=1 / output_conductance, vsat=max(vdd - high, low), idd=idd)
-            ratio = divider
+            noise_divider = divider
 
     # noise with the divider made noiseless, at the fit's common mode
-    text = render("fit_noise.sp", vcm=VCM_FIT, rtop=0.9 * ratio, rbottom=0.1 * ratio)
+    text = render("fit_noise.sp", vcm=VCM_FIT, rtop=0.9 * noise_divider, rbottom=0.1 * noise_divider)
     simulate(folder, "fit_noise.sp", text)
     table = read_table(folder / "noise.txt", 2)
     parameters["en"], parameters["kf"], parameters["af"] = fit_noise(table[:, 0], table[:, 1])

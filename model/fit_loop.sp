@@ -45,6 +45,10 @@ print fit_idd
 print fit_divider_ohm
 print fit_divider_ratio
 
+* The rest is read at the fit's common mode only.
+let full = @FULL@
+if full
+
 * OPEN-LOOP GAIN
 * Voltage injection between the output stage and the load, whose impedance is far above the output's. The
 * loop gain over the divider ratio is the open-loop gain, with the pole of the divider on pair B's gates.
@@ -81,5 +85,6 @@ let fit_swing_high = vecmax(v(out))
 let fit_swing_low = vecmin(v(out))
 print fit_swing_high
 print fit_swing_low
+end
 .endc
 .end

@@ -4,9 +4,12 @@ import math
 import pathlib
 import re
 import shutil
-import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+
 FIT_FILES = ("header.spice", "cells.spice", "ina_dda.model", "ina_dda.osdi")
 CARD_AGREEMENT = 1e-5  # the log prints six digits, the card nine
 PRINTED = re.compile(r"^(?P<name>[a-z_]+_[0-9]+) = (?P<value>\S+)$")
@@ -113,15 +116,11 @@ def prepare(folder, fit, init):
 
 
 def simulate(folder, deck):
-    """Runs ngspice on folder/deck and returns its output. An error message fails the run."""
-    folder = pathlib.Path(folder)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    log = (folder / deck).with_suffix(".log")
-    log.write_text(output)
-    if result.returncode != 0 or "Error" in output or "error:" in output.lower():
-        raise RecordError(f"ngspice failed on {folder / deck}, see {log}")
-    return output
+    """Runs ngspice on folder/deck with the fit's own runner, and returns its output."""
+    try:
+        return fit.run_ngspice(folder, deck)
+    except fit.FitError as error:
+        raise RecordError(str(error)) from None
 
 
 def run_all(jobs, workers):
