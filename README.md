@@ -54,7 +54,7 @@ ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows us
 | Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.017 V/V | sf_cold |
 | Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
 | Start-up leg current over bias current | at most 0.01 | 1.1e-6 | ff_hot_highbias |
-| Model gain minus transistor gain, 100 Hz | -0.1 to 0.1 dB | -0.0126 dB | fs_hot, vcm 0.30 V |
+| Model gain minus transistor gain, 100 Hz (model against extracted core) | -0.1 to 0.1 dB | -0.0126 dB | fs_hot, vcm 0.30 V |
 
 The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 106.1 dB against 90), and the whole run ends
 SIGNOFF PASS.

@@ -22,7 +22,7 @@ mismatch rows use 30 fixed-seed samples at tt.
 | Step gain after a 1 us or 1 ms ramp | 9.9 to 10.1 V/V | 10.017 V/V | sf_cold |
 | Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
 | Start-up leg current over bias current | at most 0.01 | 1.1e-6 | ff_hot_highbias |
-| Model gain minus transistor gain, 100 Hz | -0.1 to 0.1 dB | -0.0126 dB | fs_hot (vcm 0.30 V) |
+| Model gain minus transistor gain, 100 Hz (model against extracted core) | -0.1 to 0.1 dB | -0.0126 dB | fs_hot (vcm 0.30 V) |
 
 The CMRR figures are true scale (each output divided by its own input amplitude). The offset has a mean of
 +0.12 mV and a sigma of 0.39 mV over the 30 samples. `signoff run signoff/ina_core.toml` holds the drawn core
