@@ -1,16 +1,27 @@
-PYTHON ?= python3
+# The Python packages live in a virtual environment under build/, because a system Python may refuse pip
+# (PEP 668). signoff's post and command scripts call python3, so every run puts the environment first on PATH.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_PACKAGES := numpy pytest matplotlib
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNERS := tt sf_cold ss_cold_lowbias fs_hot ff_hot_highbias
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout model picture test signoff check op-table pending crossings mismatch modcheck model-thd \
+.PHONY: all venv build layout model picture test signoff check op-table pending crossings mismatch modcheck model-thd \
 	model-yield datasheet clean
 
 all: check
 
-build: layout model
+venv: $(PYTHON)
 
-layout:
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
+
+build: venv layout model
+
+layout: venv
 	mkdir -p build/layout
 	$(PYTHON) layout/ina_core.py > build/layout/ina_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ina_core.tcl > magic.log 2>&1 \
@@ -28,7 +39,7 @@ model:
 picture: layout
 	$$PYTHON_EXE layout/picture.py
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
@@ -124,7 +135,7 @@ model-yield: build
 		--out build/records/yield/decks --record doc/records/yield.csv
 
 # Reads the last whole run and the model records, and starts no simulation.
-datasheet:
+datasheet: venv
 	$(PYTHON) doc/datasheet.py
 
 clean:

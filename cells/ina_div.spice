@@ -1,17 +1,17 @@
 .subckt ina_div OUT FB REF VSS
-* 50 kOhm units (w 1.38, l 210), large enough that their mismatch adds about 0.12 % sigma to the gain, and 0.9 Ru of thermal noise is about 0.6 uVrms at the input
-xr1 OUT r1 VSS sky130_fd_pr__res_high_po w=1.38 l=210
-xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1.38 l=210
-xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1.38 l=210
-xr4 r3 r4 VSS sky130_fd_pr__res_high_po w=1.38 l=210
-xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=1.38 l=210
-xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=1.38 l=210
-xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=1.38 l=210
-xr8 r7 r8 VSS sky130_fd_pr__res_high_po w=1.38 l=210
-xr9 r8 FB VSS sky130_fd_pr__res_high_po w=1.38 l=210
-xr10 FB REF VSS sky130_fd_pr__res_high_po w=1.38 l=210
+* 50 kOhm units (w 1.41, l 214.6, a width the kit draws), large enough that their mismatch adds about 0.12 % sigma to the gain, and 0.9 Ru of thermal noise is about 0.6 uVrms at the input
+xr1 OUT r1 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xr4 r3 r4 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xr8 r7 r8 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xr9 r8 FB VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xr10 FB REF VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 
 * DUMMIES
-xrd1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.38 l=210
-xrd2 VSS VSS VSS sky130_fd_pr__res_high_po w=1.38 l=210
+xrd1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xrd2 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 .ends ina_div

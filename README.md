@@ -26,7 +26,7 @@ the input stays at the gates and the common-mode rejection depends on pair A alo
 | `ina_fc` | `cells/ina_fc.spice` | fold sinks (five 200/20 um nfet_01v8 in series), NMOS cascodes, low-voltage PMOS cascode mirror, replica floating pair | VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN |
 | `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core | VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN |
 | `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1 | VDD VSS GP GN OUT VBP VBN VCP VCN |
-| `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units (1.38/210 um), nine to one, with dummies | OUT FB REF VSS |
+| `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units (1.41/214.6 um), nine to one, with dummies | OUT FB REF VSS |
 | `ina` | `cells/ina.spice` | top level (`ina_amp` brings the output-stage drains out apart from the feedback node for the loop probe) | VDD VSS INP INN REF OUT |
 
 The fold voltage is set from a replica of the sink stack, so V(FOLD) follows the stack's own saturation edge
@@ -129,12 +129,16 @@ from the GDS by `layout/picture.py` (`make picture`, with KLayout's Python).
 The sign-off command `signoff` is required and must be installed on the machine; it is not part of this
 repository. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure
 is on the pending list. ngspice, OpenVAF, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT` are
-also needed. The datasheet's plots need matplotlib.
+also needed, with Python 3 and its venv module (Debian's python3-venv).
 
 ```
-python3 -m pip install numpy pytest
+make venv
 make check
 ```
+
+`make venv` installs numpy, pytest and matplotlib into a virtual environment under `build/venv`, because a
+system Python may refuse `pip install` (PEP 668). Every make target runs Python from there, and puts it first
+on PATH for the scripts that `signoff` calls.
 
 `make check` runs the unit tests of the project's own measurement code, then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. `make op-table` prints the operating-point margins
