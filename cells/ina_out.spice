@@ -25,8 +25,11 @@ xn2 VCN VCN n1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.
 xns VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6  $ 1 uA at tail density
 
 * MILLER COMPENSATION
-* Cc is split between GP and GN, which move together, so the loop sees their sum.
-xcp GP OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
-xcn GN OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
+* Both 5 pF halves of Cc sit on GN, which stays a fixed gate-source voltage above VSS. The class-AB loop
+* holds VDD - V(GP), so GP follows VDD: a half on GP would make the first stage supply j omega Cc vdd and
+* set the supply rejection: 56.4 dB at 1 kHz at ss_cold_lowbias, against 83.0 dB with both halves on GN.
+* GP moves with GN through the floating pair, so the loop still sees the full 10 pF.
+xc1 GN OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
+xc2 GN OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 
 .ends ina_out
