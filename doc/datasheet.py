@@ -16,6 +16,7 @@ from signoff_values import read_values, single  # noqa: E402
 
 WHOLE_RUN = "signoff run signoff/ina.toml"
 LIMITS = ROOT / "signoff" / "ina.limits.toml"
+CONFIG = ROOT / "signoff" / "ina.toml"
 RUN = ROOT / "build" / "signoff" / "ina"
 RECORDS = ROOT / "doc" / "records"
 OUT = ROOT / "doc"
@@ -30,6 +31,7 @@ THD_HEADER = ["corner", "level_mvpp", "thd_db", "source"]
 YIELD_HEADER = ["corner", "vcm", "samples", "passed", "seed"]
 FIT_HEADER = ["corner", "parameter", "value", "unit"]
 THD_SOURCES = ("model", "extracted")
+OWN_BENCHES = ("psrr",)  # rows of our own that describe the part, not its internal margins
 
 PIN_TEXT = {
     "VDD": ("supply", "Positive supply"),
@@ -69,6 +71,21 @@ def read_limits(path):
     if not limits.get("corner") or not limits.get("spec"):
         fail(f"{path}: no corners or no rows")
     return limits
+
+
+def read_own_rows(path):
+    """Rows of our own in the configuration whose bench describes the part, marked as our own targets."""
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"{path}: {error}")
+    rows = [dict(spec, own=True) for spec in config.get("spec", [])
+            if spec["figure"].split(".", 1)[0] in OWN_BENCHES]
+    for bench in OWN_BENCHES:
+        if not any(row["figure"].startswith(f"{bench}.") for row in rows):
+            fail(f"{path}: no row of the {bench} bench")
+    return rows
 
 
 def read_table(path, header):
@@ -245,8 +262,10 @@ def is_model_row(spec):
 def limit_text(spec):
     low, high = spec.get("min"), spec.get("max")
     if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+        text = f"{low:g} to {high:g}"
+    else:
+        text = f"at least {low:g}" if low is not None else f"at most {high:g}"
+    return f"{text} (own target)" if spec.get("own") else text
 
 
 def seconds(text):
@@ -352,7 +371,7 @@ def check_curve(path, frequencies, curve, at, figure, tolerance):
 
 def read_curves(spec_dir, values, corners):
     setting = f"vcm={PLOT_VCM}"
-    curves = {"gain": {}, "noise": {}, "noise_band": None, "cmrr": {}}
+    curves = {"gain": {}, "noise": {}, "noise_band": None, "cmrr": {}, "psrr": {}}
     for corner in corners:
         folder = run_folder(spec_dir, "ac", corner, setting)
         frequency, magnitude, phase = read_curve(folder / "gain_curve.txt", ["magnitude", "phase_deg"])
@@ -368,6 +387,12 @@ def read_curves(spec_dir, values, corners):
             fail(f"{folder}: the density integrates to {total:.4g} uVrms, its run printed {figure:.4g}")
         curves["noise"][corner] = read_curve(folder / "noise_wide_curve.txt", ["inoise_spectrum"])
         curves["noise_band"] = (band[0], band[-1])
+
+        folder = run_folder(spec_dir, "psrr", corner, setting)
+        frequency, psrr = read_curve(folder / "psrr_curve.txt", ["psrr_curve_db"])
+        for row, at in (("psrr_50hz", 50.0), ("psrr_1khz", 1000.0)):
+            check_curve(folder / "psrr_curve.txt", frequency, psrr, at, single(values, row, corner, setting), 0.5)
+        curves["psrr"][corner] = (frequency, psrr)
 
     for row, corner, place_setting, sample in sorted(values, key=str):
         if row != "cmrr":
@@ -429,6 +454,22 @@ def plot_cmrr(curves, limit, source, path):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("CMRR (dB)")
     axes.set_title(f"CMRR, {source}, every mismatch sample")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    save(figure, path)
+
+
+def plot_psrr(curves, corners, targets, source, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(8, 5))
+    for corner in corners:
+        frequency, psrr = curves[corner]
+        axes.semilogx(frequency, psrr, color=CORNER_COLOURS.get(corner), lw=1.6 if corner == TYPICAL else 0.9,
+                      label=corner)
+    axes.plot(*zip(*targets), "kv", label="own targets at 50 Hz and 1 kHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred PSRR (dB)")
+    axes.set_title(f"Supply rejection, {source}, vcm {float(PLOT_VCM):.2f} V")
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=8, loc="lower left")
     save(figure, path)
@@ -587,6 +628,12 @@ def document(inputs, with_model):
     parts.append(prose(f"""Every mismatch sample of the `cmrr` runs of {run} ({source}) at tt. Each gain is taken
         over its own input amplitude, as for the row at 50 Hz."""))
 
+    parts.append("### Supply rejection against frequency")
+    parts.append("![Supply rejection against frequency](datasheet_psrr.png)")
+    parts.append(prose(f"""The closed-loop gain at 100 Hz over V(OUT) - V(REF) per volt on VDD, from the `psrr` runs
+        of {run} ({source}) at every locked corner and vcm {vcm}, with tt in black. The markers are our own
+        targets, which are not part of the specification."""))
+
     parts.append("## Layout")
     parts.append(f"![Layout of ina_core]({LAYOUT_PICTURE})")
     parts.append(prose("""The drawn `ina_core`, rendered from `build/layout/ina_core.gds` by `layout/picture.py`
@@ -638,7 +685,8 @@ def gather(options):
 
     values = read_values([pathlib.Path(options.run) / "spec" / "values.csv"])
     with_model = not options.without_model
-    require_rows(values, limits["spec"], with_model)
+    specs = limits["spec"] + read_own_rows(options.config)
+    require_rows(values, specs, with_model)
     if with_model:
         records = pathlib.Path(options.records)
         inputs["thd"] = read_thd_levels(records / "thd_level.csv", corners)
@@ -647,7 +695,9 @@ def gather(options):
         inputs["record_lines"] = record_lines(inputs["thd"], yields, corners)
 
     inputs["source"] = core_source(options.run)
-    inputs["lines"] = spec_lines(values, limits["spec"], corners, inputs["source"], with_model)
+    inputs["lines"] = spec_lines(values, specs, corners, inputs["source"], with_model)
+    inputs["psrr_targets"] = [(50.0, spec_limit({"spec": specs}, "psrr_50hz", "min")),
+                              (1000.0, spec_limit({"spec": specs}, "psrr_1khz", "min"))]
     inputs["curves"] = read_curves(pathlib.Path(options.run) / "spec", values, corners)
     inputs["pins"] = read_pins(TOP)
     inputs["diagram"] = read_diagram(README)
@@ -666,6 +716,7 @@ def main(arguments):
     parser.add_argument("--run", default=RUN, help="folder of the whole run (default build/signoff/ina)")
     parser.add_argument("--records", default=RECORDS, help="folder of the model records")
     parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--config", default=CONFIG, help="configuration with the rows of our own")
     parser.add_argument("--out", default=OUT, help="folder for datasheet.md and the plots")
     parser.add_argument("--without-model", action="store_true",
                         help="leave out the model rows, the THD curve and the fitted parameters")
@@ -681,6 +732,7 @@ def main(arguments):
     plot_gain(curves["gain"], corners, source, out / "datasheet_gain.png")
     plot_noise(curves["noise"], curves["noise_band"], corners, source, out / "datasheet_noise.png")
     plot_cmrr(curves["cmrr"], inputs["cmrr_limit"], source, out / "datasheet_cmrr.png")
+    plot_psrr(curves["psrr"], corners, inputs["psrr_targets"], source, out / "datasheet_psrr.png")
     if with_model:
         plot_thd(inputs["thd"], corners, inputs["thd_limit"], out / "datasheet_thd.png")
     (out / "datasheet.md").write_text(document(inputs, with_model) + "\n")

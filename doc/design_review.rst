@@ -214,3 +214,52 @@ the blocks cannot show. Each one and what covers it:
      - Every transconductance, pole and noise term must be positive, and every value the fit reads must parse
        to a finite number, or the bench exits with an error
      - ``tests/test_fit.py`` (a swapped sign, garbled and missing values and tables)
+
+Review of the signed-off amplifier
+==================================
+
+The signed-off amplifier was read again with its core extracted, at the five locked corners. None of the
+findings broke a locked row. E2 and the shutdown mode are not built yet, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The class-AB loop holds VDD - V(GP), so the 5 pF half of Cc on GP draws j omega Cc vdd from the first
+       stage; input-referred PSRR at 1 kHz is 56.4 dB at ss_cold_lowbias
+     - serious
+     - Both halves of Cc on GN, which is referred to VSS; 83.0 dB at 1 kHz at the same corner
+     - Rows ``psrr_50hz`` (at least 80 dB) and ``psrr_1khz`` (at least 70 dB) of our own at every corner and
+       both CM ends; ``tests/test_psrr_bench.py``
+   * - E2
+     - The reference stack ``xstack_left1..5`` carries 98.1 to 98.4 % of its saturated current, and
+       ``xcasc_right`` has 0.112 V across it at fs_hot against 4 Ut
+     - moderate
+     - Open: the op bench does not yet print the bias devices, and the sizes are unchanged
+     - None yet
+   * - E3
+     - Divider units 1.38 um wide, a width at which the kit does not draw res_high_po
+     - minor
+     - Units of 1.41 x 214.6 um, 49.70 kOhm at tt as before
+     - LVS of the divider once it is drawn; until then the ``gain`` row
+   * - E4
+     - FB couples 30.8 fF to INN and 0.25 fF to INP in the drawn core
+     - minor
+     - Open until the core is redrawn with FB away from INN
+     - The extracted coupling, to be recorded with the redrawn core
+   * - E5
+     - CMRR of 76.6 dB in the worst of 30 samples at fs_hot, vcm 0.30 V
+     - recorded
+     - None, the row is judged at tt
+     - ``make mismatch``
+   * - E6
+     - A system Python marked externally managed refuses ``pip install``
+     - moderate
+     - The packages go into a virtual environment under ``build/venv``
+     - ``.ci/run`` in a clean clone

@@ -179,3 +179,28 @@ def test_without_model_still_needs_every_other_row(tmp_path):
     result = generate(run_folder(tmp_path / "other", text), tmp_path / "no_records", "--without-model")
     assert result.returncode != 0
     assert "missing row: thd" in result.stderr
+
+
+# ROWS OF OUR OWN
+
+def test_own_rows_are_marked():
+    values = datasheet.read_values([VALUES])
+    own = datasheet.read_own_rows(datasheet.CONFIG)
+    assert {row["name"] for row in own} == {"psrr_50hz", "psrr_1khz"}
+    lines = datasheet.spec_lines(values, own, CORNERS, "extracted core", True)
+    assert [line["limit"] for line in lines] == ["at least 80 (own target)", "at least 70 (own target)"]
+    assert (lines[1]["least"], lines[1]["greatest"]) == (85.0, 85.0)
+
+
+def test_config_without_own_rows(tmp_path):
+    path = tmp_path / "ina.toml"
+    path.write_text('include = "signoff/ina.limits.toml"\n')
+    with pytest.raises(SystemExit, match="no row of the psrr bench"):
+        datasheet.read_own_rows(path)
+
+
+def test_missing_own_row(tmp_path):
+    text = "".join(line for line in VALUES.read_text().splitlines(True) if not line.startswith("psrr_1khz,"))
+    result = generate(run_folder(tmp_path, text))
+    assert result.returncode != 0
+    assert "missing row: psrr_1khz" in result.stderr

@@ -25,7 +25,7 @@ the input stays at the gates and the common-mode rejection depends on pair A alo
 | `ina_gm` | `cells/ina_gm.spice` | two pfet_01v8_lvt pairs (500/8 um), split tails with 4 um cascodes, 2 x 10 kOhm Rdeg per pair with the centre tap on the pair's n-well | VDD INP INN FB REF FOLDA FOLDB VBP VBPC |
 | `ina_fc` | `cells/ina_fc.spice` | fold sinks (five 200/20 um nfet_01v8 in series), NMOS cascodes, low-voltage PMOS cascode mirror, replica floating pair | VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN |
 | `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core | VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN |
-| `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1 | VDD VSS GP GN OUT VBP VBN VCP VCN |
+| `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1, both from GN to OUT | VDD VSS GP GN OUT VBP VBN VCP VCN |
 | `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units (1.41/214.6 um), nine to one, with dummies | OUT FB REF VSS |
 | `ina` | `cells/ina.spice` | top level (`ina_amp` brings the output-stage drains out apart from the feedback node for the loop probe) | VDD VSS INP INN REF OUT |
 
@@ -43,12 +43,12 @@ ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows us
 | Row | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
 | Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.989 and 10.030 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| -3 dB bandwidth | at least 2 kHz | 38.9 kHz | ss_cold_lowbias |
+| -3 dB bandwidth | at least 2 kHz | 37.6 kHz | ss_cold_lowbias |
 | Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.59 uVrms | ss_cold_lowbias, vcm 0.75 V |
-| THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -82.8 dB | sf_cold |
+| THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -82.6 dB | sf_cold |
 | CMRR at 50 Hz, 30 samples | at least 70 dB | 106.1 dB | tt, vcm 0.30 V |
 | Input offset, 30 samples | within 4 mV | +0.88 mV | tt |
-| Loop phase margin | at least 55 deg | 76.3 deg | ff_hot_highbias |
+| Loop phase margin | at least 55 deg | 77.4 deg | ff_hot_highbias |
 | Supply current at tt | at most 60 uA | 28.5 uA | tt |
 | Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.989 and 10.030 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
 | Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.017 V/V | sf_cold |
@@ -57,7 +57,19 @@ ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows us
 | Model gain minus transistor gain, 100 Hz (model against extracted core) | -0.1 to 0.1 dB | -0.0126 dB | fs_hot, vcm 0.30 V |
 
 The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 106.1 dB against 90), and the whole run ends
-SIGNOFF PASS.
+SIGNOFF PASS. Both halves of Cc were later moved from GP and GN to GN alone, for supply rejection. The
+bandwidth, THD and phase-margin figures above come from `signoff sim` runs of the ac, thd and loop benches at
+the five corners after that change (extracted core), and the gain, noise, CMRR, start-up and model figures
+read the same as before to the digits shown.
+
+Supply rejection is a row of our own, not of the specification. The psrr bench drives VDD with 1 V of ac and
+refers OUT - REF to the input by the closed-loop gain at 100 Hz. From `signoff sim signoff/ina.toml psrr` at
+the five corners and both common modes (extracted core):
+
+| Row | Own target | Worst | Where |
+|---|---|---|---|
+| Input-referred PSRR at 50 Hz | at least 80 dB | 89.6 dB | fs_hot, vcm 0.30 V |
+| Input-referred PSRR at 1 kHz | at least 70 dB | 83.0 dB | ss_cold_lowbias, vcm 0.30 V |
 
 Two records use the Verilog-A model, fitted at each corner from the same blocks. A 200-sample yield sweep at
 each locked corner and both common-mode ends (`make model-yield`, seed 1308) passed 1995 of 2000 sample runs

@@ -125,3 +125,20 @@ of -0.03. Each circuit now has its own deck.
 Read at the FB pin, the open-loop gain rose again above 300 kHz, because the divider and pair B's gate
 capacitance form a pole that the loop gain contains and the pin voltage does not. The fit now takes the loop
 gain over the divider ratio, so the model's second pole holds the divider pole as well.
+
+## Supply rejection through the Miller capacitor on GP
+
+With Cc split between GP and GN, the input-referred PSRR at 1 kHz was 56.4 dB at ss_cold_lowbias and 58.9 dB
+at tt, falling 20 dB a decade from below 50 Hz. The class-AB loop holds VDD - V(GP) constant, so GP follows
+VDD and the first stage must supply j omega Cc vdd through the 5 pF half on GP. Both halves now sit on GN,
+which is referred to VSS. From `signoff sim signoff/ina.toml psrr` (extracted core) the PSRR at 1 kHz is now
+83.0 dB at ss_cold_lowbias and 86.9 dB at tt. The phase margin rose by 1 to 2 deg and the bandwidth fell by
+about 3 %. A +-40 mV input step at tt and ss_cold_lowbias settles to 1 % in 14.3 to 20.6 us, with rise and
+fall within 1 % of each other and no overshoot, so the output follows the closed-loop pole and never slews.
+Cascode compensation into the fold was not tried, because FOLDA is not a port of the drawn core.
+
+## Python on a fresh machine
+
+A system Python marked externally managed (PEP 668) refused `pip install`, so the set-up failed on a fresh
+Debian system. The packages now go into a virtual environment under `build/venv`, which every make target
+uses.
