@@ -62,12 +62,16 @@ def fail(message):
     raise SystemExit(f"datasheet: {message}")
 
 
-def read_limits(path):
+def read_toml(path):
     try:
         with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         fail(f"{path}: {error}")
+
+
+def read_limits(path):
+    limits = read_toml(path)
     if not limits.get("corner") or not limits.get("spec"):
         fail(f"{path}: no corners or no rows")
     return limits
@@ -75,12 +79,7 @@ def read_limits(path):
 
 def read_own_rows(path):
     """Rows of our own in the configuration whose bench describes the part, marked as our own targets."""
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        fail(f"{path}: {error}")
-    rows = [dict(spec, own=True) for spec in config.get("spec", [])
+    rows = [dict(spec, own=True) for spec in read_toml(path).get("spec", [])
             if spec["figure"].split(".", 1)[0] in OWN_BENCHES]
     for bench in OWN_BENCHES:
         if not any(row["figure"].startswith(f"{bench}.") for row in rows):
