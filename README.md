@@ -57,19 +57,17 @@ ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows us
 | Model gain minus transistor gain, 100 Hz (model against extracted core) | -0.1 to 0.1 dB | -0.0126 dB | fs_hot, vcm 0.30 V |
 
 The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 106.1 dB against 90), and the whole run ends
-SIGNOFF PASS. Both halves of Cc were later moved from GP and GN to GN alone, for supply rejection. The
-bandwidth, THD and phase-margin figures above come from `signoff sim` runs of the ac, thd and loop benches at
-the five corners after that change (extracted core), and the gain, noise, CMRR, start-up and model figures
-read the same as before to the digits shown.
+SIGNOFF PASS. The figures are from the whole run after both halves of Cc moved to GN, for supply
+rejection (commit b9e6083, in a clean clone).
 
 Supply rejection is a row of our own, not of the specification. The psrr bench drives VDD with 1 V of ac and
-refers OUT - REF to the input by the closed-loop gain at 100 Hz. From `signoff sim signoff/ina.toml psrr` at
-the five corners and both common modes (extracted core):
+refers OUT - REF to the input by the closed-loop gain at 100 Hz. From the same whole run, at the five corners
+and both common modes (extracted core):
 
 | Row | Own target | Worst | Where |
 |---|---|---|---|
 | Input-referred PSRR at 50 Hz | at least 80 dB | 89.6 dB | fs_hot, vcm 0.30 V |
-| Input-referred PSRR at 1 kHz | at least 70 dB | 83.0 dB | ss_cold_lowbias, vcm 0.30 V |
+| Input-referred PSRR at 1 kHz | at least 70 dB | 83.05 dB | ss_cold_lowbias, vcm 0.30 V |
 
 Two records use the Verilog-A model, fitted at each corner from the same blocks. A 200-sample yield sweep at
 each locked corner and both common-mode ends (`make model-yield`, seed 1308) passed 1995 of 2000 sample runs

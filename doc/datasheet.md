@@ -65,18 +65,20 @@ as signoff extracts it (capacitance only), with `ina_bias`, `ina_out` and `ina_d
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
 | Closed-loop gain at 100 Hz, signed | 5 corners, vcm 0.30 and 0.75 V | 9.989 | 10.008 | 10.030 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
-| -3 dB bandwidth of the closed-loop gain | 5 corners, vcm 0.30 and 0.75 V | 38.91 | 54.5 | 83.18 | kHz | at least 2 | extracted core, `signoff run signoff/ina.toml` |
+| -3 dB bandwidth of the closed-loop gain | 5 corners, vcm 0.30 and 0.75 V | 37.6 | 52.66 | 80.58 | kHz | at least 2 | extracted core, `signoff run signoff/ina.toml` |
 | Input-referred noise from 0.5 to 500 Hz, from .noise | 5 corners, vcm 0.30 and 0.75 V | 2.328 | 2.552 | 2.591 | uVrms | at most 5 (stretch at most 3) | extracted core, `signoff run signoff/ina.toml` |
-| THD for 50 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners, vcm 0.75 V | -93.48 | -87.99 | -82.76 | dB | at most -60 | extracted core, `signoff run signoff/ina.toml` |
+| THD for 50 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners, vcm 0.75 V | -92.71 | -87.4 | -82.65 | dB | at most -60 | extracted core, `signoff run signoff/ina.toml` |
 | CMRR at 50 Hz, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | 106.1 | 118.7 | 139.6 | dB | at least 70 (stretch at least 90) | extracted core, `signoff run signoff/ina.toml` |
-| Untrimmed input offset, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | -0.7389 | 0.1235 | 0.8787 | mV | -4 to 4 | extracted core, `signoff run signoff/ina.toml` |
-| Loop phase margin with 10 pF in parallel with 1 MOhm | 5 corners, vcm 0.30 and 0.75 V | 76.35 | 79.17 | 81.18 | deg | at least 55 | extracted core, `signoff run signoff/ina.toml` |
+| Untrimmed input offset, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | -0.7389 | 0.1235 | 0.8786 | mV | -4 to 4 | extracted core, `signoff run signoff/ina.toml` |
+| Loop phase margin with 10 pF in parallel with 1 MOhm | 5 corners, vcm 0.30 and 0.75 V | 77.41 | 80.63 | 82.99 | deg | at least 55 | extracted core, `signoff run signoff/ina.toml` |
 | Supply current at typical, 1.8 V and 27 C | tt | – | 28.52 | – | uA | at most 60 | extracted core, `signoff run signoff/ina.toml` |
 | Signed transient gain for 50 mVpp differential at 100 Hz | 5 corners, vcm 0.30 and 0.75 V | 9.989 | 10.008 | 10.030 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
 | Signed gain to a 20 mV differential step after VDD ramps from 0 in 1 us or 1 ms | 5 corners, VDD ramp 1 us and 1 ms | 10.002 | 10.011 | 10.017 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
 | Bias reference current after the ramp over its value with the bias forced on | 5 corners, VDD ramp 1 us and 1 ms | 1.000 | 1.000 | 1.000 | – | 0.95 to 1.05 | extracted core, `signoff run signoff/ina.toml` |
-| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | 1.28e-8 | 7.32e-8 | 1.05e-6 | – | at most 0.01 | extracted core, `signoff run signoff/ina.toml` |
-| Model's closed-loop gain at 100 Hz minus the transistors', signed | 5 corners | -0.01261 | 0.00061 | 0.00072 | dB | -0.1 to 0.1 | model minus extracted core, `signoff run signoff/ina.toml` |
+| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | 3.03e-9 | 7.48e-8 | 1.05e-6 | – | at most 0.01 | extracted core, `signoff run signoff/ina.toml` |
+| Model's closed-loop gain at 100 Hz minus the transistors', signed | 5 corners | -0.01261 | 0.00061 | 0.00071 | dB | -0.1 to 0.1 | model minus extracted core, `signoff run signoff/ina.toml` |
+| Input-referred supply rejection at 50 Hz: closed-loop gain at 100 Hz over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 89.57 | 105.6 | 105.6 | dB | at least 80 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Input-referred supply rejection at 1 kHz: closed-loop gain at 100 Hz over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 83.05 | 86.85 | 88.76 | dB | at least 70 (own target) | extracted core, `signoff run signoff/ina.toml` |
 | THD for 100 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners | -85.93 | -80.39 | -76.23 | dB | none | model, `doc/records/thd_level.csv` |
 | Yield against the gain, offset and CMRR limits, mismatch sweep | 5 corners, vcm 0.30 and 0.75 V, 200 samples each, seed 1308, 1995 of 2000 passed | 99 | 99.75 | 100 | % | none | model, `doc/records/yield.csv` |
 
@@ -109,6 +111,14 @@ record `doc/records/thd_level.csv`.
 
 Every mismatch sample of the `cmrr` runs of `signoff run signoff/ina.toml` (extracted core) at tt. Each gain
 is taken over its own input amplitude, as for the row at 50 Hz.
+
+### Supply rejection against frequency
+
+![Supply rejection against frequency](datasheet_psrr.png)
+
+The closed-loop gain at 100 Hz over V(OUT) - V(REF) per volt on VDD, from the `psrr` runs of
+`signoff run signoff/ina.toml` (extracted core) at every locked corner and vcm 0.75 V, with tt in black. The
+markers are our own targets, which are not part of the specification.
 
 ## Layout
 
