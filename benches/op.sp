@@ -441,9 +441,12 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   let previous_offset = offset
   let offset = offset + 0.005
 end
-let ref_stack_margin_mv = (left_stack - ref_stack_edge) * 1000
 let four_ut_mv = 4000 * boltz * (v(temperature) - kelvin) / echarge
-let casc_right_margin_mv = casc_right_vds * 1000 - four_ut_mv
+* A bias left in its zero-current state still shows an edge from leakage, so it gets no margins.
+if ref_copy_full > 1e-7
+  let ref_stack_margin_mv = (left_stack - ref_stack_edge) * 1000
+  let casc_right_margin_mv = casc_right_vds * 1000 - four_ut_mv
+end
 echo "ref_current_ua = $&ref_current_ua"
 echo "ref_stack_edge = $&ref_stack_edge"
 echo "ref_stack_margin_mv = $&ref_stack_margin_mv"

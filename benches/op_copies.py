@@ -83,9 +83,12 @@ def reference_figures():
     """Control lines for the two bias margins. casc_right_vds must be set before them."""
     return ["let left_stack = v(xdut.xamp.xbias.left_stack)",
             *edge_search("ref_stack_edge", "left_stack", "ref_copy", REFERENCE_OFFSETS_MV),
-            "let ref_stack_margin_mv = (left_stack - ref_stack_edge) * 1000",
             "let four_ut_mv = 4000 * boltz * (v(temperature) - kelvin) / echarge",
-            "let casc_right_margin_mv = casc_right_vds * 1000 - four_ut_mv"]
+            "* A bias left in its zero-current state still shows an edge from leakage, so it gets no margins.",
+            "if ref_copy_full > 1e-7",
+            "  let ref_stack_margin_mv = (left_stack - ref_stack_edge) * 1000",
+            "  let casc_right_margin_mv = casc_right_vds * 1000 - four_ut_mv",
+            "end"]
 
 
 BLOCKS = {"sink": copies, "sink-search": lambda: edge_search("sink_edge", "folda"),

@@ -71,8 +71,8 @@ def run_reference(folder, bench, left_stack, casc_right_vds=0.15, temperature=27
                       "btemperature temperature 0 v = temper")
     stack = section(netlist, ".subckt ref_copy_stack drain gate bulk", ".ends ref_copy_stack")
     netlist = [line for line in netlist if line not in stack]
-    figures = section(lines, "let left_stack = v(xdut.xamp.xbias.left_stack)",
-                      "let casc_right_margin_mv = casc_right_vds * 1000 - four_ut_mv")
+    marker = lines.index("* The bias figures below are written by benches/op_copies.py.")
+    figures = lines[marker + 1:marker + 1 + len(op_copies.reference_figures())]
     deck = ["* reference stack edge stand-in",
             f".temp {temperature}",
             f".include {CASES / 'stack_standin.spice'}",
@@ -154,6 +154,14 @@ def test_reference_edge_outside_the_window_gives_no_figure(tmp_path, left_stack)
 def test_reference_stack_without_current_gives_no_figure(tmp_path):
     figures, log = run_reference(tmp_path, BIAS_BENCH, 0.2, full="0")
     assert "ref_stack_margin_mv" not in figures, log
+    assert "casc_right_margin_mv" not in figures, log
+
+
+def test_bias_in_its_zero_current_state_gives_no_margins(tmp_path):
+    figures, log = run_reference(tmp_path, BIAS_BENCH, 0.2, full="50n")
+    assert figures["ref_stack_edge"] == pytest.approx(REFERENCE_EDGE, abs=0.001), log
+    assert "ref_stack_margin_mv" not in figures, log
+    assert "casc_right_margin_mv" not in figures, log
 
 
 @pytest.mark.parametrize("celsius", [-10, 27, 70])
