@@ -219,7 +219,7 @@ Review of the signed-off amplifier
 ==================================
 
 The signed-off amplifier was read again with its core extracted, at the five locked corners. None of the
-findings broke a locked row. E2 and the shutdown mode are not built yet, and their rows say so.
+findings broke a locked row.
 
 .. list-table::
    :header-rows: 1
@@ -241,8 +241,10 @@ findings broke a locked row. E2 and the shutdown mode are not built yet, and the
      - The reference stack ``xstack_left1..5`` carries 98.1 to 98.4 % of its saturated current, and
        ``xcasc_right`` has 0.112 V across it at fs_hot against 4 Ut
      - moderate
-     - Open: the op bench does not yet print the bias devices, and the sizes are unchanged
-     - None yet
+     - The left cascode is six units wide, which lifts the reference stack 31 to 45 mV above its edge, and
+       the diode-side cascode is half a unit, which keeps it 29 mV above 4 Ut at fs_hot
+     - Rows ``ref_stack_margin`` and ``casc_right_margin`` of our own (bias bench) at every corner; the op
+       bench prints every ``ina_bias`` device
    * - E3
      - Divider units 1.38 um wide, a width at which the kit does not draw res_high_po
      - minor

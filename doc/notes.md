@@ -142,3 +142,14 @@ Cascode compensation into the fold was not tried, because FOLDA is not a port of
 A system Python marked externally managed (PEP 668) refused `pip install`, so the set-up failed on a fresh
 Debian system. The packages now go into a virtual environment under `build/venv`, which every make target
 uses.
+
+## Bias reference stack below its own edge
+
+The reference stack of `ina_bias` runs at twice the fold-sink density with one IR drop more on its gate, and
+it carried 98.1 to 98.4 % of its saturated current at tt, sf_cold and fs_hot. The diode-side cascode
+`xcasc_right` had 0.112 V across it at fs_hot, against 4 Ut. The left NMOS cascode is now six units wide, so
+its lower Vgs lifts the stack's drain, and the diode-side PMOS cascode is half a unit, so its larger Vsg
+leaves it more Vds. The wide stack was retrimmed from 53 to 52.5 um for the mirror error that the second
+change leaves. From `signoff sim signoff/ina.toml bias` at the five corners (schematic bias generator), the
+reference stack now sits 31 to 45 mV above its 99 % edge and the cascode 29 to 496 mV above 4 Ut, with a
+reference current of 1.01 uA at tt.
