@@ -36,6 +36,12 @@ def read_figures(pattern, log):
     return figures
 
 
+def run_deck(folder, name, deck, pattern):
+    (folder / name).write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    return read_figures(pattern, result.stdout), result.stdout + result.stderr
+
+
 def run_edge(folder, folda, foldb, vcp):
     # The copies and the edge search of the op bench, around the stand-in stack and fixed node voltages.
     lines = BENCH.read_text().splitlines()
@@ -58,10 +64,7 @@ def run_edge(folder, folda, foldb, vcp):
             'echo "vcp_margin_mv = $&vcp_margin_mv"',
             ".endc",
             ".end"]
-    (folder / "edge.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "edge.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    return read_figures(FIGURE, result.stdout), log
+    return run_deck(folder, "edge.sp", deck, FIGURE)
 
 
 def run_reference(folder, bench, left_stack, casc_right_vds=0.15, temperature=27, full="1u"):
@@ -90,10 +93,7 @@ def run_reference(folder, bench, left_stack, casc_right_vds=0.15, temperature=27
             'echo "casc_right_margin_mv = $&casc_right_margin_mv"',
             ".endc",
             ".end"]
-    (folder / "reference.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    return read_figures(REFERENCE_FIGURE, result.stdout), log
+    return run_deck(folder, "reference.sp", deck, REFERENCE_FIGURE)
 
 
 def four_ut_mv(celsius):
