@@ -236,7 +236,8 @@ findings broke a locked row.
      - serious
      - Both halves of Cc on GN, which is referred to VSS; 83.0 dB at 1 kHz at the same corner
      - Rows ``psrr_50hz`` (at least 80 dB) and ``psrr_1khz`` (at least 70 dB) of our own at every corner and
-       both CM ends; ``tests/test_psrr_bench.py``
+       both CM ends; ``tests/test_psrr_bench.py``; the planted fault ``tests/faults/cc_half_on_gp.patch``
+       (one half back on GP) reads 56.4 dB at 1 kHz and fails ``psrr_1khz``
    * - E2
      - The reference stack ``xstack_left1..5`` carries 98.1 to 98.4 % of its saturated current, and
        ``xcasc_right`` has 0.112 V across it at fs_hot against 4 Ut
