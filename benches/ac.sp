@@ -8,7 +8,9 @@ vinp inps 0 {vcm} ac 0.5
 vinn inns 0 {vcm} ac -0.5
 rinp inps inp 1k
 rinn inns inn 1k
-xdut vdd 0 inp inn ref out ina
+vsdn sdns 0 0
+rsdn sdns sdn 1k
+xdut vdd 0 inp inn ref out sdn ina
 cl out 0 10p
 rl out 0 1meg
 

@@ -8,7 +8,9 @@ vinp inps 0 {vcm}
 vinn inns 0 {vcm}
 rinp inps inp 1k
 rinn inns inn 1k
-xdut vdd 0 inp inn ref out drive ina_amp
+vsdn sdns 0 0
+rsdn sdns sdn 1k
+xdut vdd 0 inp inn ref out drive sdn ina_amp
 vprobe drive out dc 0 ac 1
 iprobe 0 drive dc 0 ac 0
 cl out 0 10p

@@ -8,7 +8,9 @@ vinp inps 0 {vcm}
 vinn inns 0 {vcm}
 rinp inps inp 1k
 rinn inns inn 1k
-xdut vdd 0 inp inn ref out ina
+vsdn sdns 0 0
+rsdn sdns sdn 1k
+xdut vdd 0 inp inn ref out sdn ina
 cl out 0 10p
 rl out 0 1meg
 
@@ -317,7 +319,7 @@ end
 
 * Bias generator, printed only
 * The reference stack is judged by its edge below. The other stacks run at or below the fold sink density,
-* and the start-up devices sit in triode or off by design.
+* and the start-up and shutdown devices sit in triode or off by design.
 foreach device xbias.xtail_left xbias.xcasc_left xbias.xtail_right xbias.xcasc_right xbias.xtail_vbn xbias.xcasc_vbn xbias.xtail_vbnc xbias.xcasc_vbnc xbias.xdiode_vbpc
   set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__pfet_01v8_lvt
   set vds_name = {$instance}[vds]
@@ -331,7 +333,7 @@ foreach device xbias.xtail_left xbias.xcasc_left xbias.xtail_right xbias.xcasc_r
   let gm = abs($gm_name) * 1e6
   echo "$device $&vds $&vdsat $&margin $&id $&gm"
 end
-foreach device xbias.xcasc_left_n xbias.xcasc_right_n xbias.xcasc_vbn_n xbias.xdiode_vbnc xbias.xcasc_vbpc_n xbias.xstack_left1 xbias.xstack_right1 xbias.xstack_vbn1 xbias.xreplica1 xbias.xstack_vbpc1 xbias.xsense xbias.xleg_vbp xbias.xleg_vbpc xbias.xleg_return
+foreach device xbias.xcasc_left_n xbias.xcasc_right_n xbias.xcasc_vbn_n xbias.xdiode_vbnc xbias.xcasc_vbpc_n xbias.xstack_left1 xbias.xstack_right1 xbias.xstack_vbn1 xbias.xreplica1 xbias.xstack_vbpc1 xbias.xsense xbias.xleg_vbp xbias.xleg_vbpc xbias.xleg_return xbias.xstart_off xbias.xsdn_n xbias.xoff_vbn xbias.xoff_vbnc
   set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__nfet_01v8
   set vds_name = {$instance}[vds]
   set vdsat_name = {$instance}[vdsat]
@@ -344,7 +346,7 @@ foreach device xbias.xcasc_left_n xbias.xcasc_right_n xbias.xcasc_vbn_n xbias.xd
   let gm = abs($gm_name) * 1e6
   echo "$device $&vds $&vdsat $&margin $&id $&gm"
 end
-foreach device xbias.xpullup1 xbias.xpullup2 xbias.xpullup3 xbias.xpullup4
+foreach device xbias.xpullup_cut xbias.xpullup1 xbias.xpullup2 xbias.xpullup3 xbias.xpullup4 xbias.xsdn_p xbias.xoff_vbp xbias.xoff_vbpc
   set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__pfet_01v8
   set vds_name = {$instance}[vds]
   set vdsat_name = {$instance}[vdsat]

@@ -9,7 +9,9 @@ vinp inps 0 pwl(0 0.5 {ramp + 1m} 0.5 {ramp + 1m + 1u} 0.51)
 vinn inns 0 pwl(0 0.5 {ramp + 1m} 0.5 {ramp + 1m + 1u} 0.49)
 rinp inps inp 1k
 rinn inns inn 1k
-xdut vdd 0 inp inn ref out ina
+vsdn sdns 0 0
+rsdn sdns sdn 1k
+xdut vdd 0 inp inn ref out sdn ina
 cl out 0 10p
 rl out 0 1meg
 
@@ -20,7 +22,9 @@ vreff refsf 0 0.7
 rreff refsf reff 100
 vinpf inpf 0 0.5
 vinnf innf 0 0.5
-xforced vddf 0 inpf innf reff outf ina
+vsdnf sdnsf 0 0
+rsdnf sdnsf sdnf 1k
+xforced vddf 0 inpf innf reff outf sdnf ina
 clf outf 0 10p
 rlf outf 0 1meg
 .nodeset v(xforced.xamp.vbn)=0.75

@@ -13,7 +13,8 @@ vinp inps 0 sin({vcm} {level_mvpp / 4000} 200)
 vinn inns 0 sin({vcm} {-level_mvpp / 4000} 200)
 rinp inps inp 1k
 rinn inns inn 1k
-xmodel vdd 0 inp inn ref out ina_model
+vsdn sdn 0 0
+xmodel vdd 0 inp inn ref out sdn ina_model
 cl out 0 10p
 rl out 0 1meg
 

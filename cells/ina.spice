@@ -1,14 +1,14 @@
-.subckt ina VDD VSS INP INN REF OUT
-xamp VDD VSS INP INN REF OUT OUT ina_amp
+.subckt ina VDD VSS INP INN REF OUT SDN
+xamp VDD VSS INP INN REF OUT OUT SDN ina_amp
 .ends ina
 
 * The output-stage drains (DRIVE) and the feedback and load node (OUT) are separate ports here, so that the
 * loop bench can probe between them. ina ties them together.
-.subckt ina_amp VDD VSS INP INN REF OUT DRIVE
-xbias VDD VSS vbp vbpc vbn vbnc ina_bias
+.subckt ina_amp VDD VSS INP INN REF OUT DRIVE SDN
+xbias VDD VSS vbp vbpc vbn vbnc SDN sdnb ina_bias
 xcore VDD VSS INP INN fb REF gp gn vbp vbpc vbn vbnc vcp vcn ina_core
-xout VDD VSS gp gn DRIVE vbp vbn vcp vcn ina_out
-xdiv OUT fb REF VSS ina_div
+xout VDD VSS gp gn DRIVE vbp vbn vcp vcn SDN sdnb ina_out
+xdiv OUT fb REF VSS sdnb ina_div
 
 * WIRE LOADS
 * About 0.1 fF/um over the routes between blocks, until they are extracted.

@@ -1,4 +1,4 @@
-.subckt ina_bias VDD VSS VBP VBPC VBN VBNC
+.subckt ina_bias VDD VSS VBP VBPC VBN VBNC SDN SDNB
 
 * CORE
 * The resistor sits between the two stack gates instead of under the wide stack, so both of
@@ -80,7 +80,8 @@ xstack_vbpc5 stack_vbpc_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 a
 * START-UP
 
 * Bias sense
-xpullup1 pullup_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ regular threshold and 80 um of length hold the standing current near 0.2 uA; the 0.42 um bin fails the model check at ss
+xpullup_cut pullup_top SDN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pull-up chain in shutdown
+xpullup1 pullup_1 VSS pullup_top VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ regular threshold and 80 um of length hold the standing current near 0.2 uA; the 0.42 um bin fails the model check at ss
 xpullup2 pullup_2 VSS pullup_1 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ pull-up unit
 xpullup3 pullup_3 VSS pullup_2 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ pull-up unit
 xpullup4 start VSS pullup_3 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ pull-up unit
@@ -93,5 +94,17 @@ xleg_vbp VBP start leg_top VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0
 xleg_vbpc VBPC start leg_top VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small switch
 xleg leg_top leg_bot VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit, so the leg current reads against rref
 xleg_return leg_bot start VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps leg_bot off VSS for the readout
+
+xstart_off start SDN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off in shutdown
+
+* SHUTDOWN
+* Every bias line is tied to its off rail, so every mirror in the amplifier stops. SDNB feeds the output
+* stage and the divider too.
+xsdn_p SDNB SDN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, long channel for low leakage
+xsdn_n SDNB SDN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbp VBP SDNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbpc VBPC SDNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbn VBN SDN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbnc VBNC SDN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ina_bias

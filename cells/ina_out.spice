@@ -1,4 +1,4 @@
-.subckt ina_out VDD VSS GP GN OUT VBP VBN VCP VCN
+.subckt ina_out VDD VSS GP GN OUT VBP VBN VCP VCN SDN SDNB
 
 * OUTPUT DEVICES
 xop OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ about 6 uA at tt, sized so both translinear loops agree on the floating pair split
@@ -31,5 +31,13 @@ xns VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=46.4 as=46.4 pd=32
 * GP moves with GN through the floating pair, so the loop still sees the full 10 pF.
 xc1 GN OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 xc2 GN OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
+
+* SHUTDOWN
+* The floating pair's gates are tied too, because a floating VCP or VCN would let the pair conduct with
+* the whole supply across it once GP and GN sit at the rails.
+xoff_gp GP SDNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_gn GN SDN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vcp VCP SDNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vcn VCN SDN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ina_out

@@ -644,8 +644,8 @@ def document(inputs, with_model):
     parts.append("```\nopenvaf model/ina_dda.va -o ina_dda.osdi\n```")
     parts.append(prose("""The model is an N element with the ports INP INN FB REF OUT VDD VSS and a `.model` card
         of the fitted parameters. `model/ina_model.spice` closes it with the divider `ina_div` as the subckt
-        `ina_model VDD VSS INP INN REF OUT`, which has the pins of `ina`. The parameters are fitted by
-        `model/fit.py`, which the `model` bench runs at each corner and which writes the card
+        `ina_model VDD VSS INP INN REF OUT SDN`, which has the pins of `ina`. It describes the amplifier
+        switched on: SDN is not modelled. The parameters are fitted by `model/fit.py`, which the `model` bench runs at each corner and which writes the card
         `ina_dda.model` into the bench's run folder. For example, `signoff sim signoff/ina.toml model --corner
         tt` leaves the typical card in `build/signoff/ina.sim.model/spec/model/tt/`. The model has no input
         capacitance at FB and REF, because the fitted poles already hold the pole of the divider on pair B's

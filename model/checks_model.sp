@@ -12,7 +12,8 @@ vinp inps 0 {vcm} ac 1
 vinn inns 0 {vcm}
 rinp inps inp 1k noisy=0
 rinn inns inn 1k noisy=0
-xmodel vdd 0 inp inn ref out ina_model
+vsdn sdn 0 0
+xmodel vdd 0 inp inn ref out sdn ina_model
 cl out 0 10p
 rl out 0 1meg
 

@@ -6,9 +6,10 @@
 vdd vdd 0 {vdd}
 vref ref 0 @VREF@
 vcommon cm 0 {vcm}
-xbias vdd 0 vbp vbpc vbn vbnc ina_bias
+vsdn sdn 0 0
+xbias vdd 0 vbp vbpc vbn vbnc sdn sdnb ina_bias
 xcore vdd 0 inp inn fb ref gp gn vbp vbpc vbn vbnc vcp vcn ina_core
-xout vdd 0 gp gn out vbp vbn vcp vcn ina_out
+xout vdd 0 gp gn out vbp vbn vcp vcn sdn sdnb ina_out
 
 * RAMPS
 * Slow ramps, up and down, so that each sweep averages out the charging currents. A DC sweep of this circuit

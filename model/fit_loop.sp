@@ -10,11 +10,12 @@ vinp inps 0 dc {vcm} ac 0 pwl(0 {vcm} 1m {vcm} 11m {vcm+0.15} 31m {vcm-0.15})
 vinn inns 0 dc {vcm} ac 0
 rinp inps inp 1k
 rinn inns inn 1k
-xbias vdd 0 vbp vbpc vbn vbnc ina_bias
+vsdn sdn 0 0
+xbias vdd 0 vbp vbpc vbn vbnc sdn sdnb ina_bias
 xcore vdd 0 inp inn fb ref gp gn vbp vbpc vbn vbnc vcp vcn ina_core
-xout vdd 0 gp gn drive vbp vbn vcp vcn ina_out
+xout vdd 0 gp gn drive vbp vbn vcp vcn sdn sdnb ina_out
 vinject drive out dc 0 ac 1
-xdiv out fb ref 0 ina_div
+xdiv out fb ref 0 sdnb ina_div
 cl out 0 10p
 rl out 0 1meg
 
@@ -22,7 +23,7 @@ rl out 0 1meg
 * A second divider, biased as the loop holds the first, gives the unit resistance for the noise fit.
 vtop dtop 0 0.8
 vbottom dbottom 0 0.7
-xdtest dtop dtap dbottom 0 ina_div
+xdtest dtop dtap dbottom 0 sdnb ina_div
 
 .control
 set numdgt=12

@@ -10,9 +10,10 @@ vinp inps 0 {vcm} ac 1
 vinn inns 0 {vcm}
 rinp inps inp 1k noisy=0
 rinn inns inn 1k noisy=0
-xbias vdd 0 vbp vbpc vbn vbnc ina_bias
+vsdn sdn 0 0
+xbias vdd 0 vbp vbpc vbn vbnc sdn sdnb ina_bias
 xcore vdd 0 inp inn fb ref gp gn vbp vbpc vbn vbnc vcp vcn ina_core
-xout vdd 0 gp gn out vbp vbn vcp vcn ina_out
+xout vdd 0 gp gn out vbp vbn vcp vcn sdn sdnb ina_out
 cl out 0 10p
 rl out 0 1meg noisy=0
 

@@ -11,7 +11,8 @@ vinp inps 0 {vcm} ac 0.5
 vinn inns 0 {vcm} ac -0.5
 rinp inps inp 1k
 rinn inns inn 1k
-xamp vdd 0 inp inn ref out ina
+vsdn sdn 0 0
+xamp vdd 0 inp inn ref out sdn ina
 cl out 0 10p
 rl out 0 1meg
 

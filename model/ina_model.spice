@@ -1,5 +1,7 @@
 * The Verilog-A DDA closed by the kit's divider. The .model card ina_dda_fit comes from model/fit.py.
-.subckt ina_model VDD VSS INP INN REF OUT
+* The model describes the amplifier switched on. SDN is a pin for the pin order only and is not modelled;
+* the divider's switch is held on from VDD.
+.subckt ina_model VDD VSS INP INN REF OUT SDN
 ndda INP INN fb REF OUT VDD VSS ina_dda_fit
-xdiv OUT fb REF VSS ina_div
+xdiv OUT fb REF VSS VDD ina_div
 .ends ina_model
