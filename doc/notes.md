@@ -153,3 +153,21 @@ leaves it more Vds. The wide stack was retrimmed from 53 to 52.5 um for the mirr
 change leaves. From `signoff sim signoff/ina.toml bias` at the five corners (schematic bias generator), the
 reference stack now sits 31 to 45 mV above its 99 % edge and the cascode 29 to 496 mV above 4 Ut, with a
 reference current of 1.01 uA at tt.
+
+## Shutdown pin currents read the floating pairs settling
+
+The first shutdown bench read the pin currents 0.4 ms after SDN rose, and saw 25 nA at INP and 39 nA at REF at
+fs_hot. A DC operating point with SDN high gives no current at all into those gates. With the tails and the
+sinks off, the sources and drains of both input pairs float, and the tail leakage charges them for several ms
+at 70 C. Their displacement current reaches the pins through the large gate capacitance of the pairs, and at
+ff_hot_highbias it holds near 5 nA for about 6 ms before it falls below 1 pA. The bench now keeps SDN high for
+11.8 ms and reads the currents over the last millisecond.
+
+## Shutdown current at 70 C
+
+In shutdown the floating pair sits between GP at VDD and GN at VSS. Its pfet `xfp` (480/1 um,
+pfet_01v8_lvt, sized for weak inversion) is off with no gate drive, but at 70 C it leaks 0.77 uA across the
+whole supply. This sets the shutdown current at the hot corners (`signoff sim signoff/ina.toml shutdown`,
+schematic blocks): 865 nA at fs_hot and 300 nA at ff_hot_highbias, against 2.5 nA at tt and under 0.1 nA at
+the cold corners. The limit of 50 nA is held at tt. Taking the floating pair out of the path needs a switch
+in series with it, which would sit inside the class-AB loop, so it was not done.
