@@ -12,9 +12,10 @@ xr9 r8 r9 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 xr10 FB REF VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 
 * SHUTDOWN
-* The switch opens the divider, so REF feeds no load on OUT. It sits in the upper arm near FB, where its
-* gate has about 1 V of drive, and its resistance raises the gain by Rsw / Ru, about 0.05 %.
-xon_div r9 SDNB FB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The switch opens the divider, so REF feeds no load on OUT. It sits at the FB end of the upper arm, where
+* its gate sees a near-constant source. Its resistance moves with FB, which distorts, so it is wide enough
+* (under 100 Ohm at 1.62 V and 70 C) to raise the gain by only Rsw / 10 Ru, about 0.02 %.
+xon_div r9 SDNB FB VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=8 ad=29 as=58 pd=202.32 ps=404.64
 
 * DUMMIES
 xrd1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=214.6

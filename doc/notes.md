@@ -171,3 +171,13 @@ whole supply. This sets the shutdown current at the hot corners (`signoff sim si
 schematic blocks): 865 nA at fs_hot and 300 nA at ff_hot_highbias, against 2.5 nA at tt and under 0.1 nA at
 the cold corners. The limit of 50 nA is held at tt. Taking the floating pair out of the path needs a switch
 in series with it, which would sit inside the class-AB loop, so it was not done.
+
+## Divider switch distorts
+
+The first divider switch (`xon_div`, nfet 20/0.5 um at the FB end of the upper arm) lowered the 200 Hz THD
+from -82.6 dB to -73.3 dB at ss_cold_lowbias (`signoff run signoff/ina.toml`, schematic blocks). At 1.62 V its
+gate has little overdrive over FB, so its resistance is near 650 Ohm and moves with the 50 mVpp on FB. Moving
+it to the REF end of the lower arm took the swing off its source, but its resistance then adds to the lower
+arm and cost 0.8 % of gain at fs_hot (9.911 V/V at vcm 0.30 V). The switch is back at the FB end, 200 um wide.
+From `signoff sim signoff/ina.toml thd` and `tran` at the five corners (schematic blocks), the THD is at most
+-81.4 dB (sf_cold) and the gain 9.991 to 10.032 V/V, against 9.989 to 10.030 V/V without a switch.
