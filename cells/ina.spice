@@ -6,13 +6,14 @@ xamp VDD VSS INP INN REF OUT OUT SDN ina_amp
 * loop bench can probe between them. ina ties them together.
 .subckt ina_amp VDD VSS INP INN REF OUT DRIVE SDN
 xbias VDD VSS vbp vbpc vbn vbnc SDN sdnb ina_bias
-xcore VDD VSS INP INN fb REF gp gn vbp vbpc vbn vbnc vcp vcn ina_core
+xcore VDD VSS INP INN fb foot gp gn vbp vbpc vbn vbnc vcp vcn ina_core
 xout VDD VSS gp gn DRIVE vbp vbn vcp vcn SDN sdnb ina_out
-xdiv OUT fb REF VSS sdnb ina_div
+xdiv OUT fb foot REF VSS sdnb ina_div
 
 * WIRE LOADS
 * About 0.1 fF/um over the routes between blocks, until they are extracted.
 cw_fb fb VSS 20f
+cw_foot foot VSS 20f
 cw_gp gp VSS 15f
 cw_gn gn VSS 15f
 cw_out OUT VSS 30f

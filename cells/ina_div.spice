@@ -1,4 +1,4 @@
-.subckt ina_div OUT FB REF VSS SDNB
+.subckt ina_div OUT FB FOOT REF VSS SDNB
 * 50 kOhm units (w 1.41, l 214.6, a width the kit draws), large enough that their mismatch adds about 0.12 % sigma to the gain, and 0.9 Ru of thermal noise is about 0.6 uVrms at the input
 xr1 OUT r1 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
@@ -8,14 +8,14 @@ xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 xr8 r7 r8 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
-xr9 r8 r9 VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
-xr10 FB REF VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xr9 r8 FB VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xr10 FB FOOT VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 
 * SHUTDOWN
-* The switch opens the divider, so REF feeds no load on OUT. It sits at the FB end of the upper arm, where
-* its gate sees a near-constant source. Its resistance moves with FB, which distorts, so it is wide enough
-* (under 100 Ohm at 1.62 V and 70 C) to raise the gain by only Rsw / 10 Ru, about 0.02 %.
-xon_div r9 SDNB FB VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=8 ad=29 as=58 pd=202.32 ps=404.64
+* The switch opens the divider at its foot, so REF feeds no load on OUT. Pair B senses FOOT, not REF, so
+* the switch's resistance only adds Rsw / 10 Ru to the gain (about 0.02 % at 200 um) and, with its source on
+* REF, neither distorts nor brings the gate's coupling from VDD onto FB. REF takes the smaller diffusion.
+xon_div REF SDNB FOOT VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=8 ad=29 as=58 pd=202.32 ps=404.64
 
 * DUMMIES
 xrd1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=214.6

@@ -12,10 +12,10 @@ rinp inps inp 1k
 rinn inns inn 1k
 vsdn sdn 0 0
 xbias vdd 0 vbp vbpc vbn vbnc sdn sdnb ina_bias
-xcore vdd 0 inp inn fb ref gp gn vbp vbpc vbn vbnc vcp vcn ina_core
+xcore vdd 0 inp inn fb foot gp gn vbp vbpc vbn vbnc vcp vcn ina_core
 xout vdd 0 gp gn drive vbp vbn vcp vcn sdn sdnb ina_out
 vinject drive out dc 0 ac 1
-xdiv out fb ref 0 sdnb ina_div
+xdiv out fb foot ref 0 sdnb ina_div
 cl out 0 10p
 rl out 0 1meg
 
@@ -23,7 +23,7 @@ rl out 0 1meg
 * A second divider, biased as the loop holds the first, gives the unit resistance for the noise fit.
 vtop dtop 0 0.8
 vbottom dbottom 0 0.7
-xdtest dtop dtap dbottom 0 sdnb ina_div
+xdtest dtop dtap dfoot dbottom 0 sdnb ina_div
 
 .control
 set numdgt=12
@@ -36,7 +36,7 @@ let fit_vout = v(out)
 let fit_vref = v(ref)
 let fit_idd = -i(vdd)
 let fit_divider_ohm = 0.1 / -i(vtop)
-let fit_divider_ratio = (v(dtap) - 0.7) / 0.1
+let fit_divider_ratio = (v(dtap) - v(dfoot)) / (0.8 - v(dfoot))
 print fit_vgp
 print fit_vgn
 print fit_vfb

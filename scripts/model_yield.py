@@ -73,8 +73,8 @@ def yield_deck(corner, vcm, cards):
                   f"rref_{index} refs ref_{index} 100",
                   f"rinp_{index} inps inp_{index} 1k",
                   f"rinn_{index} inns inn_{index} 1k",
-                  f"ndda_{index} inp_{index} inn_{index} fb_{index} ref_{index} out_{index} vdd 0 ina_dda_{index}",
-                  f"xdiv_{index} out_{index} fb_{index} ref_{index} 0 vdd ina_div",
+                  f"ndda_{index} inp_{index} inn_{index} fb_{index} foot_{index} out_{index} vdd 0 ina_dda_{index}",
+                  f"xdiv_{index} out_{index} fb_{index} foot_{index} ref_{index} 0 vdd ina_div",
                   f"cl_{index} out_{index} 0 10p",
                   f"rl_{index} out_{index} 0 1meg"]
 

@@ -1,4 +1,5 @@
-.subckt ina_div OUT FB REF VSS SDNB
+.subckt ina_div OUT FB FOOT REF VSS SDNB
 rtop OUT FB 450k
-rbottom FB REF 50k
+rbottom FB FOOT 50k
+rswitch FOOT REF 1
 .ends ina_div
