@@ -31,24 +31,29 @@ THD_HEADER = ["corner", "level_mvpp", "thd_db", "source"]
 YIELD_HEADER = ["corner", "vcm", "samples", "passed", "seed"]
 FIT_HEADER = ["corner", "parameter", "value", "unit"]
 THD_SOURCES = ("model", "extracted")
-OWN_BENCHES = ("psrr",)  # rows of our own that describe the part, not its internal margins
+OWN_ROWS = ("psrr_50hz", "psrr_1khz", "shutdown_current", "shutdown_pin_current", "wake_gain", "wake_time")
+EVERY_CORNER = {"shutdown_current": ("shutdown", "idd_sdn_na")}  # rows held at tt whose bench runs everywhere
 
 PIN_TEXT = {
     "VDD": ("supply", "Positive supply"),
     "VSS": ("supply", "Ground and substrate"),
     "INP": ("input", "Non-inverting input, at the gate of pair A"),
     "INN": ("input", "Inverting input, at the gate of pair A"),
-    "REF": ("input", "Output reference. OUT - REF = 10 (INP - INN). It also feeds pair B and the foot of the divider"),
-    "OUT": ("output", "Class-AB output, which also drives the feedback divider"),
+    "REF": ("input", "Output reference. OUT - REF = 10 (INP - INN). It takes the divider current through the "
+                     "divider's switch, whose divider side (FOOT) pair B senses"),
+    "OUT": ("output", "Class-AB output, which also drives the feedback divider. High impedance in shutdown"),
+    "SDN": ("input", "Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the amplifier on"),
 }
 
 BLOCKS = [
-    ("ina_bias", "Constant-gm beta multiplier on res_high_po with cascoded mirrors and a start-up leg"),
-    ("ina_gm", "Pair A (INP, INN) and pair B (FB, REF), pfet_01v8_lvt with split cascoded tails and Rdeg"),
+    ("ina_bias", "Constant-gm beta multiplier on res_high_po with cascoded mirrors, a start-up leg and the SDN "
+                 "inverter. In shutdown it cuts the reference and pulls every bias line to its off rail"),
+    ("ina_gm", "Pair A (INP, INN) and pair B (FB, FOOT), pfet_01v8_lvt with split cascoded tails and Rdeg"),
     ("ina_fc", "Folded cascode with NMOS sink stacks, a low-voltage PMOS cascode mirror and a class-AB replica"),
     ("ina_core", "`ina_gm` and `ina_fc`, drawn as one matched core"),
-    ("ina_out", "Monticelli class-AB output stage with 2 x 5 pF Miller compensation"),
-    ("ina_div", "Nine-to-one divider of ten matched 50 kOhm res_high_po units"),
+    ("ina_out", "Monticelli class-AB output stage with 2 x 5 pF Miller compensation, whose gates are pulled off "
+                "in shutdown"),
+    ("ina_div", "Nine-to-one divider of ten matched 50 kOhm res_high_po units, opened by a switch in shutdown"),
     ("ina", "Top cell"),
 ]
 
@@ -78,13 +83,30 @@ def read_limits(path):
 
 
 def read_own_rows(path):
-    """Rows of our own in the configuration whose bench describes the part, marked as our own targets."""
-    rows = [dict(spec, own=True) for spec in read_toml(path).get("spec", [])
-            if spec["figure"].split(".", 1)[0] in OWN_BENCHES]
-    for bench in OWN_BENCHES:
-        if not any(row["figure"].startswith(f"{bench}.") for row in rows):
-            fail(f"{path}: no row of the {bench} bench")
-    return rows
+    """Rows of our own in the configuration that describe the part, marked as our own targets."""
+    specs = {spec["name"]: spec for spec in read_toml(path).get("spec", [])}
+    for name in OWN_ROWS:
+        if name not in specs:
+            fail(f"{path}: no own row {name}")
+    return [dict(specs[name], own=True) for name in OWN_ROWS]
+
+
+def logged_figure(path, name):
+    """The one value that a bench printed as 'name = number' in its log."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        fail(f"{path}: expected one line '{name} = ...', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        fail(f"{path}: '{found[0]}' is not a number")
+    if not math.isfinite(value):
+        fail(f"{path}: {name} is {found[0]}")
+    return value
 
 
 def read_table(path, header):
@@ -264,6 +286,8 @@ def limit_text(spec):
         text = f"{low:g} to {high:g}"
     else:
         text = f"at least {low:g}" if low is not None else f"at most {high:g}"
+    if "corners" in spec:
+        text += " at " + ", ".join(spec["corners"])
     return f"{text} (own target)" if spec.get("own") else text
 
 
@@ -318,7 +342,7 @@ def spec_lines(values, specs, corners, source, with_model):
         if spec["name"] in stretch:
             limit += f" (stretch {limit_text(stretch[spec['name']])})"
         origin = "model minus extracted core" if is_model_row(spec) else source
-        lines.append({"parameter": spec.get("about", spec["name"]), "conditions": where_text(found.places, corners),
+        lines.append({"name": spec["name"], "parameter": spec.get("about", spec["name"]), "conditions": where_text(found.places, corners),
                       "least": found.least, "typical": found.typical, "greatest": found.greatest,
                       "unit": spec.get("unit", ""), "limit": limit, "source": f"{origin}, `{WHOLE_RUN}`"})
     return lines
@@ -352,6 +376,25 @@ def record_lines(thd_levels, yields, corners):
          "least": min(shares), "typical": statistics.fmean(typical), "greatest": max(shares),
          "unit": "%", "limit": "none", "source": "model, `doc/records/yield.csv`"},
     ]
+
+
+def every_corner(line, spec_dir, values, corners):
+    """Widen a row held at tt to every corner, from the logs of its bench, which ran at every corner."""
+    bench, name = EVERY_CORNER[line["name"]]
+    settings = sorted({key[2] for key in values if key[0] == line["name"]}, key=str)
+    figures = []
+    for corner in corners:
+        for setting in settings:
+            path = run_folder(spec_dir, bench, corner, setting) / "run.log"
+            value = logged_figure(path, name)
+            if corner == TYPICAL:
+                judged = single(values, line["name"], corner, setting)
+                if abs(value - judged) > 1e-3 * abs(judged):
+                    fail(f"{path}: {name} reads {value:.6g}, the row printed {judged:.6g}")
+            figures.append(((corner, setting, None), value))
+    found = Characteristic(line["name"], figures)
+    return dict(line, conditions=where_text(found.places, corners), least=found.least, typical=found.typical,
+                greatest=found.greatest)
 
 
 # CURVES
@@ -606,6 +649,16 @@ def document(inputs, with_model):
         parts.append(prose("""The model rows (model agreement, THD against level and the mismatch yield) are left
             out of this edition, because the Verilog-A model and its records were not yet in the project."""))
 
+    parts.append("## Shutdown")
+    lines = {line["name"]: line for line in inputs["lines"]}
+    current, wake = lines["shutdown_current"], lines["wake_time"]
+    parts.append(prose(f"""SDN high turns off the bias generator, the output stage and the divider. OUT is then high
+        impedance, and INP, INN and REF draw only junction leakage. The supply current in shutdown is
+        {number(current["typical"])} nA at tt and at most {number(current["greatest"])} nA over the locked corners,
+        where the hot corners are set by the leakage of the output stage's floating pair. After SDN falls, the bias
+        restarts through its start-up leg, and the gain settles within 1 % of its final value in at most
+        {number(wake["greatest"])} us. These figures come from the `shutdown` runs of {run} ({source})."""))
+
     parts.append("## Curves")
     parts.append("### Closed-loop gain and phase")
     parts.append("![Closed-loop gain and phase](datasheet_gain.png)")
@@ -697,7 +750,10 @@ def gather(options):
     inputs["lines"] = spec_lines(values, specs, corners, inputs["source"], with_model)
     inputs["psrr_targets"] = [(50.0, spec_limit({"spec": specs}, "psrr_50hz", "min")),
                               (1000.0, spec_limit({"spec": specs}, "psrr_1khz", "min"))]
-    inputs["curves"] = read_curves(pathlib.Path(options.run) / "spec", values, corners)
+    spec_dir = pathlib.Path(options.run) / "spec"
+    inputs["curves"] = read_curves(spec_dir, values, corners)
+    inputs["lines"] = [every_corner(line, spec_dir, values, corners) if line["name"] in EVERY_CORNER else line
+                       for line in inputs["lines"]]
     inputs["pins"] = read_pins(TOP)
     inputs["diagram"] = read_diagram(README)
     inputs["ref"] = bench_value(AC_BENCH, "vref")

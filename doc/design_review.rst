@@ -266,3 +266,44 @@ findings broke a locked row.
      - moderate
      - The packages go into a virtual environment under ``build/venv``
      - ``.ci/run`` in a clean clone
+
+Shutdown mode
+=============
+
+Faults met while the shutdown switches were added, each found by a run named in ``doc/notes.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 20 um divider switch at FB has about 650 Ohm at 1.62 V, and FB's swing moves it; THD -73.3 dB at
+       ss_cold_lowbias against -82.6 dB without it
+     - moderate
+     - The switch sits at the divider's foot with REF on its drain, and pair B senses the foot, so the switch
+       carries no signal swing on its source
+     - Row ``thd`` at every corner (-82.6 dB worst)
+   * - S2
+     - A 200 um switch at FB couples VDD from its gate onto FB; PSRR at 1 kHz 74.9 dB at tt against 86.9 dB
+     - moderate
+     - As S1. The foot is held by the switch's own resistance, so the gate's coupling no longer reaches FB
+     - Row ``psrr_1khz`` at every corner and both CM ends (83.1 dB worst)
+   * - S3
+     - Pin currents read 0.4 ms after SDN rises see the floating pairs settle through their gate capacitance,
+       up to 39 nA at REF at fs_hot
+     - minor
+     - The bench keeps SDN high for 11.8 ms and reads the pin and supply currents over the last millisecond
+     - Row ``shutdown_pin_current`` at every corner and both CM ends (0.21 nA worst)
+   * - S4
+     - In shutdown the output stage's floating pfet (480/1 um, low threshold) leaks across the supply at 70 C:
+       865 nA at fs_hot
+     - recorded
+     - None. A switch in series with the floating pair would sit inside the class-AB loop. The limit of 50 nA
+       holds at tt
+     - Row ``shutdown_current`` at tt; the ``shutdown`` bench prints the current at every corner, and
+       ``doc/results.md`` lists it. The planted fault ``tests/faults/pullup_uncut.patch`` fails the row

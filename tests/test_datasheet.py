@@ -186,16 +186,19 @@ def test_without_model_still_needs_every_other_row(tmp_path):
 def test_own_rows_are_marked():
     values = datasheet.read_values([VALUES])
     own = datasheet.read_own_rows(datasheet.CONFIG)
-    assert {row["name"] for row in own} == {"psrr_50hz", "psrr_1khz"}
-    lines = datasheet.spec_lines(values, own, CORNERS, "extracted core", True)
-    assert [line["limit"] for line in lines] == ["at least 80 (own target)", "at least 70 (own target)"]
-    assert (lines[1]["least"], lines[1]["greatest"]) == (85.0, 85.0)
+    assert [row["name"] for row in own] == list(datasheet.OWN_ROWS)
+    lines = {line["name"]: line for line in datasheet.spec_lines(values, own, CORNERS, "extracted core", True)}
+    assert lines["psrr_50hz"]["limit"] == "at least 80 (own target)"
+    assert lines["psrr_1khz"]["limit"] == "at least 70 (own target)"
+    assert (lines["psrr_1khz"]["least"], lines["psrr_1khz"]["greatest"]) == (85.0, 85.0)
+    assert lines["shutdown_current"]["limit"] == "at most 50 at tt (own target)"
+    assert lines["wake_time"]["greatest"] == 300.0
 
 
 def test_config_without_own_rows(tmp_path):
     path = tmp_path / "ina.toml"
     path.write_text('include = "signoff/ina.limits.toml"\n')
-    with pytest.raises(SystemExit, match="no row of the psrr bench"):
+    with pytest.raises(SystemExit, match="no own row psrr_50hz"):
         datasheet.read_own_rows(path)
 
 
@@ -204,3 +207,65 @@ def test_missing_own_row(tmp_path):
     result = generate(run_folder(tmp_path, text))
     assert result.returncode != 0
     assert "missing row: psrr_1khz" in result.stderr
+
+
+# ROWS HELD AT TT, RECORDED AT EVERY CORNER
+
+def shutdown_logs(spec_dir, figures):
+    for (corner, setting), value in figures.items():
+        folder = datasheet.run_folder(spec_dir, "shutdown", corner, setting)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text(f"vdd = 1.8\nidd_sdn_na = {value}\nwake_gain = 10.0\n")
+
+
+def shutdown_line(values):
+    own = datasheet.read_own_rows(datasheet.CONFIG)
+    lines = datasheet.spec_lines(values, own, CORNERS, "extracted core", True)
+    return next(line for line in lines if line["name"] == "shutdown_current")
+
+
+def every_setting(figures):
+    return {(corner, setting): value for corner, value in zip(CORNERS, figures)
+            for setting in ("vcm=0.3", "vcm=0.75")}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_corner_known_answer(tmp_path, order):
+    values = datasheet.read_values([VALUES])
+    logged = every_setting([0.0, *[0.06, 0.05, 865.0, 300.0][::order]])
+    logged[("tt", "vcm=0.3")], logged[("tt", "vcm=0.75")] = 2.5, 2.6
+    shutdown_logs(tmp_path, logged)
+    line = datasheet.every_corner(shutdown_line(values), tmp_path, values, CORNERS)
+    assert (line["least"], line["greatest"]) == (0.05, 865.0)
+    assert line["typical"] == pytest.approx(2.55)
+    assert line["conditions"] == "5 corners, vcm 0.30 and 0.75 V"
+
+
+def test_every_corner_missing_log(tmp_path):
+    values = datasheet.read_values([VALUES])
+    logged = every_setting([2.5, 0.06, 0.05, 865.0, 300.0])
+    logged[("tt", "vcm=0.75")] = 2.6
+    del logged[("fs_hot", "vcm=0.75")]
+    shutdown_logs(tmp_path, logged)
+    with pytest.raises(SystemExit, match="fs_hot_vcm_0.75/run.log"):
+        datasheet.every_corner(shutdown_line(values), tmp_path, values, CORNERS)
+
+
+@pytest.mark.parametrize("text", ["idd_sdn_na = abc\n", "vdd = 1.8\n", "idd_sdn_na = 1\nidd_sdn_na = 2\n"])
+def test_every_corner_garbled_log(tmp_path, text):
+    values = datasheet.read_values([VALUES])
+    logged = every_setting([2.5, 0.06, 0.05, 865.0, 300.0])
+    logged[("tt", "vcm=0.75")] = 2.6
+    shutdown_logs(tmp_path, logged)
+    (datasheet.run_folder(tmp_path, "shutdown", "sf_cold", "vcm=0.3") / "run.log").write_text(text)
+    with pytest.raises(SystemExit, match="sf_cold_vcm_0.3/run.log"):
+        datasheet.every_corner(shutdown_line(values), tmp_path, values, CORNERS)
+
+
+def test_every_corner_log_must_match_its_row(tmp_path):
+    values = datasheet.read_values([VALUES])
+    logged = every_setting([5.0, 0.06, 0.05, 865.0, 300.0])
+    logged[("tt", "vcm=0.3")] = 2.5
+    shutdown_logs(tmp_path, logged)
+    with pytest.raises(SystemExit, match="the row printed 2.6"):
+        datasheet.every_corner(shutdown_line(values), tmp_path, values, CORNERS)

@@ -4,81 +4,119 @@ A low-noise, gain-of-10 instrumentation amplifier for wearable ECG and EMG front
 level on the SKY130 PDK. It is a differential difference amplifier (DDA) closed by a 9:1 divider of matched
 res_high_po units. Pair A takes the electrode difference and pair B takes the divided output against the
 0.70 V reference, so the loop forces OUT - REF = 10 (INP - INN). Pair A never sees the feedback network, so
-the input stays at the gates and the common-mode rejection depends on pair A alone.
+the input stays at the gates and the common-mode rejection depends on pair A alone. A shutdown pin turns
+every branch off between recordings.
 
 ```
             +---------------------------- ina_core -----------------------------------------+
- INP ---+   |  ina_gm: pair A (INP, INN)           ina_fc: NMOS sinks and cascodes,          |
- INN ---+-->|          pair B (FB, REF)     ==>    PMOS mirror (diode on FOLDB), class-AB    |--GP/GN--> ina_out --+--> OUT
+ INP ------>|  ina_gm: pair A (INP, INN)           ina_fc: NMOS sinks and cascodes,          |
+ INN ------>|          pair B (FB, FOOT)    ==>    PMOS mirror (diode on FOLDB), class-AB    |--GP/GN--> ina_out --+--> OUT
  REF ---+   |  split cascoded tails, Rdeg          replica, output branch on FOLDA           |          class AB,    |
         |   +----------------------------------------------------------------------------+          Miller Cc    |
         |          ^ VBP VBPC VBN VBNC                                ^ VCP VCN (from ina_out)                    |
-        |     ina_bias (beta multiplier, cascoded mirrors, start-up leg)                                          |
-        +---------------------------- REF <-- 1 x Ru --- FB <-- 9 x Ru --- ina_div <-----------------------------+
+        |     ina_bias (beta multiplier, cascoded mirrors, start-up leg) <-- SDN, and SDNB to ina_out and ina_div |
+        +---- REF <-- switch --- FOOT <-- 1 x Ru --- FB <-- 9 x Ru --- ina_div <-----------------------------+
 ```
 
 ## Blocks
 
 | Block | File | Function | Ports |
 |---|---|---|---|
-| `ina_bias` | `cells/ina_bias.spice` | constant-gm beta multiplier on res_high_po, cascoded mirrors, start-up leg, VBNC from a replica of the fold sink stack | VDD VSS VBP VBPC VBN VBNC |
+| `ina_bias` | `cells/ina_bias.spice` | constant-gm beta multiplier on res_high_po, cascoded mirrors, start-up leg, VBNC from a replica of the fold sink stack, the SDN inverter and the shutdown switches of the bias lines | VDD VSS VBP VBPC VBN VBNC SDN SDNB |
 | `ina_gm` | `cells/ina_gm.spice` | two pfet_01v8_lvt pairs (500/8 um), split tails with 4 um cascodes, 2 x 10 kOhm Rdeg per pair with the centre tap on the pair's n-well | VDD INP INN FB REF FOLDA FOLDB VBP VBPC |
 | `ina_fc` | `cells/ina_fc.spice` | fold sinks (five 200/20 um nfet_01v8 in series), NMOS cascodes, low-voltage PMOS cascode mirror, replica floating pair | VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN |
-| `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core | VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN |
-| `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1, both from GN to OUT | VDD VSS GP GN OUT VBP VBN VCP VCN |
-| `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units (1.41/214.6 um), nine to one, with dummies | OUT FB REF VSS |
-| `ina` | `cells/ina.spice` | top level (`ina_amp` brings the output-stage drains out apart from the feedback node for the loop probe) | VDD VSS INP INN REF OUT |
+| `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core. Its REF port is pair B's reference gate, which `ina` ties to the divider's foot | VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN |
+| `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1, both from GN to OUT, shutdown switches on GP, GN, VCP and VCN | VDD VSS GP GN OUT VBP VBN VCP VCN SDN SDNB |
+| `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units (1.41/214.6 um), nine to one, with dummies, and a 200/0.5 um nfet switch from the foot to REF | OUT FB FOOT REF VSS SDNB |
+| `ina` | `cells/ina.spice` | top level (`ina_amp` brings the output-stage drains out apart from the feedback node for the loop probe) | VDD VSS INP INN REF OUT SDN |
 
 The fold voltage is set from a replica of the sink stack, so V(FOLD) follows the stack's own saturation edge
 over process and temperature. The top of the PMOS translinear stack is a copy of the mirror device, so V(GP)
 sits at the mirror diode voltage and the replica floating pair in the diode branch runs in the state of the
 class-AB pair.
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V above VSS |
+| VSS | supply | ground and substrate |
+| INP, INN | input | electrode inputs at the gates of pair A, AC-coupled and biased from outside at 0.30 to 0.75 V |
+| REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current, at most 1 uA of signal, and draws only leakage in shutdown |
+| OUT | output | OUT - REF = 10 (INP - INN), into 10 pF in parallel with 1 MOhm. High impedance in shutdown |
+| SDN | input | CMOS level referred to VDD. High shuts the amplifier down, low turns it on. It must not float |
+
+## Shutdown
+
+SDN high turns every branch off. In `ina_bias` the reference's pull-up path is cut, the start-up leg is held
+off and every bias line is tied to its off rail. In `ina_out` GP and VCP go to VDD and GN and VCN to VSS, so
+both output devices and the floating pair are off and OUT is high impedance. The switch at the foot of the
+divider opens, so REF no longer loads OUT through the divider. The input pairs then float with their tails off,
+and INP, INN and REF see only gate and junction leakage.
+
+Pair B's reference gate is tied to the foot of the divider, on the divider side of that switch. The loop
+therefore sets OUT - FOOT = 10 (INP - INN), and the switch's own resistance (under 100 Ohm) only raises the
+gain by Rsw / 10 Ru, about 0.02 %. A switch inside the divider would distort with FB's swing or couple VDD
+from its gate onto FB (see `doc/notes.md`).
+
+When SDN falls, the bias restarts through its start-up leg, as after a supply ramp. The `shutdown` bench
+steps the inputs by 10 mV while the amplifier is off and reads the gain 1 ms after the wake.
+
 ## Results
 
-All figures are from `signoff run signoff/ina.toml` with the drawn core extracted (capacitance only) and the
-other blocks from their schematics, over the five locked corners (tt, sf_cold, ss_cold_lowbias, fs_hot,
-ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30 fixed-seed samples at tt.
+All figures are from `signoff run signoff/ina.toml` at commit 587221d, with the drawn core extracted
+(capacitance only) and the other blocks from their schematics, over the five locked corners (tt, sf_cold,
+ss_cold_lowbias, fs_hot, ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30
+fixed-seed samples at tt. The run ended SIGNOFF PASS.
 
 | Row | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
-| Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.989 and 10.030 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| -3 dB bandwidth | at least 2 kHz | 37.6 kHz | ss_cold_lowbias |
+| Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.031 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| -3 dB bandwidth | at least 2 kHz | 37.8 kHz | ss_cold_lowbias |
 | Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.59 uVrms | ss_cold_lowbias, vcm 0.75 V |
 | THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -82.6 dB | sf_cold |
-| CMRR at 50 Hz, 30 samples | at least 70 dB | 106.1 dB | tt, vcm 0.30 V |
-| Input offset, 30 samples | within 4 mV | +0.88 mV | tt |
+| CMRR at 50 Hz, 30 samples | at least 70 dB | 104.3 dB | tt, vcm 0.75 V |
+| Input offset, 30 samples | within 4 mV | -0.95 mV | tt |
 | Loop phase margin | at least 55 deg | 77.4 deg | ff_hot_highbias |
 | Supply current at tt | at most 60 uA | 28.5 uA | tt |
-| Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.989 and 10.030 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.017 V/V | sf_cold |
+| Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.018 V/V | sf_cold |
 | Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
 | Start-up leg current over bias current | at most 0.01 | 1.1e-6 | ff_hot_highbias |
 | Model gain minus transistor gain, 100 Hz (model against extracted core) | -0.1 to 0.1 dB | -0.0126 dB | fs_hot, vcm 0.30 V |
 
-The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 106.1 dB against 90), and the whole run ends
-SIGNOFF PASS. The figures are from the whole run after both halves of Cc moved to GN, for supply
-rejection (commit b9e6083, in a clean clone).
+The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 104.3 dB against 90).
 
-Supply rejection is a row of our own, not of the specification. The psrr bench drives VDD with 1 V of ac and
-refers OUT - REF to the input by the closed-loop gain at 100 Hz. From the same whole run, at the five corners
-and both common modes (extracted core):
+Supply rejection and the shutdown mode are rows of our own, not of the specification. The psrr bench drives
+VDD with 1 V of ac and refers OUT - REF to the input by the closed-loop gain at 100 Hz. From the same whole
+run, at the five corners and both common modes (extracted core):
 
 | Row | Own target | Worst | Where |
 |---|---|---|---|
-| Input-referred PSRR at 50 Hz | at least 80 dB | 89.6 dB | fs_hot, vcm 0.30 V |
-| Input-referred PSRR at 1 kHz | at least 70 dB | 83.05 dB | ss_cold_lowbias, vcm 0.30 V |
+| Input-referred PSRR at 50 Hz | at least 80 dB | 89.7 dB | fs_hot, vcm 0.30 V |
+| Input-referred PSRR at 1 kHz | at least 70 dB | 83.06 dB | ss_cold_lowbias, vcm 0.30 V |
+| Supply current with SDN high, tt | at most 50 nA | 2.52 nA | tt |
+| INP, INN and REF current with SDN high | at most 1 nA | 0.21 nA | ff_hot_highbias (REF) |
+| Gain 1 ms after SDN falls, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| Time from SDN falling to within 1 % of the final gain | at most 1000 us | 357 us | sf_cold, vcm 0.75 V |
+| Bias current after a wake over forced on | 0.95 to 1.05 | 1.000 | every corner |
+| Start-up leg current over bias current after a wake | at most 0.01 | 1.6e-6 | ff_hot_highbias |
 
-Two records use the Verilog-A model, fitted at each corner from the same blocks. A 200-sample yield sweep at
-each locked corner and both common-mode ends (`make model-yield`, seed 1308) passed 1995 of 2000 sample runs
-against the gain, offset and CMRR limits. The five misses are gains of 10.101 to 10.114 V/V at vcm 0.30 V,
-from two samples whose gm1 draws are 3.1 and 3.7 sigma high. The model's THD at 50 mVpp is within 0.52 dB
-of the extracted core's at every corner, and it is -80.4 dB at 100 mVpp at tt (`make model-thd`).
+The shutdown supply current is held to 50 nA at tt only. The same bench reads under 0.07 nA at the cold
+corners, but 296 nA at ff_hot_highbias and 865 nA at fs_hot, where the output stage's 480 um low-threshold
+floating pfet leaks across the supply at 70 C. `doc/results.md` gives every figure at every corner.
+
+Two records use the Verilog-A model, fitted at each corner from the same blocks before the shutdown switches
+were added. A 200-sample yield sweep at each locked corner and both common-mode ends (`make model-yield`, seed
+1308) passed 1995 of 2000 sample runs against the gain, offset and CMRR limits. The five misses are gains of
+10.101 to 10.114 V/V at vcm 0.30 V, from two samples whose gm1 draws are 3.1 and 3.7 sigma high. The model's
+THD at 50 mVpp is within 0.52 dB of the extracted core's at every corner, and it is -80.4 dB at 100 mVpp at
+tt (`make model-thd`).
 
 The CMRR figures are true scale, each output divided by its own input amplitude. `signoff/pending` is empty,
-because every row of the specification is met. The datasheet is `doc/datasheet.md`. The operating-point table, the crossing, mismatch and
-model records, the model check and the loop checks are in `doc/results.md`, and design failures met on the
-way in `doc/notes.md`.
+because every row of the specification is met. The datasheet is `doc/datasheet.md`. The operating-point
+table, the crossing, mismatch and model records, the model check and the loop checks are in
+`doc/results.md`, and design failures met on the way in `doc/notes.md`.
 
 ## Model
 
@@ -125,13 +163,13 @@ depends on it. The size table at the top of the script holds each device's total
 other blocks simulated from their schematics (`benches/tran_core.sp`). `doc/ina_core_layout.png` is rendered
 from the GDS by `layout/picture.py` (`make picture`, with KLayout's Python).
 
-| Check | Result from `signoff run signoff/ina_core.toml` (SIGNOFF PASS) |
+| Check | Result from `signoff run signoff/ina_core.toml` at commit 587221d (SIGNOFF PASS) |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS | match |
 | Area (`ina_core.area_um2`) | 375,422 um2 |
 | Extracted wiring capacitance (`ina_core.wiring_fF`) | 21.5 pF in all, most of it between VDD and VSS |
-| `function_core`, five corners, vcm 0.30 and 0.75 V | 9.989 to 10.030 V/V |
+| `function_core`, five corners, vcm 0.30 and 0.75 V | 9.991 to 10.032 V/V |
 | Layout fault `pair_a_drain_on_folda` | caught by LVS |
 
 ## Running

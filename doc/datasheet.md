@@ -10,23 +10,23 @@ the gates of pair A, and the common-mode rejection rests on pair A alone.
 
 ```
             +---------------------------- ina_core -----------------------------------------+
- INP ---+   |  ina_gm: pair A (INP, INN)           ina_fc: NMOS sinks and cascodes,          |
- INN ---+-->|          pair B (FB, REF)     ==>    PMOS mirror (diode on FOLDB), class-AB    |--GP/GN--> ina_out --+--> OUT
+ INP ------>|  ina_gm: pair A (INP, INN)           ina_fc: NMOS sinks and cascodes,          |
+ INN ------>|          pair B (FB, FOOT)    ==>    PMOS mirror (diode on FOLDB), class-AB    |--GP/GN--> ina_out --+--> OUT
  REF ---+   |  split cascoded tails, Rdeg          replica, output branch on FOLDA           |          class AB,    |
         |   +----------------------------------------------------------------------------+          Miller Cc    |
         |          ^ VBP VBPC VBN VBNC                                ^ VCP VCN (from ina_out)                    |
-        |     ina_bias (beta multiplier, cascoded mirrors, start-up leg)                                          |
-        +---------------------------- REF <-- 1 x Ru --- FB <-- 9 x Ru --- ina_div <-----------------------------+
+        |     ina_bias (beta multiplier, cascoded mirrors, start-up leg) <-- SDN, and SDNB to ina_out and ina_div |
+        +---- REF <-- switch --- FOOT <-- 1 x Ru --- FB <-- 9 x Ru --- ina_div <-----------------------------+
 ```
 
 | Block | Netlist | Function |
 |---|---|---|
-| `ina_bias` | `cells/ina_bias.spice` | Constant-gm beta multiplier on res_high_po with cascoded mirrors and a start-up leg |
-| `ina_gm` | `cells/ina_gm.spice` | Pair A (INP, INN) and pair B (FB, REF), pfet_01v8_lvt with split cascoded tails and Rdeg |
+| `ina_bias` | `cells/ina_bias.spice` | Constant-gm beta multiplier on res_high_po with cascoded mirrors, a start-up leg and the SDN inverter. In shutdown it cuts the reference and pulls every bias line to its off rail |
+| `ina_gm` | `cells/ina_gm.spice` | Pair A (INP, INN) and pair B (FB, FOOT), pfet_01v8_lvt with split cascoded tails and Rdeg |
 | `ina_fc` | `cells/ina_fc.spice` | Folded cascode with NMOS sink stacks, a low-voltage PMOS cascode mirror and a class-AB replica |
 | `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core |
-| `ina_out` | `cells/ina_out.spice` | Monticelli class-AB output stage with 2 x 5 pF Miller compensation |
-| `ina_div` | `cells/ina_div.spice` | Nine-to-one divider of ten matched 50 kOhm res_high_po units |
+| `ina_out` | `cells/ina_out.spice` | Monticelli class-AB output stage with 2 x 5 pF Miller compensation, whose gates are pulled off in shutdown |
+| `ina_div` | `cells/ina_div.spice` | Nine-to-one divider of ten matched 50 kOhm res_high_po units, opened by a switch in shutdown |
 | `ina` | `cells/ina.spice` | Top cell |
 
 ## Pins
@@ -39,8 +39,9 @@ The pins are those of the top cell `ina` in `cells/ina.spice`, in order.
 | `VSS` | supply | Ground and substrate |
 | `INP` | input | Non-inverting input, at the gate of pair A |
 | `INN` | input | Inverting input, at the gate of pair A |
-| `REF` | input | Output reference. OUT - REF = 10 (INP - INN). It also feeds pair B and the foot of the divider |
-| `OUT` | output | Class-AB output, which also drives the feedback divider |
+| `REF` | input | Output reference. OUT - REF = 10 (INP - INN). It takes the divider current through the divider's switch, whose divider side (FOOT) pair B senses |
+| `OUT` | output | Class-AB output, which also drives the feedback divider. High impedance in shutdown |
+| `SDN` | input | Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the amplifier on |
 
 ## Operating conditions
 
@@ -64,23 +65,36 @@ as signoff extracts it (capacitance only), with `ina_bias`, `ina_out` and `ina_d
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
-| Closed-loop gain at 100 Hz, signed | 5 corners, vcm 0.30 and 0.75 V | 9.989 | 10.008 | 10.030 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
-| -3 dB bandwidth of the closed-loop gain | 5 corners, vcm 0.30 and 0.75 V | 37.6 | 52.66 | 80.58 | kHz | at least 2 | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred noise from 0.5 to 500 Hz, from .noise | 5 corners, vcm 0.30 and 0.75 V | 2.328 | 2.552 | 2.591 | uVrms | at most 5 (stretch at most 3) | extracted core, `signoff run signoff/ina.toml` |
-| THD for 50 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners, vcm 0.75 V | -92.71 | -87.4 | -82.65 | dB | at most -60 | extracted core, `signoff run signoff/ina.toml` |
-| CMRR at 50 Hz, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | 106.1 | 118.7 | 139.6 | dB | at least 70 (stretch at least 90) | extracted core, `signoff run signoff/ina.toml` |
-| Untrimmed input offset, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | -0.7389 | 0.1235 | 0.8786 | mV | -4 to 4 | extracted core, `signoff run signoff/ina.toml` |
-| Loop phase margin with 10 pF in parallel with 1 MOhm | 5 corners, vcm 0.30 and 0.75 V | 77.41 | 80.63 | 82.99 | deg | at least 55 | extracted core, `signoff run signoff/ina.toml` |
-| Supply current at typical, 1.8 V and 27 C | tt | – | 28.52 | – | uA | at most 60 | extracted core, `signoff run signoff/ina.toml` |
-| Signed transient gain for 50 mVpp differential at 100 Hz | 5 corners, vcm 0.30 and 0.75 V | 9.989 | 10.008 | 10.030 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
-| Signed gain to a 20 mV differential step after VDD ramps from 0 in 1 us or 1 ms | 5 corners, VDD ramp 1 us and 1 ms | 10.002 | 10.011 | 10.017 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
+| Closed-loop gain at 100 Hz, signed | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.031 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
+| -3 dB bandwidth of the closed-loop gain | 5 corners, vcm 0.30 and 0.75 V | 37.8 | 52.63 | 80.02 | kHz | at least 2 | extracted core, `signoff run signoff/ina.toml` |
+| Input-referred noise from 0.5 to 500 Hz, from .noise | 5 corners, vcm 0.30 and 0.75 V | 2.328 | 2.552 | 2.59 | uVrms | at most 5 (stretch at most 3) | extracted core, `signoff run signoff/ina.toml` |
+| THD for 50 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners, vcm 0.75 V | -92.59 | -87.39 | -82.62 | dB | at most -60 | extracted core, `signoff run signoff/ina.toml` |
+| CMRR at 50 Hz, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | 104.3 | 120.7 | 142.5 | dB | at least 70 (stretch at least 90) | extracted core, `signoff run signoff/ina.toml` |
+| Untrimmed input offset, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | -0.9537 | -0.07814 | 0.6496 | mV | -4 to 4 | extracted core, `signoff run signoff/ina.toml` |
+| Loop phase margin with 10 pF in parallel with 1 MOhm | 5 corners, vcm 0.30 and 0.75 V | 77.45 | 80.64 | 82.98 | deg | at least 55 | extracted core, `signoff run signoff/ina.toml` |
+| Supply current at typical, 1.8 V and 27 C | tt | – | 28.47 | – | uA | at most 60 at tt | extracted core, `signoff run signoff/ina.toml` |
+| Signed transient gain for 50 mVpp differential at 100 Hz | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.031 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
+| Signed gain to a 20 mV differential step after VDD ramps from 0 in 1 us or 1 ms | 5 corners, VDD ramp 1 us and 1 ms | 10.004 | 10.011 | 10.018 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
 | Bias reference current after the ramp over its value with the bias forced on | 5 corners, VDD ramp 1 us and 1 ms | 1.000 | 1.000 | 1.000 | – | 0.95 to 1.05 | extracted core, `signoff run signoff/ina.toml` |
-| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | 3.03e-9 | 7.48e-8 | 1.05e-6 | – | at most 0.01 | extracted core, `signoff run signoff/ina.toml` |
-| Model's closed-loop gain at 100 Hz minus the transistors', signed | 5 corners | -0.01261 | 0.00061 | 0.00071 | dB | -0.1 to 0.1 | model minus extracted core, `signoff run signoff/ina.toml` |
-| Input-referred supply rejection at 50 Hz: closed-loop gain at 100 Hz over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 89.57 | 105.6 | 105.6 | dB | at least 80 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred supply rejection at 1 kHz: closed-loop gain at 100 Hz over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 83.05 | 86.85 | 88.76 | dB | at least 70 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | 1.29e-8 | 7.5e-8 | 1.08e-6 | – | at most 0.01 | extracted core, `signoff run signoff/ina.toml` |
+| Model's closed-loop gain at 100 Hz minus the transistors', signed | 5 corners | -0.01255 | 0.00061 | 0.00071 | dB | -0.1 to 0.1 | model minus extracted core, `signoff run signoff/ina.toml` |
+| Input-referred supply rejection at 50 Hz: closed-loop gain at 100 Hz over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 89.73 | 105.6 | 105.6 | dB | at least 80 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Input-referred supply rejection at 1 kHz: closed-loop gain at 100 Hz over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 83.06 | 86.85 | 88.71 | dB | at least 70 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Supply current with SDN high, from a transient | 5 corners, vcm 0.30 and 0.75 V | 0.05683 | 2.518 | 864.7 | nA | at most 50 at tt (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Largest of the INP, INN and REF currents with SDN high: leakage only, no junction forward-biased | 5 corners, vcm 0.30 and 0.75 V | 0.01728 | 0.01729 | 0.2101 | nA | at most 1 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Signed gain to a 10 mV differential step applied in shutdown, 1 ms after SDN falls | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Time from SDN falling until the step gain stays within 1 % of its final value | 5 corners, vcm 0.30 and 0.75 V | 93.21 | 119.5 | 356.8 | us | at most 1000 (own target) | extracted core, `signoff run signoff/ina.toml` |
 | THD for 100 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners | -85.93 | -80.39 | -76.23 | dB | none | model, `doc/records/thd_level.csv` |
 | Yield against the gain, offset and CMRR limits, mismatch sweep | 5 corners, vcm 0.30 and 0.75 V, 200 samples each, seed 1308, 1995 of 2000 passed | 99 | 99.75 | 100 | % | none | model, `doc/records/yield.csv` |
+
+## Shutdown
+
+SDN high turns off the bias generator, the output stage and the divider. OUT is then high impedance, and INP,
+INN and REF draw only junction leakage. The supply current in shutdown is 2.518 nA at tt and at most 864.7 nA
+over the locked corners, where the hot corners are set by the leakage of the output stage's floating pair.
+After SDN falls, the bias restarts through its start-up leg, and the gain settles within 1 % of its final
+value in at most 356.8 us. These figures come from the `shutdown` runs of `signoff run signoff/ina.toml`
+(extracted core).
 
 ## Curves
 
@@ -137,9 +151,10 @@ openvaf model/ina_dda.va -o ina_dda.osdi
 
 The model is an N element with the ports INP INN FB REF OUT VDD VSS and a `.model` card of the fitted
 parameters. `model/ina_model.spice` closes it with the divider `ina_div` as the subckt
-`ina_model VDD VSS INP INN REF OUT`, which has the pins of `ina`. The parameters are fitted by `model/fit.py`,
-which the `model` bench runs at each corner and which writes the card `ina_dda.model` into the bench's run
-folder. For example, `signoff sim signoff/ina.toml model --corner tt` leaves the typical card in
+`ina_model VDD VSS INP INN REF OUT SDN`, which has the pins of `ina`. It describes the amplifier switched on:
+SDN is not modelled. The parameters are fitted by `model/fit.py`, which the `model` bench runs at each corner
+and which writes the card `ina_dda.model` into the bench's run folder. For example,
+`signoff sim signoff/ina.toml model --corner tt` leaves the typical card in
 `build/signoff/ina.sim.model/spec/model/tt/`. The model has no input capacitance at FB and REF, because the
 fitted poles already hold the pole of the divider on pair B's gates, and it makes no noise in a transient.
 

@@ -181,3 +181,13 @@ it to the REF end of the lower arm took the swing off its source, but its resist
 arm and cost 0.8 % of gain at fs_hot (9.911 V/V at vcm 0.30 V). The switch is back at the FB end, 200 um wide.
 From `signoff sim signoff/ina.toml thd` and `tran` at the five corners (schematic blocks), the THD is at most
 -81.4 dB (sf_cold) and the gain 9.991 to 10.032 V/V, against 9.989 to 10.030 V/V without a switch.
+
+The 200 um switch at FB then cost 12 dB of supply rejection at 1 kHz (74.9 dB at tt in the whole run): its
+gate sits on SDNB, which is VDD, and about 0.8 pF of gate overlap and channel charge couples VDD straight
+onto FB, a 45 kOhm node at the gate of pair B. The switch now sits at the foot of the divider with REF on
+its drain, and pair B's reference gate senses the foot (`ina_div` port FOOT) instead of REF. The foot is
+held by the switch's own resistance of under 100 Ohm, so the gate coupling no longer matters, and the
+loop sets OUT - FOOT = 10 (INP - INN). REF is off by only Rsw / 10 Ru of the output. From
+`signoff sim signoff/ina.toml psrr`, `thd` and `tran` at the five corners (schematic blocks), the supply
+rejection at 1 kHz is back at 83.1 dB worst (ss_cold_lowbias), the THD at most -82.6 dB and the gain 9.991
+to 10.031 V/V.

@@ -5,34 +5,76 @@ drawn `ina_core` extracted by signoff (capacitance only) with the other blocks f
 
 ## Sign-off rows
 
-From `signoff run signoff/ina.toml` (extracted core) at the five locked corners, both input common modes. The
-mismatch rows use 30 fixed-seed samples at tt.
+From `signoff run signoff/ina.toml` (extracted core) at commit 587221d, at the five locked corners and both
+input common modes. It ended SIGNOFF PASS with four of four planted faults caught. The mismatch rows use 30
+fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.9887 and 10.030 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| -3 dB bandwidth | at least 2 kHz | 38.9 kHz | ss_cold_lowbias |
+| Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.031 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| -3 dB bandwidth | at least 2 kHz | 37.8 kHz | ss_cold_lowbias, vcm 0.75 V |
 | Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.59 uVrms | ss_cold_lowbias, vcm 0.75 V |
-| THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -82.8 dB | sf_cold |
-| CMRR at 50 Hz, 30 samples | at least 70 dB | 106.1 dB | tt, vcm 0.30 V |
-| Input offset, 30 samples | within 4 mV | +0.88 mV | tt |
-| Loop phase margin | at least 55 deg | 76.3 deg | ff_hot_highbias |
+| THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -82.6 dB | sf_cold |
+| CMRR at 50 Hz, 30 samples | at least 70 dB | 104.3 dB | tt, vcm 0.75 V |
+| Input offset, 30 samples | within 4 mV | -0.95 mV | tt, vcm 0.30 V |
+| Loop phase margin | at least 55 deg | 77.4 deg | ff_hot_highbias |
 | Supply current at tt | at most 60 uA | 28.5 uA | tt |
-| Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.9886 and 10.030 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| Step gain after a 1 us or 1 ms ramp | 9.9 to 10.1 V/V | 10.017 V/V | sf_cold |
+| Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| Step gain after a 1 us or 1 ms ramp | 9.9 to 10.1 V/V | 10.018 V/V | sf_cold |
 | Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
 | Start-up leg current over bias current | at most 0.01 | 1.1e-6 | ff_hot_highbias |
 | Model gain minus transistor gain, 100 Hz (model against extracted core) | -0.1 to 0.1 dB | -0.0126 dB | fs_hot (vcm 0.30 V) |
 
 The CMRR figures are true scale (each output divided by its own input amplitude). The offset has a mean of
-+0.12 mV and a sigma of 0.39 mV over the 30 samples. `signoff run signoff/ina_core.toml` holds the drawn core
-to DRC, LVS and `function_core` at the five corners, which read 9.9886 to 10.030 V/V.
+-0.08 mV and a sigma of 0.37 mV over the 30 samples. `signoff run signoff/ina_core.toml` holds the drawn core
+to DRC, LVS and `function_core` at the five corners.
 
-The same rows were run once on the schematic core, with a copy of `signoff/ina.toml` that has no `layout`
-for `ina_core` (`signoff run --out build/signoff/ina_schematic build/ina_schematic.toml`, not a CI run).
-Every locked row but `model_agreement` was met there too: gain 9.9887 to 10.030 V/V, bandwidth at least
-38.7 kHz, noise at most 2.59 uVrms, THD at most -82.9 dB, CMRR at least 104.1 dB, offset within -1.06 to
-+0.97 mV, phase margin at least 77.0 deg and supply current 28.5 uA.
+The same rows were run once on the schematic core before the shutdown mode, with a copy of
+`signoff/ina.toml` that has no `layout` for `ina_core` (`signoff run --out build/signoff/ina_schematic
+build/ina_schematic.toml`, not a CI run). Every locked row but `model_agreement` was met there too: gain
+9.9887 to 10.030 V/V, bandwidth at least 38.7 kHz, noise at most 2.59 uVrms, THD at most -82.9 dB, CMRR at
+least 104.1 dB, offset within -1.06 to +0.97 mV, phase margin at least 77.0 deg and supply current 28.5 uA.
+That run was not repeated with the shutdown switches.
+
+## Supply rejection
+
+Rows of our own, not of the specification, from the same whole run (extracted core). The `psrr` bench drives
+VDD with 1 V of ac, holds the inputs and REF, and refers V(OUT) - V(REF) to the input by the closed-loop gain
+at 100 Hz.
+
+| Corner | 50 Hz, vcm 0.30 / 0.75 V (dB) | 1 kHz, vcm 0.30 / 0.75 V (dB) |
+|---|---|---|
+| tt | 105.6 / 105.6 | 86.86 / 86.84 |
+| sf_cold | 104.9 / 103.0 | 87.88 / 88.36 |
+| ss_cold_lowbias | 104.5 / 104.3 | 83.06 / 83.08 |
+| fs_hot | 89.7 / 90.0 | 84.67 / 84.76 |
+| ff_hot_highbias | 98.1 / 98.4 | 88.68 / 88.71 |
+
+Our targets are at least 80 dB at 50 Hz and at least 70 dB at 1 kHz. With one half of Cc on GP, as before
+the repair, the planted fault `tests/faults/cc_half_on_gp.patch` reads 56.4 dB at 1 kHz at ss_cold_lowbias.
+
+## Shutdown
+
+Rows of our own, from the `shutdown` runs of the same whole run (extracted core, the other blocks and their
+shutdown switches from their schematics). The supply current is averaged over the last millisecond of an
+11.8 ms shutdown in a transient. The pin current is the largest of INP, INN and REF over the same window.
+The wake gain is the signed gain to a 10 mV differential step applied while the amplifier is off, 1 ms
+after SDN falls, and the wake time is the time from SDN falling until that gain stays within 1 % of its
+final value.
+
+| Corner | Supply current, vcm 0.30 / 0.75 V (nA) | Pin current, worst (nA) | Wake gain, vcm 0.30 / 0.75 V | Wake time, worst (us) |
+|---|---|---|---|---|
+| tt | 2.52 / 2.52 | 0.017 | 10.021 / 9.997 | 128 |
+| sf_cold | 0.060 / 0.057 | 0.026 | 10.032 / 9.994 | 357 |
+| ss_cold_lowbias | 0.067 / 0.063 | 0.026 | 10.032 / 9.996 | 124 |
+| fs_hot | 865 / 865 | 0.022 | 9.991 / 9.997 | 111 |
+| ff_hot_highbias | 296 / 296 | 0.210 | 10.006 / 9.997 | 156 |
+
+The supply limit of 50 nA is held at tt (1.8 V, 27 C). At 70 C the floating pair's 480 um low-threshold pfet
+leaks across the whole supply, which sets the figures at fs_hot and ff_hot_highbias (see `doc/notes.md`).
+After every wake the bias current reads 1.000 of its forced-on value and the start-up leg carries at most
+1.6e-6 of it. The planted fault `tests/faults/pullup_uncut.patch`, which leaves one pull-up of the bias
+uncut, fails the `shutdown_current` row.
 
 ## Verilog-A model
 
@@ -44,11 +86,11 @@ model's bandwidth and noise at vcm 0.75 V, which no row judges. The transistor c
 
 | Corner | Gain error, vcm 0.75 / 0.30 V (dB) | Bandwidth, model / transistors (kHz) | Noise, model / transistors (uVrms) |
 |---|---|---|---|
-| tt | +0.0006 / -0.0003 | 53.7 / 54.5 | 2.555 / 2.555 |
-| sf_cold | +0.0007 / +0.0003 | 74.9 / 75.9 | 2.337 / 2.336 |
-| ss_cold_lowbias | +0.0007 / +0.0002 | 38.5 / 38.9 | 2.591 / 2.591 |
-| fs_hot | +0.0018 / -0.0126 | 81.1 / 83.2 | 2.501 / 2.501 |
-| ff_hot_highbias | +0.0008 / -0.0048 | 79.8 / 81.8 | 2.517 / 2.517 |
+| tt | +0.0006 / -0.0003 | 52.0 / 52.6 | 2.555 / 2.555 |
+| sf_cold | +0.0007 / +0.0003 | 72.3 / 72.8 | 2.337 / 2.336 |
+| ss_cold_lowbias | +0.0007 / +0.0002 | 37.5 / 37.8 | 2.591 / 2.590 |
+| fs_hot | +0.0018 / -0.0125 | 78.6 / 80.0 | 2.501 / 2.501 |
+| ff_hot_highbias | +0.0008 / -0.0048 | 77.1 / 78.3 | 2.517 / 2.517 |
 
 The error is largest at fs_hot with vcm 0.30 V. The fit reads gm1 at both common-mode ends but gm2, the
 poles and the even-order term at 0.75 V only, and the cause of the 0.15 % there was not traced further. The
@@ -67,14 +109,21 @@ its current at 0.6 V (the stack edge), and the table gives V(FOLD) and V(VCP) ab
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0.30 | 66 | tail xtb1 | 23 | 711 | 6.35 | 1.25 / 0.78 | 1.02 / 1.01 | 8 | 8 |
 | tt | 0.75 | 66 | tail xta1 | 23 | 711 | 6.35 | 1.24 / 0.78 | 1.02 / 1.01 | 7 | 8 |
-| sf_cold | 0.30 | 60 | tail xtb1 | 15 | 66 | 6.14 | 0.98 / 1.31 | 0.88 / 1.40 | 4 | 0 |
-| sf_cold | 0.75 | 53 | tail cascode xca1 | 14 | 66 | 6.13 | 0.97 / 1.32 | 0.88 / 1.41 | 3 | 0 |
-| ss_cold_lowbias | 0.30 | 60 | tail xtb1 | 15 | 243 | 4.22 | 0.68 / 0.82 | 0.55 / 0.95 | 7 | 3 |
-| ss_cold_lowbias | 0.75 | 60 | tail xta1 | 15 | 243 | 4.22 | 0.67 / 0.83 | 0.55 / 0.95 | 7 | 2 |
-| fs_hot | 0.30 | 48 | mirror cascode xcb | 41 | 922 | 10.22 | 2.22 / 0.89 | 1.89 / 1.22 | 7 | 11 |
-| fs_hot | 0.75 | 48 | mirror cascode xcb | 41 | 922 | 10.21 | 2.22 / 0.90 | 1.89 / 1.22 | 7 | 11 |
-| ff_hot_highbias | 0.30 | 72 | mirror xmb | 29 | 1163 | 10.14 | 2.33 / 0.64 | 1.89 / 1.08 | 9 | 20 |
-| ff_hot_highbias | 0.75 | 72 | mirror xmb | 29 | 1163 | 10.14 | 2.33 / 0.64 | 1.89 / 1.08 | 9 | 20 |
+| sf_cold | 0.30 | 60 | tail xtb1 | 15 | 66 | 6.13 | 0.97 / 1.30 | 0.87 / 1.40 | 4 | 0 |
+| sf_cold | 0.75 | 53 | tail cascode xca1 | 14 | 66 | 6.12 | 0.96 / 1.31 | 0.88 / 1.40 | 3 | 0 |
+| ss_cold_lowbias | 0.30 | 60 | tail xtb1 | 15 | 242 | 4.26 | 0.68 / 0.82 | 0.55 / 0.95 | 7 | 3 |
+| ss_cold_lowbias | 0.75 | 60 | tail xta1 | 15 | 242 | 4.25 | 0.67 / 0.83 | 0.55 / 0.95 | 7 | 2 |
+| fs_hot | 0.30 | 48 | mirror cascode xcb | 40 | 924 | 10.11 | 2.19 / 0.87 | 1.86 / 1.21 | 7 | 12 |
+| fs_hot | 0.75 | 48 | mirror cascode xcb | 40 | 924 | 10.10 | 2.19 / 0.88 | 1.86 / 1.21 | 7 | 11 |
+| ff_hot_highbias | 0.30 | 72 | mirror xmb | 29 | 1167 | 9.97 | 2.28 / 0.62 | 1.85 / 1.05 | 9 | 20 |
+| ff_hot_highbias | 0.75 | 72 | mirror xmb | 29 | 1167 | 9.97 | 2.28 / 0.62 | 1.85 / 1.06 | 9 | 20 |
+
+The table above is from `make op-table` with the shutdown switches in place (SDN low). The worst device
+margin is taken over the core and the output stage, without the sink and VCP stacks, which are judged by
+their edge. `doc/op_table.txt` also lists every `ina_bias` device. There the diode-side tail `xtail_right`
+has the least margin of the mirrors (33 to 34 mV at every corner), and the bias stacks are judged by the
+rows `ref_stack_margin` and `casc_right_margin`. The replica `xreplica1`, which sets VBNC at the sink
+stack's edge, the start-up devices and the shutdown switches are out of saturation by design.
 
 Both devices of the replica floating pair conduct and are saturated at every corner, and its drains sit
 within 20 mV of GP and GN. The replica PMOS carries 15 to 25 % more than the class-AB PMOS, because the
@@ -82,7 +131,8 @@ mirror diode sits a few mV above V(GP). The output quiescent current at tt is 6.
 
 ## Model check
 
-`make modcheck` reran the op deck at the five locked corners without `ng_nomodcheck`. Every corner passed.
+`make modcheck` reran the op deck at the five locked corners without `ng_nomodcheck`, at commit 587221d with
+the shutdown switches in every block. Every corner passed.
 With the former 0.42/20 um start-up pull-ups the same run stopped at ss_cold_lowbias with
 `Fatal: Pclm = -0.00102272 is not positive` for `xbias.xpullup4`. The crossing corners were not model-checked.
 
@@ -93,8 +143,9 @@ from block runs of the extracted core with `ina_bias`, `ina_out` and `ina_div` f
 figure in this section is from that fitted model, closed by the kit's `ina_div`, unless it is marked as the
 extracted core. The fits' own check puts the model's closed-loop gain at 100 Hz within -0.0126 to +0.0018 dB
 of the transistors'. The largest difference is at fs_hot with vcm 0.30 V, where the model reads 9.974 V/V
-against 9.989 V/V. The parameters of
-the five fits are in `doc/records/model_fit.csv`.
+against 9.989 V/V. The parameters of the five fits are in `doc/records/model_fit.csv`. Both model records
+were made before the shutdown mode and were not rerun with its switches. The model bench of the whole run
+above, which does include them, reads the model within -0.0125 to +0.0018 dB of the transistors.
 
 ### THD against input level
 
@@ -188,7 +239,8 @@ alone.
 ## Crossings
 
 `make crossings` ran op (schematic), ac, loop and startup (1 us ramp) once at each crossing corner of
-`crossings/ina_crossings.toml`, with the extracted core in every bench but op. The worst margin includes the
+`crossings/ina_crossings.toml`, with the extracted core in every bench but op. It was run before the
+shutdown mode and not repeated with its switches. The worst margin includes the
 stacks' distance from their edge.
 
 | Corner | vcm (V) | Worst margin (mV) | Output quiescent (uA) | Gain | Bandwidth (kHz) | Phase margin (deg) | Crossover (kHz) | Step gain | Bias ratio | Leg ratio |
@@ -221,7 +273,8 @@ first run of this target, before the pairs were lengthened and the fold step ret
 ## Mismatch
 
 `make mismatch` ran 30 fixed-seed samples of the cmrr bench at fs_hot and ff_hot_highbias, and of the ac bench
-at the corner and common mode where the nominal gain lies furthest from 10, all with the extracted core.
+at the corner and common mode where the nominal gain lies furthest from 10, all with the extracted core. It
+was run before the shutdown mode and not repeated with its switches.
 
 | Row | Corner | vcm (V) | Samples | Min | Max | Mean | Sigma | Limit | Misses |
 |---|---|---|---|---|---|---|---|---|---|
@@ -245,14 +298,14 @@ The loop bench (Tian's method between DRIVE and OUT) against the ac bench, from 
 
 | Corner | Crossover (kHz) | Phase margin (deg) | Loop gain at 200 Hz (dB) | Closed-loop bandwidth (kHz) |
 |---|---|---|---|---|
-| tt | 43.3 | 79.2 | 46.7 | 54.5 |
-| sf_cold | 58.9 | 78.3 | 49.4 | 75.9 |
-| ss_cold_lowbias | 32.5 | 81.2 | 44.2 | 38.9 |
-| fs_hot | 61.2 | 76.4 | 49.7 | 83.2 |
-| ff_hot_highbias | 60.1 | 76.3 | 49.6 | 81.7 |
+| tt | 43.3 | 80.6 | 46.7 | 52.6 |
+| sf_cold | 59.2 | 80.1 | 49.4 | 72.8 |
+| ss_cold_lowbias | 32.9 | 83.0 | 44.3 | 37.8 |
+| fs_hot | 60.7 | 77.5 | 49.7 | 80.0 |
+| ff_hot_highbias | 59.3 | 77.5 | 49.5 | 78.3 |
 
-The closed-loop bandwidth is 1.2 to 1.4 times the crossover, as expected for 76 to 81 deg of phase margin,
-so the probe measures the beta = 0.1 loop.
+The figures are at vcm 0.75 V. The closed-loop bandwidth is 1.15 to 1.32 times the crossover, as expected
+for 77 to 83 deg of phase margin, so the probe measures the beta = 0.1 loop.
 
 ## Noise
 
