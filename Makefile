@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv build layout model picture test signoff check op-table pending crossings mismatch modcheck model-thd \
-	model-yield datasheet clean
+	model-yield ground-mismatch datasheet clean
 
 all: check
 
@@ -96,6 +96,15 @@ mismatch: build
 	$(PYTHON) scripts/mismatch.py summary --samples $(SAMPLES) \
 		--group cmrr cmrr build/mismatch/cmrr/spec/values.csv $(MISMATCH_CORNERS) $(VCM_ENDS) \
 		--group gain_samples gain build/mismatch/ac_samples/spec/values.csv $$1 $$2
+
+# The ground rejection rests on the cancelling capacitor matching Cc and on the mirror, so its spread is
+# recorded over the same fixed-seed samples.
+ground-mismatch: build
+	@rm -rf build/ground_mismatch && mkdir -p build/ground_mismatch
+	@$(call RECORD,$(SIM) crossings/ina_mismatch.toml psrr --corner tt --samples $(SAMPLES) --at vcm=$(VCM_ENDS) --out build/ground_mismatch/psrr,build/ground_mismatch/psrr.log)
+	@$(PYTHON) scripts/mismatch.py summary --samples $(SAMPLES) --limits signoff/ina.toml \
+		--group psrr_vss_50hz_samples psrr_vss_50hz build/ground_mismatch/psrr/spec/values.csv tt $(VCM_ENDS) \
+		--group psrr_vss_1khz_samples psrr_vss_1khz build/ground_mismatch/psrr/spec/values.csv tt $(VCM_ENDS)
 
 # BSIM's parameter check depends on size, corner and temperature, not on bias, so one common mode serves.
 MODCHECK_VCM := 0.3

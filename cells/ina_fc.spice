@@ -1,4 +1,4 @@
-.subckt ina_fc VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN
+.subckt ina_fc VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN REF
 
 * Every device is drawn as two-finger units (source, drain, source), as in ina_gm. The sinks have 25 um
 * fingers, so that no drain lies more than 15 um from a tap.
@@ -31,5 +31,13 @@ xmb mb dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=10 nf=4 ad=29 as=58 pd=201
 xcb dp VBPC mb VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=4 ad=17.4 as=34.8 pd=121.16 ps=242.32
 xma ma dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=10 nf=4 ad=29 as=58 pd=201.16 ps=402.32
 xca GP VBPC ma VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=4 ad=17.4 as=34.8 pd=121.16 ps=242.32
+
+* GROUND CANCELLATION
+* Cc sits on GN, which xon holds a fixed Vgs above VSS, so ground bounce drives j omega Cc v(VSS) into the
+* fold's output branch. A copy of Cc from FOLDB to the quiet REF draws the same current from the diode
+* branch, and the mirror cancels the two. FOLDB is the cascode's low-impedance source, where 10 pF leaves the
+* mirror pole above 1 MHz and adds no overshoot.
+xcr1 FOLDB REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, as each half of Cc
+xcr2 FOLDB REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 
 .ends ina_fc

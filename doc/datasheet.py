@@ -31,7 +31,8 @@ THD_HEADER = ["corner", "level_mvpp", "thd_db", "source"]
 YIELD_HEADER = ["corner", "vcm", "samples", "passed", "seed"]
 FIT_HEADER = ["corner", "parameter", "value", "unit"]
 THD_SOURCES = ("model", "extracted")
-OWN_ROWS = ("psrr_50hz", "psrr_1khz", "shutdown_current", "shutdown_pin_current", "wake_gain", "wake_time")
+OWN_ROWS = ("psrr_50hz", "psrr_1khz", "psrr_vss_50hz", "psrr_vss_1khz", "shutdown_current",
+            "shutdown_pin_current", "wake_gain", "wake_time")
 EVERY_CORNER = {"shutdown_current": ("shutdown", "idd_sdn_na")}  # rows held at tt whose bench runs everywhere
 
 PIN_TEXT = {
@@ -56,6 +57,11 @@ BLOCKS = [
     ("ina_div", "Nine-to-one divider of ten matched 50 kOhm res_high_po units, opened by a switch in shutdown"),
     ("ina", "Top cell"),
 ]
+
+# Each column of the psrr bench's curve file, with the rows it must pass through at 50 Hz and 1 kHz.
+PSRR_CURVES = {"psrr_vdd_curve_db": (("psrr_50hz", 50.0), ("psrr_1khz", 1000.0)),
+               "psrr_vss_curve_db": (("psrr_vss_50hz", 50.0), ("psrr_vss_1khz", 1000.0))}
+RAIL_STYLES = {"psrr_vdd_curve_db": ("VDD", "-"), "psrr_vss_curve_db": ("VSS", "--")}
 
 CORNER_COLOURS = {"tt": "black", "sf_cold": "tab:blue", "ss_cold_lowbias": "tab:purple",
                   "fs_hot": "tab:red", "ff_hot_highbias": "tab:orange"}
@@ -411,6 +417,15 @@ def check_curve(path, frequencies, curve, at, figure, tolerance):
         fail(f"{path}: reads {value:.6g} at {at:g} Hz, its run printed {figure:.6g}")
 
 
+def read_psrr_curves(path, values, corner, setting):
+    """Both rails' curves of one psrr run, each checked against its own rows: (frequency, {column: curve})."""
+    frequency, *columns = read_curve(path, list(PSRR_CURVES))
+    for rows, curve in zip(PSRR_CURVES.values(), columns):
+        for row, at in rows:
+            check_curve(path, frequency, curve, at, single(values, row, corner, setting), 0.5)
+    return frequency, dict(zip(PSRR_CURVES, columns))
+
+
 def read_curves(spec_dir, values, corners):
     setting = f"vcm={PLOT_VCM}"
     curves = {"gain": {}, "noise": {}, "noise_band": None, "cmrr": {}, "psrr": {}}
@@ -431,10 +446,7 @@ def read_curves(spec_dir, values, corners):
         curves["noise_band"] = (band[0], band[-1])
 
         folder = run_folder(spec_dir, "psrr", corner, setting)
-        frequency, psrr = read_curve(folder / "psrr_curve.txt", ["psrr_curve_db"])
-        for row, at in (("psrr_50hz", 50.0), ("psrr_1khz", 1000.0)):
-            check_curve(folder / "psrr_curve.txt", frequency, psrr, at, single(values, row, corner, setting), 0.5)
-        curves["psrr"][corner] = (frequency, psrr)
+        curves["psrr"][corner] = read_psrr_curves(folder / "psrr_curve.txt", values, corner, setting)
 
     for row, corner, place_setting, sample in sorted(values, key=str):
         if row != "cmrr":
@@ -505,13 +517,16 @@ def plot_psrr(curves, corners, targets, source, path):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(8, 5))
     for corner in corners:
-        frequency, psrr = curves[corner]
-        axes.semilogx(frequency, psrr, color=CORNER_COLOURS.get(corner), lw=1.6 if corner == TYPICAL else 0.9,
-                      label=corner)
+        frequency, rails = curves[corner]
+        for name, (_, style) in RAIL_STYLES.items():
+            axes.semilogx(frequency, rails[name], style, color=CORNER_COLOURS.get(corner),
+                          lw=1.6 if corner == TYPICAL else 0.9, label=corner if style == "-" else None)
+    for rail, style in RAIL_STYLES.values():
+        axes.plot([], [], style, color="0.3", lw=0.9, label=rail)
     axes.plot(*zip(*targets), "kv", label="own targets at 50 Hz and 1 kHz")
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input-referred PSRR (dB)")
-    axes.set_title(f"Supply rejection, {source}, vcm {float(PLOT_VCM):.2f} V")
+    axes.set_ylabel("input-referred rejection (dB)")
+    axes.set_title(f"Rail rejection, {source}, vcm {float(PLOT_VCM):.2f} V")
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=8, loc="lower left")
     save(figure, path)
@@ -680,9 +695,10 @@ def document(inputs, with_model):
     parts.append(prose(f"""Every mismatch sample of the `cmrr` runs of {run} ({source}) at tt. Each gain is taken
         over its own input amplitude, as for the row at 50 Hz."""))
 
-    parts.append("### Supply rejection against frequency")
-    parts.append("![Supply rejection against frequency](datasheet_psrr.png)")
-    parts.append(prose(f"""The closed-loop gain at 100 Hz over V(OUT) - V(REF) per volt on VDD, from the `psrr` runs
+    parts.append("### Rail rejection against frequency")
+    parts.append("![Rail rejection against frequency](datasheet_psrr.png)")
+    parts.append(prose(f"""The differential gain at each frequency over V(OUT) - V(REF) per volt on VDD (solid) or
+        on the chip's VSS (dashed, with REF, the inputs and the load on the outside ground), from the `psrr` runs
         of {run} ({source}) at every locked corner and vcm {vcm}, with tt in black. The markers are our own
         targets, which are not part of the specification."""))
 
@@ -748,8 +764,8 @@ def gather(options):
 
     inputs["source"] = core_source(options.run)
     inputs["lines"] = spec_lines(values, specs, corners, inputs["source"], with_model)
-    inputs["psrr_targets"] = [(50.0, spec_limit({"spec": specs}, "psrr_50hz", "min")),
-                              (1000.0, spec_limit({"spec": specs}, "psrr_1khz", "min"))]
+    inputs["psrr_targets"] = sorted({(at, spec_limit({"spec": specs}, row, "min"))
+                                     for rows in PSRR_CURVES.values() for row, at in rows})
     spec_dir = pathlib.Path(options.run) / "spec"
     inputs["curves"] = read_curves(spec_dir, values, corners)
     inputs["lines"] = [every_corner(line, spec_dir, values, corners) if line["name"] in EVERY_CORNER else line

@@ -84,6 +84,14 @@ TIERS = [
         "dummy:xca xca xcb xcb xca dummy:xca gap:4 dummy:xrp xrp xrp xrp xrp dummy:xrp"])],
 ]
 
+# MIM CAPACITORS
+# Name: top plate, bottom plate. Each is one square capacitor of MIM_SIDE.
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+CAPACITORS = {
+    "xcr1": ("FOLDB", "REF"),
+    "xcr2": ("FOLDB", "REF"),
+}
+
 PORTS = "VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN".split()
 
 # GEOMETRY (nm)
@@ -98,6 +106,14 @@ RING = 600              # tap ring width
 RING_MARGIN = 1500      # units to the inside of the ring
 GROUP_GAP = 6000
 TIER_GAP = 6000
+MIM_SIDE = 50000        # capm square
+MIM_GAP = 2000          # cell to cell
+MIM_MARGIN = 4000       # cell to the channel
+
+# MIM CELL FROM THE GENERATOR AT MIM_SIDE (nm from its origin)
+MIM_HALF_WIDTH = 25930
+MIM_HALF_HEIGHT = 25200
+MIM_STRIP = (25430, 25910)  # metal4 strip on the bottom plate's via3 column
 
 
 def nm(value):
@@ -291,6 +307,11 @@ def build():
         else:
             script.emit(f"set cell({kind}) [prototype {gen} w {width / fingers:g} l {length:g} nf 2 guard 0 botc 0]")
 
+    # The generator clamps w and l to 30 um unless its limits are raised. The kit's model and DRC rules set no
+    # such bound.
+    side = MIM_SIDE // 1000
+    script.emit(f"set cell(mim) [prototype {MIM} w {side} l {side} wmax {side} lmax {side}]")
+
     # UNITS
     wires = {}          # (tier, band, side, net) -> [x min, x max]
     serial = {}
@@ -318,7 +339,7 @@ def build():
             span[0] = min(span[0], x)
             span[1] = max(span[1], x)
 
-    # TRACKS AND SPINES
+    # TRACKS
     spine_span = {}
     for (tier_index, band_index, side, net), (x0, x1) in sorted(wires.items()):
         y = track_y(bands[(tier_index, band_index)], side, net)
@@ -329,6 +350,40 @@ def build():
             span[0] = min(span[0], y)
             span[1] = max(span[1], y)
         script.rect("m2", x0 - 400, y - TRACK // 2, x1 + 400, y + TRACK // 2)
+
+    # MIM CAPACITORS
+    # Side by side beside the lowest tier, level with the units of its top band, where no metal2 track runs.
+    # The generator brings each bottom plate up to a metal4 strip on the cell's right, and a wire across the
+    # cells would short it to the top plate. The top plates are therefore joined above the cells and the
+    # strips below them, and both bars cross the channel on metal4 to their spines.
+    lowest = len(TIERS) - 1
+    band = bands[(lowest, 0)]
+    centre_y = band["diffusion"] + band["height"] // 2
+    assert band["bottom"] + TRACK_PITCH * len(band["down"]) < centre_y - MIM_HALF_HEIGHT
+    assert centre_y + MIM_HALF_HEIGHT < band["above"]
+    pitch = 2 * MIM_HALF_WIDTH + MIM_GAP
+    right = channel - MIM_MARGIN - MIM_HALF_WIDTH
+    centres = [right - pitch * index for index in reversed(range(len(CAPACITORS)))]
+    assert centres[0] - MIM_HALF_WIDTH > max(group[5] for group in groups if group[2] == lowest) + 4000
+    assert len(set(CAPACITORS.values())) == 1
+    top_net, bottom_net = next(iter(CAPACITORS.values()))
+    top_y = centre_y + MIM_HALF_HEIGHT + 1300
+    bottom_y = centre_y - MIM_HALF_HEIGHT - 1300
+
+    for name, x in zip(CAPACITORS, centres):
+        script.emit(f"getcell $cell(mim) child 0 0 parent {um(x)} {um(centre_y)}")
+        script.emit(f"identify {name}")
+        script.rect("m4", x - SPINE // 2, centre_y, x + SPINE // 2, top_y)
+        script.rect("m4", x + MIM_STRIP[0], bottom_y, x + MIM_STRIP[1], centre_y)
+    for net, x0, y in [(top_net, centres[0] - SPINE // 2, top_y), (bottom_net, centres[0] + MIM_STRIP[0], bottom_y)]:
+        x1 = spine_x[net]
+        script.rect("m4", x0, y - SPINE // 2, x1 + SPINE // 2, y + SPINE // 2)
+        script.rect("via3", x1 - 300, y - 300, x1 + 300, y + 300)
+        span = spine_span[net]
+        span[0] = min(span[0], y)
+        span[1] = max(span[1], y)
+
+    # SPINES
     for net, x in spine_x.items():
         y0, y1 = spine_span[net]
         if net in PORTS:

@@ -191,6 +191,12 @@ def test_own_rows_are_marked():
     assert lines["psrr_50hz"]["limit"] == "at least 80 (own target)"
     assert lines["psrr_1khz"]["limit"] == "at least 70 (own target)"
     assert (lines["psrr_1khz"]["least"], lines["psrr_1khz"]["greatest"]) == (85.0, 85.0)
+    assert lines["psrr_vss_50hz"]["limit"] == "at least 80 (own target)"
+    assert lines["psrr_vss_1khz"]["limit"] == "at least 70 (own target)"
+    assert (lines["psrr_vss_50hz"]["least"], lines["psrr_vss_50hz"]["greatest"]) == (90.0, 90.0)
+    vss = lines["psrr_vss_1khz"]
+    assert (vss["least"], vss["typical"], vss["greatest"]) == (72.5, 75.0, 75.0)
+    assert vss["conditions"] == "5 corners, vcm 0.30 and 0.75 V"
     assert lines["shutdown_current"]["limit"] == "at most 50 at tt (own target)"
     assert lines["wake_time"]["greatest"] == 300.0
 
@@ -202,11 +208,69 @@ def test_config_without_own_rows(tmp_path):
         datasheet.read_own_rows(path)
 
 
-def test_missing_own_row(tmp_path):
-    text = "".join(line for line in VALUES.read_text().splitlines(True) if not line.startswith("psrr_1khz,"))
+@pytest.mark.parametrize("row", ["psrr_1khz", "psrr_vss_50hz"])
+def test_missing_own_row(tmp_path, row):
+    text = "".join(line for line in VALUES.read_text().splitlines(True) if not line.startswith(f"{row},"))
     result = generate(run_folder(tmp_path, text))
     assert result.returncode != 0
-    assert "missing row: psrr_1khz" in result.stderr
+    assert f"missing row: {row}" in result.stderr
+
+
+# RAIL REJECTION CURVES
+# The rows at tt, vcm 0.75 V: VDD 100 dB at 50 Hz and 85 dB at 1 kHz, VSS 90 dB and 75 dB. At fs_hot the VSS
+# row reads 72.5 dB at 1 kHz.
+
+PSRR_HEADER = " frequency psrr_vdd_curve_db psrr_vss_curve_db\n"
+
+
+def psrr_curve(folder, text):
+    path = folder / "psrr_curve.txt"
+    path.write_text(text)
+    return path
+
+
+def test_psrr_curves_known_answer(tmp_path):
+    values = datasheet.read_values([VALUES])
+    path = psrr_curve(tmp_path, PSRR_HEADER + " 10 105 95\n 50 100 90\n 1000 85 75\n 10000 70 60\n")
+    frequency, rails = datasheet.read_psrr_curves(path, values, "tt", "vcm=0.75")
+    assert list(frequency) == [10, 50, 1000, 10000]
+    assert list(rails["psrr_vdd_curve_db"]) == [105, 100, 85, 70]
+    assert list(rails["psrr_vss_curve_db"]) == [95, 90, 75, 60]
+    with pytest.raises(SystemExit, match="reads 75 at 1000 Hz, its run printed 72.5"):
+        datasheet.read_psrr_curves(path, values, "fs_hot", "vcm=0.75")
+
+
+@pytest.mark.parametrize("text", [" frequency psrr_vdd_curve_db\n 50 100\n 1000 85\n",
+                                  " frequency psrr_curve_db\n 50 100\n 1000 85\n",
+                                  " frequency psrr_vss_curve_db psrr_vdd_curve_db\n 50 90 100\n 1000 75 85\n",
+                                  PSRR_HEADER + " 50 100\n 1000 85\n"])
+def test_psrr_curves_without_the_vss_column(tmp_path, text):
+    values = datasheet.read_values([VALUES])
+    with pytest.raises(SystemExit, match="psrr_curve.txt: expected"):
+        datasheet.read_psrr_curves(psrr_curve(tmp_path, text), values, "tt", "vcm=0.75")
+
+
+@pytest.mark.parametrize("text, message", [
+    (" 50 100 100\n 1000 85 85\n", "reads 100 at 50 Hz, its run printed 90"),
+    (" 50 100 90\n 1000 85 37.5\n", "reads 37.5 at 1000 Hz, its run printed 75"),
+    (" 50 90 90\n 1000 75 75\n", "reads 90 at 50 Hz, its run printed 100"),
+    (" 50 100 90\n 1000 85 abc\n", "a value is not a number"),
+])
+def test_psrr_curve_must_match_its_rows(tmp_path, text, message):
+    values = datasheet.read_values([VALUES])
+    with pytest.raises(SystemExit, match=message):
+        datasheet.read_psrr_curves(psrr_curve(tmp_path, PSRR_HEADER + text), values, "tt", "vcm=0.75")
+
+
+def test_psrr_plot(tmp_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    values = datasheet.read_values([VALUES])
+    path = psrr_curve(tmp_path, PSRR_HEADER + " 10 105 95\n 50 100 90\n 1000 85 75\n 10000 70 60\n")
+    curves = {corner: datasheet.read_psrr_curves(path, values, corner, "vcm=0.75") for corner in CORNERS[:3]}
+    targets = [(50.0, 80.0), (1000.0, 70.0)]
+    datasheet.plot_psrr(curves, CORNERS[:3], targets, "schematic", tmp_path / "psrr.png")
+    assert (tmp_path / "psrr.png").stat().st_size > 1000
 
 
 # ROWS HELD AT TT, RECORDED AT EVERY CORNER

@@ -191,3 +191,24 @@ loop sets OUT - FOOT = 10 (INP - INN). REF is off by only Rsw / 10 Ru of the out
 `signoff sim signoff/ina.toml psrr`, `thd` and `tran` at the five corners (schematic blocks), the supply
 rejection at 1 kHz is back at 83.1 dB worst (ss_cold_lowbias), the THD at most -82.6 dB and the gain 9.991
 to 10.031 V/V.
+
+## Ground rejection of the Miller capacitor on GN
+
+With both halves of Cc on GN, ground bounce reached the input at 50.8 dB at 1 kHz at ss_cold_lowbias and
+53.2 dB at tt (`signoff sim signoff/ina.toml psrr`, schematic blocks, with the bench now moving the chip's
+VSS against the outside ground). xon holds GN a fixed Vgs above VSS while the loop holds OUT at REF, so the
+fold's output branch must supply j omega Cc v(VSS).
+
+We chose to cancel that current rather than move Cc. A copy of Cc (two 5 pF cap_mim_m3_1 units) runs from the
+diode branch of the fold to REF, which is quiet against the outside ground. The diode branch follows VSS
+exactly as GN does, so the copy draws the same current, and the PMOS mirror subtracts it from the output
+branch. The other choice, indirect compensation into the fold, would rebuild the whole compensation and the
+class-AB loop's behaviour under slewing, and a cancellation adds no current source on GN or GP.
+
+The copy first went on dn, the drain of the diode-branch cascode. It cancelled well (83.8 dB worst at 1 kHz),
+but dn is held only by the replica pair's 1 / gm, about 45 kOhm, and 10 pF there put a mirror pole near
+350 kHz. The phase margin fell from 77 to 68 deg at ff_hot_highbias, and a 0.5 V output step overshot by 10.8 %
+at ff_hot_highbias and 7.7 % at fs_hot on the rising edge (`signoff sim signoff/ina.toml step`). On FOLDB, the
+cascode's source, the same capacitor sees about 17 kOhm and the step shows no overshoot at any corner. On the
+schematic core at the five corners and both common modes, the VSS rejection at 1 kHz is then 91.1 dB worst
+(ss_cold_lowbias), VDD 85.8 dB, and the phase margin at least 76.7 deg.
