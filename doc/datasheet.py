@@ -31,7 +31,7 @@ THD_HEADER = ["corner", "level_mvpp", "thd_db", "source"]
 YIELD_HEADER = ["corner", "vcm", "samples", "passed", "seed"]
 FIT_HEADER = ["corner", "parameter", "value", "unit"]
 THD_SOURCES = ("model", "extracted")
-OWN_ROWS = ("psrr_50hz", "psrr_1khz", "psrr_vss_50hz", "psrr_vss_1khz", "shutdown_current",
+OWN_ROWS = ("psrr_50hz", "psrr_1khz", "psrr_vss_50hz", "psrr_vss_1khz", "step_overshoot", "shutdown_current",
             "shutdown_pin_current", "wake_gain", "wake_time")
 EVERY_CORNER = {"shutdown_current": ("shutdown", "idd_sdn_na")}  # rows held at tt whose bench runs everywhere
 
@@ -40,8 +40,9 @@ PIN_TEXT = {
     "VSS": ("supply", "Ground and substrate"),
     "INP": ("input", "Non-inverting input, at the gate of pair A"),
     "INN": ("input", "Inverting input, at the gate of pair A"),
-    "REF": ("input", "Output reference. OUT - REF = 10 (INP - INN). It takes the divider current through the "
-                     "divider's switch, whose divider side (FOOT) pair B senses"),
+    "REF": ("input", "Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the "
+                     "ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B "
+                     "senses"),
     "OUT": ("output", "Class-AB output, which also drives the feedback divider. High impedance in shutdown"),
     "SDN": ("input", "Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the amplifier on"),
 }
@@ -50,7 +51,8 @@ BLOCKS = [
     ("ina_bias", "Constant-gm beta multiplier on res_high_po with cascoded mirrors, a start-up leg and the SDN "
                  "inverter. In shutdown it cuts the reference and pulls every bias line to its off rail"),
     ("ina_gm", "Pair A (INP, INN) and pair B (FB, FOOT), pfet_01v8_lvt with split cascoded tails and Rdeg"),
-    ("ina_fc", "Folded cascode with NMOS sink stacks, a low-voltage PMOS cascode mirror and a class-AB replica"),
+    ("ina_fc", "Folded cascode with NMOS sink stacks, a low-voltage PMOS cascode mirror, a class-AB replica and a "
+               "copy of Cc from FOLDB to REF that cancels the ground current of Cc"),
     ("ina_core", "`ina_gm` and `ina_fc`, drawn as one matched core"),
     ("ina_out", "Monticelli class-AB output stage with 2 x 5 pF Miller compensation, whose gates are pulled off "
                 "in shutdown"),

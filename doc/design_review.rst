@@ -267,6 +267,39 @@ findings broke a locked row.
      - The packages go into a virtual environment under ``build/venv``
      - ``.ci/run`` in a clean clone
 
+Review of the supply-rejection repair
+=====================================
+
+The repair that moved both halves of Cc to GN was read again with the chip's ground moving against the
+electrodes and REF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - xon holds GN a fixed Vgs above VSS, so Cc on GN draws j omega Cc v(VSS) from the fold; the rejection
+       of VSS at 1 kHz is 50.8 dB at ss_cold_lowbias and 53.2 dB at tt, and the psrr bench tied VSS to node 0
+     - serious
+     - A 10 pF copy of Cc from FOLDB, in the diode branch, to REF; the mirror cancels the two currents
+     - Rows ``psrr_vss_50hz`` (at least 80 dB) and ``psrr_vss_1khz`` (at least 70 dB) of our own at every
+       corner and both CM ends, with the chip's VSS on its own source; row ``step_overshoot`` (at most 5 %);
+       ``make ground-mismatch``; the planted fault ``tests/faults/cancel_cap_on_folda.patch`` (the copy on
+       FOLDA, in the netlist and the drawn core) fails ``psrr_vss_1khz``
+   * - G2
+     - The PSRR curve divided every frequency by the gain at 100 Hz and read 54.7 dB at 100 kHz against a
+       true 45.5 dB
+     - minor
+     - The bench divides each rail's response by the differential gain at the same frequency, from the same
+       sweep
+     - ``tests/test_psrr_bench.py`` (a differential gain with a pole at 1 kHz must be divided out at 1 kHz,
+       and both curve columns must match their closed form)
+
 Shutdown mode
 =============
 

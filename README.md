@@ -24,7 +24,7 @@ every branch off between recordings.
 |---|---|---|---|
 | `ina_bias` | `cells/ina_bias.spice` | constant-gm beta multiplier on res_high_po, cascoded mirrors, start-up leg, VBNC from a replica of the fold sink stack, the SDN inverter and the shutdown switches of the bias lines | VDD VSS VBP VBPC VBN VBNC SDN SDNB |
 | `ina_gm` | `cells/ina_gm.spice` | two pfet_01v8_lvt pairs (500/8 um), split tails with 4 um cascodes, 2 x 10 kOhm Rdeg per pair with the centre tap on the pair's n-well | VDD INP INN FB REF FOLDA FOLDB VBP VBPC |
-| `ina_fc` | `cells/ina_fc.spice` | fold sinks (five 200/20 um nfet_01v8 in series), NMOS cascodes, low-voltage PMOS cascode mirror, replica floating pair | VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN |
+| `ina_fc` | `cells/ina_fc.spice` | fold sinks (five 200/20 um nfet_01v8 in series), NMOS cascodes, low-voltage PMOS cascode mirror, replica floating pair, 10 pF copy of Cc from FOLDB to REF | VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN REF |
 | `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core. Its REF port is pair B's reference gate, which `ina` ties to the divider's foot | VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN |
 | `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1, both from GN to OUT, shutdown switches on GP, GN, VCP and VCN | VDD VSS GP GN OUT VBP VBN VCP VCN SDN SDNB |
 | `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units (1.41/214.6 um), nine to one, with dummies, and a 200/0.5 um nfet switch from the foot to REF | OUT FB FOOT REF VSS SDNB |
@@ -35,6 +35,12 @@ over process and temperature. The top of the PMOS translinear stack is a copy of
 sits at the mirror diode voltage and the replica floating pair in the diode branch runs in the state of the
 class-AB pair.
 
+Both halves of Cc sit on GN, which follows VSS, so they take no current from VDD. When the chip's ground
+moves against the electrodes and REF, Cc would draw j omega Cc v(VSS) from the fold's output branch. A copy of
+Cc (two 5 pF cap_mim_m3_1 units) from FOLDB, in the diode branch, to REF draws the same current, and the
+mirror cancels the two. It is placed on FOLDB, the cascode's low-impedance source, so that it adds no pole
+near the loop's crossover.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -42,7 +48,7 @@ class-AB pair.
 | VDD | supply | 1.62 to 1.98 V above VSS |
 | VSS | supply | ground and substrate |
 | INP, INN | input | electrode inputs at the gates of pair A, AC-coupled and biased from outside at 0.30 to 0.75 V |
-| REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current, at most 1 uA of signal, and draws only leakage in shutdown |
+| REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current (at most 1 uA of signal) and, through the divider's switch, 10 pF of the ground-cancelling capacitor to FOLDB. It draws only leakage in shutdown |
 | OUT | output | OUT - REF = 10 (INP - INN), into 10 pF in parallel with 1 MOhm. High impedance in shutdown |
 | SDN | input | CMOS level referred to VDD. High shuts the amplifier down, low turns it on. It must not float |
 
@@ -64,7 +70,7 @@ steps the inputs by 10 mV while the amplifier is off and reads the gain 1 ms aft
 
 ## Results
 
-All figures are from `signoff run signoff/ina.toml` at commit 587221d, with the drawn core extracted
+All figures are from `signoff run signoff/ina.toml` at commit 9b258ff, with the drawn core extracted
 (capacitance only) and the other blocks from their schematics, over the five locked corners (tt, sf_cold,
 ss_cold_lowbias, fs_hot, ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30
 fixed-seed samples at tt. The run ended SIGNOFF PASS.
@@ -72,12 +78,12 @@ fixed-seed samples at tt. The run ended SIGNOFF PASS.
 | Row | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
 | Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.031 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| -3 dB bandwidth | at least 2 kHz | 37.8 kHz | ss_cold_lowbias |
+| -3 dB bandwidth | at least 2 kHz | 39.0 kHz | ss_cold_lowbias |
 | Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.59 uVrms | ss_cold_lowbias, vcm 0.75 V |
 | THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -82.6 dB | sf_cold |
-| CMRR at 50 Hz, 30 samples | at least 70 dB | 104.3 dB | tt, vcm 0.75 V |
-| Input offset, 30 samples | within 4 mV | -0.95 mV | tt |
-| Loop phase margin | at least 55 deg | 77.4 deg | ff_hot_highbias |
+| CMRR at 50 Hz, 30 samples | at least 70 dB | 106.0 dB | tt, vcm 0.30 V |
+| Input offset, 30 samples | within 4 mV | -1.13 mV | tt |
+| Loop phase margin | at least 55 deg | 76.0 deg | ff_hot_highbias |
 | Supply current at tt | at most 60 uA | 28.5 uA | tt |
 | Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
 | Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.018 V/V | sf_cold |
@@ -85,26 +91,32 @@ fixed-seed samples at tt. The run ended SIGNOFF PASS.
 | Start-up leg current over bias current | at most 0.01 | 1.1e-6 | ff_hot_highbias |
 | Model gain minus transistor gain, 100 Hz (model against extracted core) | -0.1 to 0.1 dB | -0.0126 dB | fs_hot, vcm 0.30 V |
 
-The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 104.3 dB against 90).
+The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 106.0 dB against 90).
 
-Supply rejection and the shutdown mode are rows of our own, not of the specification. The psrr bench drives
-VDD with 1 V of ac and refers OUT - REF to the input by the closed-loop gain at 100 Hz. From the same whole
-run, at the five corners and both common modes (extracted core):
+Rail rejection, the step response and the shutdown mode are rows of our own, not of the specification. The
+psrr bench drives VDD with 1 V of ac, and then the chip's VSS against the outside ground that REF, the inputs
+and the load return to. It refers OUT - REF to the input by the differential gain at the same frequency.
+From the same whole run, at the five corners and both common modes (extracted core):
 
 | Row | Own target | Worst | Where |
 |---|---|---|---|
-| Input-referred PSRR at 50 Hz | at least 80 dB | 89.7 dB | fs_hot, vcm 0.30 V |
-| Input-referred PSRR at 1 kHz | at least 70 dB | 83.06 dB | ss_cold_lowbias, vcm 0.30 V |
+| Input-referred rejection of VDD at 50 Hz | at least 80 dB | 89.7 dB | fs_hot, vcm 0.30 V |
+| Input-referred rejection of VDD at 1 kHz | at least 70 dB | 82.80 dB | ss_cold_lowbias, vcm 0.30 V |
+| Input-referred rejection of VSS at 50 Hz | at least 80 dB | 100.8 dB | fs_hot, vcm 0.75 V |
+| Input-referred rejection of VSS at 1 kHz | at least 70 dB | 76.17 dB | ss_cold_lowbias, vcm 0.75 V |
+| Overshoot of a 0.5 V output step, either edge | at most 5 % | 0.002 % | ff_hot_highbias |
 | Supply current with SDN high, tt | at most 50 nA | 2.52 nA | tt |
 | INP, INN and REF current with SDN high | at most 1 nA | 0.21 nA | ff_hot_highbias (REF) |
 | Gain 1 ms after SDN falls, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| Time from SDN falling to within 1 % of the final gain | at most 1000 us | 357 us | sf_cold, vcm 0.75 V |
+| Time from SDN falling to within 1 % of the final gain | at most 1000 us | 234 us | sf_cold, vcm 0.30 V |
 | Bias current after a wake over forced on | 0.95 to 1.05 | 1.000 | every corner |
 | Start-up leg current over bias current after a wake | at most 0.01 | 1.6e-6 | ff_hot_highbias |
 
-The shutdown supply current is held to 50 nA at tt only. The same bench reads under 0.07 nA at the cold
-corners, but 296 nA at ff_hot_highbias and 865 nA at fs_hot, where the output stage's 480 um low-threshold
-floating pfet leaks across the supply at 70 C. `doc/results.md` gives every figure at every corner.
+The VSS rejection at 1 kHz is 91.1 dB worst on the schematic core. The extracted core reads less because the
+extraction adds 0.44 pF of wiring capacitance to the 10 pF copy of Cc (see Layout). The shutdown supply
+current is held to 50 nA at tt only. The same bench reads under 0.08 nA at the cold corners, but 296 nA at
+ff_hot_highbias and 865 nA at fs_hot, where the output stage's 480 um low-threshold floating pfet leaks
+across the supply at 70 C. `doc/results.md` gives every figure at every corner.
 
 Two records use the Verilog-A model, fitted at each corner from the same blocks before the shutdown switches
 were added. A 200-sample yield sweep at each locked corner and both common-mode ends (`make model-yield`, seed
@@ -156,6 +168,10 @@ depends on it. The size table at the top of the script holds each device's total
 - The mirror halves alternate (ABBA), with the mirror cascodes and the replica PMOS in the row below.
 - Each array has its own tap ring, and every row has a tap strip above and below and a tap column between
   units, so that every diffusion lies within 15 um of a tap.
+- The two 5 pF cap_mim_m3_1 units of the ground cancellation sit side by side beside the mirror group, left
+  of the channel. Metal4 bars above and below them join the top plates to FOLDB and the bottom plates to REF
+  and cross the channel to the two spines. Magic's extraction counts the metal4 top-plate contact over the
+  metal3 bottom plate as 0.44 pF more between FOLDB and REF, although the capm plate lies between them.
 - Metal1 stubs run from every source, drain and gate to metal2 tracks below and above the row. Nets that leave
   a row go to metal3 spines in a channel on the right, and the ports are labelled on those spines.
 
@@ -163,12 +179,12 @@ depends on it. The size table at the top of the script holds each device's total
 other blocks simulated from their schematics (`benches/tran_core.sp`). `doc/ina_core_layout.png` is rendered
 from the GDS by `layout/picture.py` (`make picture`, with KLayout's Python).
 
-| Check | Result from `signoff run signoff/ina_core.toml` at commit 587221d (SIGNOFF PASS) |
+| Check | Result from `signoff run signoff/ina_core.toml` at commit 9b258ff (SIGNOFF PASS) |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS | match |
 | Area (`ina_core.area_um2`) | 375,422 um2 |
-| Extracted wiring capacitance (`ina_core.wiring_fF`) | 21.5 pF in all, most of it between VDD and VSS |
+| Extracted wiring capacitance (`ina_core.wiring_fF`) | 22.1 pF in all, most of it between VDD and VSS |
 | `function_core`, five corners, vcm 0.30 and 0.75 V | 9.991 to 10.032 V/V |
 | Layout fault `pair_a_drain_on_folda` | caught by LVS |
 
@@ -193,7 +209,7 @@ configuration in `signoff/`, and prints `signoff/pending`. `make op-table` print
 of every device at every corner (recorded in `doc/op_table.txt`). While designing, a single bench runs with
 `signoff sim signoff/ina.toml BENCH --corner tt`.
 
-Five record runs stand outside `make check`, because no locked row depends on them. Each empties its own
+Six record runs stand outside `make check`, because no locked row depends on them. Each empties its own
 folder under `build/` first and fails when a run or a figure is missing. The two model records also rewrite
 their files in `doc/records/`, which `make datasheet` reads.
 
@@ -203,4 +219,5 @@ their files in `doc/records/`, which `make datasheet` reads.
 | `make mismatch` | 30 samples of cmrr at fs_hot and ff_hot_highbias, and of ac where the nominal gain lies furthest from 10 | count, range, mean, sigma and misses of each |
 | `make modcheck` | the op deck at the five locked corners, rerun without `ng_nomodcheck` | BSIM's fatal parameter errors, or that the check passed; fails on any |
 | `make model-thd` | the model fit and the thd bench at the five locked corners, then the fitted model (`benches/thd_model.sp`) at 1 to 100 mVpp | THD, HD2 and HD3 of the model at each level beside the extracted core's at 50 mVpp; writes `thd_level.csv` and `model_fit.csv` |
+| `make ground-mismatch` | 30 samples of the psrr bench at tt, vcm 0.30 and 0.75 V | count, range, mean, sigma and misses of the VSS rejection at 50 Hz and 1 kHz |
 | `make model-yield` | the model fit at the five locked corners, 30 samples of offset, cmrr and ac at tt, then 200 model samples at each corner and common mode | passed samples, seed and the worst gain, offset and CMRR; writes `yield.csv` |

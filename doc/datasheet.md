@@ -23,7 +23,7 @@ the gates of pair A, and the common-mode rejection rests on pair A alone.
 |---|---|---|
 | `ina_bias` | `cells/ina_bias.spice` | Constant-gm beta multiplier on res_high_po with cascoded mirrors, a start-up leg and the SDN inverter. In shutdown it cuts the reference and pulls every bias line to its off rail |
 | `ina_gm` | `cells/ina_gm.spice` | Pair A (INP, INN) and pair B (FB, FOOT), pfet_01v8_lvt with split cascoded tails and Rdeg |
-| `ina_fc` | `cells/ina_fc.spice` | Folded cascode with NMOS sink stacks, a low-voltage PMOS cascode mirror and a class-AB replica |
+| `ina_fc` | `cells/ina_fc.spice` | Folded cascode with NMOS sink stacks, a low-voltage PMOS cascode mirror, a class-AB replica and a copy of Cc from FOLDB to REF that cancels the ground current of Cc |
 | `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core |
 | `ina_out` | `cells/ina_out.spice` | Monticelli class-AB output stage with 2 x 5 pF Miller compensation, whose gates are pulled off in shutdown |
 | `ina_div` | `cells/ina_div.spice` | Nine-to-one divider of ten matched 50 kOhm res_high_po units, opened by a switch in shutdown |
@@ -39,7 +39,7 @@ The pins are those of the top cell `ina` in `cells/ina.spice`, in order.
 | `VSS` | supply | Ground and substrate |
 | `INP` | input | Non-inverting input, at the gate of pair A |
 | `INN` | input | Inverting input, at the gate of pair A |
-| `REF` | input | Output reference. OUT - REF = 10 (INP - INN). It takes the divider current through the divider's switch, whose divider side (FOOT) pair B senses |
+| `REF` | input | Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B senses |
 | `OUT` | output | Class-AB output, which also drives the feedback divider. High impedance in shutdown |
 | `SDN` | input | Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the amplifier on |
 
@@ -66,34 +66,37 @@ as signoff extracts it (capacitance only), with `ina_bias`, `ina_out` and `ina_d
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
 | Closed-loop gain at 100 Hz, signed | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.031 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
-| -3 dB bandwidth of the closed-loop gain | 5 corners, vcm 0.30 and 0.75 V | 37.8 | 52.63 | 80.02 | kHz | at least 2 | extracted core, `signoff run signoff/ina.toml` |
+| -3 dB bandwidth of the closed-loop gain | 5 corners, vcm 0.30 and 0.75 V | 38.97 | 54.35 | 82.78 | kHz | at least 2 | extracted core, `signoff run signoff/ina.toml` |
 | Input-referred noise from 0.5 to 500 Hz, from .noise | 5 corners, vcm 0.30 and 0.75 V | 2.328 | 2.552 | 2.59 | uVrms | at most 5 (stretch at most 3) | extracted core, `signoff run signoff/ina.toml` |
 | THD for 50 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners, vcm 0.75 V | -92.59 | -87.39 | -82.62 | dB | at most -60 | extracted core, `signoff run signoff/ina.toml` |
-| CMRR at 50 Hz, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | 104.3 | 120.7 | 142.5 | dB | at least 70 (stretch at least 90) | extracted core, `signoff run signoff/ina.toml` |
-| Untrimmed input offset, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | -0.9537 | -0.07814 | 0.6496 | mV | -4 to 4 | extracted core, `signoff run signoff/ina.toml` |
-| Loop phase margin with 10 pF in parallel with 1 MOhm | 5 corners, vcm 0.30 and 0.75 V | 77.45 | 80.64 | 82.98 | deg | at least 55 | extracted core, `signoff run signoff/ina.toml` |
+| CMRR at 50 Hz, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | 106 | 119.6 | 142 | dB | at least 70 (stretch at least 90) | extracted core, `signoff run signoff/ina.toml` |
+| Untrimmed input offset, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | -1.126 | -0.1082 | 0.5754 | mV | -4 to 4 | extracted core, `signoff run signoff/ina.toml` |
+| Loop phase margin with 10 pF in parallel with 1 MOhm | 5 corners, vcm 0.30 and 0.75 V | 76.04 | 79.2 | 81.53 | deg | at least 55 | extracted core, `signoff run signoff/ina.toml` |
 | Supply current at typical, 1.8 V and 27 C | tt | – | 28.47 | – | uA | at most 60 at tt | extracted core, `signoff run signoff/ina.toml` |
 | Signed transient gain for 50 mVpp differential at 100 Hz | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.031 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
 | Signed gain to a 20 mV differential step after VDD ramps from 0 in 1 us or 1 ms | 5 corners, VDD ramp 1 us and 1 ms | 10.004 | 10.011 | 10.018 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
 | Bias reference current after the ramp over its value with the bias forced on | 5 corners, VDD ramp 1 us and 1 ms | 1.000 | 1.000 | 1.000 | – | 0.95 to 1.05 | extracted core, `signoff run signoff/ina.toml` |
-| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | 1.29e-8 | 7.5e-8 | 1.08e-6 | – | at most 0.01 | extracted core, `signoff run signoff/ina.toml` |
-| Model's closed-loop gain at 100 Hz minus the transistors', signed | 5 corners | -0.01255 | 0.00061 | 0.00071 | dB | -0.1 to 0.1 | model minus extracted core, `signoff run signoff/ina.toml` |
-| Input-referred supply rejection at 50 Hz: closed-loop gain at 100 Hz over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 89.73 | 105.6 | 105.6 | dB | at least 80 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred supply rejection at 1 kHz: closed-loop gain at 100 Hz over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 83.06 | 86.85 | 88.71 | dB | at least 70 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Supply current with SDN high, from a transient | 5 corners, vcm 0.30 and 0.75 V | 0.05683 | 2.518 | 864.7 | nA | at most 50 at tt (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Largest of the INP, INN and REF currents with SDN high: leakage only, no junction forward-biased | 5 corners, vcm 0.30 and 0.75 V | 0.01728 | 0.01729 | 0.2101 | nA | at most 1 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | 1.28e-8 | 7.5e-8 | 1.08e-6 | – | at most 0.01 | extracted core, `signoff run signoff/ina.toml` |
+| Model's closed-loop gain at 100 Hz minus the transistors', signed | 5 corners | -0.01255 | 0.0006 | 0.0007 | dB | -0.1 to 0.1 | model minus extracted core, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 50 Hz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 89.72 | 105.5 | 105.5 | dB | at least 80 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 1 kHz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 82.8 | 86.48 | 88.48 | dB | at least 70 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 50 Hz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 100.8 | 103.6 | 105.9 | dB | at least 80 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 1 kHz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 76.17 | 78.07 | 80.27 | dB | at least 70 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Overshoot of a 0.5 V output step, the larger of the rising and the falling edge | 5 corners, vcm 0.30 and 0.75 V | 2e-5 | 7.99e-5 | 0.00182 | % | at most 5 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Supply current with SDN high, from a transient | 5 corners, vcm 0.30 and 0.75 V | 0.06149 | 2.52 | 864.7 | nA | at most 50 at tt (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Largest of the INP, INN and REF currents with SDN high: leakage only, no junction forward-biased | 5 corners, vcm 0.30 and 0.75 V | 0.01727 | 0.01727 | 0.2101 | nA | at most 1 (own target) | extracted core, `signoff run signoff/ina.toml` |
 | Signed gain to a 10 mV differential step applied in shutdown, 1 ms after SDN falls | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Time from SDN falling until the step gain stays within 1 % of its final value | 5 corners, vcm 0.30 and 0.75 V | 93.21 | 119.5 | 356.8 | us | at most 1000 (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Time from SDN falling until the step gain stays within 1 % of its final value | 5 corners, vcm 0.30 and 0.75 V | 136.5 | 193.4 | 234.1 | us | at most 1000 (own target) | extracted core, `signoff run signoff/ina.toml` |
 | THD for 100 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners | -85.93 | -80.39 | -76.23 | dB | none | model, `doc/records/thd_level.csv` |
 | Yield against the gain, offset and CMRR limits, mismatch sweep | 5 corners, vcm 0.30 and 0.75 V, 200 samples each, seed 1308, 1995 of 2000 passed | 99 | 99.75 | 100 | % | none | model, `doc/records/yield.csv` |
 
 ## Shutdown
 
 SDN high turns off the bias generator, the output stage and the divider. OUT is then high impedance, and INP,
-INN and REF draw only junction leakage. The supply current in shutdown is 2.518 nA at tt and at most 864.7 nA
+INN and REF draw only junction leakage. The supply current in shutdown is 2.52 nA at tt and at most 864.7 nA
 over the locked corners, where the hot corners are set by the leakage of the output stage's floating pair.
 After SDN falls, the bias restarts through its start-up leg, and the gain settles within 1 % of its final
-value in at most 356.8 us. These figures come from the `shutdown` runs of `signoff run signoff/ina.toml`
+value in at most 234.1 us. These figures come from the `shutdown` runs of `signoff run signoff/ina.toml`
 (extracted core).
 
 ## Curves
@@ -126,11 +129,12 @@ record `doc/records/thd_level.csv`.
 Every mismatch sample of the `cmrr` runs of `signoff run signoff/ina.toml` (extracted core) at tt. Each gain
 is taken over its own input amplitude, as for the row at 50 Hz.
 
-### Supply rejection against frequency
+### Rail rejection against frequency
 
-![Supply rejection against frequency](datasheet_psrr.png)
+![Rail rejection against frequency](datasheet_psrr.png)
 
-The closed-loop gain at 100 Hz over V(OUT) - V(REF) per volt on VDD, from the `psrr` runs of
+The differential gain at each frequency over V(OUT) - V(REF) per volt on VDD (solid) or on the chip's VSS
+(dashed, with REF, the inputs and the load on the outside ground), from the `psrr` runs of
 `signoff run signoff/ina.toml` (extracted core) at every locked corner and vcm 0.75 V, with tt in black. The
 markers are our own targets, which are not part of the specification.
 

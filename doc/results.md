@@ -5,19 +5,19 @@ drawn `ina_core` extracted by signoff (capacitance only) with the other blocks f
 
 ## Sign-off rows
 
-From `signoff run signoff/ina.toml` (extracted core) at commit 587221d, at the five locked corners and both
-input common modes. It ended SIGNOFF PASS with four of four planted faults caught. The mismatch rows use 30
+From `signoff run signoff/ina.toml` (extracted core) at commit 9b258ff, at the five locked corners and both
+input common modes. It ended SIGNOFF PASS with five of five planted faults caught. The mismatch rows use 30
 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.031 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| -3 dB bandwidth | at least 2 kHz | 37.8 kHz | ss_cold_lowbias, vcm 0.75 V |
+| -3 dB bandwidth | at least 2 kHz | 39.0 kHz | ss_cold_lowbias, vcm 0.75 V |
 | Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.59 uVrms | ss_cold_lowbias, vcm 0.75 V |
 | THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -82.6 dB | sf_cold |
-| CMRR at 50 Hz, 30 samples | at least 70 dB | 104.3 dB | tt, vcm 0.75 V |
-| Input offset, 30 samples | within 4 mV | -0.95 mV | tt, vcm 0.30 V |
-| Loop phase margin | at least 55 deg | 77.4 deg | ff_hot_highbias |
+| CMRR at 50 Hz, 30 samples | at least 70 dB | 106.0 dB | tt, vcm 0.30 V |
+| Input offset, 30 samples | within 4 mV | -1.13 mV | tt, vcm 0.75 V |
+| Loop phase margin | at least 55 deg | 76.0 deg | ff_hot_highbias |
 | Supply current at tt | at most 60 uA | 28.5 uA | tt |
 | Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
 | Step gain after a 1 us or 1 ms ramp | 9.9 to 10.1 V/V | 10.018 V/V | sf_cold |
@@ -26,7 +26,7 @@ fixed-seed samples at tt.
 | Model gain minus transistor gain, 100 Hz (model against extracted core) | -0.1 to 0.1 dB | -0.0126 dB | fs_hot (vcm 0.30 V) |
 
 The CMRR figures are true scale (each output divided by its own input amplitude). The offset has a mean of
--0.08 mV and a sigma of 0.37 mV over the 30 samples. `signoff run signoff/ina_core.toml` holds the drawn core
+-0.11 mV and a sigma of 0.44 mV over the 30 samples. `signoff run signoff/ina_core.toml` holds the drawn core
 to DRC, LVS and `function_core` at the five corners.
 
 The same rows were run once on the schematic core before the shutdown mode, with a copy of
@@ -34,24 +34,49 @@ The same rows were run once on the schematic core before the shutdown mode, with
 build/ina_schematic.toml`, not a CI run). Every locked row but `model_agreement` was met there too: gain
 9.9887 to 10.030 V/V, bandwidth at least 38.7 kHz, noise at most 2.59 uVrms, THD at most -82.9 dB, CMRR at
 least 104.1 dB, offset within -1.06 to +0.97 mV, phase margin at least 77.0 deg and supply current 28.5 uA.
-That run was not repeated with the shutdown switches.
+That run was not repeated with the shutdown switches or the ground cancellation.
 
-## Supply rejection
+## Rail rejection
 
 Rows of our own, not of the specification, from the same whole run (extracted core). The `psrr` bench drives
-VDD with 1 V of ac, holds the inputs and REF, and refers V(OUT) - V(REF) to the input by the closed-loop gain
-at 100 Hz.
+VDD with 1 V of ac, and then the chip's VSS, with the supply source between the rails and REF, the inputs
+and the load returned to the outside ground. Each response is referred to the input by the differential
+gain at the same frequency.
 
-| Corner | 50 Hz, vcm 0.30 / 0.75 V (dB) | 1 kHz, vcm 0.30 / 0.75 V (dB) |
-|---|---|---|
-| tt | 105.6 / 105.6 | 86.86 / 86.84 |
-| sf_cold | 104.9 / 103.0 | 87.88 / 88.36 |
-| ss_cold_lowbias | 104.5 / 104.3 | 83.06 / 83.08 |
-| fs_hot | 89.7 / 90.0 | 84.67 / 84.76 |
-| ff_hot_highbias | 98.1 / 98.4 | 88.68 / 88.71 |
+| Corner | VDD 50 Hz, vcm 0.30 / 0.75 V (dB) | VDD 1 kHz (dB) | VSS 50 Hz (dB) | VSS 1 kHz (dB) |
+|---|---|---|---|---|
+| tt | 105.5 / 105.5 | 86.49 / 86.48 | 103.6 / 103.5 | 78.09 / 78.05 |
+| sf_cold | 104.8 / 103.1 | 87.56 / 88.48 | 104.9 / 105.2 | 79.72 / 79.29 |
+| ss_cold_lowbias | 104.4 / 104.2 | 82.80 / 82.90 | 101.8 / 101.8 | 76.27 / 76.17 |
+| fs_hot | 89.7 / 90.0 | 84.53 / 84.63 | 105.1 / 100.8 | 80.14 / 79.89 |
+| ff_hot_highbias | 98.1 / 98.3 | 88.38 / 88.41 | 105.9 / 104.5 | 80.27 / 80.17 |
 
-Our targets are at least 80 dB at 50 Hz and at least 70 dB at 1 kHz. With one half of Cc on GP, as before
-the repair, the planted fault `tests/faults/cc_half_on_gp.patch` reads 56.4 dB at 1 kHz at ss_cold_lowbias.
+Our targets are at least 80 dB at 50 Hz and at least 70 dB at 1 kHz for both rails. Without the cancelling
+capacitor the VSS rejection at 1 kHz was 50.8 dB at ss_cold_lowbias (schematic blocks, see
+`doc/notes.md`). With the schematic core the cancellation reaches 91.1 dB there. The extracted core reads
+15 dB less, because Magic counts the metal4 top-plate contact over the metal3 bottom plate as 0.44 pF of
+wiring capacitance in parallel with the 10 pF copy, although the capm plate lies between them. The copy then
+exceeds Cc, which is still simulated from its schematic, by about 4 %. The planted fault
+`tests/faults/cancel_cap_on_folda.patch` puts the copy on FOLDA, so that it adds to the current of Cc, and
+fails `psrr_vss_1khz`. The planted fault `tests/faults/cc_half_on_gp.patch` (one half of Cc back on GP)
+fails `psrr_1khz`.
+
+The `step` bench drives a 0.5 V output step in both directions. The row `step_overshoot` (at most 5 %, our
+own) reads at most 0.002 % over the five corners and both common modes. With the copy on dn, the drain of
+the diode-branch cascode, the same bench read 10.8 % at ff_hot_highbias (schematic blocks).
+
+`make ground-mismatch` ran 30 fixed-seed samples of the psrr bench at tt with the extracted core, at commit
+9b258ff. The samples include the kit's mismatch of the MIM capacitors and of the mirror.
+
+| Row | vcm (V) | Samples | Min (dB) | Max (dB) | Mean (dB) | Sigma (dB) | Own target | Misses |
+|---|---|---|---|---|---|---|---|---|
+| VSS rejection at 50 Hz | 0.30 | 30 | 96.6 | 104.5 | 102.8 | 1.77 | at least 80 | 0 |
+| VSS rejection at 50 Hz | 0.75 | 30 | 96.6 | 104.4 | 102.7 | 1.66 | at least 80 | 0 |
+| VSS rejection at 1 kHz | 0.30 | 30 | 77.09 | 78.96 | 78.09 | 0.42 | at least 70 | 0 |
+| VSS rejection at 1 kHz | 0.75 | 30 | 77.05 | 78.91 | 78.04 | 0.42 | at least 70 | 0 |
+
+The worst sample reads 77.05 dB at 1 kHz. The spread is small beside the 4 % offset that the extraction
+puts between the copy and Cc.
 
 ## Shutdown
 
@@ -64,11 +89,11 @@ final value.
 
 | Corner | Supply current, vcm 0.30 / 0.75 V (nA) | Pin current, worst (nA) | Wake gain, vcm 0.30 / 0.75 V | Wake time, worst (us) |
 |---|---|---|---|---|
-| tt | 2.52 / 2.52 | 0.017 | 10.021 / 9.997 | 128 |
-| sf_cold | 0.060 / 0.057 | 0.026 | 10.032 / 9.994 | 357 |
-| ss_cold_lowbias | 0.067 / 0.063 | 0.026 | 10.032 / 9.996 | 124 |
-| fs_hot | 865 / 865 | 0.022 | 9.991 / 9.997 | 111 |
-| ff_hot_highbias | 296 / 296 | 0.210 | 10.006 / 9.997 | 156 |
+| tt | 2.52 / 2.52 | 0.017 | 10.021 / 9.997 | 198 |
+| sf_cold | 0.065 / 0.061 | 0.026 | 10.032 / 9.994 | 234 |
+| ss_cold_lowbias | 0.074 / 0.071 | 0.026 | 10.032 / 9.996 | 219 |
+| fs_hot | 865 / 865 | 0.022 | 9.991 / 9.997 | 152 |
+| ff_hot_highbias | 296 / 296 | 0.210 | 10.007 / 9.997 | 139 |
 
 The supply limit of 50 nA is held at tt (1.8 V, 27 C). At 70 C the floating pair's 480 um low-threshold pfet
 leaks across the whole supply, which sets the figures at fs_hot and ff_hot_highbias (see `doc/notes.md`).
@@ -86,11 +111,11 @@ model's bandwidth and noise at vcm 0.75 V, which no row judges. The transistor c
 
 | Corner | Gain error, vcm 0.75 / 0.30 V (dB) | Bandwidth, model / transistors (kHz) | Noise, model / transistors (uVrms) |
 |---|---|---|---|
-| tt | +0.0006 / -0.0003 | 52.0 / 52.6 | 2.555 / 2.555 |
-| sf_cold | +0.0007 / +0.0003 | 72.3 / 72.8 | 2.337 / 2.336 |
-| ss_cold_lowbias | +0.0007 / +0.0002 | 37.5 / 37.8 | 2.591 / 2.590 |
-| fs_hot | +0.0018 / -0.0125 | 78.6 / 80.0 | 2.501 / 2.501 |
-| ff_hot_highbias | +0.0008 / -0.0048 | 77.1 / 78.3 | 2.517 / 2.517 |
+| tt | +0.0006 / -0.0003 | 53.7 / 54.3 | 2.559 / 2.555 |
+| sf_cold | +0.0007 / +0.0003 | 74.6 / 75.2 | 2.337 / 2.337 |
+| ss_cold_lowbias | +0.0007 / +0.0002 | 38.7 / 39.0 | 2.595 / 2.590 |
+| fs_hot | +0.0018 / -0.0126 | 80.9 / 82.8 | 2.503 / 2.501 |
+| ff_hot_highbias | +0.0008 / -0.0048 | 78.7 / 81.1 | 2.519 / 2.517 |
 
 The error is largest at fs_hot with vcm 0.30 V. The fit reads gm1 at both common-mode ends but gm2, the
 poles and the even-order term at 0.75 V only, and the cause of the 0.15 % there was not traced further. The
@@ -132,7 +157,8 @@ mirror diode sits a few mV above V(GP). The output quiescent current at tt is 6.
 ## Model check
 
 `make modcheck` reran the op deck at the five locked corners without `ng_nomodcheck`, at commit 587221d with
-the shutdown switches in every block. Every corner passed.
+the shutdown switches in every block. Every corner passed. It was not rerun with the cancelling capacitor,
+which is not a BSIM device.
 With the former 0.42/20 um start-up pull-ups the same run stopped at ss_cold_lowbias with
 `Fatal: Pclm = -0.00102272 is not positive` for `xbias.xpullup4`. The crossing corners were not model-checked.
 
@@ -145,7 +171,7 @@ extracted core. The fits' own check puts the model's closed-loop gain at 100 Hz 
 of the transistors'. The largest difference is at fs_hot with vcm 0.30 V, where the model reads 9.974 V/V
 against 9.989 V/V. The parameters of the five fits are in `doc/records/model_fit.csv`. Both model records
 were made before the shutdown mode and were not rerun with its switches. The model bench of the whole run
-above, which does include them, reads the model within -0.0125 to +0.0018 dB of the transistors.
+above, which does include them, reads the model within -0.0126 to +0.0018 dB of the transistors.
 
 ### THD against input level
 
@@ -298,14 +324,14 @@ The loop bench (Tian's method between DRIVE and OUT) against the ac bench, from 
 
 | Corner | Crossover (kHz) | Phase margin (deg) | Loop gain at 200 Hz (dB) | Closed-loop bandwidth (kHz) |
 |---|---|---|---|---|
-| tt | 43.3 | 80.6 | 46.7 | 52.6 |
-| sf_cold | 59.2 | 80.1 | 49.4 | 72.8 |
-| ss_cold_lowbias | 32.9 | 83.0 | 44.3 | 37.8 |
-| fs_hot | 60.7 | 77.5 | 49.7 | 80.0 |
-| ff_hot_highbias | 59.3 | 77.5 | 49.5 | 78.3 |
+| tt | 43.2 | 79.2 | 46.7 | 54.3 |
+| sf_cold | 59.1 | 78.8 | 49.4 | 75.2 |
+| ss_cold_lowbias | 32.8 | 81.5 | 44.3 | 39.0 |
+| fs_hot | 60.5 | 76.1 | 49.7 | 82.8 |
+| ff_hot_highbias | 59.2 | 76.0 | 49.5 | 81.1 |
 
-The figures are at vcm 0.75 V. The closed-loop bandwidth is 1.15 to 1.32 times the crossover, as expected
-for 77 to 83 deg of phase margin, so the probe measures the beta = 0.1 loop.
+The figures are at vcm 0.75 V. The closed-loop bandwidth is 1.19 to 1.37 times the crossover, as expected
+for 76 to 82 deg of phase margin, so the probe measures the beta = 0.1 loop.
 
 ## Noise
 
