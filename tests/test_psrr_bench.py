@@ -1,19 +1,17 @@
 import math
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
 import pytest
 
+import standin
+from standin import CASES, read_figures
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 import datasheet  # noqa: E402
 
-BENCH = ROOT / "benches" / "psrr.sp"
-CASES = ROOT / "tests" / "cases"
-INCLUDE = ".include cells/ina.spice"
 # Each rail figure, with the stand-in's term for its rail and its frequency.
 FIGURES = {"psrr_50hz_db": ("supply", 50.0), "psrr_1khz_db": ("supply", 1e3),
            "psrr_vss_50hz_db": ("ground", 50.0), "psrr_vss_1khz_db": ("ground", 1e3)}
@@ -28,28 +26,13 @@ DEFAULTS = dict(gain=10.0, supply=FLOOR, supply_hp=0.0, ground=FLOOR, ground_hp=
 
 
 def read_psrr(log, names=NAMES):
-    """The figures the bench prints, each exactly once and finite."""
-    figures = {}
-    for name in names:
-        values = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
-        assert len(values) == 1, f"expected one {name} line, found {len(values)}"
-        value = float(values[0])
-        assert math.isfinite(value), f"{name} is {value}"
-        figures[name] = value
-    return figures
+    return read_figures(log, names)
 
 
 def run_bench(folder, **setting):
-    # Title line first, then the parameters that signoff would supply, then the bench with the stand-in.
-    lines = BENCH.read_text().splitlines()
-    assert lines.count(INCLUDE) == 1
-    body = [f".include {CASES / 'ina_supply.spice'}" if line == INCLUDE else line for line in lines[1:]]
     parameters = " ".join(f"{name}={value}" for name, value in dict(DEFAULTS, **setting).items())
-    deck = [lines[0], f".param vdd=1.8 vcm=0.3 {parameters}", *body]
-    (folder / "psrr.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "psrr.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return read_psrr(result.stdout, NAMES + GAINS)
+    log = standin.run_bench(folder, "psrr.sp", "ina_supply.spice", f"vdd=1.8 vcm=0.3 {parameters}")
+    return read_psrr(log, NAMES + GAINS)
 
 
 def differential_gain(frequency, **setting):

@@ -1,14 +1,10 @@
 import math
-import pathlib
-import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "shutdown.sp"
-CASES = ROOT / "tests" / "cases"
-INCLUDE = ".include cells/ina.spice"
+import standin
+from standin import CASES, read_figures
+
 NAMES = ("idd_sdn_na", "iinp_sdn_na", "iinn_sdn_na", "iref_sdn_na", "ipin_sdn_na", "wake_gain", "wake_time_us",
          "wake_bias_ratio", "wake_leg_ratio")
 STANDIN = dict(gain=10.0, tau=20e-6, idd_on=5e-6, idd_off=20e-9, iinp_off=0.3e-9, iinn_off=0.7e-9,
@@ -16,29 +12,13 @@ STANDIN = dict(gain=10.0, tau=20e-6, idd_on=5e-6, idd_off=20e-9, iinp_off=0.3e-9
 
 
 def read_shutdown(log):
-    """The figures the bench prints, each exactly once and finite."""
-    figures = {}
-    for name in NAMES:
-        values = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
-        assert len(values) == 1, f"expected one {name} line, found {len(values)}"
-        value = float(values[0])
-        assert math.isfinite(value), f"{name} is {value}"
-        figures[name] = value
-    return figures
+    return read_figures(log, NAMES)
 
 
 def run_bench(folder, vcm=0.5, **changes):
-    # Title line first, then the parameters that signoff would supply, then the bench with the stand-in.
     setting = {**STANDIN, **changes}
-    lines = BENCH.read_text().splitlines()
-    assert lines.count(INCLUDE) == 1
-    body = [f".include {CASES / 'ina_shutdown.spice'}" if line == INCLUDE else line for line in lines[1:]]
     parameters = " ".join(f"{name}={value:g}" for name, value in setting.items())
-    deck = [lines[0], f".param vdd=1.8 vcm={vcm} {parameters}", *body]
-    (folder / "shutdown.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "shutdown.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    return standin.run_bench(folder, "shutdown.sp", "ina_shutdown.spice", f"vdd=1.8 vcm={vcm} {parameters}")
 
 
 # KNOWN ANSWERS

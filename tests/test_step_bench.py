@@ -1,38 +1,20 @@
 import math
-import pathlib
-import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "step.sp"
-CASES = ROOT / "tests" / "cases"
-INCLUDE = ".include cells/ina.spice"
+import standin
+from standin import read_figures
+
 NAMES = ("step_v", "overshoot_rise_pct", "overshoot_fall_pct", "step_overshoot_pct")
 
 
 def read_step(log):
-    """The figures the bench prints, each exactly once and finite."""
-    figures = {}
-    for name in NAMES:
-        values = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
-        assert len(values) == 1, f"expected one {name} line, found {len(values)}"
-        value = float(values[0])
-        assert math.isfinite(value), f"{name} is {value}"
-        figures[name] = value
-    return figures
+    return read_figures(log, NAMES)
 
 
 def run_bench(folder, damping_rise, damping_fall, gain=10.0):
-    lines = BENCH.read_text().splitlines()
-    assert lines.count(INCLUDE) == 1
-    body = [f".include {CASES / 'ina_step.spice'}" if line == INCLUDE else line for line in lines[1:]]
     parameters = f"vdd=1.8 vcm=0.3 gain={gain} damping_rise={damping_rise} damping_fall={damping_fall}"
-    (folder / "step.sp").write_text("\n".join([lines[0], f".param {parameters}", *body]) + "\n")
-    result = subprocess.run(["ngspice", "-b", "step.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return read_step(result.stdout)
+    return read_step(standin.run_bench(folder, "step.sp", "ina_step.spice", parameters))
 
 
 def overshoot_pct(damping):
