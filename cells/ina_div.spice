@@ -13,8 +13,9 @@ xr10 FB FOOT VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 
 * SHUTDOWN
 * The switch opens the divider at its foot, so REF feeds no load on OUT. Pair B senses FOOT, not REF, so
-* the switch's resistance only adds Rsw / 10 Ru to the gain (about 0.02 % at 200 um) and, with its source on
-* REF, neither distorts nor brings the gate's coupling from VDD onto FB. REF takes the smaller diffusion.
+* the switch's resistance only adds Rsw / 10 Ru to the gain (about 0.02 % at 200 um). With one side held on
+* REF and no signal across it, the switch neither distorts nor brings its gate's coupling from VDD onto FB.
+* REF is on the drain, the smaller diffusion.
 xon_div REF SDNB FOOT VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=8 ad=29 as=58 pd=202.32 ps=404.64
 
 * DUMMIES

@@ -35,8 +35,8 @@ xca GP VBPC ma VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=4 ad=17.4 as=34.8 pd
 * GROUND CANCELLATION
 * Cc sits on GN, which xon holds a fixed Vgs above VSS, so ground bounce drives j omega Cc v(VSS) into the
 * fold's output branch. A copy of Cc from FOLDB to the quiet REF draws the same current from the diode
-* branch, and the mirror cancels the two. FOLDB is the cascode's low-impedance source, where 10 pF leaves the
-* mirror pole above 1 MHz and adds no overshoot.
+* branch, and the mirror cancels the two. FOLDB is the cascode's source, about 17 kOhm at tt, so 10 pF puts
+* the mirror pole near 1 MHz, far above the loop's crossover.
 xcr1 FOLDB REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, as each half of Cc
 xcr2 FOLDB REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 
