@@ -44,7 +44,8 @@ PIN_TEXT = {
                      "ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B "
                      "senses"),
     "OUT": ("output", "Class-AB output, which also drives the feedback divider. High impedance in shutdown"),
-    "SDN": ("input", "Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the amplifier on"),
+    "SDN": ("input", "Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the "
+                     "amplifier on"),
 }
 
 BLOCKS = [
@@ -350,7 +351,8 @@ def spec_lines(values, specs, corners, source, with_model):
         if spec["name"] in stretch:
             limit += f" (stretch {limit_text(stretch[spec['name']])})"
         origin = "model minus extracted core" if is_model_row(spec) else source
-        lines.append({"name": spec["name"], "parameter": spec.get("about", spec["name"]), "conditions": where_text(found.places, corners),
+        lines.append({"name": spec["name"], "parameter": spec.get("about", spec["name"]),
+                      "conditions": where_text(found.places, corners),
                       "least": found.least, "typical": found.typical, "greatest": found.greatest,
                       "unit": spec.get("unit", ""), "limit": limit, "source": f"{origin}, `{WHOLE_RUN}`"})
     return lines
@@ -716,7 +718,8 @@ def document(inputs, with_model):
     parts.append(prose("""The model is an N element with the ports INP INN FB REF OUT VDD VSS and a `.model` card
         of the fitted parameters. `model/ina_model.spice` closes it with the divider `ina_div` as the subckt
         `ina_model VDD VSS INP INN REF OUT SDN`, which has the pins of `ina`. It describes the amplifier
-        switched on: SDN is not modelled. The parameters are fitted by `model/fit.py`, which the `model` bench runs at each corner and which writes the card
+        switched on: SDN is not modelled. The parameters are fitted by `model/fit.py`, which the `model` bench
+        runs at each corner and which writes the card
         `ina_dda.model` into the bench's run folder. For example, `signoff sim signoff/ina.toml model --corner
         tt` leaves the typical card in `build/signoff/ina.sim.model/spec/model/tt/`. The model has no input
         capacitance at FB and REF, because the fitted poles already hold the pole of the divider on pair B's
