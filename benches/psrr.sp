@@ -14,7 +14,9 @@ rinp inps inp 1k
 rinn inns inn 1k
 vsdn sdns vss 0
 rsdn sdns sdn 1k
-xdut vdd vss inp inn ref out sdn ina
+vservo servos vss 0
+rservo servos servo 1k
+xdut vdd vss inp inn ref out sdn servo ina
 cl out 0 10p
 rl out 0 1meg
 

@@ -13,7 +13,9 @@ rinp inps inp 1k
 rinn inns inn 1k
 vsdn sdns 0 pwl(0 0 {t_sleep} 0 {t_sleep + 1u} {vdd} {t_wake} {vdd} {t_wake + 1u} 0)
 rsdn sdns sdn 1k
-xdut vdd 0 inp inn ref out sdn ina
+vservo servos 0 0
+rservo servos servo 1k
+xdut vdd 0 inp inn ref out sdn servo ina
 cl out 0 10p
 rl out 0 1meg
 .nodeset v(xdut.xamp.vbn)=0.75
@@ -26,7 +28,9 @@ vinpf inpf 0 {vcm}
 vinnf innf 0 {vcm}
 vsdnf sdnsf 0 0
 rsdnf sdnsf sdnf 1k
-xforced vddf 0 inpf innf reff outf sdnf ina
+vservof servosf 0 0
+rservof servosf servof 1k
+xforced vddf 0 inpf innf reff outf sdnf servof ina
 clf outf 0 10p
 rlf outf 0 1meg
 .nodeset v(xforced.xamp.vbn)=0.75

@@ -11,7 +11,9 @@ rinp inps inp 1k
 rinn inns inn 1k
 vsdn sdns 0 0
 rsdn sdns sdn 1k
-xdut vdd 0 inp inn ref out sdn ina
+vservo servos 0 0
+rservo servos servo 1k
+xdut vdd 0 inp inn ref out sdn servo ina
 cl out 0 10p
 rl out 0 1meg
 

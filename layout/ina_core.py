@@ -88,11 +88,11 @@ TIERS = [
 # Name: top plate, bottom plate. Each is one square capacitor of MIM_SIDE.
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CAPACITORS = {
-    "xcr1": ("FOLDB", "REF"),
-    "xcr2": ("FOLDB", "REF"),
+    "xcr1": ("FOLDB", "REFC"),
+    "xcr2": ("FOLDB", "REFC"),
 }
 
-PORTS = "VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN".split()
+PORTS = "VDD VSS INP INN FB REF REFC GP GN VBP VBPC VBN VBNC VCP VCN".split()
 
 # GEOMETRY (nm)
 TRACK = 800             # metal2 track width
@@ -379,7 +379,7 @@ def build():
         x1 = spine_x[net]
         script.rect("m4", x0, y - SPINE // 2, x1 + SPINE // 2, y + SPINE // 2)
         script.rect("via3", x1 - 300, y - 300, x1 + 300, y + 300)
-        span = spine_span[net]
+        span = spine_span.setdefault(net, [y, y])
         span[0] = min(span[0], y)
         span[1] = max(span[1], y)
 

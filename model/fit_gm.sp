@@ -8,7 +8,7 @@ vref ref 0 @VREF@
 vcommon cm 0 {vcm}
 vsdn sdn 0 0
 xbias vdd 0 vbp vbpc vbn vbnc sdn sdnb ina_bias
-xcore vdd 0 inp inn fb ref gp gn vbp vbpc vbn vbnc vcp vcn ina_core
+xcore vdd 0 inp inn fb ref ref gp gn vbp vbpc vbn vbnc vcp vcn ina_core
 xout vdd 0 gp gn out vbp vbn vcp vcn sdn sdnb ina_out
 
 * RAMPS

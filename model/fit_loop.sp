@@ -12,7 +12,7 @@ rinp inps inp 1k
 rinn inns inn 1k
 vsdn sdn 0 0
 xbias vdd 0 vbp vbpc vbn vbnc sdn sdnb ina_bias
-xcore vdd 0 inp inn fb foot gp gn vbp vbpc vbn vbnc vcp vcn ina_core
+xcore vdd 0 inp inn fb foot foot gp gn vbp vbpc vbn vbnc vcp vcn ina_core
 xout vdd 0 gp gn drive vbp vbn vcp vcn sdn sdnb ina_out
 vinject drive out dc 0 ac 1
 xdiv out fb foot ref 0 sdnb ina_div

@@ -12,7 +12,7 @@ rinp inps inp 1k noisy=0
 rinn inns inn 1k noisy=0
 vsdn sdn 0 0
 xbias vdd 0 vbp vbpc vbn vbnc sdn sdnb ina_bias
-xcore vdd 0 inp inn fb ref gp gn vbp vbpc vbn vbnc vcp vcn ina_core
+xcore vdd 0 inp inn fb ref ref gp gn vbp vbpc vbn vbnc vcp vcn ina_core
 xout vdd 0 gp gn out vbp vbn vcp vcn sdn sdnb ina_out
 cl out 0 10p
 rl out 0 1meg noisy=0

@@ -12,7 +12,8 @@ vinn inns 0 {vcm} ac -0.5
 rinp inps inp 1k
 rinn inns inn 1k
 vsdn sdn 0 0
-xamp vdd 0 inp inn ref out sdn ina
+vservo servo 0 0
+xamp vdd 0 inp inn ref out sdn servo ina
 cl out 0 10p
 rl out 0 1meg
 

@@ -2,7 +2,7 @@
 * with time constant {tau}. With SDN high, the target is zero, VDD draws {idd_off} and the pins draw
 * {iinp_off}, {iinn_off} and {iref_off}. The node mem charges towards 1 V while SDN is high, and scales
 * the bias drop by 1 + {bias_shift} and sets the leg drop to {leg_share} of the bias drop.
-.subckt ina VDD VSS INP INN REF OUT SDN
+.subckt ina VDD VSS INP INN REF OUT SDN SERVO
 xamp VDD VSS INP INN REF OUT SDN standin_amp
 .ends ina
 

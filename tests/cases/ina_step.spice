@@ -3,7 +3,7 @@
 * bench's rising and falling edges see different overshoots.
 .param inductance = 1m
 .param capacitance = {1 / (inductance * (6.283185307179586 * 50k) ** 2)}
-.subckt ina VDD VSS INP INN REF OUT SDN
+.subckt ina VDD VSS INP INN REF OUT SDN SERVO
 bdrive drive 0 v = {gain} * (v(INP) - v(INN))
 rrise drive rise_l {2 * damping_rise * sqrt(inductance / capacitance)}
 lrise rise_l rise {inductance}

@@ -5,7 +5,7 @@
 * - the chip's VSS against node 0, the outside ground, times {ground} flat and {ground_hp} through a
 *   first-order high-pass at {corner_hz}.
 * VSS moving with VDD leaves the supply term at zero, so each rail has its own term.
-.subckt ina VDD VSS INP INN REF OUT SDN
+.subckt ina VDD VSS INP INN REF OUT SDN SERVO
 bdiff dm 0 v = v(INP) - v(INN)
 rlp dm lp {1 / (6.283185307179586 * 1n * gain_pole_hz)}
 clp lp 0 1n

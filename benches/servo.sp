@@ -1,0 +1,89 @@
+* servo: DC-coupled inputs with a DC difference, servo on
+.include cells/ina.spice
+
+* A servo figure rests on picoampere currents, so gmin is taken far below them.
+.option gmin=1e-16
+
+* The chip's VSS sits on its own source, as in the psrr bench, so that both rails can move against the
+* outside ground. SDN and SERVO follow VSS.
+vss vss 0 0
+vdd vdd vss {vdd}
+vref refs 0 0.7
+rref refs ref 100
+vinp inps 0 {vcm + diff / 2}
+vinn inns 0 {vcm - diff / 2}
+rinp inps inp 1k
+rinn inns inn 1k
+vsdn sdns vss 0
+rsdn sdns sdn 1k
+vservo servos vss {vdd}
+rservo servos servo 1k
+xdut vdd vss inp inn ref out sdn servo ina
+cl out 0 10p
+rl out 0 1meg
+
+.control
+op
+let offset_mv = (v(out) - v(ref)) * 1000
+let idd_ua = -i(vdd) * 1e6
+echo "offset_mv = $&offset_mv"
+echo "idd_ua = $&idd_ua"
+
+* Servo supply current: every device that the servo hangs from VDD
+let iservo = 0
+foreach device xbias_p1 xbuffer_tail xbuffer_source
+  set id_name = @m.xdut.xamp.xservo.{$device}.msky130_fd_pr__pfet_01v8_lvt[id]
+  let iservo = iservo + abs($id_name)
+end
+foreach device xload_ref xload_sense xsource xcopy xservo_p
+  set id_name = @m.xdut.xamp.xservo.{$device}.msky130_fd_pr__pfet_01v8[id]
+  let iservo = iservo + abs($id_name)
+end
+let iservo_ua = iservo * 1e6
+echo "iservo_ua = $&iservo_ua"
+
+* HIGH-PASS RESPONSE
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+alter @vinn[acphase] = 180
+ac dec 20 1m 10k
+let diff_out = v(out) - v(ref)
+let real_part = real(diff_out)
+let magnitude = mag(diff_out)
+meas ac gain find real_part at=100
+meas ac gain_mag find magnitude at=100
+let corner_level = gain_mag / sqrt(2)
+meas ac corner_hz when magnitude=corner_level rise=1
+echo "gain = $&gain"
+echo "corner_hz = $&corner_hz"
+let response_db = db(magnitude)
+set wr_singlescale
+set wr_vecnames
+wrdata servo_curve.txt response_db
+
+* RAIL REJECTION
+* Each rail is referred by the differential gain at the same frequency, as in the psrr bench. The sweeps
+* are plots ac2 to ac7 in order.
+ac lin 1 50 50
+let gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
+ac lin 1 1k 1k
+let gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 50 50
+let psrr_50hz_db = 20 * log10(ac2.gain / mag(v(out) - v(ref)))
+echo "psrr_50hz_db = $&psrr_50hz_db"
+ac lin 1 1k 1k
+let psrr_1khz_db = 20 * log10(ac3.gain / mag(v(out) - v(ref)))
+echo "psrr_1khz_db = $&psrr_1khz_db"
+alter @vdd[acmag] = 0
+alter @vss[acmag] = 1
+ac lin 1 50 50
+let psrr_vss_50hz_db = 20 * log10(ac2.gain / mag(v(out) - v(ref)))
+echo "psrr_vss_50hz_db = $&psrr_vss_50hz_db"
+ac lin 1 1k 1k
+let psrr_vss_1khz_db = 20 * log10(ac3.gain / mag(v(out) - v(ref)))
+echo "psrr_vss_1khz_db = $&psrr_vss_1khz_db"
+.endc
+.end

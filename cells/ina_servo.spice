@@ -1,0 +1,95 @@
+.subckt ina_servo VDD VSS OUT REF FOOT REFB VBP VBPC SERVO
+
+* BIAS
+* The stack runs at 1/640 of the VBP unit's W/L, and the diode divides by 20 again, so the tail carries
+* about 125 pA and follows the constant-gm bias over the corners.
+xbias_p1 bias_p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1.6 nA
+xbias_p2 bias_p2 VBP bias_p1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_p3 bias_p3 VBP bias_p2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_p4 bias_n VBP bias_p3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_n bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=20 ad=2.9 as=5.8 pd=25.8 ps=51.6  $ 20 unit fingers
+
+* TRANSCONDUCTOR
+* Both branches are mirrored down by 16 onto X, so the output carries (I_ref - I_sense) / 16 and the
+* transconductance seen from OUT is about 100 pS. The mirrors are regular-threshold pfets, because a
+* low-threshold one leaks 56 pA/um with no gate drive at ff and 70 C.
+xtail tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit finger
+xin_ref drain_ref REF tail VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 100 um2 for offset and flicker
+xin_sense drain_sense sense tail VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xload_ref drain_ref drain_ref VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=10 nf=16 ad=2.32 as=4.64 pd=20.64 ps=41.28  $ 16 unit fingers
+xload_sense drain_sense drain_sense VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=10 nf=16 ad=2.32 as=4.64 pd=20.64 ps=41.28
+xsource x drain_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy flip drain_sense VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xflip flip flip VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink x flip VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* INTEGRATOR
+* The capacitor returns to REF, not to FOOT, because FOOT floats in shutdown and X must keep its charge.
+xci1 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 100 pF in all
+xci2 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci3 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci4 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci5 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci6 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci7 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci8 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci9 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci10 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci11 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci12 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci13 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci14 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci15 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci16 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci17 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci18 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci19 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci20 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* BUFFER
+* A two-stage follower copies X onto VS and drives the attenuator. A source follower would shift VS by a
+* |Vgs| of up to 0.46 V at sf_cold and leave no room below REF, and the buffer's loop gain holds VS to X
+* against either rail far above the servo corner. The input pair has a well of its own on the tail, because
+* its gate-to-well capacitance in weak inversion would tie X to VDD.
+xbuffer_tail buffer_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=10 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 0.4 uA, no cascode, for input range up to 0.95 V at sf_cold
+xbuffer_in stage x buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32  $ long, so its drain can follow a rail, and 640 um2 for flicker
+xbuffer_fb mirror vs buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32
+xbuffer_mirror mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 400 um2 and a low gm against the pair, for flicker
+xbuffer_load stage mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xbuffer_source drive_c VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=10 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58  $ 0.8 uA, above the attenuator's 0.33 uA at ss_cold_lowbias
+xbuffer_cascode vs VBPC drive_c VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xbuffer_drive vs stage VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  $ low threshold, so its gate stays below the pair's source at fs_hot, and long against DIBL
+xbuffer_cc stage vs sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF: VSS reaches VS as j omega Cc / gm of the pair
+
+* ATTENUATOR
+* REFB moves a quarter of VS against FOOT, so a DC difference d between the inputs needs 4 d on VS and
+* on X. The 112.5 kOhm seen from REFB adds about 1 uVrms from 0.5 to 500 Hz. The units sit in a well on
+* REF, so that their capacitance to the substrate does not carry VSS onto REFB.
+xatt1 vs att1 REF sky130_fd_pr__res_high_po w=1.41 l=214.6  $ 50 kOhm units of the divider
+xatt2 att1 att2 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt3 att2 att3 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt4 att3 att4 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt5 att4 att5 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt6 att5 att6 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt7 att6 att7 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt8 att7 att8 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt9 att8 connect REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt10 REFB att10 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt11 att10 att11 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt12 att11 FOOT REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+
+* MODE SWITCHES
+* With SERVO low, REFB sits on FOOT and the transconductor senses VS, so the loop holds VS at REF and the
+* mode change starts from no step. The attenuator is cut from REFB as well, because any current through
+* the hold switch, whose gate follows VDD, would carry VDD onto REFB through its resistance.
+xservo_p servob SERVO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xservo_n servob SERVO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold REFB servob FOOT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ about 200 Ohm, against 75 kOhm of attenuator
+xconnect_n connect SERVO REFB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ about 60 Ohm, so the gate's swing moves REFB by under 1e-4 of it
+xconnect_p connect servob REFB VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
+xsense_n sense SERVO OUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_p sense servob OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_n sense servob vs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_p sense SERVO vs VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends ina_servo
