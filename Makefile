@@ -143,6 +143,39 @@ model-yield: build
 		--gain build/records/yield/ac/spec/values.csv --fits build/records/yield/model \
 		--out build/records/yield/decks --record doc/records/yield.csv
 
+# The range runs sweep the DC difference at one common mode on a coarse grid, then in fine steps between the
+# last pass and the first failure of each corner and sign. Both targets extract the core from build/layout as
+# it stands, so make build must run first after a change to the layout.
+.PHONY: servo-range servo-settle
+SERVO_CONFIG := crossings/ina_servo.toml
+SERVO_SIM = signoff sim -j 3
+SERVO_VCM := 0.75
+SERVO_GRID := 0,0.05,-0.05,0.1,-0.1,0.15,-0.15,0.2,-0.2,0.25,-0.25,0.3,-0.3
+SERVO_STEP := 0.01
+SERVO_RANGE = --corners $(LOCKED_CORNERS) --vcm $(SERVO_VCM) --grid $(SERVO_GRID) --step $(SERVO_STEP) \
+	--runs build/servo_records/range
+SETTLE_CORNERS := tt,ss_cold_lowbias
+SETTLE_CASES := 1,2,3
+
+servo-range: venv
+	@rm -rf build/servo_records/range && mkdir -p build/servo_records/range doc/records
+	@$(call RECORD,$(SERVO_SIM) $(SERVO_CONFIG) servo --corner $(LOCKED_CORNERS) --at vcm=$(SERVO_VCM) --at diff=$(SERVO_GRID) --out build/servo_records/range/coarse,build/servo_records/range/coarse.log)
+	@$(PYTHON) scripts/servo_records.py refine $(SERVO_RANGE) > build/servo_records/range/refine.txt
+	@while read corner differences; do \
+		$(call RECORD,$(SERVO_SIM) $(SERVO_CONFIG) servo --corner $$corner --at vcm=$(SERVO_VCM) --at diff=$$differences --out build/servo_records/range/refine_$$corner < /dev/null,build/servo_records/range/refine_$$corner.log); \
+	done < build/servo_records/range/refine.txt
+	@$(PYTHON) scripts/servo_records.py edges $(SERVO_RANGE) > build/servo_records/range/edges.txt
+	@while read corner differences; do \
+		$(call RECORD,$(SERVO_SIM) $(SERVO_CONFIG) servo_thd --corner $$corner --at vcm=$(SERVO_VCM) --at diff=$$differences --out build/servo_records/range/thd_$$corner < /dev/null,build/servo_records/range/thd_$$corner.log); \
+	done < build/servo_records/range/edges.txt
+	@$(PYTHON) scripts/servo_records.py range $(SERVO_RANGE) --record doc/records/servo_range.csv
+
+servo-settle: venv
+	@rm -rf build/servo_records/settle && mkdir -p build/servo_records/settle doc/records
+	@$(call RECORD,$(SERVO_SIM) $(SERVO_CONFIG) servo_settle --corner $(SETTLE_CORNERS) --at vcm=$(SERVO_VCM) --at case=$(SETTLE_CASES) --out build/servo_records/settle/sim,build/servo_records/settle/sim.log)
+	@$(PYTHON) scripts/servo_records.py settle-record --corners $(SETTLE_CORNERS) --vcm $(SERVO_VCM) \
+		--record doc/records/servo_settle.csv build/servo_records/settle/sim/spec/values.csv
+
 # Reads the last whole run and the model records, and starts no simulation.
 datasheet: venv
 	$(PYTHON) doc/datasheet.py

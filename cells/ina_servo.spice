@@ -50,16 +50,24 @@ xci20 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * A two-stage follower copies X onto VS and drives the attenuator. A source follower would shift VS by a
 * |Vgs| of up to 0.46 V at sf_cold and leave no room below REF, and the buffer's loop gain holds VS to X
 * against either rail far above the servo corner. The input pair has a well of its own on the tail, because
-* its gate-to-well capacitance in weak inversion would tie X to VDD.
+* its gate-to-well capacitance in weak inversion would tie X to VDD. The pair's cascodes take their gates
+* from the tail through a dense diode, so the pair's drains follow X and not the mirror, which follows VSS.
+* Cc returns to the cascode's source for the same reason: on the drive's gate it would make the first stage
+* supply j omega Cc v(VSS).
 xbuffer_tail buffer_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=10 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 0.4 uA, no cascode, for input range up to 0.95 V at sf_cold
-xbuffer_in stage x buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32  $ long, so its drain can follow a rail, and 640 um2 for flicker
-xbuffer_fb mirror vs buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32
+xbuffer_in in_drain x buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32  $ 640 um2 for flicker
+xbuffer_fb fb_drain vs buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32
+xbuffer_in_cascode stage cbias in_drain buffer_tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=58 pd=201.16 ps=402.32  $ sparse, a low |Vgs| under the diode's
+xbuffer_fb_cascode mirror cbias fb_drain buffer_tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=58 pd=201.16 ps=402.32
+xbuffer_shift1 shift cbias buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 80 times the cascode's density, so the pair keeps about 0.15 V
+xbuffer_shift2 cbias cbias shift buffer_tail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbuffer_shift_sink cbias bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=10 nf=8 ad=1.16 as=2.32 pd=10.32 ps=20.64  $ eight unit fingers, about 1 nA
 xbuffer_mirror mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 400 um2 and a low gm against the pair, for flicker
 xbuffer_load stage mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xbuffer_source drive_c VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=10 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58  $ 0.8 uA, above the attenuator's 0.33 uA at ss_cold_lowbias
 xbuffer_cascode vs VBPC drive_c VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xbuffer_drive vs stage VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  $ low threshold, so its gate stays below the pair's source at fs_hot, and long against DIBL
-xbuffer_cc stage vs sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF: VSS reaches VS as j omega Cc / gm of the pair
+xbuffer_drive vs stage VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ low threshold for headroom at fs_hot, and small so its gate adds little to the second pole
+xbuffer_cc in_drain vs sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, closed-loop peaking under 1.1 at every corner
 
 * ATTENUATOR
 * REFB moves a quarter of VS against FOOT, so a DC difference d between the inputs needs 4 d on VS and

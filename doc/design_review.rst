@@ -340,3 +340,53 @@ Faults met while the shutdown switches were added, each found by a run named in 
        holds at tt
      - Row ``shutdown_current`` at tt; the ``shutdown`` bench prints the current at every corner, and
        ``doc/results.md`` lists it. The planted fault ``tests/faults/pullup_uncut.patch`` fails the row
+   * - D1
+     - The core's cancelling capacitors returned to pair B's reference gate; driven from the servo's
+       attenuator they would put about 2.4 mV per volt of VSS at 1 kHz on that gate
+     - serious
+     - The core has a port of its own for them (REFC), tied to FOOT at the top level; the drawn core routes
+       them to it, and LVS still matches
+     - Rows ``servo_psrr_vss_1khz`` (75.4 dB worst) and ``psrr_vss_1khz``; LVS of ``signoff/ina_core.toml``;
+       the planted fault ``tests/faults/cancel_cap_on_folda.patch`` now rebased on REFC
+   * - D2
+     - Picoampere mirrors on low-threshold pfets leak 56 pA/um at ff_hot_highbias; output offset -51 mV at
+       -50 mV of DC difference
+     - serious
+     - Regular-threshold pfets in the servo's mirrors
+     - Row ``servo_offset`` at every corner, both CM ends and both signs (-4.4 mV worst)
+   * - D3
+     - A source follower onto the attenuator shifts by 0.46 V at sf_cold and leaves the integrator no room
+       below REF; output offset 35 mV at +50 mV
+     - serious
+     - Two-stage buffer with no level shift, attenuation 4:1 so the integrator node swings 4 d about REF
+     - Row ``servo_offset``; ``make servo-range`` records where the range ends
+   * - D4
+     - With SERVO low, the hold loop's offset drives about 17 nA through the hold switch, whose gate follows
+       VDD; AC-coupled VDD rejection at 50 Hz fell from 104 to 75.8 dB at ss_cold_lowbias
+     - serious
+     - A switch cuts the attenuator from REFB with SERVO low, so the hold switch carries no current
+     - Rows ``psrr_50hz`` and ``psrr_vss_50hz`` at every corner (unchanged from before the servo)
+   * - D5
+     - The buffer's input pair couples X to VDD through its gate-to-well capacitance, and its Miller
+       capacitor lets VSS reach VS as j omega Cc / gm; servo VSS rejection 53 dB, then 65 dB at 1 kHz
+     - serious
+     - The pair has a well of its own on the tail and cascodes whose gates follow the tail, and Cc returns to
+       the output-side cascode's source
+     - Rows ``servo_psrr_*`` with no DC difference at every corner
+   * - D8
+     - With Cc at 0.1 pF on the drive's gate the buffer peaked at 20 and oscillated near 1.2 MHz at
+       ff_hot_highbias and fs_hot, in a transient only
+     - serious
+     - Indirect compensation, 1.8 pF into the cascode's source
+     - Row ``servo_buffer_peaking`` (closed-loop peak at most 1.2) at every corner and three DC differences
+   * - D6
+     - With 50 mV of DC difference the pairs run off balance, and the core rejects VDD only to 66.5 dB at
+       sf_cold, vcm 0.75 V, with the servo's own path quiet
+     - recorded
+     - None in this design; the pairs are kept. The rows hold with no DC difference
+     - The ``servo`` bench prints the rejection at -50 and +50 mV at every corner; ``doc/results.md`` lists it
+   * - D7
+     - The buffer's 16 um2 first-stage mirror set the servo noise at 4.4 uVrms
+     - moderate
+     - 400 um2 mirror devices and a 640 um2 pair
+     - Row ``servo_noise`` (3.12 uVrms worst, limit 5); stretch row at 3 uVrms printed

@@ -5,7 +5,8 @@ level on the SKY130 PDK. It is a differential difference amplifier (DDA) closed 
 res_high_po units. Pair A takes the electrode difference and pair B takes the divided output against the
 0.70 V reference, so the loop forces OUT - REF = 10 (INP - INN). Pair A never sees the feedback network, so
 the input stays at the gates and the common-mode rejection depends on pair A alone. A shutdown pin turns
-every branch off between recordings.
+every branch off between recordings. With SERVO high, a DC servo takes the electrode offset on pair B, so the
+electrodes can be DC-coupled.
 
 ```
             +---------------------------- ina_core -----------------------------------------+
@@ -16,6 +17,10 @@ every branch off between recordings.
         |          ^ VBP VBPC VBN VBNC                                ^ VCP VCN (from ina_out)                    |
         |     ina_bias (beta multiplier, cascoded mirrors, start-up leg) <-- SDN, and SDNB to ina_out and ina_div |
         +---- REF <-- switch --- FOOT <-- 1 x Ru --- FB <-- 9 x Ru --- ina_div <-----------------------------+
+                                  |                                                                          |
+                 pair B's REFB <--+-- hold switch (SERVO low)                                                |
+                 pair B's REFB <----- ina_servo: 1:4 attenuator <-- buffer <-- 100 pF integrator <-- OUT - REF -+
+                                      (SERVO high)
 ```
 
 ## Blocks
@@ -24,11 +29,12 @@ every branch off between recordings.
 |---|---|---|---|
 | `ina_bias` | `cells/ina_bias.spice` | constant-gm beta multiplier on res_high_po, cascoded mirrors, start-up leg, VBNC from a replica of the fold sink stack, the SDN inverter and the shutdown switches of the bias lines | VDD VSS VBP VBPC VBN VBNC SDN SDNB |
 | `ina_gm` | `cells/ina_gm.spice` | two pfet_01v8_lvt pairs (500/8 um), split tails with 4 um cascodes, 2 x 10 kOhm Rdeg per pair with the centre tap on the pair's n-well | VDD INP INN FB REF FOLDA FOLDB VBP VBPC |
-| `ina_fc` | `cells/ina_fc.spice` | fold sinks (five 200/20 um nfet_01v8 in series), NMOS cascodes, low-voltage PMOS cascode mirror, replica floating pair, 10 pF copy of Cc from FOLDB to REF | VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN REF |
-| `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core. Its REF port is pair B's reference gate, which `ina` ties to the divider's foot | VDD VSS INP INN FB REF GP GN VBP VBPC VBN VBNC VCP VCN |
+| `ina_fc` | `cells/ina_fc.spice` | fold sinks (five 200/20 um nfet_01v8 in series), NMOS cascodes, low-voltage PMOS cascode mirror, replica floating pair, 10 pF copy of Cc from FOLDB to a quiet reference | VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN REF |
+| `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core. Its REF port is pair B's reference gate, which `ina` drives from `ina_servo`, and REFC returns the copy of Cc, which `ina` ties to the divider's foot | VDD VSS INP INN FB REF REFC GP GN VBP VBPC VBN VBNC VCP VCN |
 | `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1, both from GN to OUT, shutdown switches on GP, GN, VCP and VCN | VDD VSS GP GN OUT VBP VBN VCP VCN SDN SDNB |
 | `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units (1.41/214.6 um), nine to one, with dummies, and a 200/0.5 um nfet switch from the foot to REF | OUT FB FOOT REF VSS SDNB |
-| `ina` | `cells/ina.spice` | top level (`ina_amp` brings the output-stage drains out apart from the feedback node for the loop probe) | VDD VSS INP INN REF OUT SDN |
+| `ina_servo` | `cells/ina_servo.spice` | DC servo: picoampere transconductor from OUT - REF onto 100 pF of cap_mim_m3_1, two-stage buffer, 4:1 attenuator of 50 kOhm units onto pair B's reference gate, hold and mode switches | VDD VSS OUT REF FOOT REFB VBP VBPC SERVO |
+| `ina` | `cells/ina.spice` | top level (`ina_amp` brings the output-stage drains out apart from the feedback node for the loop probe) | VDD VSS INP INN REF OUT SDN SERVO |
 
 The fold voltage is set from a replica of the sink stack, so V(FOLD) follows the stack's own saturation edge
 over process and temperature. The top of the PMOS translinear stack is a copy of the mirror device, so V(GP)
@@ -47,10 +53,11 @@ near the loop's crossover.
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V above VSS |
 | VSS | supply | ground and substrate |
-| INP, INN | input | electrode inputs at the gates of pair A, AC-coupled and biased from outside at 0.30 to 0.75 V |
+| INP, INN | input | electrode inputs at the gates of pair A, at 0.30 to 0.75 V. AC-coupled and biased from outside with SERVO low, DC-coupled with up to 50 mV between them with SERVO high |
 | REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current (at most 1 uA of signal) and, through the divider's switch, 10 pF of the ground-cancelling capacitor to FOLDB. It draws only leakage in shutdown |
 | OUT | output | OUT - REF = 10 (INP - INN), into 10 pF in parallel with 1 MOhm. High impedance in shutdown |
 | SDN | input | CMOS level referred to VDD. High shuts the amplifier down, low turns it on. It must not float |
+| SERVO | input | CMOS level referred to VDD. High turns the DC servo on, low holds it (the AC-coupled mode of the specification). It must not float |
 
 ## Shutdown
 
@@ -67,6 +74,29 @@ from its gate onto FB (see `doc/notes.md`).
 
 When SDN falls, the bias restarts through its start-up leg, as after a supply ramp. The `shutdown` bench
 steps the inputs by 10 mV while the amplifier is off and reads the gain 1 ms after the wake.
+
+## DC servo
+
+With SERVO high, `ina_servo` integrates OUT - REF and moves pair B's reference gate (REFB) until OUT sits at
+REF. A DC difference d between the inputs then settles with REFB at FOOT - d, so both pairs carry d and it is
+never multiplied by ten. This is how current-feedback instrumentation amplifiers take electrode offset on their
+feedback transconductor (the AD8232 datasheet, section "Eliminating electrode offsets"). Above the high-pass
+corner, OUT - REF = 10 (INP - INN) as before.
+
+The loop gain from REFB to OUT is 10, and the attenuator divides the servo's output by 4, so the corner is 2.5
+times the integrator's unity-gain frequency. The integrator is a transconductor of about 110 pS on 100 pF of
+cap_mim_m3_1. Its input pair runs at about 125 pA from a stack of the bias generator's VBP unit and a 20:1
+mirror, and both branches are mirrored down by 16 onto the integrator node, so the corner follows the
+constant-gm bias. A two-stage buffer copies the integrator node onto the attenuator with no level shift. The
+attenuator's 112.5 kOhm at REFB keeps the rails off REFB, and its units sit in a well on REF.
+
+With SERVO low, the hold switch ties REFB to FOOT, a second switch cuts the attenuator from REFB, and the
+transconductor senses the buffer's output instead of OUT, so the integrator is held at REF and a mode change
+starts from no step. Every locked row runs in this mode. In shutdown the integrator capacitor, which returns to
+REF, keeps its charge.
+
+The servo draws at most 1.9 uA and adds about 1.2 uA at tt. Its own rows are in the table below, and the
+records of range and settling in `doc/results.md`.
 
 ## Results
 

@@ -212,3 +212,49 @@ at ff_hot_highbias and 7.7 % at fs_hot on the rising edge (`signoff sim signoff/
 cascode's source, the same capacitor sees about 17 kOhm and the step shows no overshoot at any corner. On the
 schematic core at the five corners and both common modes, the VSS rejection at 1 kHz is then 91.1 dB worst
 (ss_cold_lowbias), VDD 85.8 dB, and the phase margin at least 76.7 deg.
+
+## DC servo
+
+The servo integrates OUT - REF on 100 pF and moves pair B's reference gate (REFB) through a 4:1 attenuator,
+so a DC difference d between the inputs is carried by both pairs and OUT returns to REF. Each entry below was
+seen in `signoff sim signoff/ina.toml servo` (and `psrr`, `servo_noise`) at the five locked corners, with the
+extracted core and the other blocks from their netlists.
+
+- The cancelling capacitors of the core returned to the core's REF port, which is pair B's reference gate.
+  Driven from the servo's attenuator (about 100 kOhm), their 10 pF would carry j omega C v(VSS) onto REFB, about
+  2.4 mV per volt of VSS at 1 kHz. The core now has a port of its own for them (REFC), tied to FOOT at the top
+  level, and the drawn core routes them to it. DRC and LVS of the core are clean.
+- A gm-C integrator with a source follower onto the attenuator left no room below REF: the follower's |Vgs| is
+  0.46 V at sf_cold, and the integrator node cannot go below 0.1 V, so with 8:1 attenuation the output offset
+  was 35 mV at +50 mV. A two-stage buffer without level shift replaced it, and the attenuation went down to
+  4:1, so the integrator node swings 4 d around REF and the buffer's PMOS pair keeps its tail at sf_cold.
+- Low-threshold pfets in the picoampere mirrors leaked 56 pA per um with no gate drive at ff_hot_highbias, so the
+  mirror diodes sat 10 mV below VDD and the offset at -50 mV was -51 mV. The mirrors are now regular-threshold
+  pfets, which leak 3e-17 A there.
+- The buffer's input pair in weak inversion couples its gate to its well through about 100 fF. With the well on
+  VDD, 100 pF of integrator still let VDD and VSS reach X at 5.6e-4, and the VSS rejection fell to 53 dB. The pair
+  now has a well of its own on the tail.
+- With SERVO low, the attenuator carried (VS - FOOT) / R, about 17 nA from the hold loop's offset, through the
+  hold switch. The switch's gate is the SERVO inverter's output, so VDD modulated its 700 Ohm and put VDD on REFB:
+  the AC-coupled VDD rejection at 50 Hz fell from 104 to 75.8 dB at ss_cold_lowbias. A switch now cuts the
+  attenuator from REFB with SERVO low, and the AC-coupled rows are back at their earlier values.
+- The buffer's Miller capacitor ties its gate node, which must follow VSS, to the quiet output, so VSS reached VS
+  as j omega Cc / gm of the pair: 9.7e-4 at 1 kHz with 0.5 pF, and the VSS rejection at 1 kHz was 65 to 69 dB.
+  A 10 pF filter inside the attenuator was tried first and did nothing, because its pole is near 120 kHz, not
+  120 Hz. A 0.1 pF Cc brought the rejection to at least 75 dB, but left the buffer with a closed-loop peak of 4 at
+  tt and 20 at ff_hot_highbias: a transient at a 20 ns step (`make servo-settle` with a finer step) showed it
+  oscillating near 1.2 MHz at fs_hot and ff_hot_highbias, which `.op` and `.ac` cannot see. The pair now has
+  cascodes whose gates follow its tail through a dense diode, and Cc (1.8 pF) returns to the source of the
+  output-side cascode, which follows X. The gate node then sees no capacitor to the quiet output, the rejection at
+  1 kHz is at least 76.1 dB with no DC difference, and the peak is at most 1.11 (row `servo_buffer_peaking`).
+- A 1 um lvt drive device with DIBL gave the buffer's output stage a gain of about 4 at fs_hot while the first
+  stage had no cascodes, so VS followed VSS at -24 dB. A 4 um drive fixed that, and once the first stage was
+  cascoded the drive went back to a small device, whose gate capacitance sets the second pole. The first-stage
+  mirror moved to low-threshold devices for headroom at fs_hot.
+- The buffer's 16 um2 mirror devices set the servo noise at 4.4 uVrms. At 400 um2, with the pair at 640 um2, the
+  noise is 3.0 to 3.1 uVrms.
+- With a DC difference of 50 mV, the core itself rejects VDD only to 66.5 dB at sf_cold and vcm 0.75 V, even
+  with the servo's own path quiet (REFB moves 4.5e-5 per volt while OUT moves 4.6e-3). Each pair runs off balance,
+  and the tails at 1.62 V and -10 C no longer cancel each other's supply sensitivity. The pairs are not
+  redesigned here, so the servo's rejection rows are held with no DC difference, and the figures at +-50 mV are
+  recorded in `doc/results.md`.
