@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from signoff_values import read_values, single  # noqa: E402
+from signoff_values import HEADER, single  # noqa: E402
 
 WHOLE_RUN = "signoff run signoff/ina.toml"
 LIMITS = ROOT / "signoff" / "ina.limits.toml"
@@ -26,13 +26,23 @@ README = ROOT / "README.md"
 LAYOUT_PICTURE = "ina_core_layout.png"
 TYPICAL = "tt"
 PLOT_VCM = "0.75"                # common mode of the corner overlays, the THD row's own
+PLOT_DIFF = "0.05"               # DC difference of the servo curves
 
 THD_HEADER = ["corner", "level_mvpp", "thd_db", "source"]
 YIELD_HEADER = ["corner", "vcm", "samples", "passed", "seed"]
 FIT_HEADER = ["corner", "parameter", "value", "unit"]
+RANGE_HEADER = ["corner", "vcm", "sign", "largest_mv", "gain", "offset_mv", "thd_db", "limited_by", "failed_at_mv"]
+SETTLE_HEADER = ["corner", "vcm", "case", "settle_s", "end_mv", "result"]
+SETTLE_CASES = {"dc_step": "50 mV step of the DC difference", "overload": "1 V differential overload for 10 ms",
+                "shutdown": "100 ms in shutdown with 50 mV applied"}
 THD_SOURCES = ("model", "extracted")
 OWN_ROWS = ("psrr_50hz", "psrr_1khz", "psrr_vss_50hz", "psrr_vss_1khz", "step_overshoot", "shutdown_current",
-            "shutdown_pin_current", "wake_gain", "wake_time")
+            "shutdown_pin_current", "wake_gain", "wake_time",
+            "servo_offset", "servo_gain", "servo_corner", "servo_corner_tt", "servo_current", "servo_supply",
+            "servo_buffer_peaking", "servo_psrr_50hz", "servo_psrr_1khz", "servo_psrr_vss_50hz", "servo_psrr_vss_1khz", "servo_noise",
+            "servo_noise_stretch")
+SERVO_BENCHES = ("servo", "servo_buffer", "servo_noise")  # benches that run with SERVO high
+SETTING_ORDER = ("vcm", "diff")
 EVERY_CORNER = {"shutdown_current": ("shutdown", "idd_sdn_na")}  # rows held at tt whose bench runs everywhere
 
 PIN_TEXT = {
@@ -42,22 +52,32 @@ PIN_TEXT = {
     "INN": ("input", "Inverting input, at the gate of pair A"),
     "REF": ("input", "Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the "
                      "ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B "
-                     "senses"),
+                     "senses with SERVO low. With SERVO high it also takes the servo attenuator's current through "
+                     "that switch (at most about 0.33 uA at 50 mV of DC difference). The servo's 100 pF integrator "
+                     "capacitor returns to REF"),
     "OUT": ("output", "Class-AB output, which also drives the feedback divider. High impedance in shutdown"),
     "SDN": ("input", "Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the "
                      "amplifier on"),
+    "SERVO": ("input", "DC servo, a CMOS level referred to VDD. High turns the servo on, low holds it, which is the "
+                       "AC-coupled mode of the specification"),
 }
 
 BLOCKS = [
     ("ina_bias", "Constant-gm beta multiplier on res_high_po with cascoded mirrors, a start-up leg and the SDN "
                  "inverter. In shutdown it cuts the reference and pulls every bias line to its off rail"),
-    ("ina_gm", "Pair A (INP, INN) and pair B (FB, FOOT), pfet_01v8_lvt with split cascoded tails and Rdeg"),
+    ("ina_gm", "Pair A (INP, INN) and pair B (FB and its reference gate), pfet_01v8_lvt with split cascoded tails "
+               "and Rdeg"),
     ("ina_fc", "Folded cascode with NMOS sink stacks, a low-voltage PMOS cascode mirror, a class-AB replica and a "
-               "copy of Cc from FOLDB to REF that cancels the ground current of Cc"),
-    ("ina_core", "`ina_gm` and `ina_fc`, drawn as one matched core"),
+               "copy of Cc from FOLDB that cancels the ground current of Cc. The copy returns to the core's port "
+               "REFC, which the top level ties to the foot of the divider"),
+    ("ina_core", "`ina_gm` and `ina_fc`, drawn as one matched core. Its port REF is pair B's reference gate, which "
+                 "`ina_servo` drives, and REFC returns the copy of Cc"),
     ("ina_out", "Monticelli class-AB output stage with 2 x 5 pF Miller compensation, whose gates are pulled off "
                 "in shutdown"),
     ("ina_div", "Nine-to-one divider of ten matched 50 kOhm res_high_po units, opened by a switch in shutdown"),
+    ("ina_servo", "DC servo. A picoampere transconductor integrates OUT - REF onto 100 pF of cap_mim_m3_1, and a "
+                  "two-stage buffer drives a 4:1 attenuator onto pair B's reference gate. Hold and mode switches "
+                  "set by SERVO tie that gate to the foot of the divider and hold the integrator"),
     ("ina", "Top cell"),
 ]
 
@@ -98,6 +118,35 @@ def read_own_rows(path):
         if name not in specs:
             fail(f"{path}: no own row {name}")
     return [dict(specs[name], own=True) for name in OWN_ROWS]
+
+
+# The servo rows are placed by two settings (tt diff=0.05 vcm=0.75), which scripts/signoff_values.py cannot
+# read, so the places are read here. The key is the same (row, corner, setting, sample), with the settings
+# kept as signoff writes them, so single() still applies.
+PLACE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<settings>(?: [a-z_]+=\S+)*)(?: sample (?P<sample>[0-9]+))?$")
+
+
+def read_values(paths):
+    table = {}
+    for path in paths:
+        try:
+            with open(path, newline="") as handle:
+                lines = list(csv.reader(handle))
+        except OSError as error:
+            fail(f"{path}: {error.strerror}")
+        if not lines or lines[0] != HEADER:
+            fail(f"{path}: not a values.csv from signoff (first line {lines[:1]})")
+        for line, fields in enumerate(lines[1:], start=2):
+            if len(fields) != len(HEADER):
+                fail(f"{path}:{line}: expected {len(HEADER)} fields, found {len(fields)}")
+            row, where, text = fields[:3]
+            match = PLACE.match(where)
+            if not match:
+                fail(f"{path}:{line}: cannot read the place '{where}'")
+            value = number_of(path, line, text)
+            sample = int(match["sample"]) if match["sample"] else None
+            table.setdefault((row, match["corner"], match["settings"].strip() or None, sample), []).append(value)
+    return table
 
 
 def logged_figure(path, name):
@@ -177,6 +226,64 @@ def read_yield(path, corners):
     if missing:
         fail(f"{path}: no yield at {', '.join(missing)}")
     return records
+
+
+def read_generated(path, header):
+    """A record written by a make target: one comment line naming its generator, then the table."""
+    try:
+        text = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    if not text or not text[0].startswith("# generated by make "):
+        fail(f"{path}: the first line must name the make target that wrote it")
+    lines = list(csv.reader(text[1:]))
+    if not lines or lines[0] != header:
+        fail(f"{path}: expected the header {','.join(header)}")
+    if len(lines) < 2:
+        fail(f"{path}: no records")
+    records = []
+    for number, fields in enumerate(lines[1:], start=3):
+        if len(fields) != len(header):
+            fail(f"{path}:{number}: expected {len(header)} fields, found {len(fields)}")
+        records.append((number, dict(zip(header, fields))))
+    return records
+
+
+def read_servo_range(path, corners):
+    ranges = {}
+    for line, record in read_generated(path, RANGE_HEADER):
+        corner = known_corner(path, line, record["corner"], corners)
+        if record["sign"] not in ("+", "-"):
+            fail(f"{path}:{line}: sign '{record['sign']}' is not + or -")
+        if record["limited_by"] not in ("gain", "offset", "gain and offset", ""):
+            fail(f"{path}:{line}: unknown limit '{record['limited_by']}'")
+        limit = record["limited_by"] or "not reached on the grid"
+        if record["largest_mv"] == "":
+            ranges[(corner, record["sign"])] = (None, None, limit)
+            continue
+        largest = number_of(path, line, record["largest_mv"])
+        if largest < 0:
+            fail(f"{path}:{line}: a range of {largest} mV")
+        ranges[(corner, record["sign"])] = (largest, number_of(path, line, record["thd_db"]), limit)
+    missing = [f"{corner} {sign}" for corner in corners for sign in "+-" if (corner, sign) not in ranges]
+    if missing:
+        fail(f"{path}: no range at {', '.join(missing)}")
+    return ranges
+
+
+def read_servo_settle(path):
+    settles = []
+    for line, record in read_generated(path, SETTLE_HEADER):
+        if record["case"] not in SETTLE_CASES:
+            fail(f"{path}:{line}: unknown case '{record['case']}'")
+        if record["result"] == "settled":
+            time = number_of(path, line, record["settle_s"])
+        elif record["result"] == "not settled in the run":
+            time = None
+        else:
+            fail(f"{path}:{line}: unknown result '{record['result']}'")
+        settles.append((record["corner"], record["case"], time))
+    return settles
 
 
 def read_fit(path, corners):
@@ -272,32 +379,37 @@ def characteristic(values, row):
 
 
 def folded_rows(specs):
-    """Rows for the table. A stretch row, or one narrowed to fewer corners, joins the full row of its figure."""
+    """Rows for the table. A stretch row, or one narrowed to fewer corners, joins the full row of its figure.
+    A joined row's limit is shown beside the full row's, unless the two rows have the same limits."""
     full = {spec["figure"]: spec for spec in specs if not spec.get("stretch") and "corners" not in spec}
-    rows, stretch = [], {}
+    rows, joined = [], {}
     for spec in specs:
         owner = full.get(spec["figure"])
         if owner is not None and owner is not spec:
-            if spec.get("stretch"):
-                stretch[owner["name"]] = spec
+            if spec.get("stretch") or limits_of(spec) != limits_of(owner):
+                joined.setdefault(owner["name"], []).append(spec)
             continue
         rows.append(spec)
-    return rows, stretch
+    return rows, joined
+
+
+def limits_of(spec):
+    return spec.get("min"), spec.get("max")
 
 
 def is_model_row(spec):
     return spec["figure"].startswith("model.")
 
 
-def limit_text(spec):
-    low, high = spec.get("min"), spec.get("max")
+def limit_text(spec, marked=True):
+    low, high = limits_of(spec)
     if low is not None and high is not None:
         text = f"{low:g} to {high:g}"
     else:
         text = f"at least {low:g}" if low is not None else f"at most {high:g}"
     if "corners" in spec:
         text += " at " + ", ".join(spec["corners"])
-    return f"{text} (own target)" if spec.get("own") else text
+    return f"{text} (own target)" if marked and spec.get("own") else text
 
 
 def seconds(text):
@@ -305,14 +417,62 @@ def seconds(text):
     return float(text[:-1]) * scales[text[-1]] if text[-1] in scales else float(text)
 
 
+def spoken(items, conjunction="and"):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + f" {conjunction} " + items[-1]
+
+
+def millivolts(text):
+    value = round(1000 * float(text), 6)
+    return "0" if value == 0 else f"{value:+g}"
+
+
+def differences(texts, conjunction="and"):
+    """DC differences between INP and INN, given in volts, as signed millivolts."""
+    return spoken((millivolts(text) for text in sorted(texts, key=float)), conjunction) + " mV"
+
+
+def difference_text(texts):
+    if {float(text) for text in texts} == {0.0}:
+        return "no DC difference"
+    return "DC difference " + differences(texts)
+
+
+def row_settings(line, name):
+    """Every text of one setting over the places of a table line."""
+    texts = {settings_of(place[1]).get(name) for place in line["places"]} - {None}
+    if not texts:
+        fail(f"{line['name']} has no figure with a setting {name}")
+    return sorted(texts, key=float)
+
+
+def largest_difference(line):
+    return max(abs(float(text)) for text in row_settings(line, "diff"))
+
+
 def setting_text(name, texts):
     if name == "vcm":
-        return "vcm " + " and ".join(f"{float(text):.2f}" for text in sorted(texts, key=float)) + " V"
+        return "vcm " + spoken(f"{float(text):.2f}" for text in sorted(texts, key=float)) + " V"
+    if name == "diff":
+        return difference_text(texts)
     if name == "ramp":
         units = {"n": " ns", "u": " us", "m": " ms"}
-        return "VDD ramp " + " and ".join(text[:-1] + units.get(text[-1], text[-1])
-                                          for text in sorted(texts, key=seconds))
-    return f"{name} " + " and ".join(sorted(texts))
+        return "VDD ramp " + spoken(text[:-1] + units.get(text[-1], text[-1]) for text in sorted(texts, key=seconds))
+    return f"{name} " + spoken(sorted(texts))
+
+
+def settings_of(place_setting):
+    """{name: text} of a place's settings, as in 'diff=0.05 vcm=0.75'."""
+    return dict(part.split("=", 1) for part in place_setting.split()) if place_setting else {}
+
+
+def setting_key(**settings):
+    """The settings of a place, in the order that signoff writes them."""
+    return " ".join(f"{name}={text}" for name, text in sorted(settings.items()))
+
+
+def setting_rank(name):
+    return (SETTING_ORDER.index(name) if name in SETTING_ORDER else len(SETTING_ORDER), name)
 
 
 def where_text(places, corners):
@@ -326,11 +486,10 @@ def where_text(places, corners):
         parts = [", ".join(found)]
     settings = {}
     for place in places:
-        if place[1]:
-            name, text = place[1].split("=", 1)
+        for name, text in settings_of(place[1]).items():
             settings.setdefault(name, set()).add(text)
-    for name, texts in sorted(settings.items()):
-        parts.append(setting_text(name, texts))
+    for name in sorted(settings, key=setting_rank):
+        parts.append(setting_text(name, settings[name]))
     return ", ".join(parts)
 
 
@@ -340,19 +499,28 @@ def require_rows(values, specs, with_model):
             characteristic(values, spec["name"])
 
 
+def is_servo_row(spec):
+    return spec["figure"].split(".", 1)[0] in SERVO_BENCHES
+
+
 def spec_lines(values, specs, corners, source, with_model):
-    rows, stretch = folded_rows(specs)
+    rows, joined = folded_rows(specs)
     lines = []
     for spec in rows:
         if is_model_row(spec) and not with_model:
             continue
         found = characteristic(values, spec["name"])
-        limit = limit_text(spec)
-        if spec["name"] in stretch:
-            limit += f" (stretch {limit_text(stretch[spec['name']])})"
+        limit = limit_text(spec, marked=False)
+        for other in joined.get(spec["name"], []):
+            limit += f" ({'stretch ' if other.get('stretch') else ''}{limit_text(other, marked=False)})"
+        if spec.get("own"):
+            limit += " (own target)"
+        conditions = where_text(found.places, corners)
+        if is_servo_row(spec):
+            conditions += ", SERVO high"
         origin = "model minus extracted core" if is_model_row(spec) else source
         lines.append({"name": spec["name"], "parameter": spec.get("about", spec["name"]),
-                      "conditions": where_text(found.places, corners),
+                      "conditions": conditions, "places": found.places,
                       "least": found.least, "typical": found.typical, "greatest": found.greatest,
                       "unit": spec.get("unit", ""), "limit": limit, "source": f"{origin}, `{WHOLE_RUN}`"})
     return lines
@@ -403,14 +571,14 @@ def every_corner(line, spec_dir, values, corners):
                     fail(f"{path}: {name} reads {value:.6g}, the row printed {judged:.6g}")
             figures.append(((corner, setting, None), value))
     found = Characteristic(line["name"], figures)
-    return dict(line, conditions=where_text(found.places, corners), least=found.least, typical=found.typical,
-                greatest=found.greatest)
+    return dict(line, conditions=where_text(found.places, corners), places=found.places, least=found.least,
+                typical=found.typical, greatest=found.greatest)
 
 
 # CURVES
 
 def run_folder(spec_dir, bench, corner, setting, sample=None):
-    name = "_".join([corner, setting.replace("=", "_")] + ([f"sample_{sample}"] if sample else []))
+    name = "_".join([corner, setting.replace("=", "_").replace(" ", "_")] + ([f"sample_{sample}"] if sample else []))
     return pathlib.Path(spec_dir) / bench / name
 
 
@@ -430,9 +598,37 @@ def read_psrr_curves(path, values, corner, setting):
     return frequency, dict(zip(PSRR_CURVES, columns))
 
 
+def corner_frequency(path, frequency, response_db, level_at=100.0):
+    """Frequency where a high-pass response first rises to 3 dB below its level at level_at."""
+    level = float(np.interp(math.log10(level_at), np.log10(frequency), response_db))
+    target = level - 10 * math.log10(2)
+    below = response_db < target
+    rising = np.flatnonzero(below[:-1] & ~below[1:])
+    if not below[0] or len(rising) == 0 or frequency[rising[0] + 1] > level_at:
+        fail(f"{path}: below {level_at:g} Hz the response does not rise through {target:.2f} dB, 3 dB under its "
+             f"level at {level_at:g} Hz")
+    index = rising[0]
+    span = np.log10(frequency[index:index + 2])
+    return 10 ** float(np.interp(target, response_db[index:index + 2], span))
+
+
+def read_servo_curve(folder, values, corner, setting, tolerance=0.03):
+    """The high-pass response of one servo run, whose -3 dB point must fall on the run's corner_hz."""
+    if not pathlib.Path(folder).is_dir():
+        fail(f"{folder}: no servo run folder")
+    path = pathlib.Path(folder) / "servo_curve.txt"
+    frequency, response = read_curve(path, ["response_db"])
+    found = corner_frequency(path, frequency, response)
+    figure = single(values, "servo_corner", corner, setting)
+    if abs(found - figure) > tolerance * figure:
+        fail(f"{path}: the response is 3 dB down at {found:.4g} Hz, its run printed a corner of {figure:.4g} Hz")
+    return frequency, response
+
+
 def read_curves(spec_dir, values, corners):
     setting = f"vcm={PLOT_VCM}"
-    curves = {"gain": {}, "noise": {}, "noise_band": None, "cmrr": {}, "psrr": {}}
+    servo_setting = setting_key(diff=PLOT_DIFF, vcm=PLOT_VCM)
+    curves = {"gain": {}, "noise": {}, "noise_band": None, "cmrr": {}, "psrr": {}, "servo": {}}
     for corner in corners:
         folder = run_folder(spec_dir, "ac", corner, setting)
         frequency, magnitude, phase = read_curve(folder / "gain_curve.txt", ["magnitude", "phase_deg"])
@@ -451,6 +647,9 @@ def read_curves(spec_dir, values, corners):
 
         folder = run_folder(spec_dir, "psrr", corner, setting)
         curves["psrr"][corner] = read_psrr_curves(folder / "psrr_curve.txt", values, corner, setting)
+
+        folder = run_folder(spec_dir, "servo", corner, servo_setting)
+        curves["servo"][corner] = read_servo_curve(folder, values, corner, servo_setting)
 
     for row, corner, place_setting, sample in sorted(values, key=str):
         if row != "cmrr":
@@ -536,6 +735,23 @@ def plot_psrr(curves, corners, targets, source, path):
     save(figure, path)
 
 
+def plot_servo(curves, corners, source, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(8, 5))
+    for corner in corners:
+        frequency, response = curves[corner]
+        axes.semilogx(frequency, response, color=CORNER_COLOURS.get(corner), lw=1.6 if corner == TYPICAL else 0.9,
+                      label=corner)
+    axes.set_xlim(1e-3, 1e4)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title(f"High-pass response with SERVO high, {source}, vcm {float(PLOT_VCM):.2f} V, "
+                   f"{difference_text([PLOT_DIFF])}")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    save(figure, path)
+
+
 def plot_thd(points, corners, limit, path):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(8, 5))
@@ -611,8 +827,50 @@ def prose(text):
     glue = "\u00a0"
     text = " ".join(text.split())
     text = re.sub(r"`[^`]*`", lambda match: match[0].replace(" ", glue), text)
-    text = re.sub(r"(\d) (V|mV|mVpp|Hz|kHz|pF|MOhm|Ohm|us|ms)\b", rf"\1{glue}\2", text)
+    text = re.sub(r"(\d) (V|mV|mVpp|Hz|kHz|pF|MOhm|Ohm|us|ms|nA|uA|uVrms)\b", rf"\1{glue}\2", text)
     return textwrap.fill(text, width=110, break_on_hyphens=False).replace(glue, " ")
+
+
+def servo_paragraphs(lines, run, source):
+    corner, offset = lines["servo_corner"], lines["servo_offset"]
+    noise, current = lines["servo_noise"], lines["servo_current"]
+    return [prose(f"""With SERVO high, `ina_servo` integrates OUT - REF on 100 pF and moves pair B's reference gate
+        until OUT sits at REF. A DC difference between the inputs is then carried by both pairs instead of being
+        multiplied by ten, so the electrodes can be DC-coupled. Above the high-pass corner the gain is 10 as
+        before. The corner, which follows the constant-gm bias, is {number(corner["typical"])} Hz at tt and
+        {number(corner["least"])} to {number(corner["greatest"])} Hz over the locked corners. With
+        {differences(row_settings(offset, "diff"), "or")} between the inputs, OUT - REF settles at
+        {number(offset["least"])} to {number(offset["greatest"])} mV. The input-referred noise from 0.5 to 500 Hz,
+        referred to the gain at 100 Hz, is {number(noise["typical"])} uVrms at tt and at most
+        {number(noise["greatest"])} uVrms, and the servo draws at most {number(current["greatest"])} uA. With SERVO
+        low, pair B's reference gate is tied to the foot of the divider and the integrator is held at REF, so a
+        mode change starts from no step. These figures come from the `servo` and `servo_noise` runs of {run}
+        ({source}).""")]
+
+
+def settle_text(time):
+    if time is None:
+        return "not within the run"
+    return f"{number(time * 1e3)} ms" if time < 1 else f"{number(time)} s"
+
+
+def servo_record_parts(ranges, settles, corners):
+    parts = [prose("""The largest DC difference of either sign at which the 100 Hz gain stays within 1 % of 10 and
+        OUT within 10 mV of REF, with the THD of 5 mVpp at 200 Hz riding on it, is in the record
+        `doc/records/servo_range.csv` (`make servo-range`, vcm 0.75 V, extracted core). The goal of 300 mV
+        of electrode offset is not reached at any corner.""")]
+    def pair(corner, index):
+        return " / ".join("none" if ranges[(corner, sign)][index] is None else number(ranges[(corner, sign)][index])
+                          for sign in "+-")
+
+    parts.append(table(["Corner", "Range, + / - (mV)", "THD at the edge, + / - (dB)", "Set by, + / -"],
+                       [[corner, pair(corner, 0), pair(corner, 1),
+                         f"{ranges[(corner, '+')][2]} / {ranges[(corner, '-')][2]}"] for corner in corners]))
+    parts.append(prose("""The time until OUT is back within 10 mV of REF for good, from the record
+        `doc/records/servo_settle.csv` (`make servo-settle`, vcm 0.75 V, extracted core):"""))
+    parts.append(table(["Corner", "Event", "Time"],
+                       [[corner, SETTLE_CASES[case], settle_text(time)] for corner, case, time in settles]))
+    return parts
 
 
 def document(inputs, with_model):
@@ -632,7 +890,8 @@ def document(inputs, with_model):
         from transistors on the SKY130 PDK. It is a differential difference amplifier (DDA) whose loop is closed by
         a 9:1 divider of matched res_high_po units. Pair A senses the electrode difference and pair B compares the
         divided output with REF, so the loop sets OUT - REF = 10 (INP - INN). The feedback network never loads the
-        inputs, which see only the gates of pair A, and the common-mode rejection rests on pair A alone."""))
+        inputs, which see only the gates of pair A, and the common-mode rejection rests on pair A alone. With SERVO
+        high, a DC servo takes the electrode offset on pair B, so the electrodes can be DC-coupled."""))
     parts.append(f"```\n{inputs['diagram']}\n```")
     parts.append(table(["Block", "Netlist", "Function"],
                        [[f"`{name}`", f"`cells/{name}.spice`", text] for name, text in BLOCKS]))
@@ -649,16 +908,20 @@ def document(inputs, with_model):
         ["Input common mode", f"{min(common_mode):.2f}", "–", f"{max(common_mode):.2f}", "V"],
         ["REF", "–", f"{float(inputs['ref']):.2f}", "–", "V"],
     ]))
-    parts.append(prose(f"""The load is {inputs["load_c"]} in parallel with {inputs["load_r"]}, from OUT to VSS. The
-        inputs must be AC-coupled and biased from outside within the common-mode range, because `ina` has no input
-        bias network. REF must come from a low-impedance source (the testbenches drive it through 100 Ohm). There
-        is no trim."""))
+    lines = {line["name"]: line for line in inputs["lines"]}
+    largest = largest_difference(lines["servo_offset"])
+    parts.append(prose(f"""The load is {inputs["load_c"]} in parallel with {inputs["load_r"]}, from OUT to VSS. With
+        SERVO low, the inputs must be AC-coupled and biased from outside within the common-mode range, because
+        `ina` has no input bias network. With SERVO high, they may be DC-coupled within the same range, with up to
+        {1000 * largest:g} mV between them. REF must come from a low-impedance source (the testbenches drive it
+        through 100 Ohm). There is no trim."""))
 
     parts.append("## Electrical characteristics")
     parts.append(prose(f"""Minimum and maximum are taken over the locked corners ({", ".join(corners)}) and every
         condition in the row. Typical is the tt figure, or the mean of the tt figures where a row has several. A
-        row from a mismatch run gives the spread of its samples. "Extracted core" is the drawn `ina_core` as signoff
-        extracts it (capacitance only), with `ina_bias`, `ina_out` and `ina_div` from their schematics."""))
+        row from a mismatch run gives the spread of its samples. Every row is taken with SERVO low, unless its
+        conditions say SERVO high. "Extracted core" is the drawn `ina_core` as signoff extracts it (capacitance
+        only), with `ina_bias`, `ina_out`, `ina_div` and `ina_servo` from their schematics."""))
     rows = inputs["lines"] + (inputs["record_lines"] if with_model else [])
     parts.append(table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Specification", "Source"],
                        [[line["parameter"], line["conditions"], number(line["least"], line["unit"]),
@@ -669,7 +932,6 @@ def document(inputs, with_model):
             out of this edition, because the Verilog-A model and its records were not yet in the project."""))
 
     parts.append("## Shutdown")
-    lines = {line["name"]: line for line in inputs["lines"]}
     current, wake = lines["shutdown_current"], lines["wake_time"]
     parts.append(prose(f"""SDN high turns off the bias generator, the output stage and the divider. OUT is then high
         impedance, and INP, INN and REF draw only junction leakage. The supply current in shutdown is
@@ -677,6 +939,10 @@ def document(inputs, with_model):
         where the hot corners are set by the leakage of the output stage's floating pair. After SDN falls, the bias
         restarts through its start-up leg, and the gain settles within 1 % of its final value in at most
         {number(wake["greatest"])} us. These figures come from the `shutdown` runs of {run} ({source})."""))
+
+    parts.append("## DC servo")
+    parts += servo_paragraphs(lines, run, source)
+    parts += servo_record_parts(inputs["servo_range"], inputs["servo_settle"], corners)
 
     parts.append("## Curves")
     parts.append("### Closed-loop gain and phase")
@@ -706,6 +972,12 @@ def document(inputs, with_model):
         of {run} ({source}) at every locked corner and vcm {vcm}, with tt in black. The markers are our own
         targets, which are not part of the specification."""))
 
+    parts.append("### High-pass response")
+    parts.append("![High-pass response with SERVO high](datasheet_servo.png)")
+    parts.append(prose(f"""V(OUT) - V(REF) over a 1 V differential input with SERVO high, from the `servo` runs of
+        {run} ({source}) at every locked corner, vcm {vcm} and a DC difference of {differences([PLOT_DIFF])}, with
+        tt in black."""))
+
     parts.append("## Layout")
     parts.append(f"![Layout of ina_core]({LAYOUT_PICTURE})")
     parts.append(prose("""The drawn `ina_core`, rendered from `build/layout/ina_core.gds` by `layout/picture.py`
@@ -717,8 +989,8 @@ def document(inputs, with_model):
     parts.append("```\nopenvaf model/ina_dda.va -o ina_dda.osdi\n```")
     parts.append(prose("""The model is an N element with the ports INP INN FB REF OUT VDD VSS and a `.model` card
         of the fitted parameters. `model/ina_model.spice` closes it with the divider `ina_div` as the subckt
-        `ina_model VDD VSS INP INN REF OUT SDN`, which has the pins of `ina`. It describes the amplifier
-        switched on: SDN is not modelled. The parameters are fitted by `model/fit.py`, which the `model` bench
+        `ina_model VDD VSS INP INN REF OUT SDN`, which has the pins of `ina` except SERVO. It describes the
+        amplifier switched on with SERVO low: SDN and the servo are not modelled. The parameters are fitted by `model/fit.py`, which the `model` bench
         runs at each corner and which writes the card
         `ina_dda.model` into the bench's run folder. For example, `signoff sim signoff/ina.toml model --corner
         tt` leaves the typical card in `build/signoff/ina.sim.model/spec/model/tt/`. The model has no input
@@ -768,6 +1040,9 @@ def gather(options):
         inputs["record_lines"] = record_lines(inputs["thd"], yields, corners)
 
     inputs["source"] = core_source(options.run)
+    records = pathlib.Path(options.records)
+    inputs["servo_range"] = read_servo_range(records / "servo_range.csv", corners)
+    inputs["servo_settle"] = read_servo_settle(records / "servo_settle.csv")
     inputs["lines"] = spec_lines(values, specs, corners, inputs["source"], with_model)
     inputs["psrr_targets"] = sorted({(at, spec_limit({"spec": specs}, row, "min"))
                                      for rows in PSRR_CURVES.values() for row, at in rows})
@@ -809,6 +1084,7 @@ def main(arguments):
     plot_noise(curves["noise"], curves["noise_band"], corners, source, out / "datasheet_noise.png")
     plot_cmrr(curves["cmrr"], inputs["cmrr_limit"], source, out / "datasheet_cmrr.png")
     plot_psrr(curves["psrr"], corners, inputs["psrr_targets"], source, out / "datasheet_psrr.png")
+    plot_servo(curves["servo"], corners, source, out / "datasheet_servo.png")
     if with_model:
         plot_thd(inputs["thd"], corners, inputs["thd_limit"], out / "datasheet_thd.png")
     (out / "datasheet.md").write_text(document(inputs, with_model) + "\n")

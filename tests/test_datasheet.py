@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -333,3 +334,267 @@ def test_every_corner_log_must_match_its_row(tmp_path):
     shutdown_logs(tmp_path, logged)
     with pytest.raises(SystemExit, match="the row printed 2.6"):
         datasheet.every_corner(shutdown_line(values), tmp_path, values, CORNERS)
+
+
+# DC SERVO
+# The servo rows are placed by two settings. At tt the corner reads 0.45 Hz (diff -0.05, vcm 0.3) and 0.44 Hz
+# (diff +0.05, vcm 0.75), and over the corners 0.28 Hz (ss_cold_lowbias) to 0.72 Hz (ff_hot_highbias).
+
+def servo_lines():
+    values = datasheet.read_values([VALUES])
+    own = datasheet.read_own_rows(datasheet.CONFIG)
+    return {line["name"]: line for line in datasheet.spec_lines(values, own, CORNERS, "extracted core", True)}
+
+
+def test_places_with_two_settings():
+    values = datasheet.read_values([VALUES])
+    assert values[("servo_offset", "tt", "diff=-0.05 vcm=0.3", None)] == [-3.5]
+    assert values[("cmrr", "tt", "vcm=0.3", 2)] == [104.0]
+    assert values[("supply_current", "tt", None, None)] == [28.5]
+    assert datasheet.single(values, "servo_corner", "tt", "diff=0.05 vcm=0.75") == 0.44
+
+
+@pytest.mark.parametrize("where", ["tt diff=-0.05  vcm=0.3", "tt diff-0.05 vcm=0.3", "tt vcm=0.3 sample"])
+def test_garbled_place(tmp_path, where):
+    with pytest.raises(SystemExit, match="values.csv:2: cannot read the place"):
+        write_values(tmp_path, f"row,where,value,unit,netlist\nservo_offset,{where},-3.5,mV,schematic\n")
+
+
+def test_difference_text():
+    assert datasheet.setting_text("diff", ["0.05", "-0.05"]) == "DC difference -50 and +50 mV"
+    assert datasheet.setting_text("diff", ["-0.05"]) == "DC difference -50 mV"
+    assert datasheet.setting_text("diff", ["0.05", "0.0", "-0.02"]) == "DC difference -20, 0 and +50 mV"
+    assert datasheet.setting_text("diff", ["0.0"]) == "no DC difference"
+    assert datasheet.differences(["0.05", "-0.05"], "or") == "-50 or +50 mV"
+    assert datasheet.setting_key(vcm="0.75", diff="0.05") == "diff=0.05 vcm=0.75"
+    assert datasheet.run_folder("spec", "servo", "tt", "diff=-0.05 vcm=0.3").name == "tt_diff_-0.05_vcm_0.3"
+
+
+def test_servo_conditions():
+    lines = servo_lines()
+    assert lines["servo_offset"]["conditions"] == ("tt, ss_cold_lowbias, ff_hot_highbias, vcm 0.30 and 0.75 V, "
+                                                   "DC difference -50 and +50 mV, SERVO high")
+    assert lines["servo_supply"]["conditions"] == "tt, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high"
+    assert lines["servo_psrr_vss_1khz"]["conditions"] == "tt, fs_hot, vcm 0.30 and 0.75 V, no DC difference, SERVO high"
+    assert lines["psrr_vss_1khz"]["conditions"] == "5 corners, vcm 0.30 and 0.75 V"
+    assert lines["servo_offset"]["limit"] == "-10 to 10 (own target)"
+    assert lines["servo_supply"]["limit"] == "at most 35 at tt (own target)"
+    peaking = lines["servo_buffer_peaking"]
+    assert peaking["conditions"] == "tt, fs_hot, vcm 0.75 V, DC difference -50, 0 and +50 mV, SERVO high"
+    assert (peaking["least"], peaking["typical"], peaking["greatest"]) == (1.0, pytest.approx(1.01), 1.08)
+    assert peaking["limit"] == "at most 1.2 (own target)"
+
+
+def test_servo_rows_joined():
+    lines = servo_lines()
+    assert "servo_corner_tt" not in lines and "servo_noise_stretch" not in lines
+    assert lines["servo_corner"]["limit"] == "0.05 to 1 (at most 0.5 at tt) (own target)"
+    assert lines["servo_noise"]["limit"] == "at most 5 (stretch at most 3) (own target)"
+    corner = lines["servo_corner"]
+    assert (corner["least"], corner["greatest"]) == (0.28, 0.72)
+    assert corner["typical"] == pytest.approx(0.445)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_servo_worst_in_either_order(tmp_path, order):
+    lines = ["servo_corner,tt diff=-0.05 vcm=0.3,0.45,Hz,schematic",
+             "servo_corner,ss_cold_lowbias diff=0.05 vcm=0.75,0.28,Hz,schematic",
+             "servo_corner,ff_hot_highbias diff=-0.05 vcm=0.75,0.72,Hz,schematic",
+             "servo_corner,tt diff=0.05 vcm=0.75,0.43,Hz,schematic"]
+    values = write_values(tmp_path, "\n".join(["row,where,value,unit,netlist", *lines[::order]]) + "\n")
+    found = datasheet.characteristic(values, "servo_corner")
+    assert (found.least, found.greatest) == (0.28, 0.72)
+    assert found.typical == pytest.approx(0.44)
+    line = {"name": "servo_corner", "places": found.places}
+    assert datasheet.row_settings(line, "diff") == ["-0.05", "0.05"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_difference_in_either_order(order):
+    places = [("tt", "diff=-0.05 vcm=0.3", None), ("tt", "diff=0.03 vcm=0.3", None)][::order]
+    assert datasheet.largest_difference({"name": "servo_offset", "places": places}) == 0.05
+    places = [("tt", "diff=0.05 vcm=0.3", None), ("tt", "diff=-0.03 vcm=0.3", None)][::order]
+    assert datasheet.largest_difference({"name": "servo_offset", "places": places}) == 0.05
+
+
+def test_difference_without_diff():
+    line = {"name": "servo_offset", "places": [("tt", "vcm=0.3", None), ("sf_cold", None, None)]}
+    with pytest.raises(SystemExit, match="servo_offset has no figure with a setting diff"):
+        datasheet.largest_difference(line)
+
+
+def servo_document():
+    values = datasheet.read_values([VALUES])
+    limits = datasheet.read_limits(datasheet.LIMITS)
+    specs = limits["spec"] + datasheet.read_own_rows(datasheet.CONFIG)
+    inputs = {"limits": limits, "corners": CORNERS, "source": "extracted core",
+              "lines": datasheet.spec_lines(values, specs, CORNERS, "extracted core", False),
+              "pins": datasheet.read_pins(datasheet.TOP), "diagram": "ina", "ref": "0.7",
+              "load_c": "10 pF", "load_r": "1 MOhm",
+              "servo_range": datasheet.read_servo_range(RECORDS / "servo_range.csv", CORNERS),
+              "servo_settle": datasheet.read_servo_settle(RECORDS / "servo_settle.csv")}
+    return datasheet.document(inputs, False)
+
+
+def test_servo_section():
+    text = servo_document()
+    assert text.index("## Shutdown") < text.index("## DC servo") < text.index("## Curves")
+    section = " ".join(text[text.index("## DC servo"):text.index("## Curves")].split())
+    assert "0.445 Hz at tt and 0.28 to 0.72 Hz over the locked corners" in section
+    assert "With -50 or +50 mV between the inputs, OUT - REF settles at -4.4 to -1.2 mV" in section
+    assert "3.07 uVrms at tt and at most 3.12 uVrms" in section
+    assert "the servo draws at most 1.86 uA" in section
+    assert "runs of `signoff run signoff/ina.toml` (extracted core)." in section
+    assert "| tt | 160 / 120 | -80.34 / -80.05 | offset / offset |" in section
+
+    conditions = " ".join(text[text.index("## Operating conditions"):text.index("## Electrical")].split())
+    assert "With SERVO low, the inputs must be AC-coupled" in conditions
+    assert "DC-coupled within the same range, with up to 50 mV between them" in conditions
+    assert "| `SERVO` | input |" in text
+    assert "`ina_servo`" in text and "datasheet_servo.png" in text
+
+
+# HIGH-PASS CURVE
+# A first-order high-pass with its corner at 0.44 Hz and 20 dB in band, 20 points a decade from 1 mHz.
+
+def servo_curve(folder, corner_hz=0.44, header="frequency response_db"):
+    frequency = np.logspace(-3, 4, 141)
+    ratio = frequency / corner_hz
+    response = 20 + 20 * np.log10(ratio / np.sqrt(1 + ratio ** 2))
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = "".join(f" {f:.10e} {r:.10e}\n" for f, r in zip(frequency, response))
+    (folder / "servo_curve.txt").write_text(f" {header}\n{rows}")
+    return folder
+
+
+def test_corner_known_answer(tmp_path):
+    frequency, response = datasheet.read_curve(servo_curve(tmp_path) / "servo_curve.txt", ["response_db"])
+    assert datasheet.corner_frequency("curve", frequency, response) == pytest.approx(0.44, rel=0.005)
+
+
+@pytest.mark.parametrize("corner, setting, corner_hz", [("tt", "diff=0.05 vcm=0.75", 0.44),
+                                                       ("ss_cold_lowbias", "diff=0.05 vcm=0.75", 0.28),
+                                                       ("ff_hot_highbias", "diff=-0.05 vcm=0.3", 0.72)])
+def test_servo_curve_matches_its_run(tmp_path, corner, setting, corner_hz):
+    values = datasheet.read_values([VALUES])
+    frequency, response = datasheet.read_servo_curve(servo_curve(tmp_path, corner_hz), values, corner, setting)
+    assert len(frequency) == 141 and response[-1] == pytest.approx(20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("corner_hz, message", [(0.88, "3 dB down at 0.88"), (0.22, "3 dB down at 0.22")])
+def test_servo_curve_from_another_run(tmp_path, corner_hz, message):
+    values = datasheet.read_values([VALUES])
+    with pytest.raises(SystemExit, match=message + r".* Hz, its run printed a corner of 0.44 Hz"):
+        datasheet.read_servo_curve(servo_curve(tmp_path, corner_hz), values, "tt", "diff=0.05 vcm=0.75")
+
+
+def test_servo_curve_without_a_corner(tmp_path):
+    frequency = np.logspace(-3, 4, 141)
+    with pytest.raises(SystemExit, match="does not rise through 16.99 dB, 3 dB under its level at 100 Hz"):
+        datasheet.corner_frequency("curve", frequency, np.full(frequency.shape, 20.0))
+    falling = 20 - 10 * np.log10(1 + (frequency / 0.44) ** 2)
+    with pytest.raises(SystemExit, match="does not rise through"):
+        datasheet.corner_frequency("curve", frequency, falling)
+
+
+def test_servo_curve_missing(tmp_path):
+    values = datasheet.read_values([VALUES])
+    with pytest.raises(SystemExit, match="tt_diff_0.05_vcm_0.75: no servo run folder"):
+        datasheet.read_servo_curve(tmp_path / "tt_diff_0.05_vcm_0.75", values, "tt", "diff=0.05 vcm=0.75")
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(SystemExit, match="servo_curve.txt"):
+        datasheet.read_servo_curve(tmp_path / "empty", values, "tt", "diff=0.05 vcm=0.75")
+    folder = servo_curve(tmp_path / "other")
+    with pytest.raises(SystemExit, match="missing figure: servo_corner at fs_hot diff=-0.05 vcm=0.3"):
+        datasheet.read_servo_curve(folder, values, "fs_hot", "diff=-0.05 vcm=0.3")
+
+
+@pytest.mark.parametrize("change", ["header", "value", "rows"])
+def test_servo_curve_garbled(tmp_path, change):
+    values = datasheet.read_values([VALUES])
+    folder = servo_curve(tmp_path, header="frequency magnitude" if change == "header" else "frequency response_db")
+    path = folder / "servo_curve.txt"
+    lines = path.read_text().splitlines(True)
+    if change == "value":
+        lines[40] = lines[40].split()[0] + " nan\n"
+    if change == "rows":
+        lines = lines[:2]
+    path.write_text("".join(lines))
+    with pytest.raises(SystemExit, match="servo_curve.txt: (expected|a value is not finite)"):
+        datasheet.read_servo_curve(folder, values, "tt", "diff=0.05 vcm=0.75")
+
+
+def test_servo_plot(tmp_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    frequency, response = datasheet.read_curve(servo_curve(tmp_path) / "servo_curve.txt", ["response_db"])
+    datasheet.plot_servo({corner: (frequency, response) for corner in CORNERS}, CORNERS, "schematic",
+                         tmp_path / "servo.png")
+    assert (tmp_path / "servo.png").stat().st_size > 1000
+
+
+# SERVO RECORDS
+
+def test_servo_range_known_answer():
+    ranges = datasheet.read_servo_range(RECORDS / "servo_range.csv", CORNERS)
+    assert ranges[("tt", "+")] == (160.0, -80.34, "offset")
+    assert ranges[("tt", "-")] == (120.0, -80.05, "offset")
+    assert ranges[("sf_cold", "-")][2] == "gain and offset"
+    assert ranges[("ss_cold_lowbias", "-")] == (None, None, "offset")
+    assert ranges[("fs_hot", "-")] == (300.0, -71.18, "not reached on the grid")
+
+
+def test_servo_range_table():
+    ranges = datasheet.read_servo_range(RECORDS / "servo_range.csv", CORNERS)
+    text = "\n".join(datasheet.servo_record_parts(ranges, [], CORNERS))
+    assert "| tt | 160 / 120 | -80.34 / -80.05 | offset / offset |" in text
+    assert "| ss_cold_lowbias | 160 / none |" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("# generated by make servo-range\n", ""), "name the make target"),
+    (lambda text: text.replace("largest_mv", "largest"), "expected the header"),
+    (lambda text: text.replace("tt,0.75,+,160", "tt,0.75,*,160"), "sign '\\*' is not"),
+    (lambda text: text.replace("-80.34,offset", "-80.34,slew"), "unknown limit"),
+    (lambda text: text.replace("tt,0.75,+,160", "tt,0.75,+,-160"), "a range of"),
+    (lambda text: text.replace("tt,0.75,+,160", "tt,0.75,+,1x0"), "'1x0' is not a number"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("fs_hot,0.75,+")),
+     "no range at fs_hot +"),
+])
+def test_servo_range_garbled(tmp_path, change, message):
+    path = tmp_path / "servo_range.csv"
+    path.write_text(change((RECORDS / "servo_range.csv").read_text()))
+    with pytest.raises(SystemExit, match=message):
+        datasheet.read_servo_range(path, CORNERS)
+
+
+def test_servo_range_missing(tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet.read_servo_range(tmp_path / "servo_range.csv", CORNERS)
+
+
+def test_servo_settle_known_answer():
+    settles = datasheet.read_servo_settle(RECORDS / "servo_settle.csv")
+    assert settles[0] == ("tt", "dc_step", 2.826)
+    assert settles[1] == ("tt", "overload", 1.999e-05)
+    assert settles[3] == ("ss_cold_lowbias", "dc_step", None)
+    text = "\n".join(datasheet.servo_record_parts({(corner, sign): (1.0, -80.0, "offset")
+                                                   for corner in CORNERS for sign in "+-"}, settles, CORNERS))
+    assert "| tt | 50 mV step of the DC difference | 2.826 s |" in text
+    assert "| tt | 1 V differential overload for 10 ms | 0.01999 ms |" in text
+    assert "| tt | 100 ms in shutdown with 50 mV applied | 0.15 ms |" in text
+    assert "| ss_cold_lowbias | 50 mV step of the DC difference | not within the run |" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("dc_step,2.826", "dc_jump,2.826"), "unknown case"),
+    (lambda text: text.replace("-1.622,settled", "-1.622,done"), "unknown result"),
+    (lambda text: text.replace("# generated by make servo-settle\n", ""), "name the make target"),
+    (lambda text: text.replace("dc_step,2.826", "dc_step,two"), "'two' is not a number"),
+    (lambda text: text.replace("settle_s", "time_s"), "expected the header"),
+])
+def test_servo_settle_garbled(tmp_path, change, message):
+    path = tmp_path / "servo_settle.csv"
+    path.write_text(change((RECORDS / "servo_settle.csv").read_text()))
+    with pytest.raises(SystemExit, match=message):
+        datasheet.read_servo_settle(path)
