@@ -4,7 +4,8 @@ import re
 import tomllib
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?: (?P<setting>[a-z_]+=\S+))?(?: sample (?P<sample>[0-9]+))?$")
+# A place holds its settings as signoff writes them, one or more (tt diff=0.05 vcm=0.75), and they stay one key.
+WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<setting>(?: [a-z_]+=\S+)*)(?: sample (?P<sample>[0-9]+))?$")
 AGREEMENT = 1e-5
 
 
@@ -33,7 +34,7 @@ def read_values(paths):
             if not math.isfinite(value):
                 raise SystemExit(f"{path}:{number}: {row} at {where} is {text}")
             sample = int(match["sample"]) if match["sample"] else None
-            table.setdefault((row, match["corner"], match["setting"], sample), []).append(value)
+            table.setdefault((row, match["corner"], match["setting"].strip() or None, sample), []).append(value)
     return table
 
 

@@ -549,6 +549,10 @@ def test_servo_range_table():
     text = "\n".join(datasheet.servo_record_parts(ranges, [], CORNERS))
     assert "| tt | 160 / 120 | -80.34 / -80.05 | offset / offset |" in text
     assert "| ss_cold_lowbias | 160 / none |" in text
+    assert "either way is not reached at any corner" in " ".join(text.split())
+    wide = {**ranges, ("fs_hot", "+"): (300.0, -70.0, "offset")}
+    text = " ".join("\n".join(datasheet.servo_record_parts(wide, [], CORNERS)).split())
+    assert "either way is reached at fs_hot." in text
 
 
 @pytest.mark.parametrize("change, message", [

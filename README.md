@@ -11,7 +11,7 @@ electrodes can be DC-coupled.
 ```
             +---------------------------- ina_core -----------------------------------------+
  INP ------>|  ina_gm: pair A (INP, INN)           ina_fc: NMOS sinks and cascodes,          |
- INN ------>|          pair B (FB, FOOT)    ==>    PMOS mirror (diode on FOLDB), class-AB    |--GP/GN--> ina_out --+--> OUT
+ INN ------>|          pair B (FB, REFB)    ==>    PMOS mirror (diode on FOLDB), class-AB    |--GP/GN--> ina_out --+--> OUT
  REF ---+   |  split cascoded tails, Rdeg          replica, output branch on FOLDA           |          class AB,    |
         |   +----------------------------------------------------------------------------+          Miller Cc    |
         |          ^ VBP VBPC VBN VBNC                                ^ VCP VCN (from ina_out)                    |
@@ -43,8 +43,8 @@ class-AB pair.
 
 Both halves of Cc sit on GN, which follows VSS, so they take no current from VDD. When the chip's ground
 moves against the electrodes and REF, Cc would draw j omega Cc v(VSS) from the fold's output branch. A copy of
-Cc (two 5 pF cap_mim_m3_1 units) from FOLDB, in the diode branch, to REF draws the same current, and the
-mirror cancels the two. It is placed on FOLDB, the cascode's low-impedance source, so that it adds no pole
+Cc (two 5 pF cap_mim_m3_1 units) from FOLDB, in the diode branch, to the divider's foot (the core's port REFC,
+which sits on REF through the divider's switch) draws the same current, and the mirror cancels the two. It is placed on FOLDB, the cascode's low-impedance source, so that it adds no pole
 near the loop's crossover.
 
 ## Pins
@@ -54,7 +54,7 @@ near the loop's crossover.
 | VDD | supply | 1.62 to 1.98 V above VSS |
 | VSS | supply | ground and substrate |
 | INP, INN | input | electrode inputs at the gates of pair A, at 0.30 to 0.75 V. AC-coupled and biased from outside with SERVO low, DC-coupled with up to 50 mV between them with SERVO high |
-| REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current (at most 1 uA of signal) and, through the divider's switch, 10 pF of the ground-cancelling capacitor to FOLDB. It draws only leakage in shutdown |
+| REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current (at most 1 uA of signal) and, through the divider's switch, 10 pF of the ground-cancelling capacitor to FOLDB. With SERVO high it also takes the servo attenuator's current (about 0.33 uA at 50 mV of DC difference), and the servo's 100 pF integrator capacitor returns to it. It draws only leakage in shutdown |
 | OUT | output | OUT - REF = 10 (INP - INN), into 10 pF in parallel with 1 MOhm. High impedance in shutdown |
 | SDN | input | CMOS level referred to VDD. High shuts the amplifier down, low turns it on. It must not float |
 | SERVO | input | CMOS level referred to VDD. High turns the DC servo on, low holds it (the AC-coupled mode of the specification). It must not float |
@@ -67,7 +67,7 @@ both output devices and the floating pair are off and OUT is high impedance. The
 divider opens, so REF no longer loads OUT through the divider. The input pairs then float with their tails off,
 and INP, INN and REF see only gate and junction leakage.
 
-Pair B's reference gate is tied to the foot of the divider, on the divider side of that switch. The loop
+With SERVO low, pair B's reference gate is held on the foot of the divider, on the divider side of that switch. The loop
 therefore sets OUT - FOOT = 10 (INP - INN), and the switch's own resistance (under 100 Ohm) only raises the
 gain by Rsw / 10 Ru, about 0.02 %. A switch inside the divider would distort with FB's swing or couple VDD
 from its gate onto FB (see `doc/notes.md`).
@@ -95,15 +95,16 @@ transconductor senses the buffer's output instead of OUT, so the integrator is h
 starts from no step. Every locked row runs in this mode. In shutdown the integrator capacitor, which returns to
 REF, keeps its charge.
 
-The servo draws at most 1.9 uA and adds about 1.2 uA at tt. Its own rows are in the table below, and the
+The servo draws at most 1.9 uA and adds about 1.2 uA at tt. Its own rows are under Results, and the
 records of range and settling in `doc/results.md`.
 
 ## Results
 
-All figures are from `signoff run signoff/ina.toml` at commit 9b258ff, with the drawn core extracted
+All figures are from `signoff run signoff/ina.toml` at commit ed84352, with the drawn core extracted
 (capacitance only) and the other blocks from their schematics, over the five locked corners (tt, sf_cold,
 ss_cold_lowbias, fs_hot, ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30
-fixed-seed samples at tt. The run ended SIGNOFF PASS.
+fixed-seed samples at tt. The locked rows run with SERVO low. The run ended SIGNOFF PASS with six of six planted
+faults caught.
 
 | Row | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
@@ -114,7 +115,7 @@ fixed-seed samples at tt. The run ended SIGNOFF PASS.
 | CMRR at 50 Hz, 30 samples | at least 70 dB | 106.0 dB | tt, vcm 0.30 V |
 | Input offset, 30 samples | within 4 mV | -1.13 mV | tt |
 | Loop phase margin | at least 55 deg | 76.0 deg | ff_hot_highbias |
-| Supply current at tt | at most 60 uA | 28.5 uA | tt |
+| Supply current at tt | at most 60 uA | 29.7 uA | tt |
 | Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
 | Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.018 V/V | sf_cold |
 | Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
@@ -131,22 +132,43 @@ From the same whole run, at the five corners and both common modes (extracted co
 | Row | Own target | Worst | Where |
 |---|---|---|---|
 | Input-referred rejection of VDD at 50 Hz | at least 80 dB | 89.7 dB | fs_hot, vcm 0.30 V |
-| Input-referred rejection of VDD at 1 kHz | at least 70 dB | 82.80 dB | ss_cold_lowbias, vcm 0.30 V |
+| Input-referred rejection of VDD at 1 kHz | at least 70 dB | 82.77 dB | ss_cold_lowbias, vcm 0.30 V |
 | Input-referred rejection of VSS at 50 Hz | at least 80 dB | 100.8 dB | fs_hot, vcm 0.75 V |
-| Input-referred rejection of VSS at 1 kHz | at least 70 dB | 76.17 dB | ss_cold_lowbias, vcm 0.75 V |
+| Input-referred rejection of VSS at 1 kHz | at least 70 dB | 76.22 dB | ss_cold_lowbias, vcm 0.75 V |
 | Overshoot of a 0.5 V output step, either edge | at most 5 % | 0.002 % | ff_hot_highbias |
-| Supply current with SDN high, tt | at most 50 nA | 2.52 nA | tt |
+| Supply current with SDN high, tt | at most 50 nA | 2.57 nA | tt |
 | INP, INN and REF current with SDN high | at most 1 nA | 0.21 nA | ff_hot_highbias (REF) |
 | Gain 1 ms after SDN falls, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| Time from SDN falling to within 1 % of the final gain | at most 1000 us | 234 us | sf_cold, vcm 0.30 V |
+| Time from SDN falling to within 1 % of the final gain | at most 1000 us | 240 us | ss_cold_lowbias, vcm 0.75 V |
 | Bias current after a wake over forced on | 0.95 to 1.05 | 1.000 | every corner |
 | Start-up leg current over bias current after a wake | at most 0.01 | 1.6e-6 | ff_hot_highbias |
 
 The VSS rejection at 1 kHz is 91.1 dB worst on the schematic core. The extracted core reads less because the
 extraction adds 0.44 pF of wiring capacitance to the 10 pF copy of Cc (see Layout). The shutdown supply
-current is held to 50 nA at tt only. The same bench reads under 0.08 nA at the cold corners, but 296 nA at
-ff_hot_highbias and 865 nA at fs_hot, where the output stage's 480 um low-threshold floating pfet leaks
+current is held to 50 nA at tt only. The same bench reads under 0.1 nA at the cold corners, but 299 nA at
+ff_hot_highbias and 877 nA at fs_hot, where the output stage's 480 um low-threshold floating pfet leaks
 across the supply at 70 C. `doc/results.md` gives every figure at every corner.
+
+The rows of the servo mode are our own too, from the same whole run with SERVO high and DC-coupled inputs.
+Offset, gain, corner and noise are read at DC differences of -50 and +50 mV, and rail rejection with none.
+
+| Row | Own target | Worst | Where |
+|---|---|---|---|
+| OUT - REF at the servo's equilibrium | within 10 mV | -4.39 mV | ff_hot_highbias, -50 mV, vcm 0.30 V |
+| Gain at 100 Hz on top of the DC difference, signed | 9.9 to 10.1 V/V | 10.044 V/V | sf_cold, -50 mV, vcm 0.30 V |
+| High-pass -3 dB corner | 0.05 to 1 Hz | 0.275 and 0.725 Hz | ss_cold_lowbias and ff_hot_highbias |
+| High-pass -3 dB corner at tt | at most 0.5 Hz | 0.446 Hz | tt, -50 mV |
+| Input-referred noise, 0.5 to 500 Hz, over the 100 Hz gain | at most 5 uVrms (stretch 3) | 3.12 uVrms | ff_hot_highbias, -50 mV, vcm 0.75 V |
+| Servo current from VDD | at most 2 uA | 1.86 uA | fs_hot |
+| Total supply current with the servo on, tt | at most 35 uA | 29.7 uA | tt |
+| Closed-loop peak of the servo's buffer | at most 1.2 | 1.108 | fs_hot, -50 mV |
+| Rejection of VDD at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | 91.0 / 79.2 dB | fs_hot / ss_cold_lowbias |
+| Rejection of VSS at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | 87.9 / 76.1 dB | fs_hot |
+
+With a DC difference of 50 mV the rejection falls to 65 dB at sf_cold and 55 dB at fs_hot, which no row judges
+(see `doc/results.md`). `make servo-range` finds that the servo keeps the gain and the offset up to 90 to 160 mV
+of DC difference, against a goal of 300 mV, and `make servo-settle` that OUT is back within 10 mV of REF 2.8 s
+after a 50 mV step at tt and 20 us after a 1 V overload of 10 ms.
 
 Two records use the Verilog-A model, fitted at each corner from the same blocks before the shutdown switches
 were added. A 200-sample yield sweep at each locked corner and both common-mode ends (`make model-yield`, seed
@@ -199,9 +221,9 @@ depends on it. The size table at the top of the script holds each device's total
 - Each array has its own tap ring, and every row has a tap strip above and below and a tap column between
   units, so that every diffusion lies within 15 um of a tap.
 - The two 5 pF cap_mim_m3_1 units of the ground cancellation sit side by side beside the mirror group, left
-  of the channel. Metal4 bars above and below them join the top plates to FOLDB and the bottom plates to REF
-  and cross the channel to the two spines. Magic's extraction counts the metal4 top-plate contact over the
-  metal3 bottom plate as 0.44 pF more between FOLDB and REF, although the capm plate lies between them.
+  of the channel. Metal4 bars above and below them join the top plates to FOLDB and the bottom plates to
+  REFC and cross the channel to the two spines. Magic's extraction counts the metal4 top-plate contact over the
+  metal3 bottom plate as 0.44 pF more between FOLDB and REFC, although the capm plate lies between them.
 - Metal1 stubs run from every source, drain and gate to metal2 tracks below and above the row. Nets that leave
   a row go to metal3 spines in a channel on the right, and the ports are labelled on those spines.
 
@@ -209,11 +231,11 @@ depends on it. The size table at the top of the script holds each device's total
 other blocks simulated from their schematics (`benches/tran_core.sp`). `doc/ina_core_layout.png` is rendered
 from the GDS by `layout/picture.py` (`make picture`, with KLayout's Python).
 
-| Check | Result from `signoff run signoff/ina_core.toml` at commit 9b258ff (SIGNOFF PASS) |
+| Check | Result from `signoff run signoff/ina_core.toml` at commit ed84352 (SIGNOFF PASS) |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS | match |
-| Area (`ina_core.area_um2`) | 375,422 um2 |
+| Area (`ina_core.area_um2`) | 377,368 um2 (the REFC spine added 1,946 um2) |
 | Extracted wiring capacitance (`ina_core.wiring_fF`) | 22.1 pF in all, most of it between VDD and VSS |
 | `function_core`, five corners, vcm 0.30 and 0.75 V | 9.991 to 10.032 V/V |
 | Layout fault `pair_a_drain_on_folda` | caught by LVS |

@@ -5,9 +5,9 @@ drawn `ina_core` extracted by signoff (capacitance only) with the other blocks f
 
 ## Sign-off rows
 
-From `signoff run signoff/ina.toml` (extracted core) at commit 9b258ff, at the five locked corners and both
-input common modes. It ended SIGNOFF PASS with five of five planted faults caught. The mismatch rows use 30
-fixed-seed samples at tt.
+From `signoff run signoff/ina.toml` (extracted core) at commit ed84352, at the five locked corners and both
+input common modes, with SERVO low. It ended SIGNOFF PASS with six of six planted faults caught. The mismatch
+rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -18,7 +18,7 @@ fixed-seed samples at tt.
 | CMRR at 50 Hz, 30 samples | at least 70 dB | 106.0 dB | tt, vcm 0.30 V |
 | Input offset, 30 samples | within 4 mV | -1.13 mV | tt, vcm 0.75 V |
 | Loop phase margin | at least 55 deg | 76.0 deg | ff_hot_highbias |
-| Supply current at tt | at most 60 uA | 28.5 uA | tt |
+| Supply current at tt | at most 60 uA | 29.7 uA | tt |
 | Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
 | Step gain after a 1 us or 1 ms ramp | 9.9 to 10.1 V/V | 10.018 V/V | sf_cold |
 | Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
@@ -50,6 +50,9 @@ gain at the same frequency.
 | ss_cold_lowbias | 104.4 / 104.2 | 82.80 / 82.90 | 101.8 / 101.8 | 76.27 / 76.17 |
 | fs_hot | 89.7 / 90.0 | 84.53 / 84.63 | 105.1 / 100.8 | 80.14 / 79.89 |
 | ff_hot_highbias | 98.1 / 98.3 | 88.38 / 88.41 | 105.9 / 104.5 | 80.27 / 80.17 |
+
+This table is from the whole run at commit 9b258ff, before the servo. The run at ed84352, with the servo
+held, reads the same worst figures within 0.1 dB: 89.7, 82.8, 100.8 and 76.2 dB.
 
 Our targets are at least 80 dB at 50 Hz and at least 70 dB at 1 kHz for both rails. Without the cancelling
 capacitor the VSS rejection at 1 kHz was 50.8 dB at ss_cold_lowbias (schematic blocks, see
@@ -89,17 +92,91 @@ final value.
 
 | Corner | Supply current, vcm 0.30 / 0.75 V (nA) | Pin current, worst (nA) | Wake gain, vcm 0.30 / 0.75 V | Wake time, worst (us) |
 |---|---|---|---|---|
-| tt | 2.52 / 2.52 | 0.017 | 10.021 / 9.997 | 198 |
-| sf_cold | 0.065 / 0.061 | 0.026 | 10.032 / 9.994 | 234 |
-| ss_cold_lowbias | 0.074 / 0.071 | 0.026 | 10.032 / 9.996 | 219 |
-| fs_hot | 865 / 865 | 0.022 | 9.991 / 9.997 | 152 |
-| ff_hot_highbias | 296 / 296 | 0.210 | 10.007 / 9.997 | 139 |
+| tt | 2.57 / 2.57 | 0.020 | 10.021 / 9.997 | 181 |
+| sf_cold | 0.088 / 0.084 | 0.026 | 10.032 / 9.994 | 162 |
+| ss_cold_lowbias | 0.097 / 0.094 | 0.026 | 10.032 / 9.996 | 240 |
+| fs_hot | 877 / 877 | 0.023 | 9.991 / 9.997 | 152 |
+| ff_hot_highbias | 299 / 299 | 0.207 | 10.006 / 9.997 | 127 |
 
 The supply limit of 50 nA is held at tt (1.8 V, 27 C). At 70 C the floating pair's 480 um low-threshold pfet
 leaks across the whole supply, which sets the figures at fs_hot and ff_hot_highbias (see `doc/notes.md`).
 After every wake the bias current reads 1.000 of its forced-on value and the start-up leg carries at most
 1.6e-6 of it. The planted fault `tests/faults/pullup_uncut.patch`, which leaves one pull-up of the bias
 uncut, fails the `shutdown_current` row.
+
+## DC servo
+
+Rows of our own, from the `servo`, `servo_buffer` and `servo_noise` runs of the whole run (extracted core,
+`ina_servo` and the other blocks from their schematics), with SERVO high and DC-coupled inputs. The offset,
+gain, corner and noise are read at DC differences of -50 and +50 mV and both common modes, the rail rejection
+with no DC difference, and the buffer's peaking at vcm 0.75 V and all three differences.
+
+| Corner | Corner (Hz) | Offset at -50 / +50 mV, worst (mV) | Gain at 100 Hz (V/V) | Noise, worst (uVrms) | Servo current (uA) | Buffer peaking | Rejection VDD 50 Hz / 1 kHz / VSS 50 Hz / 1 kHz, no DC difference (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.439 to 0.446 | -3.55 / -1.62 | 10.007 to 10.033 | 3.08 | 1.23 | 1.081 | 106.9 / 81.4 / 89.3 / 78.8 |
+| sf_cold | 0.595 to 0.605 | -3.27 / -1.37 | 10.001 to 10.044 | 2.85 | 1.39 | 1.092 | 107.7 / 83.0 / 88.6 / 85.7 |
+| ss_cold_lowbias | 0.275 to 0.279 | -3.17 / -1.22 | 10.001 to 10.040 | 3.10 | 0.91 | 1.062 | 104.5 / 79.2 / 89.1 / 84.2 |
+| fs_hot | 0.656 to 0.667 | -3.82 / -1.86 | 10.000 to 10.008 | 3.10 | 1.86 | 1.108 | 91.0 / 80.7 / 87.9 / 76.1 |
+| ff_hot_highbias | 0.715 to 0.725 | -4.39 / -2.47 | 10.010 to 10.020 | 3.12 | 1.78 | 1.107 | 101.3 / 83.0 / 89.1 / 76.9 |
+
+The total supply current with the servo on is 29.70 uA at tt. The noise misses the stretch target of 3 uVrms
+at most corners. The attenuator's 112.5 kOhm gives about 1 uVrms of it, the buffer about 0.6 uVrms.
+
+With a DC difference the rejection is lower, and no row judges it. The `servo` bench prints it at -50 and
++50 mV, and the worst of the two common modes and both signs is:
+
+| Corner | VDD 50 Hz (dB) | VDD 1 kHz (dB) | VSS 50 Hz (dB) | VSS 1 kHz (dB) |
+|---|---|---|---|---|
+| tt | 98.2 | 80.8 | 81.4 | 76.6 |
+| sf_cold | 66.5 | 66.4 | 65.0 | 65.1 |
+| ss_cold_lowbias | 77.8 | 75.1 | 71.4 | 71.6 |
+| fs_hot | 84.2 | 79.4 | 54.8 | 54.8 |
+| ff_hot_highbias | 98.1 | 82.7 | 65.9 | 65.6 |
+
+At sf_cold the servo's own path is quiet (REFB moves 4.5e-5 of VDD while OUT moves 4.6e-3), so the loss is in
+the core, whose pairs run off balance with the DC difference (`doc/notes.md`). The VSS figures at the hot
+corners, which are worse at vcm 0.30 V than at 0.75 V, were not traced further.
+
+The planted fault `tests/faults/servo_hold_stuck.patch`, which leaves the hold switch on in DC mode, fails the
+`servo_offset` row.
+
+### Servo range
+
+From `make servo-range` (record `doc/records/servo_range.csv`, extracted core, vcm 0.75 V only), after the
+buffer was given its cascodes and indirect compensation. The `servo` bench runs on a 50 mV grid from 0 to
+300 mV of either sign, then in 10 mV steps between the last pass and the first failure. The range is the
+largest difference up to which every point keeps the 100 Hz gain within 1 % of 10 and OUT within 10 mV of REF.
+The THD is that of 5 mVpp at 200 Hz on top of that difference, from harmonics 2 to 5.
+
+| Corner | Range + / - (mV) | Gain at the edge, + / - | THD at the edge, + / - (dB) | Failed at, + / - (mV) |
+|---|---|---|---|---|
+| tt | 150 / 120 | 9.9959 / 10.0068 | -82.74 / -79.92 | 160 / 130 |
+| sf_cold | 160 / 110 | 9.9818 / 9.9974 | -81.43 / -77.04 | 170 / 120 |
+| ss_cold_lowbias | 160 / 90 | 9.9886 / 10.0013 | -73.50 / -82.36 | 170 / 100 |
+| fs_hot | 110 / 150 | 9.9877 / 10.0083 | -98.44 / -78.76 | 120 / 160 |
+| ff_hot_highbias | 130 / 150 | 9.9954 / 10.0109 | -98.16 / -77.68 | 140 / 160 |
+
+Every edge is set by the output offset, and the gain stays within 1 % up to it. No corner reaches the goal of
+300 mV. The servo must move VS by four times the difference, so at 150 mV VS is 0.6 V from REF, near the
+buffer's swing. Which of the buffer's swing and the pairs' linear range ends each edge was not traced. A
+first run of this record, with the buffer before its cascodes, read 90 to 160 mV as well, but its fs_hot and
+ff_hot_highbias figures are void, because that buffer oscillated there.
+
+### Servo settling
+
+From `make servo-settle` (record `doc/records/servo_settle.csv`, extracted core, vcm 0.75 V, 10 s transients
+at tt and at ss_cold_lowbias, whose corner is the lowest). The time runs from the end of the event until
+OUT - REF stays within 10 mV.
+
+| Event | tt | ss_cold_lowbias |
+|---|---|---|
+| 50 mV step of the DC difference | 2.83 s | 4.98 s |
+| 1 V differential overload for 10 ms, from its end | 20 us | 19 us |
+| 100 ms in shutdown with 50 mV applied, from SDN falling | 0.15 ms | 0.24 ms |
+
+The DC step takes about twice what the 0.36 s time constant predicts, because the transconductor is
+saturated while OUT is 0.5 V from REF, so the integrator slews. The integrator moves little in 10 ms, so OUT is back as soon as the amplifier leaves the rail, and the 3 s target at tt is met without a fast-restore path. In shutdown the
+integrator keeps its charge, and OUT is back within 10 mV within 0.24 ms of the wake.
 
 ## Verilog-A model
 
