@@ -2,8 +2,8 @@
 
 * BIAS
 * The stack runs at 1/640 of the VBP unit's W/L, and the diode divides by 20 again, so the tail carries
-* about 125 pA and follows the constant-gm bias over the corners.
-xbias_p1 bias_p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1.6 nA
+* about 115 pA at tt and follows the constant-gm bias over the corners.
+xbias_p1 bias_p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.4 nA at tt, 1.8 to 3.5 nA over the corners
 xbias_p2 bias_p2 VBP bias_p1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_p3 bias_p3 VBP bias_p2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_p4 bias_n VBP bias_p3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -11,7 +11,7 @@ xbias_n bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=20 ad=2.9 as=
 
 * TRANSCONDUCTOR
 * Both branches are mirrored down by 16 onto X, so the output carries (I_ref - I_sense) / 16 and the
-* transconductance seen from OUT is about 100 pS. The mirrors are regular-threshold pfets, because a
+* transconductance seen from OUT is about 110 pS at tt. The mirrors are regular-threshold pfets, because a
 * low-threshold one leaks 56 pA/um with no gate drive at ff and 70 C.
 xtail tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit finger
 xin_ref drain_ref REF tail VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 100 um2 for offset and flicker
@@ -54,7 +54,7 @@ xci20 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * from the tail through a dense diode, so the pair's drains follow X and not the mirror, which follows VSS.
 * Cc returns to the cascode's source for the same reason: on the drive's gate it would make the first stage
 * supply j omega Cc v(VSS).
-xbuffer_tail buffer_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=10 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 0.4 uA, no cascode, for input range up to 0.95 V at sf_cold
+xbuffer_tail buffer_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=10 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 0.4 uA, no cascode: with X at 0.9 V at sf_cold it keeps only 0.1 V
 xbuffer_in in_drain x buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32  $ 640 um2 for flicker
 xbuffer_fb fb_drain vs buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32
 xbuffer_in_cascode stage cbias in_drain buffer_tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=58 pd=201.16 ps=402.32  $ sparse, a low |Vgs| under the diode's
@@ -92,8 +92,8 @@ xatt12 att11 FOOT REF sky130_fd_pr__res_high_po w=1.41 l=214.6
 * the hold switch, whose gate follows VDD, would carry VDD onto REFB through its resistance.
 xservo_p servob SERVO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xservo_n servob SERVO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold REFB servob FOOT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ about 200 Ohm, against 75 kOhm of attenuator
-xconnect_n connect SERVO REFB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ about 60 Ohm, so the gate's swing moves REFB by under 1e-4 of it
+xhold REFB servob FOOT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ 200 to 700 Ohm, against 112.5 kOhm of attenuator
+xconnect_n connect SERVO REFB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ 60 to 110 Ohm, so the attenuator current turns little of the gate's swing into a voltage on REFB
 xconnect_p connect servob REFB VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
 xsense_n sense SERVO OUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsense_p sense servob OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
