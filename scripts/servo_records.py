@@ -8,7 +8,7 @@ import sys
 
 import numpy
 
-from signoff_values import row_limits
+from signoff_values import read_values, row_limits
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -37,30 +37,16 @@ class RecordError(SystemExit):
 
 def read_figures(path):
     """Figures of a values.csv as {(row, corner, settings): [values]}, settings a sorted tuple of (name, value)."""
-    path = pathlib.Path(path)
-    try:
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror}")
-    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
-        raise RecordError(f"{path}: not a values.csv from signoff (first line {lines[:1]})")
     table = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 5:
-            raise RecordError(f"{path}:{number}: expected 5 fields, found {len(fields)}")
-        row, where, text = fields[:3]
-        corner, *words = where.split()
+    for (row, corner, setting, sample), values in read_values([path]).items():
+        if sample is not None:
+            raise RecordError(f"{path}: {row} at {corner} is a mismatch sample")
         settings = []
-        for word in words:
-            name, equals, setting = word.partition("=")
-            if not equals or not name:
-                raise RecordError(f"{path}:{number}: cannot read the place '{where}'")
-            settings.append((name, round(finite(setting, f"{path}:{number}"), 9)))
-        key = (row, corner, tuple(sorted(settings)))
-        table.setdefault(key, []).append(finite(text, f"{path}:{number}"))
+        for word in (setting or "").split():
+            name, _, text = word.partition("=")
+            settings.append((name, round(finite(text, f"{path}: {row} at {corner}"), 9)))
+        table.setdefault((row, corner, tuple(sorted(settings))), []).extend(values)
     return table
-
 
 def place_key(row, corner, settings):
     return row, corner, tuple(sorted((name, round(float(value), 9)) for name, value in settings.items()))
