@@ -1,6 +1,5 @@
 import concurrent.futures
 import csv
-import math
 import pathlib
 import re
 import shutil
@@ -9,6 +8,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
+from signoff_values import finite as read_finite  # noqa: E402
 
 FIT_FILES = ("header.spice", "cells.spice", "ina_dda.model", "ina_dda.osdi")
 CARD_AGREEMENT = 1e-5  # the log prints six digits, the card nine
@@ -150,13 +150,7 @@ def read_printed(output, names, count):
 
 
 def finite(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RecordError(f"{where}: '{text}' is not a number")
-    if not math.isfinite(value):
-        raise RecordError(f"{where}: '{text}' is not finite")
-    return value
+    return read_finite(text, where, RecordError)
 
 
 def write_csv(path, header, rows):

@@ -8,7 +8,7 @@ import sys
 
 import numpy
 
-from signoff_values import read_values, row_limits
+from signoff_values import finite as read_finite, read_values, row_limits
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -69,13 +69,7 @@ def has_figure(table, row, corner, **settings):
 
 
 def finite(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RecordError(f"{where}: '{text}' is not a number")
-    if not math.isfinite(value):
-        raise RecordError(f"{where}: '{text}' is not finite")
-    return value
+    return read_finite(text, where, RecordError)
 
 
 def servo_limits(path=LIMITS):

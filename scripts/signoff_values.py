@@ -9,6 +9,17 @@ WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<setting>(?: [a-z_]+=\S+)*)(?:
 AGREEMENT = 1e-5
 
 
+def finite(text, where, error=SystemExit):
+    """A finite number from text, or error with the place it was read from."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: '{text}' is not a number")
+    if not math.isfinite(value):
+        raise error(f"{where}: '{text}' is not finite")
+    return value
+
+
 def read_values(paths):
     """Figures of one or more values.csv files, keyed by (row, corner, setting, sample)."""
     table = {}
