@@ -21,12 +21,18 @@ $(PYTHON):
 
 build: venv layout model
 
-layout: venv
+# Every block with a script in layout/ is drawn. layout-BLOCK draws one while working on it.
+BLOCKS := $(basename $(notdir $(wildcard layout/ina_*.py)))
+
+layout: $(BLOCKS:%=layout-%)
+
+layout-%: venv
 	mkdir -p build/layout
-	$(PYTHON) layout/ina_core.py > build/layout/ina_core.tcl
-	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ina_core.tcl > magic.log 2>&1 \
-		|| { tail -20 magic.log; exit 1; }
-	test -s build/layout/ina_core.gds
+	rm -f build/layout/$*.gds
+	$(PYTHON) layout/$*.py > build/layout/$*.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc $*.tcl > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	test -s build/layout/$*.gds
 
 # The file is removed first and checked after, so that a failed link never leaves an old or empty model.
 model:
@@ -37,7 +43,7 @@ model:
 
 # KLayout's Python, not the project's, renders the picture.
 picture: layout
-	$$PYTHON_EXE layout/picture.py
+	@for block in $(BLOCKS); do $$PYTHON_EXE layout/picture.py $$block || exit 1; done
 
 test: venv
 	$(PYTHON) -m pytest -q tests
