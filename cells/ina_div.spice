@@ -21,4 +21,6 @@ xon_div REF SDNB FOOT VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=8 ad=29 as=58 p
 * DUMMIES
 xrd1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 xrd2 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xrd3 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
+xrd4 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=214.6
 .ends ina_div
