@@ -7,8 +7,8 @@
 * Resistor side
 * The unit stack runs at twice the fold sink density, so its 99 % edge lies above V(FOLD). Its cascode is
 * wide enough to hold left_stack clear of that edge at every corner.
-xtail_left left_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit, 1 uA at the density of the VBP loads
-xcasc_left rref_top VBPC left_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode unit, density of the VBPC loads
+xtail_left left_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=4 ad=23.2 as=46.4 pd=161.16 ps=322.32 $ mirror unit, 1 uA at the density of the VBP loads
+xcasc_left rref_top VBPC left_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32 $ cascode unit, density of the VBPC loads
 xrref1 rref_top rref_1 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 13 units, about 129 kOhm at tt
 xrref2 rref_1 rref_2 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
 xrref3 rref_2 rref_3 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
@@ -22,7 +22,7 @@ xrref10 rref_9 rref_10 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference uni
 xrref11 rref_10 rref_11 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
 xrref12 rref_11 rref_12 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
 xrref13 rref_12 rref_bot VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ reference unit
-xcasc_left_n rref_bot VBNC left_stack VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ six cascode units wide, lifts left_stack about 60 mV above V(FOLD)
+xcasc_left_n rref_bot VBNC left_stack VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=17.4 pd=61.74 ps=123.48 $ six cascode units wide, lifts left_stack about 60 mV above V(FOLD)
 xstack_left1 left_stack rref_top stack_left_4 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ unit stack, gate one IR drop above the wide stack
 xstack_left2 stack_left_4 rref_top stack_left_3 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
 xstack_left3 stack_left_3 rref_top stack_left_2 VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ stack unit
@@ -33,19 +33,19 @@ xstack_left5 stack_left_1 rref_top VSS VSS sky130_fd_pr__nfet_01v8 w=14.3 l=20 n
 * The cascode and the tail share VDD - VBP. The cascode runs at twice the unit density, so it keeps 4 Ut
 * and about 30 mV at fs_hot, where |Vt| is lowest. The tail then sits about 30 mV lower than the other tails,
 * and the wide stack is trimmed for the mirror error that this leaves.
-xtail_right right_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
-xcasc_right VBP VBPC right_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half a cascode unit, for a larger Vsg
+xtail_right right_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=4 ad=23.2 as=46.4 pd=161.16 ps=322.32 $ mirror unit
+xcasc_right VBP VBPC right_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ half a cascode unit, for a larger Vsg
 xcasc_right_n VBP VBNC right_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit
-xstack_right1 right_stack rref_bot stack_right_4 VSS sky130_fd_pr__nfet_01v8 w=52.5 l=20 nf=1 ad=15.225 as=15.225 pd=105.58 ps=105.58 $ 3.67 times the unit stack, trims the current to 1.0 uA at tt
-xstack_right2 stack_right_4 rref_bot stack_right_3 VSS sky130_fd_pr__nfet_01v8 w=52.5 l=20 nf=1 ad=15.225 as=15.225 pd=105.58 ps=105.58 $ stack unit
-xstack_right3 stack_right_3 rref_bot stack_right_2 VSS sky130_fd_pr__nfet_01v8 w=52.5 l=20 nf=1 ad=15.225 as=15.225 pd=105.58 ps=105.58 $ stack unit
-xstack_right4 stack_right_2 rref_bot stack_right_1 VSS sky130_fd_pr__nfet_01v8 w=52.5 l=20 nf=1 ad=15.225 as=15.225 pd=105.58 ps=105.58 $ stack unit
-xstack_right5 stack_right_1 rref_bot VSS VSS sky130_fd_pr__nfet_01v8 w=52.5 l=20 nf=1 ad=15.225 as=15.225 pd=105.58 ps=105.58 $ stack unit
+xstack_right1 right_stack rref_bot stack_right_4 VSS sky130_fd_pr__nfet_01v8 w=52.5 l=20 nf=2 ad=7.6125 as=15.225 pd=53.08 ps=106.16 $ 3.67 times the unit stack, trims the current to 1.0 uA at tt
+xstack_right2 stack_right_4 rref_bot stack_right_3 VSS sky130_fd_pr__nfet_01v8 w=52.5 l=20 nf=2 ad=7.6125 as=15.225 pd=53.08 ps=106.16 $ stack unit
+xstack_right3 stack_right_3 rref_bot stack_right_2 VSS sky130_fd_pr__nfet_01v8 w=52.5 l=20 nf=2 ad=7.6125 as=15.225 pd=53.08 ps=106.16 $ stack unit
+xstack_right4 stack_right_2 rref_bot stack_right_1 VSS sky130_fd_pr__nfet_01v8 w=52.5 l=20 nf=2 ad=7.6125 as=15.225 pd=53.08 ps=106.16 $ stack unit
+xstack_right5 stack_right_1 rref_bot VSS VSS sky130_fd_pr__nfet_01v8 w=52.5 l=20 nf=2 ad=7.6125 as=15.225 pd=53.08 ps=106.16 $ stack unit
 
 * VBN OUTPUT
 
-xtail_vbn vbn_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
-xcasc_vbn VBN VBPC vbn_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode unit
+xtail_vbn vbn_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=4 ad=23.2 as=46.4 pd=161.16 ps=322.32 $ mirror unit
+xcasc_vbn VBN VBPC vbn_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32 $ cascode unit
 xcasc_vbn_n VBN VBNC vbn_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode unit, holds the replica at the FOLD voltage
 xstack_vbn1 vbn_stack VBN stack_vbn_4 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ W=200 sinks scaled down to 1 uA
 xstack_vbn2 stack_vbn_4 VBN stack_vbn_3 VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ stack unit
@@ -55,8 +55,8 @@ xstack_vbn5 stack_vbn_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 nf=1 ad=
 
 * VBNC OUTPUT
 
-xtail_vbnc vbnc_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ mirror unit
-xcasc_vbnc VBNC VBPC vbnc_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode unit
+xtail_vbnc vbnc_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=4 ad=23.2 as=46.4 pd=161.16 ps=322.32 $ mirror unit
+xcasc_vbnc VBNC VBPC vbnc_tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32 $ cascode unit
 * The replica stack runs at 95 % of the fold sink density, so it sits just inside triode at a fixed share of
 * the sink's saturation voltage. The diode above it is eight times denser than the fold cascodes, which puts
 * V(FOLD) a few Ut above the replica's drain.

@@ -1,18 +1,18 @@
 .subckt ina_out VDD VSS GP GN OUT VBP VBN VCP VCN SDN SDNB
 
 * OUTPUT DEVICES
-xop OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ about 6 uA at tt, sized so both translinear loops agree on the floating pair split
+xop OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16  $ about 6 uA at tt, sized so both translinear loops agree on the floating pair split
 xon OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ V(GN) >= 0.55 V at ff
 
 * FLOATING PAIR
-xfp GN VCP GP VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 ad=139.2 as=139.2 pd=960.58 ps=960.58  $ 1 uA, weak inversion keeps VDD - VCP small
+xfp GN VCP GP VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=8 ad=69.6 as=139.2 pd=482.32 ps=964.64  $ 1 uA, weak inversion keeps VDD - VCP small
 xfn GP VCN GN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 1 uA
 
 * PMOS TRANSLINEAR STACK
 * xp1 is a half-width copy of the mirror device in ina_fc at the same current density, and xp2 equals xfp.
 * The loop then holds V(GP) at the mirror diode voltage, so the replica pair in ina_fc sees what xfp sees.
-xp1 p1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xp2 VCP VCP p1 VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 ad=139.2 as=139.2 pd=960.58 ps=960.58
+xp1 p1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+xp2 VCP VCP p1 VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=8 ad=69.6 as=139.2 pd=482.32 ps=964.64
 xps1 VCP VBN ps1 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 1 uA, same stack as the fold sinks
 xps2 ps1 VBN ps2 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xps3 ps2 VBN ps3 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -22,7 +22,7 @@ xps5 ps4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps
 * NMOS TRANSLINEAR STACK
 xn1 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ xon scaled down by 5
 xn2 VCN VCN n1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xns VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6  $ 1 uA at tail density
+xns VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 nf=4 ad=23.2 as=46.4 pd=161.16 ps=322.32  $ 1 uA at tail density
 
 * MILLER COMPENSATION
 * Both 5 pF halves of Cc sit on GN, which stays a fixed gate-source voltage above VSS. The class-AB loop
