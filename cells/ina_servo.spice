@@ -54,7 +54,7 @@ xci20 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * from the tail through a dense diode, so the pair's drains follow X and not the mirror, which follows VSS.
 * Cc returns to the cascode's source for the same reason: on the drive's gate it would make the first stage
 * supply j omega Cc v(VSS).
-xbuffer_tail buffer_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=10 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 0.4 uA, no cascode: with X at 0.9 V at sf_cold it keeps only 0.1 V
+xbuffer_tail buffer_tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=10 nf=4 ad=9.28 as=18.56 pd=65.16 ps=130.32  $ 0.4 uA, no cascode: with X at 0.9 V at sf_cold it keeps only 0.1 V
 xbuffer_in in_drain x buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32  $ 640 um2 for flicker
 xbuffer_fb fb_drain vs buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.32
 xbuffer_in_cascode stage cbias in_drain buffer_tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=4 ad=29 as=58 pd=201.16 ps=402.32  $ sparse, a low |Vgs| under the diode's
@@ -64,8 +64,8 @@ xbuffer_shift2 cbias cbias shift buffer_tail sky130_fd_pr__pfet_01v8_lvt w=0.5 l
 xbuffer_shift_sink cbias bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=10 nf=8 ad=1.16 as=2.32 pd=10.32 ps=20.64  $ eight unit fingers, about 1 nA
 xbuffer_mirror mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 400 um2 and a low gm against the pair, for flicker
 xbuffer_load stage mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xbuffer_source drive_c VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=10 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58  $ 0.8 uA, above the attenuator's 0.33 uA at ss_cold_lowbias
-xbuffer_cascode vs VBPC drive_c VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xbuffer_source drive_c VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=10 nf=8 ad=18.56 as=37.12 pd=130.32 ps=260.64  $ 0.8 uA, above the attenuator's 0.33 uA at ss_cold_lowbias
+xbuffer_cascode vs VBPC drive_c VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=18.56 pd=65.16 ps=130.32
 xbuffer_drive vs stage VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ low threshold for headroom at fs_hot, and small so its gate adds little to the second pole
 xbuffer_cc in_drain vs sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, closed-loop peaking under 1.1 at every corner
 
