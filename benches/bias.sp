@@ -164,8 +164,7 @@ btemperature temperature 0 v = temper
 
 .control
 op
-let ref_current_ua = abs(@m.xdut.xamp.xbias.xcasc_left_n.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let casc_right_vds = abs(@m.xdut.xamp.xbias.xcasc_right.msky130_fd_pr__pfet_01v8_lvt[vds])
+let casc_right_vds = v(xdut.xamp.xbias.right_tail) - v(xdut.xamp.vbp)
 * The bias figures below are written by benches/op_copies.py.
 let left_stack = v(xdut.xamp.xbias.left_stack)
 let ref_copy_full = -i(vref_copy_top)
@@ -191,7 +190,6 @@ if ref_copy_full > 1e-7
   let ref_stack_margin_mv = (left_stack - ref_stack_edge) * 1000
   let casc_right_margin_mv = casc_right_vds * 1000 - four_ut_mv
 end
-echo "ref_current_ua = $&ref_current_ua"
 echo "ref_stack_edge = $&ref_stack_edge"
 echo "four_ut_mv = $&four_ut_mv"
 echo "ref_stack_margin_mv = $&ref_stack_margin_mv"

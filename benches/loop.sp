@@ -12,7 +12,7 @@ vsdn sdns 0 0
 rsdn sdns sdn 1k
 vservo servos 0 0
 rservo servos servo 1k
-xdut vdd 0 inp inn ref out drive sdn servo ina_amp
+xdut vdd 0 inp inn ref out drive sdn servo vdd ina_amp
 vprobe drive out dc 0 ac 1
 iprobe 0 drive dc 0 ac 0
 cl out 0 10p

@@ -18,7 +18,8 @@ vsdn sdns vss 0
 rsdn sdns sdn 1k
 vservo servos vss {vdd}
 rservo servos servo 1k
-xdut vdd vss inp inn ref out sdn servo ina
+vservo_supply vdd vdd_servo 0
+xdut vdd vss inp inn ref out out sdn servo vdd_servo ina_amp
 cl out 0 10p
 rl out 0 1meg
 
@@ -29,17 +30,7 @@ let idd_ua = -i(vdd) * 1e6
 echo "offset_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"
 
-* Servo supply current: every device that the servo hangs from VDD
-let iservo = 0
-foreach device xbias_p1 xbuffer_tail xbuffer_source
-  set id_name = @m.xdut.xamp.xservo.{$device}.msky130_fd_pr__pfet_01v8_lvt[id]
-  let iservo = iservo + abs($id_name)
-end
-foreach device xload_ref xload_sense xsource xcopy xservo_p
-  set id_name = @m.xdut.xamp.xservo.{$device}.msky130_fd_pr__pfet_01v8[id]
-  let iservo = iservo + abs($id_name)
-end
-let iservo_ua = iservo * 1e6
+let iservo_ua = i(vservo_supply) * 1e6
 echo "iservo_ua = $&iservo_ua"
 
 * HIGH-PASS RESPONSE

@@ -25,26 +25,9 @@ xsink x flip VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.
 
 * INTEGRATOR
 * The capacitor returns to REF, not to FOOT, because FOOT floats in shutdown and X must keep its charge.
-xci1 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 100 pF in all
-xci2 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci3 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci4 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci5 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci6 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci7 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci8 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci9 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci10 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci11 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci12 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci13 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci14 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci15 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci16 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci17 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci18 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci19 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci20 x REF sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Every fF from X to a supply carries that supply onto REFB at Cp / 4 C, and the drawn block has about 75 fF,
+* so the integrator is 200 pF, drawn as one plate because the plate's edge couples to the substrate too.
+xci x REF sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2  $ 200 pF
 
 * BUFFER
 * A two-stage follower copies X onto VS and drives the attenuator. A source follower would shift VS by a
@@ -67,7 +50,7 @@ xbuffer_load stage mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=2 ad=
 xbuffer_source drive_c VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=10 nf=8 ad=18.56 as=37.12 pd=130.32 ps=260.64  $ 0.8 uA, above the attenuator's 0.33 uA at ss_cold_lowbias
 xbuffer_cascode vs VBPC drive_c VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=4 ad=9.28 as=18.56 pd=65.16 ps=130.32
 xbuffer_drive vs stage VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ low threshold for headroom at fs_hot, and small so its gate adds little to the second pole
-xbuffer_cc in_drain vs sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, closed-loop peaking under 1.1 at every corner
+xbuffer_cc in_drain vs sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, for the 1.6 pF that the drawn well puts on buffer_tail
 
 * ATTENUATOR
 * REFB moves a quarter of VS against FOOT, so a DC difference d between the inputs needs 4 d on VS and

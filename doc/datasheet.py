@@ -23,7 +23,7 @@ OUT = ROOT / "doc"
 TOP = ROOT / "cells" / "ina.spice"
 AC_BENCH = ROOT / "benches" / "ac.sp"
 README = ROOT / "README.md"
-LAYOUT_PICTURE = "ina_core_layout.png"
+DRAWN = ("ina_core", "ina_bias", "ina_out", "ina_div", "ina_servo")
 TYPICAL = "tt"
 PLOT_VCM = "0.75"                # common mode of the corner overlays, the THD row's own
 PLOT_DIFF = "0.05"               # DC difference of the servo curves
@@ -302,14 +302,19 @@ def read_diagram(path):
     return match.group(1).rstrip("\n")
 
 
-def core_source(run):
-    """How the whole run simulated ina_core, from the netlists that signoff wrote."""
+def layout_source(run):
+    """How the whole run simulated the blocks, from the netlists that signoff wrote."""
     netlists = pathlib.Path(run) / "netlists"
-    if (netlists / "ina_core.schematic.spice").exists():
+    schematic = [block for block in DRAWN if (netlists / f"{block}.schematic.spice").exists()]
+    extracted = [block for block in DRAWN if (netlists / f"{block}.spice").exists()]
+    missing = [block for block in DRAWN if block not in schematic + extracted]
+    if missing:
+        fail(f"{netlists}: no netlist of {', '.join(missing)}, so the source of the figures is unknown")
+    if len(schematic) == len(DRAWN):
         return "schematic"
-    if (netlists / "ina_core.spice").exists():
-        return "extracted core"
-    fail(f"{netlists}: no netlist of ina_core, so the source of the figures is unknown")
+    if len(extracted) == len(DRAWN):
+        return "extracted layout"
+    fail(f"{netlists}: {', '.join(schematic)} from the schematic and {', '.join(extracted)} extracted")
 
 
 # CHARACTERISTICS
@@ -475,7 +480,7 @@ def spec_lines(values, specs, corners, source, with_model):
         conditions = where_text(found.places, corners)
         if is_servo_row(spec):
             conditions += ", SERVO high"
-        origin = "model minus extracted core" if is_model_row(spec) else source
+        origin = f"model minus {source}" if is_model_row(spec) else source
         lines.append({"name": spec["name"], "parameter": spec.get("about", spec["name"]),
                       "conditions": conditions, "places": found.places,
                       "least": found.least, "typical": found.typical, "greatest": found.greatest,
@@ -881,8 +886,10 @@ def document(inputs, with_model):
     parts.append(prose(f"""Minimum and maximum are taken over the locked corners ({", ".join(corners)}) and every
         condition in the row. Typical is the tt figure, or the mean of the tt figures where a row has several. A
         row from a mismatch run gives the spread of its samples. Every row is taken with SERVO low, unless its
-        conditions say SERVO high. "Extracted core" is the drawn `ina_core` as signoff extracts it (capacitance
-        only), with `ina_bias`, `ina_out`, `ina_div` and `ina_servo` from their schematics."""))
+        conditions say SERVO high. "Extracted layout" is every block as signoff extracts it from its drawn layout
+        (capacitance only). The routes between the blocks are not drawn, so they keep the estimated wire loads
+        of `cells/ina.spice`. A record marked "extracted core" was taken with the drawn `ina_core` alone and the
+        other blocks from their schematics."""))
     rows = inputs["lines"] + (inputs["record_lines"] if with_model else [])
     parts.append(table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Specification", "Source"],
                        [[line["parameter"], line["conditions"], number(line["least"], line["unit"]),
@@ -940,9 +947,10 @@ def document(inputs, with_model):
         tt in black."""))
 
     parts.append("## Layout")
-    parts.append(f"![Layout of ina_core]({LAYOUT_PICTURE})")
-    parts.append(prose("""The drawn `ina_core`, rendered from `build/layout/ina_core.gds` by `layout/picture.py`
-        (`make picture`)."""))
+    parts.append(prose("""Every block is drawn. Each picture is rendered from `build/layout/BLOCK.gds` by
+        `layout/picture.py` (`make picture`), each at its own scale."""))
+    for block in DRAWN:
+        parts.append(f"![Layout of {block}]({block}_layout.png)")
 
     parts.append("## Using the model")
     parts.append(prose("""The behavioural model of the DDA is `model/ina_dda.va`. It is compiled with OpenVAF, and
@@ -968,8 +976,8 @@ def document(inputs, with_model):
 
     parts.append("## Netlists")
     parts.append(prose("""The netlists of every block are in `cells/*.spice`, with the top cell `ina` in
-        `cells/ina.spice`. `make build` draws the core into `build/layout/ina_core.gds`, from which signoff
-        extracts the netlist of the extracted core."""))
+        `cells/ina.spice`. `make build` draws every block into `build/layout/BLOCK.gds`, from which signoff
+        extracts the netlists that it simulates."""))
     return "\n\n".join(parts)
 
 
@@ -1000,7 +1008,7 @@ def gather(options):
         inputs["fit"] = read_fit(records / "model_fit.csv", corners)
         inputs["record_lines"] = record_lines(inputs["thd"], yields, corners)
 
-    inputs["source"] = core_source(options.run)
+    inputs["source"] = layout_source(options.run)
     records = pathlib.Path(options.records)
     inputs["servo_range"] = read_servo_range(records / "servo_range.csv", corners)
     inputs["servo_settle"] = read_servo_settle(records / "servo_settle.csv")
@@ -1018,8 +1026,9 @@ def gather(options):
     inputs["load_r"] = spice_quantity(bench_value(AC_BENCH, "rl"), "Ohm")
     inputs["cmrr_limit"] = spec_limit(limits, "cmrr", "min")
     inputs["thd_limit"] = spec_limit(limits, "thd", "max")
-    if not (OUT / LAYOUT_PICTURE).exists():
-        fail(f"{OUT / LAYOUT_PICTURE} is missing")
+    for block in DRAWN:
+        if not (OUT / f"{block}_layout.png").exists():
+            fail(f"{OUT / block}_layout.png is missing")
     return inputs
 
 

@@ -70,18 +70,21 @@ TIERS = [
         "xrb1 dummy:xb1 xb1 xb2 xb2 xb1 dummy:xb1 blank:xrb2",
         "blank:xrb1 dummy:xb1 xb2 xb1 xb1 xb2 dummy:xb1 xrb2"])],
     [("nmos", "VSS", [
-        "dummy:xsa1 xsa1 xsb1 xsa2 xsb2 xsa3 dummy:xsa1",
-        "dummy:xsa1 xsb3 xsa4 xsb4 xsa5 xsb5 dummy:xsa1",
-        "dummy:xsa1 xsb5 xsa5 xsb4 xsa4 xsb3 dummy:xsa1",
-        "dummy:xsa1 xsa3 xsb2 xsa2 xsb1 xsa1 dummy:xsa1",
-        "dummy:xsa1 xsa1 xsb1 xsa2 xsb2 xsa3 dummy:xsa1",
-        "dummy:xsa1 xsb3 xsa4 xsb4 xsa5 xsb5 dummy:xsa1",
-        "dummy:xsa1 xsb5 xsa5 xsb4 xsa4 xsb3 dummy:xsa1",
-        "dummy:xsa1 xsa3 xsb2 xsa2 xsb1 xsa1 dummy:xsa1",
-        "dummy:xna xna xnb dummy:xna gap:4 dummy:xrn xrn dummy:xrn"])],
+        "dummy:xsa1 xsa1 xsb1 xsb1 xsa1 dummy:xsa1",
+        "dummy:xsa1 xsa2 xsb2 xsb2 xsa2 dummy:xsa1",
+        "dummy:xsa1 xsa3 xsb3 xsb3 xsa3 dummy:xsa1",
+        "dummy:xsa1 xsa4 xsb4 xsb4 xsa4 dummy:xsa1",
+        "dummy:xsa1 xsa5 xsb5 xsb5 xsa5 dummy:xsa1",
+        "dummy:xsa1 xsb5 xsa5 xsa5 xsb5 dummy:xsa1",
+        "dummy:xsa1 xsb4 xsa4 xsa4 xsb4 dummy:xsa1",
+        "dummy:xsa1 xsb3 xsa3 xsa3 xsb3 dummy:xsa1",
+        "dummy:xsa1 xsb2 xsa2 xsa2 xsb2 dummy:xsa1",
+        "dummy:xsa1 xsb1 xsa1 xsa1 xsb1 dummy:xsa1"])],
     [("mirror", "VDD", [
         "dummy:xma xma xmb xmb xma dummy:xma",
-        "dummy:xca xca xcb xcb xca dummy:xca gap:4 dummy:xrp xrp xrp xrp xrp dummy:xrp"])],
+        "dummy:xca xca xcb xcb xca dummy:xca gap:4 dummy:xrp xrp xrp xrp xrp dummy:xrp"]),
+     ("fold", "VSS", [
+        "dummy:xna xna xnb dummy:xna gap:4 dummy:xrn xrn dummy:xrn"])],
 ]
 
 # MIM CAPACITORS
@@ -92,18 +95,24 @@ CAPACITORS = {
     "xcr2": ("FOLDB", "REFC"),
 }
 
-PORTS = "VDD VSS INP INN FB REF REFC GP GN VBP VBPC VBN VBNC VCP VCN".split()
+# The ports' spines run in this order, so VDD shields the inputs from FB and REF.
+PORTS = "VSS INP INN VDD FB REF REFC GP GN VBP VBPC VBN VBNC VCP VCN".split()
+
+# Track order from the units outwards. Over pair B the gate tracks of FB and REF lie next to the units and
+# the input tracks furthest away, so that neither input couples more to them than the other.
+TRACK_ORDER = ["REF", "FB", "wellb", "sb1", "sb2", "sa1", "sa2", "wella", "INP", "INN"]
 
 # GEOMETRY (nm)
-TRACK = 800             # metal2 track width
-TRACK_PITCH = 1600
+TRACK = 500             # metal2 track width
+TRACK_PITCH = 1000
 STUB = 260              # metal1 stub and via1 width
-SPINE = 1000            # metal3 spine width
-SPINE_PITCH = 2000
-UNIT_GAP = 2400         # room for a tap column
+SPINE = 600             # metal3 spine width
+SPINE_PITCH = 1200
+UNIT_GAP = 1400         # room for a tap column
 RESISTOR_GAP = 2000
 RING = 600              # tap ring width
-RING_MARGIN = 1500      # units to the inside of the ring
+RING_MARGIN = 1000      # units to the inside of the ring
+GUARD = 1400            # n-well ring to its substrate guard ring
 GROUP_GAP = 6000
 TIER_GAP = 6000
 MIM_SIDE = 50000        # capm square
@@ -248,9 +257,12 @@ def build():
                 band[side].append(net)
         width, length, half = finger(device)
         band["height"] = max(band["height"], length + 6000 if is_resistor(device) else width)
+    def order(net):
+        return (TRACK_ORDER.index(net) if net in TRACK_ORDER else len(TRACK_ORDER), net)
+
     for band in bands.values():
-        band["up"].sort()
-        band["down"].sort()
+        band["up"].sort(key=order)
+        band["down"].sort(key=order)
 
     # BAND Y POSITIONS, BOTTOM TIER FIRST
     y = 0
@@ -262,9 +274,9 @@ def build():
         for band_index in reversed(range(band_count)):
             band = bands[(tier_index, band_index)]
             band["bottom"] = y
-            band["diffusion"] = y + TRACK_PITCH * len(band["down"]) + 2400
-            band["above"] = band["diffusion"] + band["height"] + 2800
-            y = band["above"] + TRACK_PITCH * len(band["up"]) + 1000
+            band["diffusion"] = y + TRACK_PITCH * len(band["down"]) + 1000
+            band["above"] = band["diffusion"] + band["height"] + 1400
+            y = band["above"] + TRACK_PITCH * len(band["up"]) + 600
         y += RING_MARGIN + RING
         tier_bounds[tier_index] = (tier_bottom, y)
         y += TIER_GAP
@@ -283,7 +295,6 @@ def build():
                 track_count[net] = track_count.get(net, 0) + 1
     spine_nets = PORTS + sorted(net for net, count in track_count.items() if count > 1 and net not in PORTS)
     channel = max(group[5] for group in groups) + 4000
-    spine_x = {net: channel + SPINE // 2 + SPINE_PITCH * index for index, net in enumerate(spine_nets)}
 
     # PROTOTYPE CELLS
     script.emit("drc off")
@@ -334,67 +345,80 @@ def build():
                 start = origin_y - width // 2 + 1000
             end = target + (TRACK // 2 if side == "up" else -TRACK // 2)
             script.rect("m1", x - STUB // 2, start, x + STUB // 2, end)
-            script.rect("via1", x - STUB // 2, target - 250, x + STUB // 2, target + 250)
+            script.rect("via1", x - STUB // 2, target - STUB // 2, x + STUB // 2, target + STUB // 2)
             span = wires.setdefault((tier_index, band_index, side, net), [x, x])
             span[0] = min(span[0], x)
             span[1] = max(span[1], x)
 
-    # TRACKS
+    # MIM CAPACITORS
+    # Stacked beside the lowest tier, over its metal2 tracks. The generator brings each bottom plate up to a
+    # metal4 strip on the cell's right, and a wire across the cells would short it to the top plate. The top
+    # plates are therefore joined through the cells' centres and the strips along their right edge, and one
+    # bar from above and one from below cross to their spines on metal4.
+    lowest = len(TIERS) - 1
+    tier_bottom, tier_top = tier_bounds[lowest]
+    pitch = 2 * MIM_HALF_HEIGHT + MIM_GAP
+    x = channel - MIM_MARGIN - MIM_HALF_WIDTH
+    middle = (tier_bottom + tier_top) // 2
+    centres = [middle + pitch * index - pitch * (len(CAPACITORS) - 1) // 2 for index in range(len(CAPACITORS))]
+    assert x - MIM_HALF_WIDTH > max(group[5] for group in groups if group[2] == lowest) + 4000
+    assert len(set(CAPACITORS.values())) == 1
+    top_net, bottom_net = next(iter(CAPACITORS.values()))
+    top_y = centres[-1] + MIM_HALF_HEIGHT + 1300
+    bottom_y = centres[0] - MIM_HALF_HEIGHT - 1300
+    assert tier_bottom < bottom_y - SPINE and top_y + SPINE < tier_top
+
+    # SPINE SLOTS
+    # Ports run to the top edge on slots of their own. Other nets share a slot where their spans are apart.
     spine_span = {}
+    for (tier_index, band_index, side, net) in wires:
+        if net in spine_nets:
+            y = track_y(bands[(tier_index, band_index)], side, net)
+            span = spine_span.setdefault(net, [y, y])
+            span[0] = min(span[0], y)
+            span[1] = max(span[1], y)
+    for net, y in [(top_net, top_y), (bottom_net, bottom_y)]:
+        span = spine_span.setdefault(net, [y, y])
+        span[0] = min(span[0], y)
+        span[1] = max(span[1], y)
+    for net in PORTS:
+        spine_span[net][1] = top
+    slots = [[spine_span[net]] for net in PORTS]
+    spine_x = {net: channel + SPINE // 2 + SPINE_PITCH * index for index, net in enumerate(PORTS)}
+    for net in sorted(spine_nets[len(PORTS):], key=lambda name: spine_span[name][0]):
+        y0, y1 = spine_span[net]
+        index = len(PORTS)
+        while index < len(slots) and any(y0 < b1 + 2000 and y1 > b0 - 2000 for b0, b1 in slots[index]):
+            index += 1
+        if index == len(slots):
+            slots.append([])
+        slots[index].append([y0, y1])
+        spine_x[net] = channel + SPINE // 2 + SPINE_PITCH * index
+
+    # TRACKS
     for (tier_index, band_index, side, net), (x0, x1) in sorted(wires.items()):
         y = track_y(bands[(tier_index, band_index)], side, net)
         if net in spine_x:
             x1 = max(x1, spine_x[net])
-            script.rect("via2", spine_x[net] - 300, y - 250, spine_x[net] + 300, y + 250)
-            span = spine_span.setdefault(net, [y, y])
-            span[0] = min(span[0], y)
-            span[1] = max(span[1], y)
+            script.rect("via2", spine_x[net] - 250, y - 200, spine_x[net] + 250, y + 200)
         script.rect("m2", x0 - 400, y - TRACK // 2, x1 + 400, y + TRACK // 2)
 
     # MIM CAPACITORS
-    # Side by side beside the lowest tier, level with the units of its top band, where no metal2 track runs.
-    # The generator brings each bottom plate up to a metal4 strip on the cell's right, and a wire across the
-    # cells would short it to the top plate. The top plates are therefore joined above the cells and the
-    # strips below them, and both bars cross the channel on metal4 to their spines.
-    lowest = len(TIERS) - 1
-    band = bands[(lowest, 0)]
-    centre_y = band["diffusion"] + band["height"] // 2
-    assert band["bottom"] + TRACK_PITCH * len(band["down"]) < centre_y - MIM_HALF_HEIGHT
-    assert centre_y + MIM_HALF_HEIGHT < band["above"]
-    pitch = 2 * MIM_HALF_WIDTH + MIM_GAP
-    right = channel - MIM_MARGIN - MIM_HALF_WIDTH
-    centres = [right - pitch * index for index in reversed(range(len(CAPACITORS)))]
-    assert centres[0] - MIM_HALF_WIDTH > max(group[5] for group in groups if group[2] == lowest) + 4000
-    assert len(set(CAPACITORS.values())) == 1
-    top_net, bottom_net = next(iter(CAPACITORS.values()))
-    top_y = centre_y + MIM_HALF_HEIGHT + 1300
-    bottom_y = centre_y - MIM_HALF_HEIGHT - 1300
-
-    for name, x in zip(CAPACITORS, centres):
+    for name, centre_y in zip(CAPACITORS, centres):
         script.emit(f"getcell $cell(mim) child 0 0 parent {um(x)} {um(centre_y)}")
         script.emit(f"identify {name}")
-        script.rect("m4", x - SPINE // 2, centre_y, x + SPINE // 2, top_y)
-        script.rect("m4", x + MIM_STRIP[0], bottom_y, x + MIM_STRIP[1], centre_y)
-    for net, x0, y in [(top_net, centres[0] - SPINE // 2, top_y), (bottom_net, centres[0] + MIM_STRIP[0], bottom_y)]:
+    script.rect("m4", x - SPINE // 2, centres[0], x + SPINE // 2, top_y)
+    script.rect("m4", x + MIM_STRIP[0], bottom_y, x + MIM_STRIP[1], centres[-1])
+    for net, x0, y in [(top_net, x - SPINE // 2, top_y), (bottom_net, x + MIM_STRIP[0], bottom_y)]:
         x1 = spine_x[net]
         script.rect("m4", x0, y - SPINE // 2, x1 + SPINE // 2, y + SPINE // 2)
-        script.rect("via3", x1 - 300, y - 300, x1 + 300, y + 300)
-        span = spine_span.setdefault(net, [y, y])
-        span[0] = min(span[0], y)
-        span[1] = max(span[1], y)
-
-    # SPINES
-    for net, x in spine_x.items():
-        y0, y1 = spine_span[net]
-        if net in PORTS:
-            y1 = top
-        script.rect("m3", x - SPINE // 2, y0 - 500, x + SPINE // 2, y1 + 500 if net not in PORTS else y1)
+        script.rect("via3", x1 - 250, y - 250, x1 + 250, y + 250)
 
     # TAP RINGS, STRIPS AND WELLS
     # Every diffusion must lie within 15 um of a tap (LU.2, LU.3), so each band also has a tap strip below
     # and above its units and a tap column in each gap. Strips and columns stop at local interconnect, so
     # the metal1 stubs cross them.
-    def tap(x0, y0, x1, y1, contact, metal):
+    def tap(x0, y0, x1, y1, diffusion, contact, metal):
         script.rect(diffusion, x0, y0, x1, y1)
         script.rect("li", x0, y0, x1, y1)
         if x1 - x0 > y1 - y0:
@@ -412,25 +436,42 @@ def build():
         diffusion, contact = ("nsd", "nsc") if pmos else ("psd", "psc")
         for sides in [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
                       (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]:
-            tap(*sides, contact, True)
+            tap(*sides, diffusion, contact, True)
         for band_index in range(len(rows)):
             band = bands[(tier_index, band_index)]
             low = band["diffusion"] - 1500
             high = band["diffusion"] + band["height"] + 1200
-            tap(x0, low, x1, low + RING, contact, False)
-            tap(x0, high, x1, high + RING, contact, False)
+            tap(x0, low, x1, low + RING, diffusion, contact, False)
+            tap(x0, high, x1, high + RING, diffusion, contact, False)
             for tier, index, x in columns:
                 if tier == tier_index and index == band_index and x0 < x < x1:
-                    tap(x - RING // 2, low, x + RING // 2, high + RING, contact, False)
+                    tap(x - RING // 2, low, x + RING // 2, high + RING, diffusion, contact, False)
         if pmos:
             script.rect("nwell", x0 - 400, y0 - 400, x1 + 400, y1 + 400)
+
+            # Substrate guard ring, tied to the VSS spine along its lower side.
+            g0, g1 = GUARD, GUARD + RING
+            for sides in [(x0 - g1, y0 - g1, x1 + g1, y0 - g0), (x0 - g1, y1 + g0, x1 + g1, y1 + g1),
+                          (x0 - g1, y0 - g1, x0 - g0, y1 + g1), (x1 + g0, y0 - g1, x1 + g1, y1 + g1)]:
+                tap(*sides, "psd", "psc", True)
+            y = y0 - g0 - RING // 2
+            x = x1 + g0 + RING // 2
+            script.rect("via1", x - STUB // 2, y - STUB // 2, x + STUB // 2, y + STUB // 2)
+            script.rect("m2", x - TRACK // 2, y - TRACK // 2, spine_x["VSS"] + TRACK // 2, y + TRACK // 2)
+            script.rect("via2", spine_x["VSS"] - 250, y - 200, spine_x["VSS"] + 250, y + 200)
+            spine_span["VSS"][0] = min(spine_span["VSS"][0], y)
         tied = False
         for (tier, band_index, side, net), (wx0, wx1) in wires.items():
             if tier == tier_index and net == body and net in spine_x:
                 y = track_y(bands[(tier, band_index)], side, net)
-                script.rect("via1", x1 - RING // 2 - 200, y - 250, x1 - RING // 2 + 200, y + 250)
+                script.rect("via1", x1 - RING // 2 - STUB // 2, y - STUB // 2, x1 - RING // 2 + STUB // 2, y + STUB // 2)
                 tied = True
         assert tied, name
+
+    # SPINES
+    for net, x in spine_x.items():
+        y0, y1 = spine_span[net]
+        script.rect("m3", x - SPINE // 2, y0 - 500, x + SPINE // 2, y1 + 500 if net not in PORTS else y1)
 
     # PORT LABELS
     for net in PORTS:

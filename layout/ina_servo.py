@@ -72,9 +72,10 @@ RESISTOR_LENGTH = 214.6
 
 # MIM CAPACITORS
 # Top plate, bottom plate and side in um.
-CAPACITORS = {f"xci{index}": ("x", "REF", 50) for index in range(1, 21)}
-CAPACITORS["xbuffer_cc"] = ("in_drain", "vs", 30)
-MIM_COLUMNS = 3         # xbuffer_cc takes the slot nearest the channel in the last row
+CAPACITORS = {
+    "xci": ("x", "REF", 316.2),
+    "xbuffer_cc": ("in_drain", "vs", 45),
+}
 
 # FLOORPLAN
 # The transistor groups stack from top to bottom left of the spine channel, and the attenuator and the MIM
@@ -97,8 +98,8 @@ GROUPS = [
     ("nmos", "VSS", [
         "dummy:xbias_n xbias_n xbias_n xbias_n xbias_n xbias_n dummy:xbias_n",
         "dummy:xbias_n xbias_n xbias_n xtail xbias_n xbias_n xbias_n dummy:xbias_n",
-        "dummy:xbuffer_shift_sink xbuffer_shift_sink xbuffer_shift_sink xflip xsink "
-        "xbuffer_shift_sink xbuffer_shift_sink dummy:xbuffer_shift_sink",
+        "dummy:xbuffer_shift_sink xbuffer_shift_sink xbuffer_shift_sink xbuffer_shift_sink "
+        "xbuffer_shift_sink dummy:xbuffer_shift_sink gap:4 dummy:xflip xflip xsink dummy:xflip",
         "dummy:xin_ref xin_ref xin_sense xin_sense xin_ref dummy:xin_ref gap:4 xhold xhold xconnect_n "
         "xconnect_n xconnect_n xconnect_n xbuffer_drive xservo_n xsense_n xhold_n",
         "dummy:xbuffer_mirror xbuffer_mirror xbuffer_load dummy:xbuffer_mirror"]),
@@ -120,7 +121,6 @@ RING = 600              # tap ring width
 RING_MARGIN = 1500      # units to the inside of the ring
 GROUP_GAP = 6000
 CHANNEL_MARGIN = 4000
-MIM_GAP = 2000          # cell to cell in a row
 MIM_ROW_GAP = 4000      # room for two metal4 bars
 MIM_BAR = 1300          # cell edge to bar centre
 
@@ -215,6 +215,11 @@ def check_units():
             sys.exit(f"{device}: {counts.get(device, 0)} units placed, {wanted} wanted")
 
 
+def track_order(net):
+    """X is kept off the track next to FLIP, and the other tracks stay in name order."""
+    return (0 if net == "x" else 1 if net == "VSS" else 2, net)
+
+
 class Group:
     def __init__(self, name, body, rows):
         self.name, self.body = name, body
@@ -235,8 +240,8 @@ class Group:
                         band[side].append(net)
                 height = nm(RESISTOR_LENGTH) + 6000 if device in RESISTORS else finger_width(device)
                 band["height"] = max(band["height"], height)
-            band["up"].sort()
-            band["down"].sort()
+            band["up"].sort(key=track_order)
+            band["down"].sort(key=track_order)
             self.bands.append(band)
         self.outer_width = self.width + 2 * (RING + RING_MARGIN)
         self.outer_height = 2 * (RING + RING_MARGIN) + sum(self.band_height(band) for band in self.bands)
@@ -303,6 +308,15 @@ def build():
     plates = {net for top, bottom, side in CAPACITORS.values() for net in (top, bottom)}
     spine_nets = PORTS + sorted(net for net in count if net not in PORTS and (count[net] > 1 or net in plates))
 
+    # The integrator node and REF take the first two slots, nearest the groups, and the attenuator's nets,
+    # which sit at 112.5 kOhm, follow them. The supplies and the nets referred to
+    # them take the last slots. FLIP, the sense mirror's nmos diode at a few picoamperes, lies between VSS
+    # and BIAS_N, both referred to VSS like itself, because a few fF to a node that stays with REF moves its
+    # current against X.
+    first = ["x", "REF", "FOOT", "REFB", "connect", "OUT"]
+    last = ["VBP", "VBPC", "VDD", "VSS", "flip", "bias_n"]
+    spine_nets = first + [net for net in spine_nets if net not in first + last] + last
+
     # PLACEMENT
     y = 0
     for group in reversed(groups):
@@ -313,11 +327,9 @@ def build():
     spine_x = {net: channel + SPINE // 2 + SPINE_PITCH * index for index, net in enumerate(spine_nets)}
     right = channel + SPINE_PITCH * len(spine_nets) + CHANNEL_MARGIN
 
-    big = nm(50)
-    pitch_x = big + 2 * MIM_RIM[0] + MIM_GAP
-    pitch_y = big + 2 * MIM_RIM[1] + MIM_ROW_GAP
-    rows = -(-len(CAPACITORS) // MIM_COLUMNS)
-    mim_height = rows * pitch_y - MIM_ROW_GAP + 2 * (MIM_BAR + SPINE // 2)
+    sides = [nm(side) for _, _, side in CAPACITORS.values()]
+    mim_width = max(sides) + 2 * MIM_RIM[0]
+    mim_height = sum(side + 2 * MIM_RIM[1] + MIM_ROW_GAP for side in sides) - MIM_ROW_GAP + 2 * (MIM_BAR + SPINE // 2)
     top = max(left_top, attenuator.outer_height, mim_height)
 
     # The attenuator's tracks run left across the channel to their spines and the groups' tracks run right
@@ -415,21 +427,17 @@ def build():
             span[1] = max(span[1], y)
         rect(lines, "m2", x0 - 400, y - TRACK // 2, x1 + 400, y + TRACK // 2)
 
-    # MIM ARRAY
-    # Each row has its top plates joined by a metal4 bar above the cells and its bottom plate strips by a bar
-    # below them, and both bars run left over the attenuator to their spines. xbuffer_cc sits in the column
-    # nearest the channel, so its bars never cross another cell, and the bars of its row pass above and
-    # below it.
-    slots = [(row, column) for row in range(rows) for column in range(MIM_COLUMNS) if (row, column) != (rows - 1, 0)]
-    slots = slots[:len(CAPACITORS) - 1] + [(rows - 1, 0)]
+    # MIM CELLS
+    # One column from the top: the integrator as a single cell, whose edge couples least to the substrate, and
+    # xbuffer_cc below it. Each top plate has a metal4 bar above its cell and each bottom plate strip a bar
+    # below it, and both bars run left over the attenuator to their spines.
     bars = {}           # (y, net) -> x extent
-    for name, (row, column) in zip(CAPACITORS, slots):
-        top_net, bottom_net, side = CAPACITORS[name]
+    cell_top = top - MIM_BAR - SPINE // 2
+    for name, (top_net, bottom_net, side) in CAPACITORS.items():
         half = nm(side) // 2
-        x = mim_left + MIM_RIM[0] + big // 2 + pitch_x * column
-        centre_y = top - MIM_BAR - SPINE // 2 - MIM_RIM[1] - big // 2 - pitch_y * row
-        if name == "xbuffer_cc":
-            x = mim_left + MIM_RIM[0] + half
+        x = mim_left + MIM_RIM[0] + half
+        centre_y = cell_top - MIM_RIM[1] - half
+        cell_top = centre_y - half - MIM_RIM[1] - MIM_ROW_GAP
         lines.append(f"getcell $cell(mim{side}) child 0 0 parent {um(x)} {um(centre_y)}")
         lines.append(f"identify {name}")
         top_y = centre_y + half + MIM_RIM[1] + MIM_BAR

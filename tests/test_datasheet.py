@@ -154,11 +154,30 @@ def test_garbled_record(tmp_path):
 def test_missing_curve(tmp_path):
     run = run_folder(tmp_path, VALUES.read_text())
     (run / "netlists").mkdir()
-    (run / "netlists" / "ina_core.spice").write_text("")
+    for block in datasheet.DRAWN:
+        (run / "netlists" / f"{block}.spice").write_text("")
     result = generate(run)
     assert result.returncode != 0
     assert "gain_curve.txt" in result.stderr
     assert not (run / "datasheet.md").exists()
+
+
+def test_layout_source(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for block in datasheet.DRAWN:
+        (netlists / f"{block}.spice").write_text("")
+    assert datasheet.layout_source(tmp_path) == "extracted layout"
+    (netlists / "ina_div.spice").unlink()
+    with pytest.raises(SystemExit):
+        datasheet.layout_source(tmp_path)
+    (netlists / "ina_div.schematic.spice").write_text("")
+    with pytest.raises(SystemExit):
+        datasheet.layout_source(tmp_path)
+    for block in datasheet.DRAWN:
+        (netlists / f"{block}.spice").unlink(missing_ok=True)
+        (netlists / f"{block}.schematic.spice").write_text("")
+    assert datasheet.layout_source(tmp_path) == "schematic"
 
 
 def test_curve_must_match_its_run(tmp_path):

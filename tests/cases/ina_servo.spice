@@ -1,9 +1,8 @@
 * Stand-in for the servo benches. OUT - REF is {gain} times the input difference through a first-order
 * high-pass at {corner_hz}, plus {offset} V, plus {supply} times VDD - VSS and {ground} times VSS. The input
 * difference is taken across {rnoise} Ohm, whose noise is the only noise in the stand-in. The buffer's nodes
-* x and vs follow REF, vs through a series RLC low-pass of quality {quality} at 1 MHz. Each device that the
-* servo bench reads from VDD is a level-1 pfet diode with its own current, of which the bench must add the
-* magnitudes.
+* x and vs follow REF, vs through a series RLC low-pass of quality {quality} at 1 MHz. The servo draws
+* 255 uA from VSERVO through eight level-1 pfet diodes.
 .param inductance = 1m
 .param capacitance = {1 / (inductance * (6.283185307179586 * 1meg) ** 2)}
 .model standin_p pmos level=1 vto=-0.5 kp=1e-4
@@ -17,16 +16,16 @@ msky130_fd_pr__pfet_01v8 d g s b standin_p w=10u l=1u
 .ends sky130_fd_pr__pfet_01v8
 
 .subckt ina VDD VSS INP INN REF OUT SDN SERVO
-xamp VDD VSS INP INN REF OUT ina_amp
+xamp VDD VSS INP INN REF OUT OUT SDN SERVO VDD ina_amp
 .ends ina
 
-.subckt ina_amp VDD VSS INP INN REF OUT
+.subckt ina_amp VDD VSS INP INN REF OUT DRIVE SDN SERVO VSERVO
 rnoise INP sense {rnoise}
-edrive drive REF sense INN {gain}
-chp drive hp {1 / (6.283185307179586 * corner_hz * 1meg)}
+edrive amplified REF sense INN {gain}
+chp amplified hp {1 / (6.283185307179586 * corner_hz * 1meg)}
 rhp hp REF 1meg noisy=0
 bout OUT REF v = v(hp, REF) + {offset} + {supply} * v(VDD, VSS) + {ground} * v(VSS)
-xservo VDD VSS REF ina_servo
+xservo VSERVO VSS REF ina_servo
 .ends ina_amp
 
 .subckt ina_servo VDD VSS REF
