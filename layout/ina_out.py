@@ -309,17 +309,24 @@ def build():
     right = channel - MIM_MARGIN - MIM_HALF_WIDTH
     centres = [right - pitch * index for index in reversed(range(len(CAPACITORS)))]
     assert centres[0] - MIM_HALF_WIDTH >= lowest_right + 4000
-    assert len(set(CAPACITORS.values())) == 1
-    top_net, bottom_net = next(iter(CAPACITORS.values()))
-    top_y = centre_y + MIM_HALF_HEIGHT + 1300
+    # Top plates on different nets get bars at different heights, the net of the rightmost cell lowest, so that
+    # no stub crosses another net's bar on its way up.
+    assert len({bottom for _, bottom in CAPACITORS.values()}) == 1
+    bottom_net = next(iter(CAPACITORS.values()))[1]
+    first = {}
+    for name, x in zip(CAPACITORS, centres):
+        first.setdefault(CAPACITORS[name][0], x)
+    top_nets = sorted(first, key=first.get, reverse=True)
+    bar_y = {net: centre_y + MIM_HALF_HEIGHT + 1300 + 1500 * index for index, net in enumerate(top_nets)}
     bottom_y = centre_y - MIM_HALF_HEIGHT - 1300
 
     for name, x in zip(CAPACITORS, centres):
         script.emit(f"getcell $cell(mim) child 0 0 parent {um(x)} {um(centre_y)}")
         script.emit(f"identify {name}")
-        script.rect("m4", x - SPINE // 2, centre_y, x + SPINE // 2, top_y)
+        script.rect("m4", x - SPINE // 2, centre_y, x + SPINE // 2, bar_y[CAPACITORS[name][0]])
         script.rect("m4", x + MIM_STRIP[0], bottom_y, x + MIM_STRIP[1], centre_y)
-    for net, x0, y in [(top_net, centres[0] - SPINE // 2, top_y), (bottom_net, centres[0] + MIM_STRIP[0], bottom_y)]:
+    bars = [(net, first[net] - SPINE // 2, bar_y[net]) for net in top_nets]
+    for net, x0, y in bars + [(bottom_net, centres[0] + MIM_STRIP[0], bottom_y)]:
         x1 = spine_x[net]
         script.rect("m4", x0, y - SPINE // 2, x1 + SPINE // 2, y + SPINE // 2)
         script.rect("via3", x1 - 300, y - 300, x1 + 300, y + 300)
