@@ -54,7 +54,7 @@ PIN_TEXT = {
     "REF": ("input", "Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the "
                      "ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B "
                      "senses with SERVO low. With SERVO high it also takes the servo attenuator's current through "
-                     "that switch (at most about 0.33 uA at 50 mV of DC difference). The servo's 100 pF integrator "
+                     "that switch (at most about 0.33 uA at 50 mV of DC difference). The servo's 200 pF integrator "
                      "capacitor returns to REF"),
     "OUT": ("output", "Class-AB output, which also drives the feedback divider. High impedance in shutdown"),
     "SDN": ("input", "Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the "
@@ -76,7 +76,7 @@ BLOCKS = [
     ("ina_out", "Monticelli class-AB output stage with 2 x 5 pF Miller compensation, whose gates are pulled off "
                 "in shutdown"),
     ("ina_div", "Nine-to-one divider of ten matched 50 kOhm res_high_po units, opened by a switch in shutdown"),
-    ("ina_servo", "DC servo. A picoampere transconductor integrates OUT - REF onto 100 pF of cap_mim_m3_1, and a "
+    ("ina_servo", "DC servo. A picoampere transconductor integrates OUT - REF onto 200 pF of cap_mim_m3_1, and a "
                   "two-stage buffer drives a 4:1 attenuator onto pair B's reference gate. Hold and mode switches "
                   "set by SERVO tie that gate to the foot of the divider and hold the integrator"),
     ("ina", "Top cell"),
@@ -796,7 +796,7 @@ def prose(text):
 def servo_paragraphs(lines, run, source):
     corner, offset = lines["servo_corner"], lines["servo_offset"]
     noise, current = lines["servo_noise"], lines["servo_current"]
-    return [prose(f"""With SERVO high, `ina_servo` integrates OUT - REF on 100 pF and moves pair B's reference gate
+    return [prose(f"""With SERVO high, `ina_servo` integrates OUT - REF on 200 pF and moves pair B's reference gate
         until OUT sits at REF. A DC difference between the inputs is then carried by both pairs instead of being
         multiplied by ten, so the electrodes can be DC-coupled. Above the high-pass corner the gain is 10 as
         before. The corner, which follows the constant-gm bias, is {number(corner["typical"])} Hz at tt and
@@ -823,7 +823,8 @@ def servo_record_parts(ranges, settles, corners):
     goal = (f"reached at {', '.join(reached)}" if reached else "not reached at any corner")
     parts = [prose(f"""The largest DC difference of either sign at which the 100 Hz gain stays within 1 % of 10
         and OUT within 10 mV of REF, with the THD of 5 mVpp at 200 Hz riding on it, is in the record
-        `doc/records/servo_range.csv` (`make servo-range`, vcm 0.75 V, extracted core). The goal of
+        `doc/records/servo_range.csv` (`make servo-range`, vcm 0.75 V, extracted core, with the 100 pF integrator
+        of the design before the servo was drawn, not rerun since). The goal of
         {RANGE_GOAL_MV:g} mV of electrode offset either way is {goal}.""")]
     def pair(corner, index):
         return " / ".join("none" if ranges[(corner, sign)][index] is None else number(ranges[(corner, sign)][index])
@@ -833,7 +834,9 @@ def servo_record_parts(ranges, settles, corners):
                        [[corner, pair(corner, 0), pair(corner, 1),
                          f"{ranges[(corner, '+')][2]} / {ranges[(corner, '-')][2]}"] for corner in corners]))
     parts.append(prose("""The time until OUT is back within 10 mV of REF for good, from the record
-        `doc/records/servo_settle.csv` (`make servo-settle`, vcm 0.75 V, extracted core):"""))
+        `doc/records/servo_settle.csv` (`make servo-settle`, vcm 0.75 V, extracted core, with the 100 pF integrator
+        of the design before the servo was drawn. The drawn servo's 200 pF halves the corner, and this record has
+        not been rerun since):"""))
     parts.append(table(["Corner", "Event", "Time"],
                        [[corner, SETTLE_CASES[case], settle_text(time)] for corner, case, time in settles]))
     return parts

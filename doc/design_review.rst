@@ -250,12 +250,16 @@ findings broke a locked row.
      - Divider units 1.38 um wide, a width at which the kit does not draw res_high_po
      - minor
      - Units of 1.41 x 214.6 um, 49.70 kOhm at tt as before
-     - LVS of the divider once it is drawn; until then the ``gain`` row
+     - LVS of the drawn divider in ``signoff/ina_div.toml``, and its planted fault
+       ``tests/faults/div_tap_8_2.patch`` (FB tapped one unit up, 8:2), which fails ``lvs``
    * - E4
-     - FB couples 30.8 fF to INN and 0.25 fF to INP in the drawn core
+     - FB couples 30.8 fF to INN and 0.25 fF to INP, and REF 14.4 fF to INP and 1.7 fF to INN, in the drawn
+       core
      - minor
-     - Open until the core is redrawn with FB away from INN
-     - The extracted coupling, to be recorded with the redrawn core
+     - The redrawn core puts FB and REF on the tracks next to pair B and the inputs furthest out, runs VDD
+       between the input spines and the FB and REF spines, and wires FOLDA and FOLDB alike; FB now couples
+       0.089 fF to INN and 0.102 fF to INP, and REF 0.100 fF to INN and 0.115 fF to INP
+     - The extracted coupling in ``doc/results.md``; DRC and LVS of ``signoff/ina_core.toml``
    * - E5
      - CMRR of 76.6 dB in the worst of 30 samples at fs_hot, vcm 0.30 V
      - recorded
@@ -390,3 +394,72 @@ Faults met while the shutdown switches were added, each found by a run named in 
      - moderate
      - 400 um2 mirror devices and a 640 um2 pair
      - Row ``servo_noise`` (3.12 uVrms worst, limit 5); stretch row at 3 uVrms printed
+
+Faults met while drawing the blocks
+===================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The core took 377,368 um2, 78 um of its width in full-height spines at a 2 um pitch and much of its
+       height in 1.6 um tracks and clearances
+     - moderate
+     - Tracks at 1 um, shared spine slots at 1.2 um, closer tap strips, sink rows of one stack level each;
+       253,673 um2 with guard rings
+     - ``ina_core.area_um2`` of ``signoff run signoff/ina_core.toml``, recorded in ``doc/results.md``
+   * - L2
+     - The servo's attenuator tracks and the groups' tracks met at one height in the spine channel, shorting
+       FOOT to the buffer's stage node
+     - serious
+     - The script lowers the attenuator until no two tracks share a height and stops otherwise
+     - LVS of ``signoff/ina_servo.toml``
+   * - L3
+     - On short-channel switches the core's stub rule put gate stubs 135 nm from source and drain metal1
+     - moderate
+     - Gate stubs start on the gate's metal1 pad, with the contact pitch taken as l + 290 nm
+     - DRC (KLayout deck and Magic's full rules) of the bias, output and servo configurations
+   * - L4
+     - Single fingers of 64 to 480 um leave diffusion more than 15 um from a tap (LU.2, LU.3)
+     - moderate
+     - The devices are split into fingers in the schematics too, with their junction areas
+     - DRC and LVS of every block configuration
+   * - L5
+     - A block configuration copied from the divider's carried the divider's layout fault, which can never
+       trip another block's LVS
+     - minor
+     - Each fault stands only in the configuration of the block that it patches
+     - signoff's ``faults`` check
+   * - L6
+     - The servo buffer's own n-well adds 1.6 pF from the tail to the substrate, and the extracted buffer
+       peaked at 1.67 with the 1.8 pF Cc
+     - serious
+     - Cc of 4 pF; the extracted peak is at most 1.13
+     - Row ``servo_buffer_peaking`` with every block extracted
+   * - L7
+     - The servo and bias benches read device currents and voltages by device name, which an extracted netlist
+       does not keep, so four rows had no value
+     - moderate
+     - ``ina_amp`` brings the servo's supply out as VSERVO for a 0 V source in the bench; the bias bench reads
+       node voltages
+     - The servo and bias rows with every block extracted; ``tests/test_servo_bench.py``
+   * - L8
+     - With the servo drawn, about 75 fF from X to the supplies carries the chip's VSS onto REFB: 66 dB at
+       50 Hz and 1 kHz against 80 and 70 dB
+     - serious
+     - Integrator of 200 pF in one plate, X and the attenuator's nets kept beside REF in the channel and FLIP
+       between VSS-referred nets; 75.7 dB at 50 Hz and 69.0 dB at 1 kHz, still short
+     - Rows ``servo_psrr_vss_50hz`` and ``servo_psrr_vss_1khz``, open in ``signoff/pending`` with three
+       recorded attempts in ``doc/notes.md``
+   * - L9
+     - Planted faults that patched only a block's schematic stopped being caught once the block was drawn,
+       because LVS then failed and the row had no value
+     - moderate
+     - Each such patch changes the block's layout script too, and its fault rebuilds the layout
+     - signoff's ``faults`` check of ``signoff/ina.toml``

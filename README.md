@@ -19,7 +19,7 @@ electrodes can be DC-coupled.
         +---- REF <-- switch --- FOOT <-- 1 x Ru --- FB <-- 9 x Ru --- ina_div <-----------------------------+
                                   |                                                                          |
                  pair B's REFB <--+-- hold switch (SERVO low)                                                |
-                 pair B's REFB <----- ina_servo: 1:4 attenuator <-- buffer <-- 100 pF integrator <-- OUT - REF -+
+                 pair B's REFB <----- ina_servo: 1:4 attenuator <-- buffer <-- 200 pF integrator <-- OUT - REF -+
                                       (SERVO high)
 ```
 
@@ -33,8 +33,8 @@ electrodes can be DC-coupled.
 | `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core. Its REF port is pair B's reference gate, which `ina` drives from `ina_servo`, and REFC returns the copy of Cc, which `ina` ties to the divider's foot | VDD VSS INP INN FB REF REFC GP GN VBP VBPC VBN VBNC VCP VCN |
 | `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1, both from GN to OUT, shutdown switches on GP, GN, VCP and VCN | VDD VSS GP GN OUT VBP VBN VCP VCN SDN SDNB |
 | `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units (1.41/214.6 um), nine to one, with dummies, and a 200/0.5 um nfet switch from the foot to REF | OUT FB FOOT REF VSS SDNB |
-| `ina_servo` | `cells/ina_servo.spice` | DC servo: picoampere transconductor from OUT - REF onto 100 pF of cap_mim_m3_1, two-stage buffer, 4:1 attenuator of 50 kOhm units onto pair B's reference gate, hold and mode switches | VDD VSS OUT REF FOOT REFB VBP VBPC SERVO |
-| `ina` | `cells/ina.spice` | top level (`ina_amp` brings the output-stage drains out apart from the feedback node for the loop probe) | VDD VSS INP INN REF OUT SDN SERVO |
+| `ina_servo` | `cells/ina_servo.spice` | DC servo: picoampere transconductor from OUT - REF onto 200 pF of cap_mim_m3_1, two-stage buffer, 4:1 attenuator of 50 kOhm units onto pair B's reference gate, hold and mode switches | VDD VSS OUT REF FOOT REFB VBP VBPC SERVO |
+| `ina` | `cells/ina.spice` | top level (`ina_amp` brings out the output-stage drains apart from the feedback node, and the servo's supply apart from VDD, for the loop and servo benches) | VDD VSS INP INN REF OUT SDN SERVO |
 
 The fold voltage is set from a replica of the sink stack, so V(FOLD) follows the stack's own saturation edge
 over process and temperature. The top of the PMOS translinear stack is a copy of the mirror device, so V(GP)
@@ -54,7 +54,7 @@ near the loop's crossover.
 | VDD | supply | 1.62 to 1.98 V above VSS |
 | VSS | supply | ground and substrate |
 | INP, INN | input | electrode inputs at the gates of pair A, at 0.30 to 0.75 V. AC-coupled and biased from outside with SERVO low, DC-coupled with up to 50 mV between them with SERVO high |
-| REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current (at most 1 uA of signal) and, through the divider's switch, 10 pF of the ground-cancelling capacitor to FOLDB. With SERVO high it also takes the servo attenuator's current (about 0.33 uA at 50 mV of DC difference), and the servo's 100 pF integrator capacitor returns to it. It draws only leakage in shutdown |
+| REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current (at most 1 uA of signal) and, through the divider's switch, 10 pF of the ground-cancelling capacitor to FOLDB. With SERVO high it also takes the servo attenuator's current (about 0.33 uA at 50 mV of DC difference), and the servo's 200 pF integrator capacitor returns to it. It draws only leakage in shutdown |
 | OUT | output | OUT - REF = 10 (INP - INN), into 10 pF in parallel with 1 MOhm. High impedance in shutdown |
 | SDN | input | CMOS level referred to VDD. High shuts the amplifier down, low turns it on. It must not float |
 | SERVO | input | CMOS level referred to VDD. High turns the DC servo on, low holds it (the AC-coupled mode of the specification). It must not float |
@@ -84,7 +84,7 @@ feedback transconductor (the AD8232 datasheet, section "Eliminating electrode of
 corner, OUT - REF = 10 (INP - INN) as before.
 
 The loop gain from REFB to OUT is 10, and the attenuator divides the servo's output by 4, so the corner is 2.5
-times the integrator's unity-gain frequency. The integrator is a transconductor of about 110 pS on 100 pF of
+times the integrator's unity-gain frequency. The integrator is a transconductor of about 110 pS on 200 pF of
 cap_mim_m3_1. Its input pair runs at about 125 pA from a stack of the bias generator's VBP unit and a 20:1
 mirror, and both branches are mirrored down by 16 onto the integrator node, so the corner follows the
 constant-gm bias. A two-stage buffer copies the integrator node onto the attenuator with no level shift. The
@@ -100,51 +100,52 @@ records of range and settling in `doc/results.md`.
 
 ## Results
 
-All figures are from `signoff run signoff/ina.toml` at commit ed84352, with the drawn core extracted
-(capacitance only) and the other blocks from their schematics, over the five locked corners (tt, sf_cold,
-ss_cold_lowbias, fs_hot, ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30
-fixed-seed samples at tt. The locked rows run with SERVO low. The run ended SIGNOFF PASS with six of six planted
-faults caught.
+All figures are from `signoff run signoff/ina.toml` at commit 29bd581, with every block drawn and extracted
+(capacitance only), over the five locked corners (tt, sf_cold, ss_cold_lowbias, fs_hot, ff_hot_highbias) and
+input common modes of 0.30 and 0.75 V. The mismatch rows use 30 fixed-seed samples at tt. The locked rows run
+with SERVO low. Every row of the specification is met. Two rows of our own for the servo mode are not (below),
+so the run ends SIGNOFF OPEN with both in `signoff/pending`.
 
-| Row | Limit | Worst (extracted core) | Where |
+| Row | Limit | Worst (extracted layout) | Where |
 |---|---|---|---|
 | Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.031 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| -3 dB bandwidth | at least 2 kHz | 39.0 kHz | ss_cold_lowbias |
+| -3 dB bandwidth | at least 2 kHz | 37.4 kHz | ss_cold_lowbias |
 | Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.59 uVrms | ss_cold_lowbias, vcm 0.75 V |
 | THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -82.6 dB | sf_cold |
 | CMRR at 50 Hz, 30 samples | at least 70 dB | 106.0 dB | tt, vcm 0.30 V |
-| Input offset, 30 samples | within 4 mV | -1.13 mV | tt |
-| Loop phase margin | at least 55 deg | 76.0 deg | ff_hot_highbias |
+| Input offset, 30 samples | within 4 mV | -1.51 mV | tt |
+| Loop phase margin | at least 55 deg | 76.6 deg | ff_hot_highbias |
 | Supply current at tt | at most 60 uA | 29.7 uA | tt |
 | Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
 | Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.018 V/V | sf_cold |
 | Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
 | Start-up leg current over bias current | at most 0.01 | 1.1e-6 | ff_hot_highbias |
-| Model gain minus transistor gain, 100 Hz (model against extracted core) | -0.1 to 0.1 dB | -0.0126 dB | fs_hot, vcm 0.30 V |
+| Model gain minus transistor gain, 100 Hz (model against extracted layout) | -0.1 to 0.1 dB | -0.0126 dB | fs_hot, vcm 0.30 V |
 
-The stretch rows are met too (noise 2.59 uVrms against 3, CMRR 106.0 dB against 90).
+The stretch rows are met too (noise 2.58 uVrms against 3, CMRR 106.2 dB against 90).
 
 Rail rejection, the step response and the shutdown mode are rows of our own, not of the specification. The
 psrr bench drives VDD with 1 V of ac, and then the chip's VSS against the outside ground that REF, the inputs
 and the load return to. It refers OUT - REF to the input by the differential gain at the same frequency.
-From the same whole run, at the five corners and both common modes (extracted core):
+From the same whole run, at the five corners and both common modes (extracted layout):
 
 | Row | Own target | Worst | Where |
 |---|---|---|---|
 | Input-referred rejection of VDD at 50 Hz | at least 80 dB | 89.7 dB | fs_hot, vcm 0.30 V |
-| Input-referred rejection of VDD at 1 kHz | at least 70 dB | 82.77 dB | ss_cold_lowbias, vcm 0.30 V |
-| Input-referred rejection of VSS at 50 Hz | at least 80 dB | 100.8 dB | fs_hot, vcm 0.75 V |
-| Input-referred rejection of VSS at 1 kHz | at least 70 dB | 76.22 dB | ss_cold_lowbias, vcm 0.75 V |
+| Input-referred rejection of VDD at 1 kHz | at least 70 dB | 81.34 dB | ss_cold_lowbias, vcm 0.30 V |
+| Input-referred rejection of VSS at 50 Hz | at least 80 dB | 102.4 dB | fs_hot, vcm 0.75 V |
+| Input-referred rejection of VSS at 1 kHz | at least 70 dB | 92.88 dB | ss_cold_lowbias, vcm 0.75 V |
 | Overshoot of a 0.5 V output step, either edge | at most 5 % | 0.002 % | ff_hot_highbias |
-| Supply current with SDN high, tt | at most 50 nA | 2.57 nA | tt |
+| Supply current with SDN high, tt | at most 50 nA | 2.62 nA | tt |
 | INP, INN and REF current with SDN high | at most 1 nA | 0.21 nA | ff_hot_highbias (REF) |
 | Gain 1 ms after SDN falls, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| Time from SDN falling to within 1 % of the final gain | at most 1000 us | 240 us | ss_cold_lowbias, vcm 0.75 V |
+| Time from SDN falling to within 1 % of the final gain | at most 1000 us | 199 us | ss_cold_lowbias, vcm 0.75 V |
 | Bias current after a wake over forced on | 0.95 to 1.05 | 1.000 | every corner |
-| Start-up leg current over bias current after a wake | at most 0.01 | 1.6e-6 | ff_hot_highbias |
+| Start-up leg current over bias current after a wake | at most 0.01 | 7.8e-7 | ff_hot_highbias |
 
-The VSS rejection at 1 kHz is 91.1 dB worst on the schematic core. The extracted core reads less because the
-extraction adds 0.44 pF of wiring capacitance to the 10 pF copy of Cc (see Layout). The shutdown supply
+The VSS rejection at 1 kHz is 92.9 dB worst with every block extracted. The redrawn core's cancelling copy of
+Cc sees the same 0.44 pF of extracted parasitic as before (see Layout), and the VSS rejection of the other
+blocks' wiring now enters through the drawn bias and output stage. The shutdown supply
 current is held to 50 nA at tt only. The same bench reads under 0.1 nA at the cold corners, but 299 nA at
 ff_hot_highbias and 877 nA at fs_hot, where the output stage's 480 um low-threshold floating pfet leaks
 across the supply at 70 C. `doc/results.md` gives every figure at every corner.
@@ -154,21 +155,26 @@ Offset, gain, corner and noise are read at DC differences of -50 and +50 mV, and
 
 | Row | Own target | Worst | Where |
 |---|---|---|---|
-| OUT - REF at the servo's equilibrium | within 10 mV | -4.39 mV | ff_hot_highbias, -50 mV, vcm 0.30 V |
-| Gain at 100 Hz on top of the DC difference, signed | 9.9 to 10.1 V/V | 10.044 V/V | sf_cold, -50 mV, vcm 0.30 V |
-| High-pass -3 dB corner | 0.05 to 1 Hz | 0.275 and 0.725 Hz | ss_cold_lowbias and ff_hot_highbias |
-| High-pass -3 dB corner at tt | at most 0.5 Hz | 0.446 Hz | tt, -50 mV |
-| Input-referred noise, 0.5 to 500 Hz, over the 100 Hz gain | at most 5 uVrms (stretch 3) | 3.12 uVrms | ff_hot_highbias, -50 mV, vcm 0.75 V |
-| Servo current from VDD | at most 2 uA | 1.86 uA | fs_hot |
+| OUT - REF at the servo's equilibrium | within 10 mV | -4.53 mV | ff_hot_highbias, -50 mV, vcm 0.30 V |
+| Gain at 100 Hz on top of the DC difference, signed | 9.9 to 10.1 V/V | 10.043 V/V | sf_cold, -50 mV, vcm 0.30 V |
+| High-pass -3 dB corner | 0.05 to 1 Hz | 0.156 and 0.310 Hz | ss_cold_lowbias and fs_hot |
+| High-pass -3 dB corner at tt | at most 0.5 Hz | 0.215 Hz | tt, -50 mV |
+| Input-referred noise, 0.5 to 500 Hz, over the 100 Hz gain | at most 5 uVrms (stretch 3) | 3.08 uVrms | ss_cold_lowbias, +50 mV, vcm 0.75 V |
+| Servo current from VDD | at most 2 uA | 1.85 uA | fs_hot |
 | Total supply current with the servo on, tt | at most 35 uA | 29.7 uA | tt |
-| Closed-loop peak of the servo's buffer | at most 1.2 | 1.108 | fs_hot, -50 mV |
-| Rejection of VDD at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | 91.0 / 79.2 dB | fs_hot / ss_cold_lowbias |
-| Rejection of VSS at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | 87.9 / 76.1 dB | fs_hot |
+| Closed-loop peak of the servo's buffer | at most 1.2 | 1.123 | ff_hot_highbias, -50 mV |
+| Rejection of VDD at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | 90.8 / 75.2 dB | fs_hot / ss_cold_lowbias |
+| Rejection of VSS at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | **75.7 / 69.0 dB, not met** | fs_hot |
 
-With a DC difference of 50 mV the rejection falls to 65 dB at sf_cold and 55 dB at fs_hot, which no row judges
-(see `doc/results.md`). `make servo-range` finds that the servo keeps the gain and the offset up to 90 to 160 mV
-of DC difference, against a goal of 300 mV, and `make servo-settle` that OUT is back within 10 mV of REF 2.8 s
-after a 50 mV step at tt and 20 us after a 1 V overload of 10 ms.
+The two VSS rows are the open items of `signoff/pending`. With the servo drawn, about 75 fF from its integrator
+node to the supplies carries the chip's VSS onto pair B's reference at a quarter of Cp / C. The integrator is
+now 200 pF for that reason, which halves the corner of the earlier 100 pF design, and three recorded attempts
+(`doc/notes.md`) have not closed the last 4.3 and 1.0 dB. With the core alone extracted these rows read 87.9 and
+76.1 dB. The records below (`make servo-range`, `make servo-settle`) were taken with the 100 pF integrator and the
+core alone extracted. With a DC difference of 50 mV the rejection falls to 65 dB at sf_cold and 55 dB at fs_hot,
+which no row judges (see `doc/results.md`). `make servo-range` finds that the servo keeps the gain and the offset
+up to 90 to 160 mV of DC difference, against a goal of 300 mV, and `make servo-settle` that OUT is back within
+10 mV of REF 2.8 s after a 50 mV step at tt and 20 us after a 1 V overload of 10 ms.
 
 Two records use the Verilog-A model, fitted at each corner from the same blocks before the shutdown switches
 were added. A 200-sample yield sweep at each locked corner and both common-mode ends (`make model-yield`, seed
@@ -177,8 +183,8 @@ were added. A 200-sample yield sweep at each locked corner and both common-mode 
 THD at 50 mVpp is within 0.52 dB of the extracted core's at every corner, and it is -80.4 dB at 100 mVpp at
 tt (`make model-thd`).
 
-The CMRR figures are true scale, each output divided by its own input amplitude. `signoff/pending` is empty,
-because every row of the specification is met. The datasheet is `doc/datasheet.md`. The operating-point
+The CMRR figures are true scale, each output divided by its own input amplitude. `signoff/pending` holds the two
+servo VSS rows, and every row of the specification is met. The datasheet is `doc/datasheet.md`. The operating-point
 table, the crossing, mismatch and model records, the model check and the loop checks are in
 `doc/results.md`, and design failures met on the way in `doc/notes.md`.
 
@@ -205,40 +211,59 @@ make targets (below), and the fitted parameters of each corner are in `doc/recor
 
 ## Layout
 
-`ina_core` is drawn by `layout/ina_core.py`, which writes a Magic script that places units from the kit's own
-device generators and paints straight wires. `make layout` writes `build/layout/ina_core.gds`, and `make build`
-depends on it. The size table at the top of the script holds each device's total width, length and fingers.
+Every block is drawn by a short script of its own in `layout/` (`ina_core.py`, `ina_bias.py`, `ina_out.py`,
+`ina_div.py`, `ina_servo.py`). Each writes a Magic script that places units from the kit's device generators,
+paints straight wires and labels the ports on metal. `make layout` draws them all into `build/layout/`,
+`make layout-BLOCK` draws one, and `make build` depends on `make layout`. The common rules are:
 
-- Every MOS device is split into two-finger units (source, drain, source), and every row has a dummy unit at
-  each end.
-- Pair A and pair B are each two rows of four units in common centroid (ABBA over BAAB), each in its own n-well
-  tied to its Rdeg centre tap. The two Rdeg halves stand at opposite corners of their pair, point-symmetric
-  about its centre.
-- The four tails are one common-centroid array of two rows, with their cascodes in the row below.
-- Each sink device is four units placed point-symmetrically in an eight-row array, so all ten sinks share one
-  centroid. The sinks have 25 um fingers, so that no drain lies more than 15 um from a tap (LU.2).
-- The mirror halves alternate (ABBA), with the mirror cascodes and the replica PMOS in the row below.
-- Each array has its own tap ring, and every row has a tap strip above and below and a tap column between
-  units, so that every diffusion lies within 15 um of a tap.
-- The two 5 pF cap_mim_m3_1 units of the ground cancellation sit side by side beside the mirror group, left
-  of the channel. Metal4 bars above and below them join the top plates to FOLDB and the bottom plates to
-  REFC and cross the channel to the two spines. Magic's extraction counts the metal4 top-plate contact over the
-  metal3 bottom plate as 0.44 pF more between FOLDB and REFC, although the capm plate lies between them.
-- Metal1 stubs run from every source, drain and gate to metal2 tracks below and above the row. Nets that leave
-  a row go to metal3 spines in a channel on the right, and the ports are labelled on those spines.
+- Wide MOS devices are split into fingers that the schematic gives too, so that no diffusion lies more than
+  15 um from a tap (LU.2, LU.3). Matched devices are drawn as two-finger units (source, drain, source).
+- Every array has its own tap ring, a dummy unit at each end of its rows, and tap strips and columns between
+  the units.
+- Metal1 stubs run from each terminal to metal2 tracks beside the row. Nets that leave a row go to metal3
+  spines in a channel beside the arrays, and the ports are labelled on those spines.
 
-`signoff/ina_core.toml` holds the drawn core to DRC, LVS and the transient gain row `function_core`, with the
-other blocks simulated from their schematics (`benches/tran_core.sp`). `doc/ina_core_layout.png` is rendered
-from the GDS by `layout/picture.py` (`make picture`, with KLayout's Python).
+The blocks differ as follows.
 
-| Check | Result from `signoff run signoff/ina_core.toml` at commit ed84352 (SIGNOFF PASS) |
-|---|---|
-| DRC, KLayout deck and Magic's full rules | no errors |
-| LVS | match |
-| Area (`ina_core.area_um2`) | 377,368 um2 (the REFC spine added 1,946 um2) |
-| Extracted wiring capacitance (`ina_core.wiring_fF`) | 22.1 pF in all, most of it between VDD and VSS |
-| `function_core`, five corners, vcm 0.30 and 0.75 V | 9.991 to 10.032 V/V |
-| Layout fault `pair_a_drain_on_folda` | caught by LVS |
+- `ina_core`: pair A and pair B are each two rows of four units in common centroid (ABBA over BAAB), each in
+  its own n-well tied to its Rdeg centre tap. The four tails are one common-centroid array with their
+  cascodes in the row below. Each sink stack level holds its A and B devices in one row (ABBA), and the five
+  rows are mirrored below (BAAB), so every sink shares the array's centroid. The mirror halves alternate,
+  and the fold cascodes and the replica NMOS sit in a small substrate array beside them. Each n-well array
+  has a substrate guard ring tied to VSS. Over pair B the FB and REF tracks lie next to the units and the
+  input tracks furthest away, and VDD runs between the input spines and the FB and REF spines. Nets that
+  never meet share a spine slot. The two 5 pF units of the ground cancellation are stacked beside the
+  mirror, over its tracks.
+- `ina_bias`: the four 160/10 um mirror units are one row mirrored about its centre, with the cascodes in the
+  row below. The five NMOS stacks alternate in two rows, and the thirteen reference units and the leg
+  resistor form one matched row whose units alternate in direction, so each joint is a short metal1 bar.
+- `ina_out`: the floating PMOS and its translinear copy xp2 are interdigitated (ABBA), xn2 stands beside xfn
+  and xn1 beside xon. The two 5 pF Miller units sit beside the floating pair.
+- `ina_div`: the ten units and four dummies stand in one row. The FB-to-FOOT unit is at slot 0 and the nine
+  others at -5 to -1, +2, +3, +4 and +6, which sum to zero, so a linear gradient leaves the 9:1 ratio
+  unchanged to first order. Two dummies fill the holes. The chain runs as a serpentine and the switch sits
+  beside the row in the same substrate ring.
+- `ina_servo`: the integrator's twenty 5 pF units and Cc form a 3 x 7 MIM array. The attenuator's twelve
+  units and their dummies stand in one row over an n-well tied to REF. The buffer's input pair and
+  cascodes have their own n-well on the tail, and the transconductor's pair is interdigitated.
+
+Each block has a configuration of its own, `signoff/BLOCK.toml` (kind analog), which holds it to DRC, LVS and
+the whole amplifier's signed transient gain (`benches/tran.sp`) with that block extracted and the other
+blocks from their schematics. `signoff/ina.toml` simulates every block extracted. The routes between the
+blocks are not drawn, so the wire loads in `cells/ina.spice` stand for them. The pictures in `doc/` are
+rendered from the GDS by `layout/picture.py` (`make picture`, with KLayout's Python).
+
+| Block | DRC (KLayout and Magic) | LVS | Area (um2) | Gain row with the block extracted (V/V) | Layout fault |
+|---|---|---|---|---|---|
+| `ina_core` | clean | match | 253,673 | 9.991 to 10.032 | `pair_a_drain_on_folda`, caught by LVS |
+| `ina_bias` | clean | match | 143,667 | 9.991 to 10.032 | none |
+| `ina_out` | clean | match | 61,464 | 9.991 to 10.032 | none |
+| `ina_div` | clean | match | 23,729 | 9.991 to 10.032 | `div_tap_8_2` (FB tapped at 8:2), caught by LVS |
+| `ina_servo` | clean | match | 248,884 | 9.991 to 10.032 | none |
+
+All five are from `signoff run signoff/BLOCK.toml` at commit 2a1e2f6, each SIGNOFF PASS, at the five corners and
+both common-mode ends. The wiring capacitance of each block and the coupling in the redrawn core are in
+`doc/results.md`.
 
 ## Running
 

@@ -20,7 +20,7 @@ the electrode offset on pair B, so the electrodes can be DC-coupled.
         +---- REF <-- switch --- FOOT <-- 1 x Ru --- FB <-- 9 x Ru --- ina_div <-----------------------------+
                                   |                                                                          |
                  pair B's REFB <--+-- hold switch (SERVO low)                                                |
-                 pair B's REFB <----- ina_servo: 1:4 attenuator <-- buffer <-- 100 pF integrator <-- OUT - REF -+
+                 pair B's REFB <----- ina_servo: 1:4 attenuator <-- buffer <-- 200 pF integrator <-- OUT - REF -+
                                       (SERVO high)
 ```
 
@@ -32,7 +32,7 @@ the electrode offset on pair B, so the electrodes can be DC-coupled.
 | `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core. Its port REF is pair B's reference gate, which `ina_servo` drives, and REFC returns the copy of Cc |
 | `ina_out` | `cells/ina_out.spice` | Monticelli class-AB output stage with 2 x 5 pF Miller compensation, whose gates are pulled off in shutdown |
 | `ina_div` | `cells/ina_div.spice` | Nine-to-one divider of ten matched 50 kOhm res_high_po units, opened by a switch in shutdown |
-| `ina_servo` | `cells/ina_servo.spice` | DC servo. A picoampere transconductor integrates OUT - REF onto 100 pF of cap_mim_m3_1, and a two-stage buffer drives a 4:1 attenuator onto pair B's reference gate. Hold and mode switches set by SERVO tie that gate to the foot of the divider and hold the integrator |
+| `ina_servo` | `cells/ina_servo.spice` | DC servo. A picoampere transconductor integrates OUT - REF onto 200 pF of cap_mim_m3_1, and a two-stage buffer drives a 4:1 attenuator onto pair B's reference gate. Hold and mode switches set by SERVO tie that gate to the foot of the divider and hold the integrator |
 | `ina` | `cells/ina.spice` | Top cell |
 
 ## Pins
@@ -45,7 +45,7 @@ The pins are those of the top cell `ina` in `cells/ina.spice`, in order.
 | `VSS` | supply | Ground and substrate |
 | `INP` | input | Non-inverting input, at the gate of pair A |
 | `INN` | input | Inverting input, at the gate of pair A |
-| `REF` | input | Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B senses with SERVO low. With SERVO high it also takes the servo attenuator's current through that switch (at most about 0.33 uA at 50 mV of DC difference). The servo's 100 pF integrator capacitor returns to REF |
+| `REF` | input | Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B senses with SERVO low. With SERVO high it also takes the servo attenuator's current through that switch (at most about 0.33 uA at 50 mV of DC difference). The servo's 200 pF integrator capacitor returns to REF |
 | `OUT` | output | Class-AB output, which also drives the feedback divider. High impedance in shutdown |
 | `SDN` | input | Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the amplifier on |
 | `SERVO` | input | DC servo, a CMOS level referred to VDD. High turns the servo on, low holds it, which is the AC-coupled mode of the specification |
@@ -69,72 +69,74 @@ low-impedance source (the testbenches drive it through 100 Ohm). There is no tri
 Minimum and maximum are taken over the locked corners (tt, sf_cold, ss_cold_lowbias, fs_hot, ff_hot_highbias)
 and every condition in the row. Typical is the tt figure, or the mean of the tt figures where a row has
 several. A row from a mismatch run gives the spread of its samples. Every row is taken with SERVO low, unless
-its conditions say SERVO high. "Extracted core" is the drawn `ina_core` as signoff extracts it (capacitance
-only), with `ina_bias`, `ina_out`, `ina_div` and `ina_servo` from their schematics.
+its conditions say SERVO high. "Extracted layout" is every block as signoff extracts it from its drawn layout
+(capacitance only). The routes between the blocks are not drawn, so they keep the estimated wire loads of
+`cells/ina.spice`. A record marked "extracted core" was taken with the drawn `ina_core` alone and the other
+blocks from their schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
-| Closed-loop gain at 100 Hz, signed | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.031 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
-| -3 dB bandwidth of the closed-loop gain | 5 corners, vcm 0.30 and 0.75 V | 39 | 54.38 | 82.98 | kHz | at least 2 | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred noise from 0.5 to 500 Hz, from .noise | 5 corners, vcm 0.30 and 0.75 V | 2.329 | 2.553 | 2.591 | uVrms | at most 5 (stretch at most 3) | extracted core, `signoff run signoff/ina.toml` |
-| THD for 50 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners, vcm 0.75 V | -92.62 | -87.39 | -82.62 | dB | at most -60 | extracted core, `signoff run signoff/ina.toml` |
-| CMRR at 50 Hz, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | 106 | 119.6 | 142 | dB | at least 70 (stretch at least 90) | extracted core, `signoff run signoff/ina.toml` |
-| Untrimmed input offset, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | -1.126 | -0.1082 | 0.5754 | mV | -4 to 4 | extracted core, `signoff run signoff/ina.toml` |
-| Loop phase margin with 10 pF in parallel with 1 MOhm | 5 corners, vcm 0.30 and 0.75 V | 76.02 | 79.18 | 81.49 | deg | at least 55 | extracted core, `signoff run signoff/ina.toml` |
-| Supply current at typical, 1.8 V and 27 C | tt | – | 29.71 | – | uA | at most 60 at tt | extracted core, `signoff run signoff/ina.toml` |
-| Signed transient gain for 50 mVpp differential at 100 Hz | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.031 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
-| Signed gain to a 20 mV differential step after VDD ramps from 0 in 1 us or 1 ms | 5 corners, VDD ramp 1 us and 1 ms | 10.004 | 10.011 | 10.018 | V/V | 9.9 to 10.1 | extracted core, `signoff run signoff/ina.toml` |
-| Bias reference current after the ramp over its value with the bias forced on | 5 corners, VDD ramp 1 us and 1 ms | 1.000 | 1.000 | 1.000 | – | 0.95 to 1.05 | extracted core, `signoff run signoff/ina.toml` |
-| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | 6.71e-9 | 7.51e-8 | 1.08e-6 | – | at most 0.01 | extracted core, `signoff run signoff/ina.toml` |
-| Model's closed-loop gain at 100 Hz minus the transistors', signed | 5 corners | -0.01255 | 0.0006 | 0.0007 | dB | -0.1 to 0.1 | model minus extracted core, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 50 Hz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 89.73 | 105.5 | 105.5 | dB | at least 80 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 1 kHz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 82.77 | 86.46 | 88.43 | dB | at least 70 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred rejection of the chip's VSS at 50 Hz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 100.8 | 103.6 | 105.9 | dB | at least 80 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred rejection of the chip's VSS at 1 kHz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 76.22 | 78.1 | 80.29 | dB | at least 70 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Overshoot of a 0.5 V output step, the larger of the rising and the falling edge | 5 corners, vcm 0.30 and 0.75 V | 2e-5 | 7.99e-5 | 0.00176 | % | at most 5 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Supply current with SDN high, from a transient | 5 corners, vcm 0.30 and 0.75 V | 0.08404 | 2.57 | 876.5 | nA | at most 50 at tt (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Largest of the INP, INN and REF currents with SDN high: leakage only, no junction forward-biased | 5 corners, vcm 0.30 and 0.75 V | 0.0202 | 0.0202 | 0.207 | nA | at most 1 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Signed gain to a 10 mV differential step applied in shutdown, 1 ms after SDN falls | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Time from SDN falling until the step gain stays within 1 % of its final value | 5 corners, vcm 0.30 and 0.75 V | 125.6 | 178.2 | 240.3 | us | at most 1000 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| OUT - REF at the servo's equilibrium, from .op | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | -4.389 | -2.586 | -1.215 | mV | -10 to 10 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Signed gain at 100 Hz on top of the DC difference | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 10.000 | 10.020 | 10.044 | V/V | 9.9 to 10.1 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| High-pass -3 dB corner against the 100 Hz gain, from .ac | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 0.2747 | 0.4423 | 0.7255 | Hz | 0.05 to 1 (at most 0.5 at tt) (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Current that the servo draws from VDD | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 0.9044 | 1.231 | 1.861 | uA | at most 2 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Total supply current with the servo on | tt, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 29.69 | 29.7 | 29.7 | uA | at most 35 at tt (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Peak of the servo buffer's closed-loop response, at most 1.2 for a phase margin near 50 deg | 5 corners, vcm 0.75 V, DC difference -50, 0 and +50 mV, SERVO high | 1.060 | 1.078 | 1.108 | – | at most 1.2 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 90.97 | 106.9 | 109.1 | dB | at least 80 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 79.15 | 81.45 | 83.53 | dB | at least 70 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred rejection of the chip's VSS at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 87.9 | 89.34 | 89.58 | dB | at least 80 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred rejection of the chip's VSS at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 76.11 | 78.8 | 86.48 | dB | at least 70 (own target) | extracted core, `signoff run signoff/ina.toml` |
-| Input-referred noise from 0.5 to 500 Hz with the servo on, referred to the 100 Hz gain | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 2.836 | 3.079 | 3.119 | uVrms | at most 5 (stretch at most 3) (own target) | extracted core, `signoff run signoff/ina.toml` |
+| Closed-loop gain at 100 Hz, signed | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 | extracted layout, `signoff run signoff/ina.toml` |
+| -3 dB bandwidth of the closed-loop gain | 5 corners, vcm 0.30 and 0.75 V | 37.36 | 51.62 | 77.67 | kHz | at least 2 | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred noise from 0.5 to 500 Hz, from .noise | 5 corners, vcm 0.30 and 0.75 V | 2.318 | 2.547 | 2.58 | uVrms | at most 5 (stretch at most 3) | extracted layout, `signoff run signoff/ina.toml` |
+| THD for 50 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners, vcm 0.75 V | -92.65 | -87.43 | -82.65 | dB | at most -60 | extracted layout, `signoff run signoff/ina.toml` |
+| CMRR at 50 Hz, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | 106.2 | 117.8 | 132.9 | dB | at least 70 (stretch at least 90) | extracted layout, `signoff run signoff/ina.toml` |
+| Untrimmed input offset, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | -1.508 | -0.2968 | 0.5908 | mV | -4 to 4 | extracted layout, `signoff run signoff/ina.toml` |
+| Loop phase margin with 10 pF in parallel with 1 MOhm | 5 corners, vcm 0.30 and 0.75 V | 76.62 | 79.57 | 81.76 | deg | at least 55 | extracted layout, `signoff run signoff/ina.toml` |
+| Supply current at typical, 1.8 V and 27 C | tt | – | 29.67 | – | uA | at most 60 at tt | extracted layout, `signoff run signoff/ina.toml` |
+| Signed transient gain for 50 mVpp differential at 100 Hz | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 | extracted layout, `signoff run signoff/ina.toml` |
+| Signed gain to a 20 mV differential step after VDD ramps from 0 in 1 us or 1 ms | 5 corners, VDD ramp 1 us and 1 ms | 10.004 | 10.011 | 10.018 | V/V | 9.9 to 10.1 | extracted layout, `signoff run signoff/ina.toml` |
+| Bias reference current after the ramp over its value with the bias forced on | 5 corners, VDD ramp 1 us and 1 ms | 1.000 | 1.000 | 1.000 | – | 0.95 to 1.05 | extracted layout, `signoff run signoff/ina.toml` |
+| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | -2.36e-7 | -5.35e-8 | 1.09e-6 | – | at most 0.01 | extracted layout, `signoff run signoff/ina.toml` |
+| Model's closed-loop gain at 100 Hz minus the transistors', signed | 5 corners | -0.01263 | 0.00057 | 0.00068 | dB | -0.1 to 0.1 | model minus extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 50 Hz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 89.73 | 104.6 | 104.6 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 1 kHz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 81.34 | 84.94 | 87.11 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 50 Hz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 102.4 | 112.7 | 118.5 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 1 kHz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 92.88 | 97.47 | 104.4 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Overshoot of a 0.5 V output step, the larger of the rising and the falling edge | 5 corners, vcm 0.30 and 0.75 V | 0.00024 | 0.000739 | 0.00226 | % | at most 5 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Supply current with SDN high, from a transient | 5 corners, vcm 0.30 and 0.75 V | 0.1387 | 2.619 | 876.8 | nA | at most 50 at tt (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Largest of the INP, INN and REF currents with SDN high: leakage only, no junction forward-biased | 5 corners, vcm 0.30 and 0.75 V | 0.02444 | 0.02504 | 0.2127 | nA | at most 1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Signed gain to a 10 mV differential step applied in shutdown, 1 ms after SDN falls | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Time from SDN falling until the step gain stays within 1 % of its final value | 5 corners, vcm 0.30 and 0.75 V | 129.4 | 183.3 | 198.7 | us | at most 1000 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| OUT - REF at the servo's equilibrium, from .op | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | -4.533 | -2.586 | -1.192 | mV | -10 to 10 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Signed gain at 100 Hz on top of the DC difference | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 9.998 | 10.018 | 10.043 | V/V | 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| High-pass -3 dB corner against the 100 Hz gain, from .ac | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 0.1556 | 0.2136 | 0.31 | Hz | 0.05 to 1 (at most 0.5 at tt) (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Current that the servo draws from VDD | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 0.8904 | 1.221 | 1.853 | uA | at most 2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Total supply current with the servo on | tt, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 29.65 | 29.65 | 29.66 | uA | at most 35 at tt (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Peak of the servo buffer's closed-loop response, at most 1.2 for a phase margin near 50 deg | 5 corners, vcm 0.75 V, DC difference -50, 0 and +50 mV, SERVO high | 1.067 | 1.093 | 1.123 | – | at most 1.2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 90.81 | 95.26 | 96.17 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 75.21 | 77.16 | 78.76 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 75.7 | 76.81 | 77.55 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 69.01 | 69.23 | 72.33 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred noise from 0.5 to 500 Hz with the servo on, referred to the 100 Hz gain | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 2.762 | 3.024 | 3.079 | uVrms | at most 5 (stretch at most 3) (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | THD for 100 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners | -85.93 | -80.39 | -76.23 | dB | none | model, `doc/records/thd_level.csv` |
 | Yield against the gain, offset and CMRR limits, mismatch sweep | 5 corners, vcm 0.30 and 0.75 V, 200 samples each, seed 1308, 1995 of 2000 passed | 99 | 99.75 | 100 | % | none | model, `doc/records/yield.csv` |
 
 ## Shutdown
 
 SDN high turns off the bias generator, the output stage and the divider. OUT is then high impedance, and INP,
-INN and REF draw only junction leakage. The supply current in shutdown is 2.57 nA at tt and at most 876.5 nA
+INN and REF draw only junction leakage. The supply current in shutdown is 2.619 nA at tt and at most 876.8 nA
 over the locked corners, where the hot corners are set by the leakage of the output stage's floating pair.
 After SDN falls, the bias restarts through its start-up leg, and the gain settles within 1 % of its final
-value in at most 240.3 us. These figures come from the `shutdown` runs of `signoff run signoff/ina.toml`
-(extracted core).
+value in at most 198.7 us. These figures come from the `shutdown` runs of `signoff run signoff/ina.toml`
+(extracted layout).
 
 ## DC servo
 
-With SERVO high, `ina_servo` integrates OUT - REF on 100 pF and moves pair B's reference gate until OUT sits
+With SERVO high, `ina_servo` integrates OUT - REF on 200 pF and moves pair B's reference gate until OUT sits
 at REF. A DC difference between the inputs is then carried by both pairs instead of being multiplied by ten,
 so the electrodes can be DC-coupled. Above the high-pass corner the gain is 10 as before. The corner, which
-follows the constant-gm bias, is 0.4423 Hz at tt and 0.2747 to 0.7255 Hz over the locked corners. With -50 or
-+50 mV between the inputs, OUT - REF settles at -4.389 to -1.215 mV. The input-referred noise from 0.5 to
-500 Hz, referred to the gain at 100 Hz, is 3.079 uVrms at tt and at most 3.119 uVrms, and the servo draws at
-most 1.861 uA. With SERVO low, pair B's reference gate is tied to the foot of the divider and the integrator
+follows the constant-gm bias, is 0.2136 Hz at tt and 0.1556 to 0.31 Hz over the locked corners. With -50 or
++50 mV between the inputs, OUT - REF settles at -4.533 to -1.192 mV. The input-referred noise from 0.5 to
+500 Hz, referred to the gain at 100 Hz, is 3.024 uVrms at tt and at most 3.079 uVrms, and the servo draws at
+most 1.853 uA. With SERVO low, pair B's reference gate is tied to the foot of the divider and the integrator
 is held at REF, so a mode change starts from no step. These figures come from the `servo` and `servo_noise`
-runs of `signoff run signoff/ina.toml` (extracted core).
+runs of `signoff run signoff/ina.toml` (extracted layout).
 
 The largest DC difference of either sign at which the 100 Hz gain stays within 1 % of 10 and OUT within 10 mV
 of REF, with the THD of 5 mVpp at 200 Hz riding on it, is in the record `doc/records/servo_range.csv`
-(`make servo-range`, vcm 0.75 V, extracted core). The goal of 300 mV of electrode offset either way is not
-reached at any corner.
+(`make servo-range`, vcm 0.75 V, extracted core, with the 100 pF integrator of the design before the servo was
+drawn, not rerun since). The goal of 300 mV of electrode offset either way is not reached at any corner.
 
 | Corner | Range, + / - (mV) | THD at the edge, + / - (dB) | Set by, + / - |
 |---|---|---|---|
@@ -145,7 +147,8 @@ reached at any corner.
 | ff_hot_highbias | 130 / 150 | -98.16 / -77.68 | offset / offset |
 
 The time until OUT is back within 10 mV of REF for good, from the record `doc/records/servo_settle.csv`
-(`make servo-settle`, vcm 0.75 V, extracted core):
+(`make servo-settle`, vcm 0.75 V, extracted core, with the 100 pF integrator of the design before the servo
+was drawn. The drawn servo's 200 pF halves the corner, and this record has not been rerun since):
 
 | Corner | Event | Time |
 |---|---|---|
@@ -163,13 +166,13 @@ The time until OUT is back within 10 mV of REF for good, from the record `doc/re
 ![Closed-loop gain and phase](datasheet_gain.png)
 
 V(OUT) - V(REF) over a 1 V differential input, from the `ac` runs of `signoff run signoff/ina.toml` (extracted
-core) at every locked corner and vcm 0.75 V, with tt in black.
+layout) at every locked corner and vcm 0.75 V, with tt in black.
 
 ### Input-referred noise
 
 ![Input-referred noise density](datasheet_noise.png)
 
-From the `noise` runs of `signoff run signoff/ina.toml` (extracted core) at every locked corner and vcm
+From the `noise` runs of `signoff run signoff/ina.toml` (extracted layout) at every locked corner and vcm
 0.75 V, with tt in black. The shaded band is the one the noise row integrates.
 
 ### THD against input level
@@ -183,7 +186,7 @@ record `doc/records/thd_level.csv`.
 
 ![CMRR against frequency](datasheet_cmrr.png)
 
-Every mismatch sample of the `cmrr` runs of `signoff run signoff/ina.toml` (extracted core) at tt. Each gain
+Every mismatch sample of the `cmrr` runs of `signoff run signoff/ina.toml` (extracted layout) at tt. Each gain
 is taken over its own input amplitude, as for the row at 50 Hz.
 
 ### Rail rejection against frequency
@@ -192,7 +195,7 @@ is taken over its own input amplitude, as for the row at 50 Hz.
 
 The differential gain at each frequency over V(OUT) - V(REF) per volt on VDD (solid) or on the chip's VSS
 (dashed, with REF, the inputs and the load on the outside ground), from the `psrr` runs of
-`signoff run signoff/ina.toml` (extracted core) at every locked corner and vcm 0.75 V, with tt in black. The
+`signoff run signoff/ina.toml` (extracted layout) at every locked corner and vcm 0.75 V, with tt in black. The
 markers are our own targets, which are not part of the specification.
 
 ### High-pass response
@@ -200,14 +203,23 @@ markers are our own targets, which are not part of the specification.
 ![High-pass response with SERVO high](datasheet_servo.png)
 
 V(OUT) - V(REF) over a 1 V differential input with SERVO high, from the `servo` runs of
-`signoff run signoff/ina.toml` (extracted core) at every locked corner, vcm 0.75 V and a DC difference of
+`signoff run signoff/ina.toml` (extracted layout) at every locked corner, vcm 0.75 V and a DC difference of
 +50 mV, with tt in black.
 
 ## Layout
 
+Every block is drawn. Each picture is rendered from `build/layout/BLOCK.gds` by `layout/picture.py`
+(`make picture`), each at its own scale.
+
 ![Layout of ina_core](ina_core_layout.png)
 
-The drawn `ina_core`, rendered from `build/layout/ina_core.gds` by `layout/picture.py` (`make picture`).
+![Layout of ina_bias](ina_bias_layout.png)
+
+![Layout of ina_out](ina_out_layout.png)
+
+![Layout of ina_div](ina_div_layout.png)
+
+![Layout of ina_servo](ina_servo_layout.png)
 
 ## Using the model
 
@@ -255,5 +267,4 @@ The fitted parameters, from the record `doc/records/model_fit.csv`:
 ## Netlists
 
 The netlists of every block are in `cells/*.spice`, with the top cell `ina` in `cells/ina.spice`. `make build`
-draws the core into `build/layout/ina_core.gds`, from which signoff extracts the netlist of the extracted
-core.
+draws every block into `build/layout/BLOCK.gds`, from which signoff extracts the netlists that it simulates.

@@ -258,3 +258,60 @@ extracted core and the other blocks from their netlists.
   and the tails at 1.62 V and -10 C no longer cancel each other's supply sensitivity. The pairs are not
   redesigned here, so the servo's rejection rows are held with no DC difference, and the figures at +-50 mV are
   recorded in `doc/results.md`.
+
+## Drawing every block
+
+- The core, at 377,368 um2, took 78 um of its width for 39 metal3 spines at a 2 um pitch, each running the full
+  height, and its bands spent more height on 1.6 um metal2 tracks and clearances than on the sink devices.
+  Tracks at a 1 um pitch, spines at 1.2 um that share a slot where their nets never meet, closer tap strips,
+  and sink rows of one stack level each (A and B, ABBA, mirrored below), which narrow the sink array to six
+  slots, brought it to 253,673 um2 with substrate guard rings added around the n-well arrays. The two 5 pF
+  cancel units are now stacked over the mirror's tracks.
+- In the old core FB ran on the metal2 track next to INN across pair B and on the spine next to INN (30.8 fF
+  against 0.25 fF to INP). The pair band now orders its tracks with FB and REF next to the units and the inputs
+  furthest out, and VDD runs between the input spines and the FB and REF spines.
+- The servo's attenuator tracks cross the spine channel leftward and the groups' tracks cross it rightward.
+  Once the attenuator was aligned with the top of the capacitor array, two of them met at one height and LVS
+  found FOOT shorted to the buffer's stage node. The script now lowers the attenuator until no two tracks
+  share a height, and stops with an error if no height works.
+- Short-channel switches (l 0.15 to 0.5 um) put the core's gate stubs 135 nm from the source and drain metal1,
+  under the 140 nm rule, or inside the diffusion. The bias, output and servo scripts start each gate stub on
+  the gate's metal1 pad and take the contact pitch as l + 290 nm. At l = 0.15 the generator contacts every
+  other gate from below, so `xconnect_n` is drawn as single fingers.
+- Single fingers of 64 to 480 um would leave diffusion more than 15 um from a tap. Those devices are now split
+  into 16 to 60 um fingers in the schematics too, with their junction areas.
+- A block configuration copied from the divider's carried the divider's LVS fault, which patches a layout
+  that the other block never draws, so signoff's fault check failed on it. Each fault now stands only in the
+  configuration of the block that it patches.
+- The drawn servo buffer's input pair sits in its own n-well on buffer_tail, and the well's 1.6 pF to the
+  substrate put a pole on the tail near the buffer's crossover. With the 1.8 pF Cc of the schematic design the
+  closed-loop peak rose from 1.09 to 1.67 (row `servo_buffer_peaking`, at most 1.2). Cc is now 4 pF
+  (45 x 45 um), and the extracted peak is at most 1.13.
+- The servo bench read the servo's current from device names (`@m.xdut.xamp.xservo.xbias_p1...`) and the bias
+  bench read `xcasc_right` the same way. An extracted netlist names its devices X0, X1 and so on, so both rows
+  had no value. `ina_amp` now brings the servo's supply out as VSERVO, which `ina` ties to VDD and the servo
+  bench feeds through a 0 V source, and the bias bench reads the cascode's drop from its two node voltages.
+- With every block extracted, the servo's rejection of the chip's VSS fell from 87.9 / 76.1 dB (50 Hz / 1 kHz,
+  core alone extracted) to 66 / 66 dB. X, the integrator node, is carried by a supply at Cp / C, and REFB then
+  moves by a quarter of that. Three attempts are recorded, each on the fully extracted amplifier at fs_hot, the
+  worst corner:
+  1. An n-well on REF under the spine channel and the MIM array cut X's coupling to VSS from 102 to 42 fF,
+     but the picoampere mirror nodes (FLIP, DRAIN_REF, DRAIN_SENSE), whose spines share the channel, then
+     coupled to REF instead: 69.3 / 68.8 dB.
+  2. X's spine first in the channel with REF beside it, FLIP between VSS and BIAS_N, the attenuator's nets
+     beside REF and the supplies last, and the integrator as one plate, because Magic gives each MIM top plate
+     about 2.2 fF to the substrate along its edge whatever lies below it: 72.3 / 68.0 dB.
+  3. The integrator doubled to 200 pF, which halves every such ratio and lowers the servo corner to 0.16 to
+     0.31 Hz: 77.0 / 69.2 dB with the wells of attempt 1 kept under the X spine and the MIM array, and
+     75.7 / 69.0 dB without them. Those wells are floating or far from a tap, and Magic's nwell.4 check
+     refuses them, so the drawn block has none.
+
+  About 75 fF from X to VDD and VSS remains (63 fF of it to VSS, of which about 14 fF is the MIM plate's edge),
+  and the 1 kHz figure is set by the buffer and the attenuator's nets at 112.5 kOhm, which Magic couples to the
+  supplies through the groups. The two rows stay in `signoff/pending` with these figures.
+- Four planted faults patched a block's schematic alone (`startup_leg_on`, `pullup_uncut`, `cc_half_on_gp`,
+  `servo_hold_stuck`). Once every block was drawn, the faulted schematic no longer matched the layout, the
+  extracted nets kept no schematic names, and each fault's row gave no value instead of failing. Each patch
+  now changes the drawn block too and rebuilds the layout, so LVS matches and the row fails as it must. The
+  output stage's script gives top plates on different nets bars of their own, so that the Miller fault can
+  put one half on GP.

@@ -1,9 +1,90 @@
 # Recorded runs
 
-Each section names the run that made its figures and the netlist it simulated. "Extracted core" means the
-drawn `ina_core` extracted by signoff (capacitance only) with the other blocks from their schematics.
+Each section names the run that made its figures and the netlist it simulated. "Extracted layout" means every
+block drawn and extracted by signoff (capacitance only), with the routes between the blocks as the estimated
+wire loads of `cells/ina.spice`. "Extracted core" means the drawn `ina_core` extracted by signoff with the other
+blocks from their schematics, as every run was before all blocks were drawn.
 
-## Sign-off rows
+## Rows on the fully drawn amplifier
+
+From `signoff run signoff/ina.toml` (extracted layout) at commit 29bd581, at the five locked corners and both
+input common modes. 37 of 39 rows are met. The two servo rows for the chip's VSS are not, and stand in
+`signoff/pending` (see `doc/notes.md` for the three attempts).
+
+| Row | Limit | Min | Max | Worst at |
+|---|---|---|---|---|
+| Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 | 10.032 | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| -3 dB bandwidth | at least 2 kHz | 37.4 kHz | 77.7 kHz | ss_cold_lowbias, vcm 0.75 V |
+| Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.32 | 2.58 | ss_cold_lowbias, vcm 0.75 V |
+| THD, 50 mVpp at 200 Hz | at most -60 dB | -92.6 dB | -82.6 dB | sf_cold |
+| CMRR at 50 Hz, 30 samples at tt | at least 70 dB | 106.2 | 132.9 | vcm 0.30 V, sample 19 |
+| Input offset, 30 samples at tt | within 4 mV | -1.51 mV | 0.59 mV | vcm 0.30 V, sample 22 |
+| Loop phase margin | at least 55 deg | 76.6 | 81.8 | ff_hot_highbias, vcm 0.30 V |
+| Supply current at tt | at most 60 uA | 29.67 uA | 29.67 uA | tt |
+| Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 | 10.032 | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| Step gain after a 1 us or 1 ms ramp | 9.9 to 10.1 V/V | 10.004 | 10.018 | sf_cold, 1 us |
+| Model gain minus transistor gain | -0.1 to 0.1 dB | -0.0126 dB | 0.0007 dB | fs_hot |
+| Rejection of VDD, 50 Hz / 1 kHz | at least 80 / 70 dB | 89.7 / 81.3 | 104.6 / 87.1 | fs_hot / ss_cold_lowbias, vcm 0.30 V |
+| Rejection of VSS, 50 Hz / 1 kHz | at least 80 / 70 dB | 102.4 / 92.9 | 118.5 / 104.4 | fs_hot / ss_cold_lowbias, vcm 0.75 V |
+| Overshoot of a 0.5 V step | at most 5 % | 0.0002 % | 0.0023 % | ff_hot_highbias |
+| Reference stack margin | at least 0 mV | 31.2 mV | 43.9 mV | sf_cold |
+| Diode-side cascode margin over 4 Ut | at least 0 mV | 29.2 mV | 496 mV | fs_hot |
+| Supply current with SDN high, tt | at most 50 nA | 2.62 nA | 2.62 nA | tt |
+| INP, INN and REF current with SDN high | at most 1 nA | 0.024 nA | 0.213 nA | ff_hot_highbias |
+| Gain 1 ms after SDN falls | 9.9 to 10.1 V/V | 9.991 | 10.032 | fs_hot and ss_cold_lowbias |
+| Time from SDN falling to 1 % of the final gain | at most 1000 us | 129 us | 199 us | ss_cold_lowbias, vcm 0.75 V |
+| Servo offset, +-50 mV | within 10 mV | -4.53 mV | -1.19 mV | ff_hot_highbias, -50 mV, vcm 0.30 V |
+| Servo gain at 100 Hz | 9.9 to 10.1 V/V | 9.998 | 10.043 | sf_cold, -50 mV, vcm 0.30 V |
+| Servo high-pass corner | 0.05 to 1 Hz | 0.156 Hz | 0.310 Hz | ss_cold_lowbias |
+| Servo high-pass corner at tt | at most 0.5 Hz | 0.212 Hz | 0.215 Hz | tt |
+| Servo current | at most 2 uA | 0.89 uA | 1.85 uA | fs_hot |
+| Supply current with the servo on, tt | at most 35 uA | 29.65 uA | 29.66 uA | tt |
+| Servo buffer peak | at most 1.2 | 1.067 | 1.123 | ff_hot_highbias, -50 mV |
+| Servo rejection of VDD, 50 Hz / 1 kHz | at least 80 / 70 dB | 90.8 / 75.2 | 96.2 / 78.8 | fs_hot / ss_cold_lowbias |
+| Servo rejection of VSS, 50 Hz / 1 kHz | at least 80 / 70 dB | 75.7 / 69.0 | 77.6 / 72.3 | fs_hot, not met |
+| Servo noise, 0.5 to 500 Hz | at most 5 uVrms (stretch 3) | 2.76 | 3.08 | ss_cold_lowbias, +50 mV, vcm 0.75 V |
+
+Against the run with the core alone extracted below, the redrawn core and the other drawn blocks move the
+main rows by little: the bandwidth falls from 39.0 to 37.4 kHz and the VSS rejection at 1 kHz rises from 76.2 to
+92.9 dB. The servo rows moved with the servo's redesign for its drawn buffer well (Cc of 4 pF) and its
+integrator of 200 pF, which halves the corner.
+
+## Drawn blocks
+
+From `signoff run signoff/BLOCK.toml` for each block at commit 2a1e2f6 (each SIGNOFF PASS). Each run checks DRC in
+the KLayout deck and in Magic's full rules, LVS, and the whole amplifier's signed transient gain with that block
+extracted and the other blocks from their schematics, at the five corners and both common-mode ends. The
+wiring capacitance is `BLOCK.wiring_fF`, the sum of every extracted capacitor that is not a device.
+
+| Block | Area (um2) | Wiring capacitance (pF) | Gain row (V/V) |
+|---|---|---|---|
+| `ina_core` | 253,673 | 19.1 | 9.991 to 10.032 |
+| `ina_bias` | 143,667 | 6.3 | 9.991 to 10.032 |
+| `ina_out` | 61,464 | 3.8 | 9.991 to 10.032 |
+| `ina_div` | 23,729 | 0.2 | 9.991 to 10.032 |
+| `ina_servo` | 248,884 | 19.6 | 9.991 to 10.032 |
+
+The core was 377,368 um2 before it was redrawn. Most of the servo's area is its 200 pF integrator, one MIM
+plate of 316.2 um. Much of each block's wiring capacitance is between VDD and VSS, and in the core and the servo
+the MIM units add about 4 % of their value between their plates (0.44 pF on FOLDB, 8.5 pF on X), which Magic
+extracts although the capm plate lies between the metal4 contact and the bottom plate.
+
+Extracted coupling in the redrawn core (`signoff extract signoff/ina_core.toml ina_core`, same commit), against
+the drawn core before (design review E4):
+
+| Pair | Before (fF) | Redrawn (fF) |
+|---|---|---|
+| FB to INN | 30.8 | 0.089 |
+| FB to INP | 0.25 | 0.102 |
+| REF to INP | 14.4 | 0.115 |
+| REF to INN | 1.7 | 0.100 |
+| FOLDA wiring, in all | 425 | 387 |
+| FOLDB wiring, in all, without the cancelling MIM units | 435 | 391 |
+
+FOLDA and FOLDB each couple about 44 fF to the gate of each pair device that drains into them (INP and REF for
+FOLDA, INN and FB for FOLDB), so the fold is loaded alike from both pairs.
+
+## Sign-off rows with the core extracted
 
 From `signoff run signoff/ina.toml` (extracted core) at commit ed84352, at the five locked corners and both
 input common modes, with SERVO low. It ended SIGNOFF PASS with six of six planted faults caught. The mismatch
