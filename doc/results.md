@@ -457,19 +457,22 @@ first run of this target, before the pairs were lengthened and the fold step ret
 ## Mismatch
 
 `make mismatch` ran 30 fixed-seed samples of the cmrr bench at fs_hot and ff_hot_highbias, and of the ac bench
-at the corner and common mode where the nominal gain lies furthest from 10, all with the extracted core. It
-was run before the shutdown mode and not repeated with its switches.
+at the corner and common mode where the nominal gain lies furthest from 10, at commit 2a1e2f6 with every block
+extracted. Only the devices of the blocks draw mismatch; the extracted wiring has none.
 
 | Row | Corner | vcm (V) | Samples | Min | Max | Mean | Sigma | Limit | Misses |
 |---|---|---|---|---|---|---|---|---|---|
-| CMRR (dB) | fs_hot | 0.30 | 30 | 76.6 | 141.2 | 91.4 | 13.8 | at least 70 | 0 |
-| CMRR (dB) | fs_hot | 0.75 | 30 | 111.0 | 141.8 | 121.7 | 7.3 | at least 70 | 0 |
-| CMRR (dB) | ff_hot_highbias | 0.30 | 30 | 87.7 | 131.0 | 101.6 | 11.0 | at least 70 | 0 |
-| CMRR (dB) | ff_hot_highbias | 0.75 | 30 | 113.0 | 139.9 | 122.2 | 7.2 | at least 70 | 0 |
-| Gain (V/V) | ss_cold_lowbias | 0.30 | 30 | 9.9884 | 10.0734 | 10.0256 | 0.0248 | 9.9 to 10.1 | 0 |
+| CMRR (dB) | fs_hot | 0.30 | 30 | 78.2 | 107.4 | 88.3 | 7.2 | at least 70 | 0 |
+| CMRR (dB) | fs_hot | 0.75 | 30 | 108.7 | 135.2 | 122.1 | 8.6 | at least 70 | 0 |
+| CMRR (dB) | ff_hot_highbias | 0.30 | 30 | 89.9 | 117.6 | 99.5 | 7.2 | at least 70 | 0 |
+| CMRR (dB) | ff_hot_highbias | 0.75 | 30 | 109.3 | 133.1 | 121.8 | 7.4 | at least 70 | 0 |
+| Gain (V/V) | ss_cold_lowbias | 0.30 | 30 | 9.9858 | 10.0998 | 10.0307 | 0.0271 | 9.9 to 10.1 | 0 |
 
-The nominal gain was furthest from 10 at ss_cold_lowbias with vcm 0.30 V (10.0302). Pair A then runs at a
-lower Vsd than pair B, and its gm / Id is about 0.5 % higher, which degeneration reduces to +0.3 % of gain.
+The nominal gain was again furthest from 10 at ss_cold_lowbias with vcm 0.30 V (10.0315). The highest sample,
+10.0998, lies 0.0002 V/V inside the limit. Before the blocks were drawn the same run read 9.9884 to 10.0734
+(sigma 0.0248) and CMRR at least 76.6 dB at fs_hot, vcm 0.30 V.
+
+In the earlier run the nominal gain was 10.0302 there. Pair A then runs at a lower Vsd than pair B, and its gm / Id is about 0.5 % higher, which degeneration reduces to +0.3 % of gain.
 The gain sigma of 0.25 % comes mostly from the tails' current mismatch and the divider (0.12 %).
 
 True-scale CMRR at vcm 0.30 V is lowest at fs_hot, where pair A has the least Vsd. The first circuit read 37.97
