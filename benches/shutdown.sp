@@ -1,4 +1,4 @@
-* shutdown: supply and pin currents with SDN high, then the bias restart and signed step gain after a wake
+* shutdown: supply current with SDN high, then the bias restart and signed step gain after a wake
 .include cells/ina.spice
 .param t_sleep=0.2m t_step=0.5m t_wake=12m
 
@@ -38,25 +38,14 @@ rlf outf 0 1meg
 .control
 tran 1u 14m 0 5u
 
-* SHUTDOWN CURRENTS
+* SHUTDOWN CURRENT
 * Read late in shutdown. At ff_hot_highbias the tail leakage charges the floating sources of the input
-* pairs for about 8 ms, and until they settle their displacement current of a few nA reaches the pins.
+* pairs for about 8 ms. The settled pin currents come from the shutdown_op bench.
 meas tran idd_sdn avg i(vdd) from=11m to=11.98m
-meas tran iinp_sdn avg i(vinp) from=11m to=11.98m
-meas tran iinn_sdn avg i(vinn) from=11m to=11.98m
-meas tran iref_sdn avg i(vref) from=11m to=11.98m
 meas tran out_sdn avg v(out) from=11m to=11.98m
 let idd_sdn_na = -idd_sdn * 1e9
-let iinp_sdn_na = abs(iinp_sdn) * 1e9
-let iinn_sdn_na = abs(iinn_sdn) * 1e9
-let iref_sdn_na = abs(iref_sdn) * 1e9
-let ipin_sdn_na = max(iinp_sdn_na, max(iinn_sdn_na, iref_sdn_na))
 let out_sdn_mv = out_sdn * 1000
 echo "idd_sdn_na = $&idd_sdn_na"
-echo "iinp_sdn_na = $&iinp_sdn_na"
-echo "iinn_sdn_na = $&iinn_sdn_na"
-echo "iref_sdn_na = $&iref_sdn_na"
-echo "ipin_sdn_na = $&ipin_sdn_na"
 echo "out_sdn_mv = $&out_sdn_mv"
 
 * WAKE GAIN

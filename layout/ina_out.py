@@ -14,14 +14,17 @@ SIZES = {
     "stack_sink": ("sky130_fd_pr__nfet_01v8", 30, 20, 1),
     "switch_p": ("sky130_fd_pr__pfet_01v8", 1, 0.5, 1),
     "switch_n": ("sky130_fd_pr__nfet_01v8", 1, 0.5, 1),
+    "cut_output": ("sky130_fd_pr__pfet_01v8", 200, 0.5, 8),
+    "cut_source": ("sky130_fd_pr__pfet_01v8", 40, 0.5, 2),
+    "cut_floating": ("sky130_fd_pr__nfet_01v8", 20, 0.5, 2),
 }
 
 # NETLIST
 # Size, drain, gate, source, body.
 DEVICES = {
-    "xop": ("output_p", "OUT", "GP", "VDD", "VDD"),
+    "xop": ("output_p", "OUT", "GP", "op_s", "VDD"),
     "xon": ("output_n", "OUT", "GN", "VSS", "VSS"),
-    "xfp": ("floating_p", "GN", "VCP", "GP", "VDD"),
+    "xfp": ("floating_p", "fp_d", "VCP", "GP", "VDD"),
     "xfn": ("floating_n", "GP", "VCN", "GN", "VSS"),
     "xp1": ("stack_p", "p1", "p1", "VDD", "VDD"),
     "xp2": ("floating_p", "VCP", "VCP", "p1", "VDD"),
@@ -32,11 +35,14 @@ DEVICES = {
     "xps5": ("stack_sink", "ps4", "VBN", "VSS", "VSS"),
     "xn1": ("stack_n", "n1", "n1", "VSS", "VSS"),
     "xn2": ("floating_n", "VCN", "VCN", "n1", "VSS"),
-    "xns": ("stack_source", "VCN", "VBP", "VDD", "VDD"),
+    "xns": ("stack_source", "VCN", "VBP", "ns_s", "VDD"),
     "xoff_gp": ("switch_p", "GP", "SDNB", "VDD", "VDD"),
     "xoff_gn": ("switch_n", "GN", "SDN", "VSS", "VSS"),
     "xoff_vcp": ("switch_p", "VCP", "SDNB", "VDD", "VDD"),
     "xoff_vcn": ("switch_n", "VCN", "SDN", "VSS", "VSS"),
+    "xcut_op": ("cut_output", "op_s", "SDN", "VDD", "VDD"),
+    "xcut_fp": ("cut_floating", "fp_d", "SDNB", "GN", "VSS"),
+    "xcut_ns": ("cut_source", "ns_s", "SDN", "VDD", "VDD"),
 }
 
 # FLOORPLAN
@@ -46,10 +52,10 @@ DEVICES = {
 TIERS = [
     [("nmos", "VSS", [
         "dummy:xps1 xps1 xps2 xps3 xps4 xps5 dummy:xps1",
-        "dummy:xon xon xn1 dummy:xn1 gap:4 dummy:xfn xfn xn2 dummy:xfn gap:4 xoff_gn xoff_vcn"])],
+        "dummy:xon xon xn1 dummy:xn1 gap:4 dummy:xfn xfn xn2 dummy:xfn gap:4 xoff_gn xoff_vcn xcut_fp"])],
     [("pmos", "VDD", [
-        "dummy:xp1 xp1 dummy:xp1 gap:4 dummy:xop xop dummy:xop",
-        "dummy:xns xns xns dummy:xns gap:4 xoff_gp xoff_vcp"])],
+        "dummy:xp1 xp1 dummy:xp1 gap:4 dummy:xop xop dummy:xop gap:4 xcut_op xcut_op xcut_op xcut_op",
+        "dummy:xns xns xns dummy:xns gap:4 xoff_gp xoff_vcp xcut_ns"])],
     [("floating", "VDD", [
         "dummy:xfp xfp xp2 xfp xp2 xp2 xfp xp2 xfp dummy:xfp"])],
 ]

@@ -5,10 +5,8 @@ import pytest
 import standin
 from standin import CASES, read_figures
 
-NAMES = ("idd_sdn_na", "iinp_sdn_na", "iinn_sdn_na", "iref_sdn_na", "ipin_sdn_na", "wake_gain", "wake_time_us",
-         "wake_bias_ratio", "wake_leg_ratio")
-STANDIN = dict(gain=10.0, tau=20e-6, idd_on=5e-6, idd_off=20e-9, iinp_off=0.3e-9, iinn_off=0.7e-9,
-               iref_off=0.5e-9, bias_shift=0.0, leg_share=0.0)
+NAMES = ("idd_sdn_na", "wake_gain", "wake_time_us", "wake_bias_ratio", "wake_leg_ratio")
+STANDIN = dict(gain=10.0, tau=20e-6, idd_on=5e-6, idd_off=20e-9, bias_shift=0.0, leg_share=0.0)
 
 
 def read_shutdown(log):
@@ -26,9 +24,6 @@ def run_bench(folder, vcm=0.5, **changes):
 def test_known_stand_in(tmp_path):
     figures = read_shutdown(run_bench(tmp_path))
     assert figures["idd_sdn_na"] == pytest.approx(20, rel=0.01)
-    assert figures["iinp_sdn_na"] == pytest.approx(0.3, rel=0.01)
-    assert figures["iinn_sdn_na"] == pytest.approx(0.7, rel=0.01)
-    assert figures["iref_sdn_na"] == pytest.approx(0.5, rel=0.01)
     assert figures["wake_gain"] == pytest.approx(10, abs=0.01)
     assert figures["wake_time_us"] == pytest.approx(20 * math.log(100), rel=0.05)
     assert figures["wake_bias_ratio"] == pytest.approx(1, abs=1e-4)
@@ -51,14 +46,6 @@ def test_supply_current_scales(tmp_path):
     once = read_shutdown(run_bench(tmp_path, idd_off=20e-9))
     twice = read_shutdown(run_bench(tmp_path, idd_off=40e-9))
     assert twice["idd_sdn_na"] / once["idd_sdn_na"] == pytest.approx(2, rel=0.01)
-
-
-@pytest.mark.parametrize("currents", [(0.3e-9, 0.7e-9, 0.5e-9), (0.7e-9, 0.3e-9, 0.5e-9),
-                                      (0.3e-9, 0.5e-9, 0.7e-9), (-0.7e-9, 0.3e-9, 0.5e-9)])
-def test_worst_pin_in_any_position(tmp_path, currents):
-    iinp, iinn, iref = currents
-    figures = read_shutdown(run_bench(tmp_path, iinp_off=iinp, iinn_off=iinn, iref_off=iref))
-    assert figures["ipin_sdn_na"] == pytest.approx(0.7, rel=0.01)
 
 
 @pytest.mark.parametrize("shift", [0.03, -0.03])

@@ -1,16 +1,13 @@
 * Stand-in for the shutdown bench. With SDN low, OUT - REF settles to {gain} times the input difference
-* with time constant {tau}. With SDN high, the target is zero, VDD draws {idd_off} and the pins draw
-* {iinp_off}, {iinn_off} and {iref_off}. The node mem charges towards 1 V while SDN is high, and scales
-* the bias drop by 1 + {bias_shift} and sets the leg drop to {leg_share} of the bias drop.
+* with time constant {tau}. With SDN high, the target is zero and VDD draws {idd_off}. The node mem charges
+* towards 1 V while SDN is high, and scales the bias drop by 1 + {bias_shift} and sets the leg drop to
+* {leg_share} of the bias drop.
 .subckt ina VDD VSS INP INN REF OUT SDN SERVO
 xamp VDD VSS INP INN REF OUT SDN standin_amp
 .ends ina
 
 .subckt standin_amp VDD VSS INP INN REF OUT SDN
 bsupply VDD VSS i = v(SDN) > 0.9 ? {idd_off} : {idd_on}
-binp INP VSS i = v(SDN) > 0.9 ? {iinp_off} : 0
-binn INN VSS i = v(SDN) > 0.9 ? {iinn_off} : 0
-bref REF VSS i = v(SDN) > 0.9 ? {iref_off} : 0
 btarget target VSS v = v(SDN) > 0.9 ? 0 : {gain} * (v(INP) - v(INN))
 rsettle target settled {tau / 1n}
 csettle settled VSS 1n
