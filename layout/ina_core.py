@@ -98,9 +98,17 @@ CAPACITORS = {
 # The ports' spines run in this order, so VDD shields the inputs from FB and REF.
 PORTS = "VSS INP INN VDD FB REF REFC GP GN VBP VBPC VBN VBNC VCP VCN".split()
 
+# The VSS spine precedes INP and a VSS shield spine follows each input's, so that both inputs run between
+# two VSS spines.
+INPUTS = ("INP", "INN")
+
 # Track order from the units outwards. Over pair B the gate tracks of FB and REF lie next to the units and
 # the input tracks furthest away, so that neither input couples more to them than the other.
 TRACK_ORDER = ["REF", "FB", "wellb", "sb1", "sb2", "sa1", "sa2", "wella", "INP", "INN"]
+
+# Pair A's body runs one more track outside the inputs, and the inputs trade places in every second band.
+# Each input then lies beside the other and one wella track, and its stubs cross the other's track once.
+INPUT_SHIELD = "wella"
 
 # GEOMETRY (nm)
 TRACK = 500             # metal2 track width
@@ -251,7 +259,7 @@ def build():
     # TRACKS PER BAND
     bands = {}
     for tier_index, band_index, group, centre, role, device, body in units:
-        band = bands.setdefault((tier_index, band_index), {"up": [], "down": [], "height": 0})
+        band = bands.setdefault((tier_index, band_index), {"up": [], "down": [], "shield": [], "height": 0})
         for offset, net, side in connections(role, device, body):
             if net not in band[side]:
                 band[side].append(net)
@@ -260,9 +268,14 @@ def build():
     def order(net):
         return (TRACK_ORDER.index(net) if net in TRACK_ORDER else len(TRACK_ORDER), net)
 
-    for band in bands.values():
+    for (tier_index, band_index), band in bands.items():
         band["up"].sort(key=order)
         band["down"].sort(key=order)
+        if set(INPUTS) <= set(band["up"]):
+            band["shield"].append(INPUT_SHIELD)
+            if band_index % 2:
+                first, second = (band["up"].index(net) for net in INPUTS)
+                band["up"][first], band["up"][second] = band["up"][second], band["up"][first]
 
     # BAND Y POSITIONS, BOTTOM TIER FIRST
     y = 0
@@ -276,7 +289,7 @@ def build():
             band["bottom"] = y
             band["diffusion"] = y + TRACK_PITCH * len(band["down"]) + 1000
             band["above"] = band["diffusion"] + band["height"] + 1400
-            y = band["above"] + TRACK_PITCH * len(band["up"]) + 600
+            y = band["above"] + TRACK_PITCH * (len(band["up"]) + len(band["shield"])) + 600
         y += RING_MARGIN + RING
         tier_bounds[tier_index] = (tier_bottom, y)
         y += TIER_GAP
@@ -285,12 +298,14 @@ def build():
     def track_y(band, side, net):
         if side == "down":
             return band["bottom"] + TRACK // 2 + TRACK_PITCH * band["down"].index(net)
+        if side == "shield":
+            return band["above"] + TRACK // 2 + TRACK_PITCH * (len(band["up"]) + band["shield"].index(net))
         return band["above"] + TRACK // 2 + TRACK_PITCH * band["up"].index(net)
 
     # SPINE NETS
     track_count = {}
     for band in bands.values():
-        for side in ("up", "down"):
+        for side in ("up", "down", "shield"):
             for net in band[side]:
                 track_count[net] = track_count.get(net, 0) + 1
     spine_nets = PORTS + sorted(net for net, count in track_count.items() if count > 1 and net not in PORTS)
@@ -350,6 +365,13 @@ def build():
             span[0] = min(span[0], x)
             span[1] = max(span[1], x)
 
+    # INPUT SHIELD TRACKS
+    for (tier_index, band_index), band in bands.items():
+        for net in band["shield"]:
+            spans = [wires[(tier_index, band_index, "up", name)] for name in INPUTS]
+            wires[(tier_index, band_index, "shield", net)] = [min(span[0] for span in spans),
+                                                             max(span[1] for span in spans)]
+
     # MIM CAPACITORS
     # Stacked beside the lowest tier, over its metal2 tracks. The generator brings each bottom plate up to a
     # metal4 strip on the cell's right, and a wire across the cells would short it to the top plate. The top
@@ -369,7 +391,9 @@ def build():
     assert tier_bottom < bottom_y - SPINE and top_y + SPINE < tier_top
 
     # SPINE SLOTS
-    # Ports run to the top edge on slots of their own. Other nets share a slot where their spans are apart.
+    # Ports run to the top edge on slots of their own, and a VSS shield slot follows each input's. Other nets
+    # share a slot where their spans are apart. Both inputs start at the lower of their two ends, so that
+    # they run the same length beside their shields.
     spine_span = {}
     for (tier_index, band_index, side, net) in wires:
         if net in spine_nets:
@@ -383,11 +407,21 @@ def build():
         span[1] = max(span[1], y)
     for net in PORTS:
         spine_span[net][1] = top
-    slots = [[spine_span[net]] for net in PORTS]
-    spine_x = {net: channel + SPINE // 2 + SPINE_PITCH * index for index, net in enumerate(PORTS)}
+    input_bottom = min(spine_span[net][0] for net in INPUTS)
+    for net in INPUTS:
+        spine_span[net][0] = input_bottom
+    channel_order = []
+    for net in PORTS:
+        channel_order.append(net)
+        if net in INPUTS:
+            channel_order.append(None)
+    slots = [[spine_span[net] if net else [input_bottom, top]] for net in channel_order]
+    slot_x = [channel + SPINE // 2 + SPINE_PITCH * index for index in range(len(slots))]
+    spine_x = {net: x for net, x in zip(channel_order, slot_x) if net}
+    shield_x = [x for net, x in zip(channel_order, slot_x) if not net]
     for net in sorted(spine_nets[len(PORTS):], key=lambda name: spine_span[name][0]):
         y0, y1 = spine_span[net]
-        index = len(PORTS)
+        index = len(channel_order)
         while index < len(slots) and any(y0 < b1 + 2000 and y1 > b0 - 2000 for b0, b1 in slots[index]):
             index += 1
         if index == len(slots):
@@ -396,8 +430,12 @@ def build():
         spine_x[net] = channel + SPINE // 2 + SPINE_PITCH * index
 
     # TRACKS
+    # Both inputs run on to the farther input spine, so that their tracks have one length and cross the same
+    # spines.
     for (tier_index, band_index, side, net), (x0, x1) in sorted(wires.items()):
         y = track_y(bands[(tier_index, band_index)], side, net)
+        if net in INPUTS:
+            x1 = max([x1] + [spine_x[name] for name in INPUTS])
         if net in spine_x:
             x1 = max(x1, spine_x[net])
             script.rect("via2", spine_x[net] - 250, y - 200, spine_x[net] + 250, y + 200)
@@ -472,6 +510,16 @@ def build():
     for net, x in spine_x.items():
         y0, y1 = spine_span[net]
         script.rect("m3", x - SPINE // 2, y0 - 500, x + SPINE // 2, y1 + 500 if net not in PORTS else y1)
+
+    # INPUT SHIELD SPINES
+    # Tied to VSS by a metal4 strap below the port labels, which crosses both inputs alike.
+    strap_y = top - 1500
+    for x in shield_x:
+        script.rect("m3", x - SPINE // 2, input_bottom - 500, x + SPINE // 2, top)
+    for x in [spine_x["VSS"]] + shield_x:
+        script.rect("via3", x - 250, strap_y - 250, x + 250, strap_y + 250)
+    script.rect("m4", spine_x["VSS"] - SPINE // 2, strap_y - SPINE // 2,
+                shield_x[-1] + SPINE // 2, strap_y + SPINE // 2)
 
     # PORT LABELS
     for net in PORTS:
