@@ -362,6 +362,35 @@ foreach device xbias.xpullup_cut xbias.xpullup1 xbias.xpullup2 xbias.xpullup3 xb
   echo "$device $&vds $&vdsat $&margin $&id $&gm"
 end
 
+* Output stage cuts, printed only
+* They sit in triode by design, so vds is the drop across each.
+foreach device xout.xcut_op xout.xcut_ns
+  set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__pfet_01v8
+  set vds_name = {$instance}[vds]
+  set vdsat_name = {$instance}[vdsat]
+  set id_name = {$instance}[id]
+  set gm_name = {$instance}[gm]
+  let vds = abs($vds_name)
+  let vdsat = abs($vdsat_name)
+  let margin = vds - vdsat
+  let id = abs($id_name) * 1e6
+  let gm = abs($gm_name) * 1e6
+  echo "$device $&vds $&vdsat $&margin $&id $&gm"
+end
+foreach device xout.xcut_fp
+  set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__nfet_01v8
+  set vds_name = {$instance}[vds]
+  set vdsat_name = {$instance}[vdsat]
+  set id_name = {$instance}[id]
+  set gm_name = {$instance}[gm]
+  let vds = abs($vds_name)
+  let vdsat = abs($vdsat_name)
+  let margin = vds - vdsat
+  let id = abs($id_name) * 1e6
+  let gm = abs($gm_name) * 1e6
+  echo "$device $&vds $&vdsat $&margin $&id $&gm"
+end
+
 * Nodes
 let folda = v(xdut.xamp.xcore.folda)
 let foldb = v(xdut.xamp.xcore.foldb)

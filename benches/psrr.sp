@@ -3,15 +3,16 @@
 
 * The chip's VSS sits on its own source and the supply between VDD and VSS, so that both rails can move
 * against the outside ground (node 0). REF, the input bias and the load return to node 0. SDN is driven
-* from the chip's own logic, so it follows VSS.
+* from the chip's own logic, so it follows VSS. The inputs are fed through 1 MOhm each, as dry electrodes
+* are, so that a rail coupling more to one input than to the other shows as a difference.
 vss vss 0 0
 vdd vdd vss {vdd}
 vref refs 0 0.7
 rref refs ref 100
 vinp inps 0 {vcm}
 vinn inns 0 {vcm}
-rinp inps inp 1k
-rinn inns inn 1k
+rinp inps inp 1meg
+rinn inns inn 1meg
 vsdn sdns vss 0
 rsdn sdns sdn 1k
 vservo servos vss 0
