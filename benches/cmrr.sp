@@ -17,23 +17,18 @@ cl out 0 10p
 rl out 0 1meg
 
 .control
-* Each gain is taken over its own input, 1 V differential and 0.5 V common mode.
-ac lin 1 50 50
+* Each gain is taken over its own input, 1 V differential and 0.5 V common mode. Every analysis solves its
+* own operating point, so the figure is read from the curves, whose 21st point lies at 50 Hz. They span
+* whole decades, because ngspice stretches the step to end a sweep exactly on its stop frequency.
+ac dec 10 0.5 500k
 let differential_gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
 alter @vinn[acphase] = 0
-ac lin 1 50 50
+ac dec 10 0.5 500k
 let common_gain = mag(v(out) - v(ref)) / mag((v(inp) + v(inn)) / 2)
-let cmrr_db = 20 * log10(ac1.differential_gain / common_gain)
+let cmrr_curve_db = 20 * log10(ac1.differential_gain / common_gain)
+meas ac cmrr_50hz find cmrr_curve_db at=50
+let cmrr_db = cmrr_50hz
 echo "cmrr_db = $&cmrr_db"
-
-* CURVE
-alter @vinn[acphase] = 180
-ac dec 10 1 100k
-let differential_gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
-alter @vinn[acphase] = 0
-ac dec 10 1 100k
-let common_gain = mag(v(out) - v(ref)) / mag((v(inp) + v(inn)) / 2)
-let cmrr_curve_db = 20 * log10(ac3.differential_gain / common_gain)
 set wr_singlescale
 set wr_vecnames
 wrdata cmrr_curve.txt cmrr_curve_db

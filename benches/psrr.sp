@@ -23,36 +23,38 @@ rl out 0 1meg
 
 .control
 * Each rail is referred to the input by the closed-loop differential gain at the same frequency, with 1 V
-* differential on the inputs and both rails held. The sweeps are plots ac1 to ac9 in order.
+* differential on the inputs and both rails held. Every analysis solves its own operating point, so each
+* excitation gets one sweep of 50 Hz, 525 Hz and 1 kHz (ngspice gives a single point for lin 2). The sweeps
+* are plots ac1 to ac6 in order.
 
 * POINTS
 alter @vinp[acmag] = 0.5
 alter @vinn[acmag] = 0.5
 alter @vinn[acphase] = 180
-ac lin 1 50 50
+ac lin 3 50 1k
 let gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
-echo "differential_gain_50hz = $&gain"
-ac lin 1 1k 1k
-let gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
-echo "differential_gain_1khz = $&gain"
+let gain_50hz = gain[0]
+let gain_1khz = gain[2]
+echo "differential_gain_50hz = $&gain_50hz"
+echo "differential_gain_1khz = $&gain_1khz"
 
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vdd[acmag] = 1
-ac lin 1 50 50
-let psrr_50hz_db = 20 * log10(ac1.gain / mag(v(out) - v(ref)))
+ac lin 3 50 1k
+let rail = mag(v(out) - v(ref))
+let psrr_50hz_db = 20 * log10(ac1.gain[0] / rail[0])
+let psrr_1khz_db = 20 * log10(ac1.gain[2] / rail[2])
 echo "psrr_50hz_db = $&psrr_50hz_db"
-ac lin 1 1k 1k
-let psrr_1khz_db = 20 * log10(ac2.gain / mag(v(out) - v(ref)))
 echo "psrr_1khz_db = $&psrr_1khz_db"
 
 alter @vdd[acmag] = 0
 alter @vss[acmag] = 1
-ac lin 1 50 50
-let psrr_vss_50hz_db = 20 * log10(ac1.gain / mag(v(out) - v(ref)))
+ac lin 3 50 1k
+let rail = mag(v(out) - v(ref))
+let psrr_vss_50hz_db = 20 * log10(ac1.gain[0] / rail[0])
+let psrr_vss_1khz_db = 20 * log10(ac1.gain[2] / rail[2])
 echo "psrr_vss_50hz_db = $&psrr_vss_50hz_db"
-ac lin 1 1k 1k
-let psrr_vss_1khz_db = 20 * log10(ac2.gain / mag(v(out) - v(ref)))
 echo "psrr_vss_1khz_db = $&psrr_vss_1khz_db"
 
 * CURVES
@@ -71,8 +73,8 @@ let rail = mag(v(out) - v(ref))
 alter @vdd[acmag] = 0
 alter @vss[acmag] = 1
 ac dec 10 1 100k
-let psrr_vdd_curve_db = 20 * log10(ac7.gain / ac8.rail)
-let psrr_vss_curve_db = 20 * log10(ac7.gain / mag(v(out) - v(ref)))
+let psrr_vdd_curve_db = 20 * log10(ac4.gain / ac5.rail)
+let psrr_vss_curve_db = 20 * log10(ac4.gain / mag(v(out) - v(ref)))
 set wr_singlescale
 set wr_vecnames
 wrdata psrr_curve.txt psrr_vdd_curve_db psrr_vss_curve_db

@@ -53,28 +53,26 @@ set wr_vecnames
 wrdata servo_curve.txt response_db
 
 * RAIL REJECTION
-* Each rail is referred by the differential gain at the same frequency, as in the psrr bench. The sweeps
-* are plots ac2 to ac7 in order.
-ac lin 1 50 50
-let gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
-ac lin 1 1k 1k
+* Each rail is referred by the differential gain at the same frequency, as in the psrr bench, from one sweep
+* of 50 Hz, 525 Hz and 1 kHz for each excitation. The sweeps are plots ac2 to ac4 in order.
+ac lin 3 50 1k
 let gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vdd[acmag] = 1
-ac lin 1 50 50
-let psrr_50hz_db = 20 * log10(ac2.gain / mag(v(out) - v(ref)))
+ac lin 3 50 1k
+let rail = mag(v(out) - v(ref))
+let psrr_50hz_db = 20 * log10(ac2.gain[0] / rail[0])
+let psrr_1khz_db = 20 * log10(ac2.gain[2] / rail[2])
 echo "psrr_50hz_db = $&psrr_50hz_db"
-ac lin 1 1k 1k
-let psrr_1khz_db = 20 * log10(ac3.gain / mag(v(out) - v(ref)))
 echo "psrr_1khz_db = $&psrr_1khz_db"
 alter @vdd[acmag] = 0
 alter @vss[acmag] = 1
-ac lin 1 50 50
-let psrr_vss_50hz_db = 20 * log10(ac2.gain / mag(v(out) - v(ref)))
+ac lin 3 50 1k
+let rail = mag(v(out) - v(ref))
+let psrr_vss_50hz_db = 20 * log10(ac2.gain[0] / rail[0])
+let psrr_vss_1khz_db = 20 * log10(ac2.gain[2] / rail[2])
 echo "psrr_vss_50hz_db = $&psrr_vss_50hz_db"
-ac lin 1 1k 1k
-let psrr_vss_1khz_db = 20 * log10(ac3.gain / mag(v(out) - v(ref)))
 echo "psrr_vss_1khz_db = $&psrr_vss_1khz_db"
 .endc
 .end

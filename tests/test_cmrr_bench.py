@@ -45,7 +45,8 @@ def test_known_leak(tmp_path, leak):
 def test_curve_is_flat_for_a_flat_leak(tmp_path):
     cmrr = run_bench(tmp_path, 0.01)
     frequency, curve = datasheet.read_curve(tmp_path / "cmrr_curve.txt", ["cmrr_curve_db"])
-    assert frequency[0] == pytest.approx(1) and frequency[-1] == pytest.approx(1e5)
+    assert frequency[0] == pytest.approx(0.5) and frequency[-1] == pytest.approx(5e5)
+    assert any(point == pytest.approx(50, rel=1e-9) for point in frequency)
     assert curve == pytest.approx([cmrr] * len(curve), abs=0.01)
 
 
