@@ -24,59 +24,45 @@ rl out 0 1meg
 .control
 * Each rail is referred to the input by the closed-loop differential gain at the same frequency, with 1 V
 * differential on the inputs and both rails held. Every analysis solves its own operating point, so each
-* excitation gets one sweep of 50 Hz, 525 Hz and 1 kHz (ngspice gives a single point for lin 2). The sweeps
-* are plots ac1 to ac6 in order.
-
-* POINTS
+* excitation gets one sweep, from which the curves are written too. 1 kHz lies on the sweep, and 50 Hz
+* between its points at 39.8 and 50.1 Hz. The sweeps are plots ac1 to ac3 in order.
 alter @vinp[acmag] = 0.5
 alter @vinn[acmag] = 0.5
 alter @vinn[acphase] = 180
-ac lin 3 50 1k
+ac dec 10 1 100k
 let gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
-let gain_50hz = gain[0]
-let gain_1khz = gain[2]
-echo "differential_gain_50hz = $&gain_50hz"
-echo "differential_gain_1khz = $&gain_1khz"
+meas ac gain_at_50hz find gain at=50
+meas ac gain_at_1khz find gain at=1k
+let differential_gain_50hz = gain_at_50hz
+let differential_gain_1khz = gain_at_1khz
+echo "differential_gain_50hz = $&differential_gain_50hz"
+echo "differential_gain_1khz = $&differential_gain_1khz"
 
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vdd[acmag] = 1
-ac lin 3 50 1k
-let rail = mag(v(out) - v(ref))
-let psrr_50hz_db = 20 * log10(ac1.gain[0] / rail[0])
-let psrr_1khz_db = 20 * log10(ac1.gain[2] / rail[2])
+ac dec 10 1 100k
+let psrr_vdd_curve_db = 20 * log10(ac1.gain / mag(v(out) - v(ref)))
+meas ac vdd_at_50hz find psrr_vdd_curve_db at=50
+meas ac vdd_at_1khz find psrr_vdd_curve_db at=1k
+let psrr_50hz_db = vdd_at_50hz
+let psrr_1khz_db = vdd_at_1khz
 echo "psrr_50hz_db = $&psrr_50hz_db"
 echo "psrr_1khz_db = $&psrr_1khz_db"
 
 alter @vdd[acmag] = 0
 alter @vss[acmag] = 1
-ac lin 3 50 1k
-let rail = mag(v(out) - v(ref))
-let psrr_vss_50hz_db = 20 * log10(ac1.gain[0] / rail[0])
-let psrr_vss_1khz_db = 20 * log10(ac1.gain[2] / rail[2])
+ac dec 10 1 100k
+let psrr_vss_curve_db = 20 * log10(ac1.gain / mag(v(out) - v(ref)))
+meas ac vss_at_50hz find psrr_vss_curve_db at=50
+meas ac vss_at_1khz find psrr_vss_curve_db at=1k
+let psrr_vss_50hz_db = vss_at_50hz
+let psrr_vss_1khz_db = vss_at_1khz
 echo "psrr_vss_50hz_db = $&psrr_vss_50hz_db"
 echo "psrr_vss_1khz_db = $&psrr_vss_1khz_db"
-
-* CURVES
-alter @vss[acmag] = 0
-alter @vinp[acmag] = 0.5
-alter @vinn[acmag] = 0.5
-ac dec 10 1 100k
-let gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
-
-alter @vinp[acmag] = 0
-alter @vinn[acmag] = 0
-alter @vdd[acmag] = 1
-ac dec 10 1 100k
-let rail = mag(v(out) - v(ref))
-
-alter @vdd[acmag] = 0
-alter @vss[acmag] = 1
-ac dec 10 1 100k
-let psrr_vdd_curve_db = 20 * log10(ac4.gain / ac5.rail)
-let psrr_vss_curve_db = 20 * log10(ac4.gain / mag(v(out) - v(ref)))
 set wr_singlescale
 set wr_vecnames
+let psrr_vdd_curve_db = ac2.psrr_vdd_curve_db
 wrdata psrr_curve.txt psrr_vdd_curve_db psrr_vss_curve_db
 .endc
 .end

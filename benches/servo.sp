@@ -53,25 +53,28 @@ set wr_vecnames
 wrdata servo_curve.txt response_db
 
 * RAIL REJECTION
-* Each rail is referred by the differential gain at the same frequency, as in the psrr bench, from one sweep
-* of 50 Hz, 525 Hz and 1 kHz for each excitation. The sweeps are plots ac2 to ac4 in order.
-ac lin 3 50 1k
-let gain = mag(v(out) - v(ref)) / mag(v(inp) - v(inn))
+* Each rail is referred by the differential gain at the same frequency, as in the psrr bench. The gain comes
+* from the high-pass sweep, on which 1 kHz lies and 50 Hz falls between two points a twentieth of a decade
+* apart. Each rail gets one sweep of 50 Hz, 525 Hz and 1 kHz, because ngspice gives a single point for
+* lin 2.
+let pin_gain = magnitude / mag(v(inp) - v(inn))
+meas ac gain_50hz find pin_gain at=50
+meas ac gain_1khz find pin_gain at=1k
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vdd[acmag] = 1
 ac lin 3 50 1k
 let rail = mag(v(out) - v(ref))
-let psrr_50hz_db = 20 * log10(ac2.gain[0] / rail[0])
-let psrr_1khz_db = 20 * log10(ac2.gain[2] / rail[2])
+let psrr_50hz_db = 20 * log10(ac1.gain_50hz / rail[0])
+let psrr_1khz_db = 20 * log10(ac1.gain_1khz / rail[2])
 echo "psrr_50hz_db = $&psrr_50hz_db"
 echo "psrr_1khz_db = $&psrr_1khz_db"
 alter @vdd[acmag] = 0
 alter @vss[acmag] = 1
 ac lin 3 50 1k
 let rail = mag(v(out) - v(ref))
-let psrr_vss_50hz_db = 20 * log10(ac2.gain[0] / rail[0])
-let psrr_vss_1khz_db = 20 * log10(ac2.gain[2] / rail[2])
+let psrr_vss_50hz_db = 20 * log10(ac1.gain_50hz / rail[0])
+let psrr_vss_1khz_db = 20 * log10(ac1.gain_1khz / rail[2])
 echo "psrr_vss_50hz_db = $&psrr_vss_50hz_db"
 echo "psrr_vss_1khz_db = $&psrr_vss_1khz_db"
 .endc
