@@ -38,7 +38,7 @@ SETTLE_CASES = {"dc_step": "50 mV step of the DC difference", "overload": "1 V d
                 "shutdown": "100 ms in shutdown with 50 mV applied"}
 THD_SOURCES = ("model", "extracted")
 OWN_ROWS = ("psrr_50hz", "psrr_1khz", "psrr_vss_50hz", "psrr_vss_1khz", "step_overshoot", "shutdown_current",
-            "shutdown_pin_current", "wake_gain", "wake_time",
+            "shutdown_current_corners", "shutdown_pin_current", "wake_gain", "wake_time",
             "servo_offset", "servo_gain", "servo_corner", "servo_corner_tt", "servo_current", "servo_supply",
             "servo_buffer_peaking", "servo_psrr_50hz", "servo_psrr_1khz", "servo_psrr_vss_50hz", "servo_psrr_vss_1khz", "servo_noise",
             "servo_noise_stretch")
@@ -903,13 +903,15 @@ def document(inputs, with_model):
             out of this edition, because the Verilog-A model and its records were not yet in the project."""))
 
     parts.append("## Shutdown")
-    current, wake = lines["shutdown_current"], lines["wake_time"]
+    current, settled, wake = lines["shutdown_current"], lines["shutdown_current_corners"], lines["wake_time"]
     parts.append(prose(f"""SDN high turns off the bias generator, the output stage and the divider. OUT is then high
-        impedance, and INP, INN and REF draw only junction leakage. The supply current in shutdown is
-        {number(current["typical"])} nA at tt and at most {number(current["greatest"])} nA over the locked corners,
-        where the hot corners are set by the leakage of the output stage's floating pair. After SDN falls, the bias
-        restarts through its start-up leg, and the gain settles within 1 % of its final value in at most
-        {number(wake["greatest"])} us. These figures come from the `shutdown` runs of {run} ({source})."""))
+        impedance, and INP, INN, REF and OUT draw only junction leakage. Regular-threshold switches in series
+        with the output stage's low-threshold devices keep them from leaking across the supply at 70 C. The
+        supply current in shutdown is {number(current["typical"])} nA at tt after 11.8 ms of shutdown, and at
+        most {number(settled["greatest"])} nA over the locked corners at the operating point. After SDN falls,
+        the bias restarts through its start-up leg, and the gain settles within 1 % of its final value in at
+        most {number(wake["greatest"])} us. These figures come from the `shutdown` and `shutdown_op` runs of
+        {run} ({source})."""))
 
     parts.append("## DC servo")
     parts += servo_paragraphs(lines, run, source)
