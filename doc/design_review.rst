@@ -258,7 +258,7 @@ findings broke a locked row.
      - minor
      - The redrawn core puts FB and REF on the tracks next to pair B and the inputs furthest out, runs VDD
        between the input spines and the FB and REF spines, and wires FOLDA and FOLDB alike; FB now couples
-       0.089 fF to INN and 0.102 fF to INP, and REF 0.100 fF to INN and 0.115 fF to INP
+       0.095 fF and REF 0.107 fF to each input (after H4)
      - The extracted coupling in ``doc/results.md``; DRC and LVS of ``signoff/ina_core.toml``
    * - E5
      - CMRR of 76.6 dB in the worst of 30 samples at fs_hot, vcm 0.30 V
@@ -334,16 +334,17 @@ Faults met while the shutdown switches were added, each found by a run named in 
      - Pin currents read 0.4 ms after SDN rises see the floating pairs settle through their gate capacitance,
        up to 39 nA at REF at fs_hot
      - minor
-     - The bench keeps SDN high for 11.8 ms and reads the pin and supply currents over the last millisecond
-     - Row ``shutdown_pin_current`` at every corner and both CM ends (0.21 nA worst)
+     - The pin currents come from the operating point with SDN high (``shutdown_op`` bench), and the
+       ``shutdown`` bench keeps SDN high for 11.8 ms and reads the supply current over the last millisecond
+     - Row ``shutdown_pin_current`` at every corner and both CM ends, with OUT held at 0.7 V
    * - S4
      - In shutdown the output stage's floating pfet (480/1 um, low threshold) leaks across the supply at 70 C:
        865 nA at fs_hot
-     - recorded
-     - None. A switch in series with the floating pair would sit inside the class-AB loop. The limit of 50 nA
-       holds at tt
-     - Row ``shutdown_current`` at tt; the ``shutdown`` bench prints the current at every corner, and
-       ``doc/results.md`` lists it. The planted fault ``tests/faults/pullup_uncut.patch`` fails the row
+     - moderate
+     - Series cuts in the output stage (H3)
+     - Rows ``shutdown_current`` at tt (at most 50 nA) and ``shutdown_current_corners`` at every corner (at
+       most 100 nA); the planted faults ``tests/faults/pullup_uncut.patch`` and
+       ``tests/faults/floating_cut_on.patch`` fail the second
    * - D1
      - The core's cancelling capacitors returned to pair B's reference gate; driven from the servo's
        attenuator they would put about 2.4 mV per volt of VSS at 1 kHz on that gate
@@ -463,3 +464,86 @@ Faults met while drawing the blocks
      - moderate
      - Each such patch changes the block's layout script too, and its fault rebuilds the layout
      - signoff's ``faults`` check of ``signoff/ina.toml``
+
+Review of the drawn amplifier and its modes
+===========================================
+
+The drawn amplifier and its shutdown and servo modes were read again on the schematic cells and on the
+extracted blocks, one corner at a time. H1, H2 and H6 concern the DC-coupled mode and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - tt, vcm 0.75 V, SERVO high, +-300 mV of DC difference held for 20 s and then removed: OUT stays on a
+       rail for 10 to 15 s and is within 10 mV of REF only after 17.3 to 19.4 s. After a 1 ms supply ramp
+       with SERVO high, OUT sits at ground for about 14 s. A 50 mV step settles in 5.86 s at tt. The
+       transconductor delivers at most about 7.5 pA into 200 pF, and nothing holds X within the buffer's
+       range
+     - serious
+     - Open. A fast restore that raises the integrator current about a hundredfold while OUT is far from
+       REF, and a clamp that keeps X within the buffer's swing
+     - Open until built: a power-up row with SERVO high and 100 mV of DC difference at every corner, a row
+       that the restore stays idle under 50 mVpp at 10 Hz, and ``make servo-settle`` records of a release
+       from +-300 mV. ``make servo-settle`` and ``make servo-range`` in ``doc/results.md`` are from the
+       earlier 100 pF integrator
+   * - H2
+     - The servo covers about -156 to +119 mV at tt; ECG electrodes can bring +-300 mV. The correction is
+       (VS - FOOT) / 4, and pair A carries the whole difference on 2.5 uA tails through 20 kOhm of Rdeg
+     - serious
+     - Open. Keep the pairs balanced under an electrode offset (H6) and widen the correction's swing
+     - Open until built: servo rows at -100, 0 and +100 mV at every corner and both CM ends, and printed
+       stretch rows at +-300 mV
+   * - H3
+     - With SDN high the floating pfet (480/1 um, low threshold, Vgs = 0) holds the whole supply between GP
+       and GN at 70 C: 877 nA at fs_hot and 299 nA at ff_hot_highbias; ``xop`` puts 64.5 nA into the load,
+       so OUT sits at 64 mV
+     - moderate
+     - Regular-threshold cuts in series: 200/0.5 um at the source of ``xop``, 40/0.5 um at the source of
+       ``xns``, and an nfet of 20/0.5 um gated by SDNB at the drain of ``xfp``, whose source at GP is too
+       close to VSS at sf_cold for a pfet gated from VSS. Output quiescent current within 1.1 % of before
+     - Row ``shutdown_current_corners`` (at most 100 nA at every corner, ``shutdown_op`` bench), row
+       ``shutdown_pin_current`` with OUT held at 0.7 V; the planted faults
+       ``tests/faults/floating_cut_on.patch`` and ``tests/faults/pullup_uncut.patch`` fail
+       ``shutdown_current_corners``; DRC and LVS of ``signoff/ina_out.toml``
+   * - H4
+     - In the drawn core INN couples 21.1 fF to VDD against 0.59 fF for INP, INP 28.5 fF to VSS against
+       11.7 fF, and INN 12.4 fF to pair B's well against 5.1 fF. With 1 MOhm sources the VSS rejection at
+       1 kHz is 86.7 dB at ss_cold_lowbias
+     - minor
+     - Both input spines run between VSS shield spines, a second track of pair A's well runs outside the
+       inputs in every band, and the inputs trade places in every second band. Every capacitance of INP
+       and INN to VDD, VSS and each well now agrees within 0.06 fF
+     - The ``psrr`` bench feeds each input through 1 MOhm, rows ``psrr_*`` at every corner; the extracted
+       table in ``doc/results.md``; DRC and LVS of ``signoff/ina_core.toml``
+   * - H5
+     - The README gave the wrong reason for the extracted VSS rejection at 1 kHz. Removing the output
+       stage's extracted 455 fF between GN and OUT gives 76.9 dB at ss_cold_lowbias, the state with the core
+       alone extracted, and removing the copy's 437 fF as well gives 90.75 dB
+     - minor
+     - The README and ``doc/results.md`` now say that Cc and its copy carry the same excess of Magic's MIM
+       extraction, so they still cancel; ``make ground-mismatch`` rerun on the drawn blocks
+     - ``doc/results.md``, section Rail rejection
+   * - H6
+     - SERVO high, common mode through equal 1 kOhm: CMRR at 50 Hz falls from 137.9 dB with no DC difference
+       to 71.1 dB at +-50 mV and 64.7 dB at +100 mV at tt. Pair A's drains and tails convert the common mode
+       once its two devices carry unequal currents
+     - serious
+     - Open. Return the offset current into the ends of pair A's Rdeg and cascode its drains to its source
+       common mode, or hold both its drains and its tails to that common mode
+     - Open until built: CMRR and rail-rejection rows with SERVO high at 0 and +-100 mV at every corner, and
+       a 30-sample record of the CMRR at +-100 mV
+   * - H7
+     - A clean-clone ``.ci/run`` took 34 minutes, 836 s of it in the planted faults, each of which rebuilt
+       every block
+     - moderate
+     - Each fault rebuilds only the block it patches and aims at a short row; the THD bench steps at period
+       / 2000; the rail and CMRR benches solve one operating point per excitation instead of one per
+       frequency
+     - The time of a clean-clone ``.ci/run`` in the README's Running section

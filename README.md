@@ -31,7 +31,7 @@ electrodes can be DC-coupled.
 | `ina_gm` | `cells/ina_gm.spice` | two pfet_01v8_lvt pairs (500/8 um), split tails with 4 um cascodes, 2 x 10 kOhm Rdeg per pair with the centre tap on the pair's n-well | VDD INP INN FB REF FOLDA FOLDB VBP VBPC |
 | `ina_fc` | `cells/ina_fc.spice` | fold sinks (five 200/20 um nfet_01v8 in series), NMOS cascodes, low-voltage PMOS cascode mirror, replica floating pair, 10 pF copy of Cc from FOLDB to a quiet reference | VDD VSS FOLDA FOLDB GP GN VBP VBPC VBN VBNC VCP VCN REF |
 | `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core. Its REF port is pair B's reference gate, which `ina` drives from `ina_servo`, and REFC returns the copy of Cc, which `ina` ties to the divider's foot | VDD VSS INP INN FB REF REFC GP GN VBP VBPC VBN VBNC VCP VCN |
-| `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1, both from GN to OUT, shutdown switches on GP, GN, VCP and VCN | VDD VSS GP GN OUT VBP VBN VCP VCN SDN SDNB |
+| `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1, both from GN to OUT, shutdown switches on GP, GN, VCP and VCN, and series cuts in the output pfet, the floating pfet and the VCN source | VDD VSS GP GN OUT VBP VBN VCP VCN SDN SDNB |
 | `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units (1.41/214.6 um), nine to one, with dummies, and a 200/0.5 um nfet switch from the foot to REF | OUT FB FOOT REF VSS SDNB |
 | `ina_servo` | `cells/ina_servo.spice` | DC servo: picoampere transconductor from OUT - REF onto 200 pF of cap_mim_m3_1, two-stage buffer, 4:1 attenuator of 50 kOhm units onto pair B's reference gate, hold and mode switches | VDD VSS OUT REF FOOT REFB VBP VBPC SERVO |
 | `ina` | `cells/ina.spice` | top level (`ina_amp` brings out the output-stage drains apart from the feedback node, and the servo's supply apart from VDD, for the loop and servo benches) | VDD VSS INP INN REF OUT SDN SERVO |
@@ -63,9 +63,14 @@ near the loop's crossover.
 
 SDN high turns every branch off. In `ina_bias` the reference's pull-up path is cut, the start-up leg is held
 off and every bias line is tied to its off rail. In `ina_out` GP and VCP go to VDD and GN and VCN to VSS, so
-both output devices and the floating pair are off and OUT is high impedance. The switch at the foot of the
-divider opens, so REF no longer loads OUT through the divider. The input pairs then float with their tails off,
-and INP, INN and REF see only gate and junction leakage.
+both output devices and the floating pair are off and OUT is high impedance. The low-threshold devices that
+would still leak across the supply at 70 C each have a regular-threshold switch in series: the output pfet
+and the VCN current source at their sources, and the floating pfet at its drain, where its switch is an nfet
+gated by SDNB. The floating pfet's source sits at GP, only about 0.9 V above VSS at sf_cold, too little for a
+pfet switch gated from VSS. In operation the source switches drop at most 0.6 mV and the drain switch
+1.8 mV, which lies outside both translinear loops (`make op-table`). The switch at the foot of the divider
+opens, so REF no longer loads OUT through the divider. The input pairs then float with their tails off, and
+INP, INN, REF and OUT see only gate and junction leakage.
 
 With SERVO low, pair B's reference gate is held on the foot of the divider, on the divider side of that switch. The loop
 therefore sets OUT - FOOT = 10 (INP - INN), and the switch's own resistance (under 100 Ohm) only raises the
@@ -231,14 +236,18 @@ The blocks differ as follows.
   rows are mirrored below (BAAB), so every sink shares the array's centroid. The mirror halves alternate,
   and the fold cascodes and the replica NMOS sit in a small substrate array beside them. Each n-well array
   has a substrate guard ring tied to VSS. Over pair B the FB and REF tracks lie next to the units and the
-  input tracks furthest away, and VDD runs between the input spines and the FB and REF spines. Nets that
-  never meet share a spine slot. The two 5 pF units of the ground cancellation are stacked beside the
+  input tracks furthest away. The two inputs are drawn alike: each input spine runs between two VSS spines,
+  a second track of pair A's well runs outside the input tracks in every band, and the inputs trade places
+  in every second band, so each couples to VDD, VSS and both wells as the other does. Nets that never meet
+  share a spine slot. The two 5 pF units of the ground cancellation are stacked beside the
   mirror, over its tracks.
 - `ina_bias`: the four 160/10 um mirror units are one row mirrored about its centre, with the cascodes in the
   row below. The five NMOS stacks alternate in two rows, and the thirteen reference units and the leg
   resistor form one matched row whose units alternate in direction, so each joint is a short metal1 bar.
 - `ina_out`: the floating PMOS and its translinear copy xp2 are interdigitated (ABBA), xn2 stands beside xfn
-  and xn1 beside xon. The two 5 pF Miller units sit beside the floating pair.
+  and xn1 beside xon. The two 5 pF Miller units sit beside the floating pair. The output pfet's series cut
+  shares its row, the VCN source's cut stands beside the PMOS shutdown switches, and the floating pfet's nfet
+  cut beside the NMOS ones.
 - `ina_div`: the ten units and four dummies stand in one row. The FB-to-FOOT unit is at slot 0 and the nine
   others at -5 to -1, +2, +3, +4 and +6, which sum to zero, so a linear gradient leaves the 9:1 ratio
   unchanged to first order. Two dummies fill the holes. The chain runs as a serpentine and the switch sits

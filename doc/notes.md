@@ -167,10 +167,26 @@ ff_hot_highbias it holds near 5 nA for about 6 ms before it falls below 1 pA. Th
 
 In shutdown the floating pair sits between GP at VDD and GN at VSS. Its pfet `xfp` (480/1 um,
 pfet_01v8_lvt, sized for weak inversion) is off with no gate drive, but at 70 C it leaks 0.77 uA across the
-whole supply. This sets the shutdown current at the hot corners (`signoff sim signoff/ina.toml shutdown`,
-schematic blocks): 865 nA at fs_hot and 300 nA at ff_hot_highbias, against 2.5 nA at tt and under 0.1 nA at
-the cold corners. The limit of 50 nA is held at tt. Taking the floating pair out of the path needs a switch
-in series with it, which would sit inside the class-AB loop, so it was not done.
+whole supply. With only the tt row in place the shutdown current read 877 nA at fs_hot and 299 nA at
+ff_hot_highbias, against 2.6 nA at tt. `xop`, with GP on VDD, also put 64.5 nA into the load, so OUT sat at
+64 mV. An earlier note held that a switch in series with the floating pair would sit inside the class-AB
+loop. A series switch carries the pair's own 1 uA and drops well under 1 mV, so the loop does not notice it.
+
+- First cut: a 20/0.5 um pfet_01v8 gated by SDN at the source of `xfp`, and a copy at the source of `xp2` to
+  keep the translinear loops matched. At sf_cold GP sits 0.91 V above VSS, so a pfet gated from VSS barely
+  turns on. The floating pair's current fell from 0.87 uA to 5.7 nA, and the VCP stack lost 197 mV of
+  margin (`signoff sim signoff/ina.toml op --schematic`).
+- Fix: the floating pair is cut at the drain of `xfp` by a 20/0.5 um nfet_01v8 gated by SDNB. Its drop is
+  outside both translinear loops, so `xp2` needs no copy. `xop` and `xns` have 200/0.5 and 40/0.5 um
+  pfet_01v8 cuts at their sources, with the whole supply as gate drive. With 100/0.5 and 4/0.5 um cuts the
+  output quiescent current fell by 3.5 to 7.4 % and the current of `xns` by 5 %. The sizes drawn move both
+  by under 1.1 % at every corner.
+- Schematic blocks, every corner: the shutdown current is at most 29.4 nA (fs_hot) and OUT held at 0.7 V
+  draws at most 0.07 nA. The loop's phase margin moved by under 0.4 deg and its crossover by under 1.6 %.
+
+The `shutdown_op` bench reads these from `.op` with SDN high throughout. With `.option gmin=1e-16`, as the
+servo benches use, the operating point failed at the cold corners and fell back to a transient one that read
+microamperes. The bench keeps the default gmin, which puts at most a few pA on any pin.
 
 ## Divider switch distorts
 

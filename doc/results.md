@@ -84,6 +84,30 @@ the drawn core before (design review E4):
 FOLDA and FOLDB each couple about 44 fF to the gate of each pair device that drains into them (INP and REF for
 FOLDA, INN and FB for FOLDB), so the fold is loaded alike from both pairs.
 
+In that drawing the VDD spine ran beside INN only, and INP's tracks lay beside pair A's well track. The inputs
+now run between VSS shield spines, a second track of pair A's well runs outside them in each band, and they
+trade places in every second band. Each input's extracted capacitance (`signoff extract signoff/ina_core.toml
+ina_core`, at commit c95c477 before and 65d0a19 after) is:
+
+| Other net | INP before (fF) | INN before (fF) | INP after (fF) | INN after (fF) |
+|---|---|---|---|---|
+| VDD | 0.587 | 21.148 | 0.553 | 0.553 |
+| VSS | 28.466 | 11.742 | 49.613 | 49.611 |
+| Pair A's well | 57.686 | 33.427 | 58.771 | 58.792 |
+| Pair B's well | 5.116 | 12.408 | 5.044 | 5.100 |
+| FB | 0.102 | 0.089 | 0.095 | 0.095 |
+| REF | 0.115 | 0.100 | 0.107 | 0.107 |
+| The other input | 48.359 | 48.359 | 28.356 | 28.356 |
+
+The worst difference is now 0.056 fF, to pair B's well. Each input's capacitance to its own pair device's
+drain and source is unchanged, and its sum over both devices of pair A is the same for INP and INN within
+0.01 fF. The core grew from 253,673 to 256,344 um2.
+
+With 1 MOhm in series with each input, as dry electrodes have, the `psrr` bench reads the VSS rejection at
+1 kHz at ss_cold_lowbias, vcm 0.75 V, as 86.71 dB with the earlier drawing (c95c477 with the 1 MOhm bench)
+and 92.88 dB now (fba9043), both with every block extracted (`signoff sim signoff/ina.toml psrr --corner
+ss_cold_lowbias`).
+
 ## Sign-off rows with the core extracted
 
 From `signoff run signoff/ina.toml` (extracted core) at commit ed84352, at the five locked corners and both
@@ -149,18 +173,19 @@ The `step` bench drives a 0.5 V output step in both directions. The row `step_ov
 own) reads at most 0.002 % over the five corners and both common modes. With the copy on dn, the drain of
 the diode-branch cascode, the same bench read 10.8 % at ff_hot_highbias (schematic blocks).
 
-`make ground-mismatch` ran 30 fixed-seed samples of the psrr bench at tt with the extracted core, at commit
-9b258ff. The samples include the kit's mismatch of the MIM capacitors and of the mirror.
+`make ground-mismatch` ran 30 fixed-seed samples of the psrr bench at tt with every block extracted, at commit
+c9ef777, with 1 MOhm in series with each input. The samples include the kit's mismatch of the MIM
+capacitors and of the mirror.
 
 | Row | vcm (V) | Samples | Min (dB) | Max (dB) | Mean (dB) | Sigma (dB) | Own target | Misses |
 |---|---|---|---|---|---|---|---|---|
-| VSS rejection at 50 Hz | 0.30 | 30 | 96.6 | 104.5 | 102.8 | 1.77 | at least 80 | 0 |
-| VSS rejection at 50 Hz | 0.75 | 30 | 96.6 | 104.4 | 102.7 | 1.66 | at least 80 | 0 |
-| VSS rejection at 1 kHz | 0.30 | 30 | 77.09 | 78.96 | 78.09 | 0.42 | at least 70 | 0 |
-| VSS rejection at 1 kHz | 0.75 | 30 | 77.05 | 78.91 | 78.04 | 0.42 | at least 70 | 0 |
+| VSS rejection at 50 Hz | 0.30 | 30 | 101.1 | 123.6 | 111.2 | 6.41 | at least 80 | 0 |
+| VSS rejection at 50 Hz | 0.75 | 30 | 100.9 | 127.4 | 111.7 | 7.63 | at least 80 | 0 |
+| VSS rejection at 1 kHz | 0.30 | 30 | 91.39 | 103.74 | 96.69 | 2.97 | at least 70 | 0 |
+| VSS rejection at 1 kHz | 0.75 | 30 | 91.28 | 101.17 | 96.35 | 2.71 | at least 70 | 0 |
 
-The worst sample reads 77.05 dB at 1 kHz. The spread is small beside the 4 % offset that the extraction
-puts between the copy and Cc.
+The worst sample reads 91.28 dB at 1 kHz. The earlier record, at commit 9b258ff with the core alone extracted,
+read 77.05 dB worst, because only the copy carried the excess MIM capacitance then.
 
 ## Shutdown
 
@@ -224,7 +249,9 @@ The planted fault `tests/faults/servo_hold_stuck.patch`, which leaves the hold s
 ### Servo range
 
 From `make servo-range` (record `doc/records/servo_range.csv`, extracted core, vcm 0.75 V only), after the
-buffer was given its cascodes and indirect compensation. The `servo` bench runs on a 50 mV grid from 0 to
+buffer was given its cascodes and indirect compensation. This record was taken with the earlier 100 pF
+integrator and the servo from its schematic, and it was not rerun with the drawn servo and its 200 pF
+integrator. The `servo` bench runs on a 50 mV grid from 0 to
 300 mV of either sign, then in 10 mV steps between the last pass and the first failure. The range is the
 largest difference up to which every point keeps the 100 Hz gain within 1 % of 10 and OUT within 10 mV of REF.
 The THD is that of 5 mVpp at 200 Hz on top of that difference, from harmonics 2 to 5.
@@ -246,7 +273,9 @@ ff_hot_highbias figures are void, because that buffer oscillated there.
 ### Servo settling
 
 From `make servo-settle` (record `doc/records/servo_settle.csv`, extracted core, vcm 0.75 V, 10 s transients
-at tt and at ss_cold_lowbias, whose corner is the lowest). The time runs from the end of the event until
+at tt and at ss_cold_lowbias, whose corner is the lowest). Like the range, this record was taken with the
+earlier 100 pF integrator and was not rerun. With 200 pF the integrator slews half as fast, and the review of
+the drawn amplifier (design review H1) read 5.86 s at tt and 9.85 s at ss_cold_lowbias for the 50 mV step. The time runs from the end of the event until
 OUT - REF stays within 10 mV.
 
 | Event | tt | ss_cold_lowbias |
@@ -256,7 +285,8 @@ OUT - REF stays within 10 mV.
 | 100 ms in shutdown with 50 mV applied, from SDN falling | 0.15 ms | 0.24 ms |
 
 The DC step takes about twice what the 0.36 s time constant predicts, because the transconductor is
-saturated while OUT is 0.5 V from REF, so the integrator slews. The integrator moves little in 10 ms, so OUT is back as soon as the amplifier leaves the rail, and the 3 s target at tt is met without a fast-restore path. In shutdown the
+saturated while OUT is 0.5 V from REF, so the integrator slews. The integrator moves little in 10 ms, so OUT is back as soon as the amplifier leaves the rail. The 3 s target at tt was met with the 100 pF integrator, and
+is missed with 200 pF. In shutdown the
 integrator keeps its charge, and OUT is back within 10 mV within 0.24 ms of the wake.
 
 ## Verilog-A model
