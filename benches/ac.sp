@@ -21,11 +21,12 @@ ac dec 20 1 1meg
 let diff = v(out) - v(ref)
 let real_part = real(diff)
 let magnitude = mag(diff)
-meas ac gain find real_part at=100
+meas ac gain_100hz find real_part at=100
 meas ac gain_1hz find magnitude at=1
 let corner_level = gain_1hz / sqrt(2)
 meas ac bw when magnitude=corner_level fall=1
 let bw_khz = bw / 1000
+let gain = gain_100hz
 echo "gain = $&gain"
 echo "bw_khz = $&bw_khz"
 

@@ -41,10 +41,12 @@ ac dec 20 1m 10k
 let diff_out = v(out) - v(ref)
 let real_part = real(diff_out)
 let magnitude = mag(diff_out)
-meas ac gain find real_part at=100
+meas ac gain_100hz find real_part at=100
 meas ac gain_mag find magnitude at=100
 let corner_level = gain_mag / sqrt(2)
-meas ac corner_hz when magnitude=corner_level rise=1
+meas ac corner when magnitude=corner_level rise=1
+let gain = gain_100hz
+let corner_hz = corner
 echo "gain = $&gain"
 echo "corner_hz = $&corner_hz"
 let response_db = db(magnitude)

@@ -24,7 +24,8 @@ rl out 0 1meg
 op
 ac dec 40 10k 100meg
 let follow = mag(v(xdut.xamp.xservo.vs) / v(xdut.xamp.xservo.x))
-meas ac buffer_peaking max follow
+meas ac peak max follow
+let buffer_peaking = peak
 echo "buffer_peaking = $&buffer_peaking"
 .endc
 .end
