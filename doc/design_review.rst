@@ -36,7 +36,8 @@ design, and the bench, row or recorded run that covers it. The recorded runs are
      - minor
      - Row ``model_agreement`` is two-sided on a signed difference
      - ``tests/test_fit.py`` feeds a known +0.2 dB and -0.2 dB difference and reads each back with its sign;
-       the planted fault ``tests/faults/fb_wire_load_unit.patch`` reads -25.6 dB at tt and fails the row
+       the planted fault ``tests/faults/fb_wire_load_unit.patch`` reads -25.6 dB at tt in a single
+       ``signoff sim`` run; the whole run's fault check aims it at the shorter row ``gain``
    * - R5
      - At reltol 1e-3 the step error alone reads near -60 dB
      - minor
@@ -69,8 +70,8 @@ design, and the bench, row or recorded run that covers it. The recorded runs are
      - A bias stuck at part current, or a leg left on, still gives a gain of 10
      - serious
      - Rows ``startup_bias`` and ``startup_leg`` at both ramps
-     - Startup bench at every corner; the planted fault ``tests/faults/startup_leg_on.patch`` fails
-       ``startup_leg``
+     - Startup bench at every corner; the planted fault ``tests/faults/startup_leg_on.patch`` breaks
+       ``startup_leg`` and is aimed at ``supply_current`` at tt, which it fails with about 0.5 mA
    * - B1
      - Tail noise was budgeted white only
      - serious
@@ -190,8 +191,9 @@ the blocks cannot show. Each one and what covers it:
      - serious
      - The model bench compares the model with the whole amplifier, built from ``cells/ina.spice``, at both
        CM ends of every corner
-     - Row ``model_agreement``; the planted fault ``tests/faults/fb_wire_load_unit.patch`` (the FB wire load
-       without its unit) fails it
+     - Row ``model_agreement``. The planted fault ``tests/faults/fb_wire_load_unit.patch`` (the FB wire load
+       without its unit) breaks it in a ``signoff sim`` run, and the fault check aims it at the shorter row
+       ``gain``
    * - M2
      - Each port driven alone carries the fold's even-order terms with opposite signs, so HD2 read 13 dB high
      - moderate

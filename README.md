@@ -105,55 +105,61 @@ records of range and settling in `doc/results.md`.
 
 ## Results
 
-All figures are from `signoff run signoff/ina.toml` at commit 29bd581, with every block drawn and extracted
-(capacitance only), over the five locked corners (tt, sf_cold, ss_cold_lowbias, fs_hot, ff_hot_highbias) and
-input common modes of 0.30 and 0.75 V. The mismatch rows use 30 fixed-seed samples at tt. The locked rows run
-with SERVO low. Every row of the specification is met. Two rows of our own for the servo mode are not (below),
-so the run ends SIGNOFF OPEN with both in `signoff/pending`.
+All figures are from `signoff run signoff/ina.toml` in the clean-clone `.ci/run` at commit 4e34bc8, with every
+block drawn and extracted (capacitance only), over the five locked corners (tt, sf_cold, ss_cold_lowbias,
+fs_hot, ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30 fixed-seed
+samples at tt. The locked rows run with SERVO low. Every row of the specification is met. Two rows of our own
+for the servo mode are not (below), so the run ends SIGNOFF OPEN with both in `signoff/pending`.
 
 | Row | Limit | Worst (extracted layout) | Where |
 |---|---|---|---|
-| Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.031 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
+| Closed-loop gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
 | -3 dB bandwidth | at least 2 kHz | 37.4 kHz | ss_cold_lowbias |
-| Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.59 uVrms | ss_cold_lowbias, vcm 0.75 V |
+| Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.58 uVrms | ss_cold_lowbias, vcm 0.75 V |
 | THD, 50 mVpp at 200 Hz, vcm 0.75 V | at most -60 dB | -82.6 dB | sf_cold |
-| CMRR at 50 Hz, 30 samples | at least 70 dB | 106.0 dB | tt, vcm 0.30 V |
-| Input offset, 30 samples | within 4 mV | -1.51 mV | tt |
+| CMRR at 50 Hz, 30 samples | at least 70 dB | 105.1 dB | tt, vcm 0.75 V |
+| Input offset, 30 samples | within 4 mV | -0.97 mV | tt, vcm 0.30 V |
 | Loop phase margin | at least 55 deg | 76.6 deg | ff_hot_highbias |
-| Supply current at tt | at most 60 uA | 29.7 uA | tt |
+| Supply current at tt | at most 60 uA | 29.6 uA | tt |
 | Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
 | Step gain after a 1 us or 1 ms supply ramp | 9.9 to 10.1 V/V | 10.018 V/V | sf_cold |
 | Bias current after the ramp over forced on | 0.95 to 1.05 | 1.000 | every corner |
 | Start-up leg current over bias current | at most 0.01 | 1.1e-6 | ff_hot_highbias |
 | Model gain minus transistor gain, 100 Hz (model against extracted layout) | -0.1 to 0.1 dB | -0.0126 dB | fs_hot, vcm 0.30 V |
 
-The stretch rows are met too (noise 2.58 uVrms against 3, CMRR 106.2 dB against 90).
+The stretch rows are met too (noise 2.58 uVrms against 3, CMRR 105.1 dB against 90).
 
 Rail rejection, the step response and the shutdown mode are rows of our own, not of the specification. The
 psrr bench drives VDD with 1 V of ac, and then the chip's VSS against the outside ground that REF, the inputs
-and the load return to. It refers OUT - REF to the input by the differential gain at the same frequency.
-From the same whole run, at the five corners and both common modes (extracted layout):
+and the load return to. Each input is fed through 1 MOhm, as dry electrodes are. The bench refers OUT - REF to
+the input by the differential gain at the same frequency. The shutdown supply current is read twice: at tt
+after 11.8 ms of shutdown in a transient, and at every corner from the operating point with SDN high, where
+the pin currents are read too, with OUT held at 0.7 V. From the same whole run, at the five corners and both
+common modes (extracted layout):
 
 | Row | Own target | Worst | Where |
 |---|---|---|---|
-| Input-referred rejection of VDD at 50 Hz | at least 80 dB | 89.7 dB | fs_hot, vcm 0.30 V |
-| Input-referred rejection of VDD at 1 kHz | at least 70 dB | 81.34 dB | ss_cold_lowbias, vcm 0.30 V |
+| Input-referred rejection of VDD at 50 Hz | at least 80 dB | 89.75 dB | fs_hot, vcm 0.30 V |
+| Input-referred rejection of VDD at 1 kHz | at least 70 dB | 83.85 dB | ss_cold_lowbias, vcm 0.30 V |
 | Input-referred rejection of VSS at 50 Hz | at least 80 dB | 102.4 dB | fs_hot, vcm 0.75 V |
 | Input-referred rejection of VSS at 1 kHz | at least 70 dB | 92.88 dB | ss_cold_lowbias, vcm 0.75 V |
 | Overshoot of a 0.5 V output step, either edge | at most 5 % | 0.002 % | ff_hot_highbias |
-| Supply current with SDN high, tt | at most 50 nA | 2.62 nA | tt |
-| INP, INN and REF current with SDN high | at most 1 nA | 0.21 nA | ff_hot_highbias (REF) |
+| Supply current with SDN high, tt | at most 50 nA | 0.39 nA | tt |
+| Supply current with SDN high, every corner | at most 100 nA | 29.7 nA | fs_hot |
+| INP, INN, REF and OUT current with SDN high | at most 1 nA | 0.16 nA | ff_hot_highbias |
 | Gain 1 ms after SDN falls, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| Time from SDN falling to within 1 % of the final gain | at most 1000 us | 199 us | ss_cold_lowbias, vcm 0.75 V |
+| Time from SDN falling to within 1 % of the final gain | at most 1000 us | 214 us | ss_cold_lowbias, vcm 0.75 V |
 | Bias current after a wake over forced on | 0.95 to 1.05 | 1.000 | every corner |
-| Start-up leg current over bias current after a wake | at most 0.01 | 7.8e-7 | ff_hot_highbias |
+| Start-up leg current over bias current after a wake | at most 0.01 | 1.6e-6 | ff_hot_highbias |
 
-The VSS rejection at 1 kHz is 92.9 dB worst with every block extracted. The redrawn core's cancelling copy of
-Cc sees the same 0.44 pF of extracted parasitic as before (see Layout), and the VSS rejection of the other
-blocks' wiring now enters through the drawn bias and output stage. The shutdown supply
-current is held to 50 nA at tt only. The same bench reads under 0.1 nA at the cold corners, but 299 nA at
-ff_hot_highbias and 877 nA at fs_hot, where the output stage's 480 um low-threshold floating pfet leaks
-across the supply at 70 C. `doc/results.md` gives every figure at every corner.
+The VSS rejection at 1 kHz is 92.9 dB worst with every block extracted, against 76.2 dB when only the core was
+drawn. Magic extracts about 4 % of a cap_mim_m3_1's value between its metal4 contact and its bottom plate,
+although the capm plate lies between them. The cancelling copy of Cc in the core (437 fF of excess on FOLDB)
+and Cc itself in the drawn output stage (455 fF between GN and OUT) now carry the same excess, so they still
+cancel. With the core alone extracted, the copy alone carried it. In the review's trial (design review H5),
+removing both excesses from the netlists gives 90.75 dB at ss_cold_lowbias. Since the output stage's series cuts, the
+shutdown current is at most 29.7 nA at every corner (877 nA at fs_hot before), and OUT held at 0.7 V draws at
+most 0.07 nA. `doc/results.md` gives every figure at every corner.
 
 The rows of the servo mode are our own too, from the same whole run with SERVO high and DC-coupled inputs.
 Offset, gain, corner and noise are read at DC differences of -50 and +50 mV, and rail rejection with none.
@@ -166,9 +172,9 @@ Offset, gain, corner and noise are read at DC differences of -50 and +50 mV, and
 | High-pass -3 dB corner at tt | at most 0.5 Hz | 0.215 Hz | tt, -50 mV |
 | Input-referred noise, 0.5 to 500 Hz, over the 100 Hz gain | at most 5 uVrms (stretch 3) | 3.08 uVrms | ss_cold_lowbias, +50 mV, vcm 0.75 V |
 | Servo current from VDD | at most 2 uA | 1.85 uA | fs_hot |
-| Total supply current with the servo on, tt | at most 35 uA | 29.7 uA | tt |
+| Total supply current with the servo on, tt | at most 35 uA | 29.6 uA | tt |
 | Closed-loop peak of the servo's buffer | at most 1.2 | 1.123 | ff_hot_highbias, -50 mV |
-| Rejection of VDD at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | 90.8 / 75.2 dB | fs_hot / ss_cold_lowbias |
+| Rejection of VDD at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | 90.9 / 76.4 dB | fs_hot / ss_cold_lowbias |
 | Rejection of VSS at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | **75.7 / 69.0 dB, not met** | fs_hot |
 
 The two VSS rows are the open items of `signoff/pending`. With the servo drawn, about 75 fF from its integrator
@@ -179,7 +185,8 @@ now 200 pF for that reason, which halves the corner of the earlier 100 pF design
 core alone extracted. With a DC difference of 50 mV the rejection falls to 65 dB at sf_cold and 55 dB at fs_hot,
 which no row judges (see `doc/results.md`). `make servo-range` finds that the servo keeps the gain and the offset
 up to 90 to 160 mV of DC difference, against a goal of 300 mV, and `make servo-settle` that OUT is back within
-10 mV of REF 2.8 s after a 50 mV step at tt and 20 us after a 1 V overload of 10 ms.
+10 mV of REF 2.8 s after a 50 mV step at tt and 20 us after a 1 V overload of 10 ms. With the 200 pF integrator
+the review of the drawn amplifier read 5.86 s for that step at tt (design review H1).
 
 Two records use the Verilog-A model, fitted at each corner from the same blocks before the shutdown switches
 were added. A 200-sample yield sweep at each locked corner and both common-mode ends (`make model-yield`, seed
@@ -264,13 +271,13 @@ rendered from the GDS by `layout/picture.py` (`make picture`, with KLayout's Pyt
 
 | Block | DRC (KLayout and Magic) | LVS | Area (um2) | Gain row with the block extracted (V/V) | Layout fault |
 |---|---|---|---|---|---|
-| `ina_core` | clean | match | 253,673 | 9.991 to 10.032 | `pair_a_drain_on_folda`, caught by LVS |
+| `ina_core` | clean | match | 256,344 | 9.991 to 10.032 | `pair_a_drain_on_folda`, caught by LVS |
 | `ina_bias` | clean | match | 143,667 | 9.991 to 10.032 | none |
-| `ina_out` | clean | match | 61,464 | 9.991 to 10.032 | none |
+| `ina_out` | clean | match | 64,013 | 9.991 to 10.032 | none |
 | `ina_div` | clean | match | 23,729 | 9.991 to 10.032 | `div_tap_8_2` (FB tapped at 8:2), caught by LVS |
 | `ina_servo` | clean | match | 248,884 | 9.991 to 10.032 | none |
 
-All five are from `signoff run signoff/BLOCK.toml` at commit 2a1e2f6, each SIGNOFF PASS, at the five corners and
+All five are from `signoff run signoff/BLOCK.toml` in the clean-clone `.ci/run` at commit 4e34bc8, each SIGNOFF PASS, at the five corners and
 both common-mode ends. The wiring capacitance of each block and the coupling in the redrawn core are in
 `doc/results.md`.
 
@@ -291,9 +298,15 @@ system Python may refuse `pip install` (PEP 668). Every make target runs Python 
 on PATH for the scripts that `signoff` calls.
 
 `make check` runs the unit tests of the project's own measurement code, then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`. `make op-table` prints the operating-point margins
-of every device at every corner (recorded in `doc/op_table.txt`). While designing, a single bench runs with
-`signoff sim signoff/ina.toml BENCH --corner tt`.
+configuration in `signoff/`, and prints `signoff/pending`. On this project's 8-core machine a clean-clone
+`.ci/run` with an empty HOME took 18.4 minutes (1103 s) at commit 4e34bc8. Of that, `signoff/ina.toml` spent
+673 s on its rows and 168 s on its seven planted faults. signoff runs the faults at once, each in a copy of
+its own on one core, and extracts every drawn block again in each copy. Each fault's build redraws only the
+block that its patch changes, and each fault is aimed at a short row: an `.op`, an `.ac` or a typical-corner
+row where one catches it.
+
+`make op-table` prints the operating-point margins of every device at every corner (recorded in
+`doc/op_table.txt`). While designing, a single bench runs with `signoff sim signoff/ina.toml BENCH --corner tt`.
 
 Six record runs stand outside `make check`, because no locked row depends on them. Each empties its own
 folder under `build/` first and fails when a run or a figure is missing. The two model records also rewrite

@@ -77,37 +77,38 @@ blocks from their schematics.
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
 | Closed-loop gain at 100 Hz, signed | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 | extracted layout, `signoff run signoff/ina.toml` |
-| -3 dB bandwidth of the closed-loop gain | 5 corners, vcm 0.30 and 0.75 V | 37.36 | 51.62 | 77.67 | kHz | at least 2 | extracted layout, `signoff run signoff/ina.toml` |
+| -3 dB bandwidth of the closed-loop gain | 5 corners, vcm 0.30 and 0.75 V | 37.37 | 51.64 | 77.74 | kHz | at least 2 | extracted layout, `signoff run signoff/ina.toml` |
 | Input-referred noise from 0.5 to 500 Hz, from .noise | 5 corners, vcm 0.30 and 0.75 V | 2.318 | 2.547 | 2.58 | uVrms | at most 5 (stretch at most 3) | extracted layout, `signoff run signoff/ina.toml` |
-| THD for 50 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners, vcm 0.75 V | -92.65 | -87.43 | -82.65 | dB | at most -60 | extracted layout, `signoff run signoff/ina.toml` |
-| CMRR at 50 Hz, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | 106.2 | 117.8 | 132.9 | dB | at least 70 (stretch at least 90) | extracted layout, `signoff run signoff/ina.toml` |
-| Untrimmed input offset, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | -1.508 | -0.2968 | 0.5908 | mV | -4 to 4 | extracted layout, `signoff run signoff/ina.toml` |
-| Loop phase margin with 10 pF in parallel with 1 MOhm | 5 corners, vcm 0.30 and 0.75 V | 76.62 | 79.57 | 81.76 | deg | at least 55 | extracted layout, `signoff run signoff/ina.toml` |
-| Supply current at typical, 1.8 V and 27 C | tt | – | 29.67 | – | uA | at most 60 at tt | extracted layout, `signoff run signoff/ina.toml` |
+| THD for 50 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners, vcm 0.75 V | -92.64 | -87.41 | -82.64 | dB | at most -60 | extracted layout, `signoff run signoff/ina.toml` |
+| CMRR at 50 Hz, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | 105.1 | 118.8 | 131.3 | dB | at least 70 (stretch at least 90) | extracted layout, `signoff run signoff/ina.toml` |
+| Untrimmed input offset, every sample of the mismatch run at typical | 30 mismatch samples at tt, vcm 0.30 and 0.75 V | -0.9683 | -0.01758 | 0.7474 | mV | -4 to 4 | extracted layout, `signoff run signoff/ina.toml` |
+| Loop phase margin with 10 pF in parallel with 1 MOhm | 5 corners, vcm 0.30 and 0.75 V | 76.58 | 79.55 | 81.74 | deg | at least 55 | extracted layout, `signoff run signoff/ina.toml` |
+| Supply current at typical, 1.8 V and 27 C | tt | – | 29.62 | – | uA | at most 60 at tt | extracted layout, `signoff run signoff/ina.toml` |
 | Signed transient gain for 50 mVpp differential at 100 Hz | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 | extracted layout, `signoff run signoff/ina.toml` |
 | Signed gain to a 20 mV differential step after VDD ramps from 0 in 1 us or 1 ms | 5 corners, VDD ramp 1 us and 1 ms | 10.004 | 10.011 | 10.018 | V/V | 9.9 to 10.1 | extracted layout, `signoff run signoff/ina.toml` |
 | Bias reference current after the ramp over its value with the bias forced on | 5 corners, VDD ramp 1 us and 1 ms | 1.000 | 1.000 | 1.000 | – | 0.95 to 1.05 | extracted layout, `signoff run signoff/ina.toml` |
-| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | -2.36e-7 | -5.35e-8 | 1.09e-6 | – | at most 0.01 | extracted layout, `signoff run signoff/ina.toml` |
-| Model's closed-loop gain at 100 Hz minus the transistors', signed | 5 corners | -0.01263 | 0.00057 | 0.00068 | dB | -0.1 to 0.1 | model minus extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 50 Hz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 89.73 | 104.6 | 104.6 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 1 kHz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 81.34 | 84.94 | 87.11 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of the chip's VSS at 50 Hz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 102.4 | 112.7 | 118.5 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of the chip's VSS at 1 kHz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 92.88 | 97.47 | 104.4 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Overshoot of a 0.5 V output step, the larger of the rising and the falling edge | 5 corners, vcm 0.30 and 0.75 V | 0.00024 | 0.000739 | 0.00226 | % | at most 5 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Supply current with SDN high, from a transient | 5 corners, vcm 0.30 and 0.75 V | 0.1387 | 2.619 | 876.8 | nA | at most 50 at tt (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Largest of the INP, INN and REF currents with SDN high: leakage only, no junction forward-biased | 5 corners, vcm 0.30 and 0.75 V | 0.02444 | 0.02504 | 0.2127 | nA | at most 1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | -2.35e-7 | -5.18e-8 | 1.08e-6 | – | at most 0.01 | extracted layout, `signoff run signoff/ina.toml` |
+| Model's closed-loop gain at 100 Hz minus the transistors', signed | 5 corners | -0.01261 | 0.00058 | 0.00069 | dB | -0.1 to 0.1 | model minus extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 50 Hz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 89.75 | 105.1 | 105.2 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 1 kHz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 83.85 | 88.73 | 91 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 50 Hz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 102.4 | 112.7 | 118.6 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 1 kHz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 92.88 | 97.49 | 104.2 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Overshoot of a 0.5 V output step, the larger of the rising and the falling edge | 5 corners, vcm 0.30 and 0.75 V | 0.000259 | 0.000759 | 0.00228 | % | at most 5 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Supply current with SDN high, from a transient | 5 corners, vcm 0.30 and 0.75 V | 0.1279 | 0.3834 | 29.47 | nA | at most 50 at tt (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Supply current with SDN high, from .op | 5 corners, vcm 0.30 and 0.75 V | 0.1073 | 0.2231 | 29.7 | nA | at most 100 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Largest of the INP, INN, REF and OUT currents with SDN high and OUT held at 0.7 V, from .op | 5 corners, vcm 0.30 and 0.75 V | 0.007355 | 0.007355 | 0.1607 | nA | at most 1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Signed gain to a 10 mV differential step applied in shutdown, 1 ms after SDN falls | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Time from SDN falling until the step gain stays within 1 % of its final value | 5 corners, vcm 0.30 and 0.75 V | 129.4 | 183.3 | 198.7 | us | at most 1000 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| OUT - REF at the servo's equilibrium, from .op | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | -4.533 | -2.586 | -1.192 | mV | -10 to 10 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Time from SDN falling until the step gain stays within 1 % of its final value | 5 corners, vcm 0.30 and 0.75 V | 122.4 | 194.1 | 214.1 | us | at most 1000 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| OUT - REF at the servo's equilibrium, from .op | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | -4.532 | -2.586 | -1.192 | mV | -10 to 10 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Signed gain at 100 Hz on top of the DC difference | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 9.998 | 10.018 | 10.043 | V/V | 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | High-pass -3 dB corner against the 100 Hz gain, from .ac | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 0.1556 | 0.2136 | 0.31 | Hz | 0.05 to 1 (at most 0.5 at tt) (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Current that the servo draws from VDD | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 0.8904 | 1.221 | 1.853 | uA | at most 2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Total supply current with the servo on | tt, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 29.65 | 29.65 | 29.66 | uA | at most 35 at tt (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Total supply current with the servo on | tt, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 29.6 | 29.6 | 29.61 | uA | at most 35 at tt (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Peak of the servo buffer's closed-loop response, at most 1.2 for a phase margin near 50 deg | 5 corners, vcm 0.75 V, DC difference -50, 0 and +50 mV, SERVO high | 1.067 | 1.093 | 1.123 | – | at most 1.2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 90.81 | 95.26 | 96.17 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 75.21 | 77.16 | 78.76 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 90.94 | 95.77 | 96.6 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 76.35 | 78.5 | 80.02 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Input-referred rejection of the chip's VSS at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 75.7 | 76.81 | 77.55 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of the chip's VSS at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 69.01 | 69.23 | 72.33 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 69 | 69.22 | 72.31 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Input-referred noise from 0.5 to 500 Hz with the servo on, referred to the 100 Hz gain | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 2.762 | 3.024 | 3.079 | uVrms | at most 5 (stretch at most 3) (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | THD for 100 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners | -85.93 | -80.39 | -76.23 | dB | none | model, `doc/records/thd_level.csv` |
 | Yield against the gain, offset and CMRR limits, mismatch sweep | 5 corners, vcm 0.30 and 0.75 V, 200 samples each, seed 1308, 1995 of 2000 passed | 99 | 99.75 | 100 | % | none | model, `doc/records/yield.csv` |
@@ -115,11 +116,12 @@ blocks from their schematics.
 ## Shutdown
 
 SDN high turns off the bias generator, the output stage and the divider. OUT is then high impedance, and INP,
-INN and REF draw only junction leakage. The supply current in shutdown is 2.619 nA at tt and at most 876.8 nA
-over the locked corners, where the hot corners are set by the leakage of the output stage's floating pair.
+INN, REF and OUT draw only junction leakage. Regular-threshold switches in series with the output stage's
+low-threshold devices keep them from leaking across the supply at 70 C. The supply current in shutdown is
+0.3834 nA at tt after 11.8 ms of shutdown, and at most 29.7 nA over the locked corners at the operating point.
 After SDN falls, the bias restarts through its start-up leg, and the gain settles within 1 % of its final
-value in at most 198.7 us. These figures come from the `shutdown` runs of `signoff run signoff/ina.toml`
-(extracted layout).
+value in at most 214.1 us. These figures come from the `shutdown` and `shutdown_op` runs of
+`signoff run signoff/ina.toml` (extracted layout).
 
 ## DC servo
 
@@ -127,7 +129,7 @@ With SERVO high, `ina_servo` integrates OUT - REF on 200 pF and moves pair B's r
 at REF. A DC difference between the inputs is then carried by both pairs instead of being multiplied by ten,
 so the electrodes can be DC-coupled. Above the high-pass corner the gain is 10 as before. The corner, which
 follows the constant-gm bias, is 0.2136 Hz at tt and 0.1556 to 0.31 Hz over the locked corners. With -50 or
-+50 mV between the inputs, OUT - REF settles at -4.533 to -1.192 mV. The input-referred noise from 0.5 to
++50 mV between the inputs, OUT - REF settles at -4.532 to -1.192 mV. The input-referred noise from 0.5 to
 500 Hz, referred to the gain at 100 Hz, is 3.024 uVrms at tt and at most 3.079 uVrms, and the servo draws at
 most 1.853 uA. With SERVO low, pair B's reference gate is tied to the foot of the divider and the integrator
 is held at REF, so a mode change starts from no step. These figures come from the `servo` and `servo_noise`

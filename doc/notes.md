@@ -331,3 +331,31 @@ extracted core and the other blocks from their netlists.
   now changes the drawn block too and rebuilds the layout, so LVS matches and the row fails as it must. The
   output stage's script gives top plates on different nets bars of their own, so that the Miller fault can
   put one half on GP.
+
+## CI time
+
+A clean-clone `.ci/run` took 34 minutes. The runs of the whole amplifier with every block extracted were
+read file by file (`build/signoff/ina/spec/*/*/run.sp` against `run.log`), and `signoff run
+signoff/ina.toml` took 27.3 minutes on its own at commit 2806de7:
+
+- signoff runs each planted fault in a copy of its own with one core, all faults at once, so the slowest
+  fault sets the time. `servo_hold_stuck` reran `servo_offset`, 20 servo runs, and with the hold switch
+  stuck the servo's operating point fails to converge and falls back to a transient one, 50 to 250 s each.
+  The faults took 774 s. Each fault's build also drew every block, where it now draws only the block that
+  its patch changes. signoff still extracts every drawn block again in each copy, about 35 s on one core.
+- The THD bench stepped at 0.25 us over 30 ms, 547 s for one extracted run at tt. At period / 2000 (2.5 us)
+  the THD of the schematic blocks moves by under 0.01 dB at every corner and the run takes a tenth as long.
+- Every `ac` analysis in ngspice solves its own operating point, 2 to 4 s with the extracted blocks. The
+  psrr bench ran nine analyses, the servo bench eight and the cmrr bench four. Each excitation now has one
+  sweep: the psrr bench reads 50 Hz between two points of its curve sweep and 1 kHz on one, within
+  0.001 dB of the single-frequency analyses, and the cmrr bench reads 50 Hz on its curves, which now run
+  from 0.5 Hz to 500 kHz in whole decades because ngspice stretches a sweep's step to end on its stop
+  frequency. `ac lin 2 50 1k` gives a single point in ngspice, so the servo's rail sweeps use three.
+- A first cmrr bench named its `meas` like the figure that it then echoed. ngspice prints a `meas` result
+  itself, so signoff read two values for every sample, and the spread of the 30 samples changed. The
+  measure now has a name of its own, and so do the gain of the ac bench, the gain and corner of the servo
+  bench and the servo buffer's peak, which were each read twice too.
+- The step bench stepped at 20 ns over 0.3 ms. At 100 ns the overshoot reads the same within 2e-5 % at every
+  corner, in a third of the time. The shutdown bench was tried at 10 and 20 us in place of 5 us: at 20 us the
+  wake time read 1453 us at fs_hot, and at 10 us it moved by 20 us at ss_cold_lowbias, so it keeps 5 us.
+- Every run also spends about 7 s loading the kit's models, which signoff supplies.

@@ -7,9 +7,9 @@ blocks from their schematics, as every run was before all blocks were drawn.
 
 ## Rows on the fully drawn amplifier
 
-From `signoff run signoff/ina.toml` (extracted layout) at commit 29bd581, at the five locked corners and both
-input common modes. 37 of 39 rows are met. The two servo rows for the chip's VSS are not, and stand in
-`signoff/pending` (see `doc/notes.md` for the three attempts).
+From `signoff run signoff/ina.toml` (extracted layout) in the clean-clone `.ci/run` at commit 4e34bc8, at the
+five locked corners and both input common modes. 38 of 40 rows are met. The two servo rows for the chip's VSS
+are not, and stand in `signoff/pending` (see `doc/notes.md` for the three attempts).
 
 | Row | Limit | Min | Max | Worst at |
 |---|---|---|---|---|
@@ -17,54 +17,62 @@ input common modes. 37 of 39 rows are met. The two servo rows for the chip's VSS
 | -3 dB bandwidth | at least 2 kHz | 37.4 kHz | 77.7 kHz | ss_cold_lowbias, vcm 0.75 V |
 | Input-referred noise, 0.5 to 500 Hz | at most 5 uVrms | 2.32 | 2.58 | ss_cold_lowbias, vcm 0.75 V |
 | THD, 50 mVpp at 200 Hz | at most -60 dB | -92.6 dB | -82.6 dB | sf_cold |
-| CMRR at 50 Hz, 30 samples at tt | at least 70 dB | 106.2 | 132.9 | vcm 0.30 V, sample 19 |
-| Input offset, 30 samples at tt | within 4 mV | -1.51 mV | 0.59 mV | vcm 0.30 V, sample 22 |
-| Loop phase margin | at least 55 deg | 76.6 | 81.8 | ff_hot_highbias, vcm 0.30 V |
-| Supply current at tt | at most 60 uA | 29.67 uA | 29.67 uA | tt |
+| CMRR at 50 Hz, 30 samples at tt | at least 70 dB | 105.1 | 131.3 | vcm 0.75 V, sample 24 |
+| Input offset, 30 samples at tt | within 4 mV | -0.97 mV | 0.75 mV | vcm 0.30 V, sample 7 |
+| Loop phase margin | at least 55 deg | 76.6 | 81.7 | ff_hot_highbias, vcm 0.30 V |
+| Supply current at tt | at most 60 uA | 29.62 uA | 29.62 uA | tt |
 | Transient gain at 100 Hz, signed | 9.9 to 10.1 V/V | 9.991 | 10.032 | fs_hot and ss_cold_lowbias, vcm 0.30 V |
 | Step gain after a 1 us or 1 ms ramp | 9.9 to 10.1 V/V | 10.004 | 10.018 | sf_cold, 1 us |
 | Model gain minus transistor gain | -0.1 to 0.1 dB | -0.0126 dB | 0.0007 dB | fs_hot |
-| Rejection of VDD, 50 Hz / 1 kHz | at least 80 / 70 dB | 89.7 / 81.3 | 104.6 / 87.1 | fs_hot / ss_cold_lowbias, vcm 0.30 V |
-| Rejection of VSS, 50 Hz / 1 kHz | at least 80 / 70 dB | 102.4 / 92.9 | 118.5 / 104.4 | fs_hot / ss_cold_lowbias, vcm 0.75 V |
-| Overshoot of a 0.5 V step | at most 5 % | 0.0002 % | 0.0023 % | ff_hot_highbias |
+| Rejection of VDD, 50 Hz / 1 kHz, 1 MOhm sources | at least 80 / 70 dB | 89.75 / 83.85 | 105.2 / 91.0 | fs_hot / ss_cold_lowbias, vcm 0.30 V |
+| Rejection of VSS, 50 Hz / 1 kHz, 1 MOhm sources | at least 80 / 70 dB | 102.4 / 92.9 | 118.6 / 104.2 | fs_hot / ss_cold_lowbias, vcm 0.75 V |
+| Overshoot of a 0.5 V step | at most 5 % | 0.0003 % | 0.0023 % | ff_hot_highbias |
 | Reference stack margin | at least 0 mV | 31.2 mV | 43.9 mV | sf_cold |
 | Diode-side cascode margin over 4 Ut | at least 0 mV | 29.2 mV | 496 mV | fs_hot |
-| Supply current with SDN high, tt | at most 50 nA | 2.62 nA | 2.62 nA | tt |
-| INP, INN and REF current with SDN high | at most 1 nA | 0.024 nA | 0.213 nA | ff_hot_highbias |
+| Supply current with SDN high, tt | at most 50 nA | 0.38 nA | 0.39 nA | tt |
+| Supply current with SDN high, every corner | at most 100 nA | 0.107 nA | 29.7 nA | fs_hot |
+| INP, INN, REF and OUT current with SDN high, OUT at 0.7 V | at most 1 nA | 0.007 nA | 0.161 nA | ff_hot_highbias |
 | Gain 1 ms after SDN falls | 9.9 to 10.1 V/V | 9.991 | 10.032 | fs_hot and ss_cold_lowbias |
-| Time from SDN falling to 1 % of the final gain | at most 1000 us | 129 us | 199 us | ss_cold_lowbias, vcm 0.75 V |
+| Time from SDN falling to 1 % of the final gain | at most 1000 us | 122 us | 214 us | ss_cold_lowbias, vcm 0.75 V |
 | Servo offset, +-50 mV | within 10 mV | -4.53 mV | -1.19 mV | ff_hot_highbias, -50 mV, vcm 0.30 V |
 | Servo gain at 100 Hz | 9.9 to 10.1 V/V | 9.998 | 10.043 | sf_cold, -50 mV, vcm 0.30 V |
 | Servo high-pass corner | 0.05 to 1 Hz | 0.156 Hz | 0.310 Hz | ss_cold_lowbias |
 | Servo high-pass corner at tt | at most 0.5 Hz | 0.212 Hz | 0.215 Hz | tt |
 | Servo current | at most 2 uA | 0.89 uA | 1.85 uA | fs_hot |
-| Supply current with the servo on, tt | at most 35 uA | 29.65 uA | 29.66 uA | tt |
+| Supply current with the servo on, tt | at most 35 uA | 29.60 uA | 29.61 uA | tt |
 | Servo buffer peak | at most 1.2 | 1.067 | 1.123 | ff_hot_highbias, -50 mV |
-| Servo rejection of VDD, 50 Hz / 1 kHz | at least 80 / 70 dB | 90.8 / 75.2 | 96.2 / 78.8 | fs_hot / ss_cold_lowbias |
+| Servo rejection of VDD, 50 Hz / 1 kHz | at least 80 / 70 dB | 90.9 / 76.4 | 96.6 / 80.0 | fs_hot / ss_cold_lowbias |
 | Servo rejection of VSS, 50 Hz / 1 kHz | at least 80 / 70 dB | 75.7 / 69.0 | 77.6 / 72.3 | fs_hot, not met |
 | Servo noise, 0.5 to 500 Hz | at most 5 uVrms (stretch 3) | 2.76 | 3.08 | ss_cold_lowbias, +50 mV, vcm 0.75 V |
 
-Against the run with the core alone extracted below, the redrawn core and the other drawn blocks move the
-main rows by little: the bandwidth falls from 39.0 to 37.4 kHz and the VSS rejection at 1 kHz rises from 76.2 to
-92.9 dB. The servo rows moved with the servo's redesign for its drawn buffer well (Cc of 4 pF) and its
-integrator of 200 pF, which halves the corner.
+Against the run with the core alone extracted below, the drawn blocks move the main rows by little: the
+bandwidth falls from 39.0 to 37.4 kHz and the VSS rejection at 1 kHz rises from 76.2 to 92.9 dB (see Rail
+rejection for the reason). Against the whole run at 29bd581, the series cuts of the output stage bring the
+shutdown current at fs_hot from 877 to 29.7 nA. The VDD rejection at 1 kHz reads 83.9 dB at ss_cold_lowbias
+with 1 MOhm sources, against 81.3 dB at 29bd581 with 1 kOhm sources. With 1 MOhm sources the earlier drawing,
+whose INN coupled 21 fF to VDD, read 86.9 dB there (`signoff sim signoff/ina.toml psrr --corner
+ss_cold_lowbias` at c95c477 with the 1 MOhm bench). The mismatch samples differ from those of
+29bd581 because the redrawn core extracts its devices in another order, so the CMRR reads 105.1 dB where it
+read 106.2 dB.
 
 ## Drawn blocks
 
-From `signoff run signoff/BLOCK.toml` for each block at commit 2a1e2f6 (each SIGNOFF PASS). Each run checks DRC in
+From `signoff run signoff/BLOCK.toml` for each block in the clean-clone `.ci/run` at commit 4e34bc8 (each
+SIGNOFF PASS). Each run checks DRC in
 the KLayout deck and in Magic's full rules, LVS, and the whole amplifier's signed transient gain with that block
 extracted and the other blocks from their schematics, at the five corners and both common-mode ends. The
 wiring capacitance is `BLOCK.wiring_fF`, the sum of every extracted capacitor that is not a device.
 
 | Block | Area (um2) | Wiring capacitance (pF) | Gain row (V/V) |
 |---|---|---|---|
-| `ina_core` | 253,673 | 19.1 | 9.991 to 10.032 |
+| `ina_core` | 256,344 | 19.3 | 9.991 to 10.032 |
 | `ina_bias` | 143,667 | 6.3 | 9.991 to 10.032 |
-| `ina_out` | 61,464 | 3.8 | 9.991 to 10.032 |
+| `ina_out` | 64,013 | 4.3 | 9.991 to 10.032 |
 | `ina_div` | 23,729 | 0.2 | 9.991 to 10.032 |
 | `ina_servo` | 248,884 | 19.6 | 9.991 to 10.032 |
 
-The core was 377,368 um2 before it was redrawn. Most of the servo's area is its 200 pF integrator, one MIM
+The core was 377,368 um2 before it was first redrawn and 253,673 um2 before its inputs were shielded alike. The
+output stage grew from 61,464 um2 with its series cuts. Most of the servo's area is its 200 pF integrator, one MIM
 plate of 316.2 um. Much of each block's wiring capacitance is between VDD and VSS, and in the core and the servo
 the MIM units add about 4 % of their value between their plates (0.44 pF on FOLDB, 8.5 pF on X), which Magic
 extracts although the capm plate lies between the metal4 contact and the bottom plate.
@@ -143,31 +151,31 @@ That run was not repeated with the shutdown switches or the ground cancellation.
 
 ## Rail rejection
 
-Rows of our own, not of the specification, from the same whole run (extracted core). The `psrr` bench drives
-VDD with 1 V of ac, and then the chip's VSS, with the supply source between the rails and REF, the inputs
-and the load returned to the outside ground. Each response is referred to the input by the differential
-gain at the same frequency.
+Rows of our own, not of the specification, from the whole run at 4e34bc8 (extracted layout). The `psrr` bench
+drives VDD with 1 V of ac, and then the chip's VSS, with the supply source between the rails and REF, the
+inputs and the load returned to the outside ground. Each input is fed through 1 MOhm. Each response is
+referred to the input by the differential gain at the same frequency.
 
 | Corner | VDD 50 Hz, vcm 0.30 / 0.75 V (dB) | VDD 1 kHz (dB) | VSS 50 Hz (dB) | VSS 1 kHz (dB) |
 |---|---|---|---|---|
-| tt | 105.5 / 105.5 | 86.49 / 86.48 | 103.6 / 103.5 | 78.09 / 78.05 |
-| sf_cold | 104.8 / 103.1 | 87.56 / 88.48 | 104.9 / 105.2 | 79.72 / 79.29 |
-| ss_cold_lowbias | 104.4 / 104.2 | 82.80 / 82.90 | 101.8 / 101.8 | 76.27 / 76.17 |
-| fs_hot | 89.7 / 90.0 | 84.53 / 84.63 | 105.1 / 100.8 | 80.14 / 79.89 |
-| ff_hot_highbias | 98.1 / 98.3 | 88.38 / 88.41 | 105.9 / 104.5 | 80.27 / 80.17 |
-
-This table is from the whole run at commit 9b258ff, before the servo. The run at ed84352, with the servo
-held, reads the same worst figures within 0.1 dB: 89.7, 82.8, 100.8 and 76.2 dB.
+| tt | 105.1 / 105.2 | 88.73 / 88.73 | 112.8 / 112.6 | 97.59 / 97.38 |
+| sf_cold | 104.4 / 102.7 | 88.74 / 89.81 | 112.6 / 118.6 | 99.49 / 96.03 |
+| ss_cold_lowbias | 104.4 / 104.2 | 83.85 / 83.96 | 111.3 / 111.7 | 93.39 / 92.88 |
+| fs_hot | 89.75 / 89.99 | 85.41 / 85.51 | 112.6 / 102.4 | 102.2 / 99.32 |
+| ff_hot_highbias | 97.82 / 98.07 | 90.95 / 91.00 | 117.2 / 109.4 | 104.2 / 103.9 |
 
 Our targets are at least 80 dB at 50 Hz and at least 70 dB at 1 kHz for both rails. Without the cancelling
-capacitor the VSS rejection at 1 kHz was 50.8 dB at ss_cold_lowbias (schematic blocks, see
-`doc/notes.md`). With the schematic core the cancellation reaches 91.1 dB there. The extracted core reads
-15 dB less, because Magic counts the metal4 top-plate contact over the metal3 bottom plate as 0.44 pF of
-wiring capacitance in parallel with the 10 pF copy, although the capm plate lies between them. The copy then
-exceeds Cc, which is still simulated from its schematic, by about 4 %. The planted fault
-`tests/faults/cancel_cap_on_folda.patch` puts the copy on FOLDA, so that it adds to the current of Cc, and
-fails `psrr_vss_1khz`. The planted fault `tests/faults/cc_half_on_gp.patch` (one half of Cc back on GP)
-fails `psrr_1khz`.
+capacitor the VSS rejection at 1 kHz was 50.8 dB at ss_cold_lowbias (schematic blocks, see `doc/notes.md`).
+With the schematic core the cancellation reaches 91.1 dB there. Magic counts the metal4 top-plate contact of
+every cap_mim_m3_1 over its metal3 bottom plate as about 4 % of the capacitor's value of wiring capacitance,
+although the capm plate lies between them. While only the core was drawn, the copy carried that excess
+(0.44 pF) and Cc, simulated from its schematic, did not, so the copy exceeded Cc by about 4 % and the run
+read 76.2 dB. With the output stage drawn, Cc carries the same excess (455 fF between GN and OUT), the two
+cancel again, and the run reads 92.9 dB. In the review's trial (design review H5) the run read 76.9 dB with
+the output stage's excess removed, the state with the core alone extracted, and 90.75 dB with both removed.
+The planted fault `tests/faults/cancel_cap_on_folda.patch` puts the copy on FOLDA, so that it adds to the
+current of Cc, and fails `psrr_vss_1khz`. The planted fault `tests/faults/cc_half_on_gp.patch` (one half of
+Cc back on GP) fails `psrr_1khz`.
 
 The `step` bench drives a 0.5 V output step in both directions. The row `step_overshoot` (at most 5 %, our
 own) reads at most 0.002 % over the five corners and both common modes. With the copy on dn, the drain of
@@ -189,26 +197,29 @@ read 77.05 dB worst, because only the copy carried the excess MIM capacitance th
 
 ## Shutdown
 
-Rows of our own, from the `shutdown` runs of the same whole run (extracted core, the other blocks and their
-shutdown switches from their schematics). The supply current is averaged over the last millisecond of an
-11.8 ms shutdown in a transient. The pin current is the largest of INP, INN and REF over the same window.
-The wake gain is the signed gain to a 10 mV differential step applied while the amplifier is off, 1 ms
-after SDN falls, and the wake time is the time from SDN falling until that gain stays within 1 % of its
-final value.
+Rows of our own, from the whole run at 4e34bc8 (extracted layout). The `shutdown` bench averages the supply
+current over the last millisecond of an 11.8 ms shutdown in a transient, and steps the inputs by 10 mV while
+the amplifier is off. The wake gain is the signed gain to that step 1 ms after SDN falls, and the wake time is
+the time from SDN falling until that gain stays within 1 % of its final value. The `shutdown_op` bench reads
+the supply current and the current of INP, INN, REF and OUT from the operating point with SDN high, with OUT
+held at 0.7 V by a source of its own.
 
-| Corner | Supply current, vcm 0.30 / 0.75 V (nA) | Pin current, worst (nA) | Wake gain, vcm 0.30 / 0.75 V | Wake time, worst (us) |
-|---|---|---|---|---|
-| tt | 2.57 / 2.57 | 0.020 | 10.021 / 9.997 | 181 |
-| sf_cold | 0.088 / 0.084 | 0.026 | 10.032 / 9.994 | 162 |
-| ss_cold_lowbias | 0.097 / 0.094 | 0.026 | 10.032 / 9.996 | 240 |
-| fs_hot | 877 / 877 | 0.023 | 9.991 / 9.997 | 152 |
-| ff_hot_highbias | 299 / 299 | 0.207 | 10.006 / 9.997 | 127 |
+| Corner | Supply current, transient, vcm 0.30 / 0.75 V (nA) | Supply current, operating point (nA) | Pin current, worst (nA) | Wake gain, vcm 0.30 / 0.75 V | Wake time, worst (us) |
+|---|---|---|---|---|---|
+| tt | 0.386 / 0.381 | 0.223 | 0.007 (OUT) | 10.02 / 9.997 | 213 |
+| sf_cold | 0.131 / 0.128 | 0.109 | 0.009 (OUT) | 10.03 / 9.994 | 147 |
+| ss_cold_lowbias | 0.137 / 0.133 | 0.109 | 0.009 (OUT) | 10.03 / 9.996 | 214 |
+| fs_hot | 29.47 / 29.47 | 29.70 | 0.034 (OUT) | 9.991 / 9.997 | 147 |
+| ff_hot_highbias | 10.60 / 10.53 | 8.456 | 0.161 (OUT) | 10.01 / 9.997 | 126 |
 
-The supply limit of 50 nA is held at tt (1.8 V, 27 C). At 70 C the floating pair's 480 um low-threshold pfet
-leaks across the whole supply, which sets the figures at fs_hot and ff_hot_highbias (see `doc/notes.md`).
-After every wake the bias current reads 1.000 of its forced-on value and the start-up leg carries at most
-1.6e-6 of it. The planted fault `tests/faults/pullup_uncut.patch`, which leaves one pull-up of the bias
-uncut, fails the `shutdown_current` row.
+The tighter limit of 50 nA is held at tt (1.8 V, 27 C), the limit of 100 nA at every corner. Before the output
+stage's series cuts, the floating pair's 480 um low-threshold pfet leaked across the whole supply at 70 C, and
+the transient read 877 nA at fs_hot and 299 nA at ff_hot_highbias (whole run at 29bd581, see `doc/notes.md`).
+OUT, which then sat at 64 mV in shutdown, now sits at 0.2 mV at fs_hot and 1.2 mV at ff_hot_highbias into the
+1 MOhm load. After every wake the bias current reads 1.000 of its forced-on value and the start-up leg
+carries at most 1.6e-6 of it. The planted faults `tests/faults/pullup_uncut.patch`, which leaves one pull-up
+of the bias uncut, and `tests/faults/floating_cut_on.patch`, which ties the floating pfet's cut on, fail the
+`shutdown_current_corners` row.
 
 ## DC servo
 
@@ -243,8 +254,9 @@ At sf_cold the servo's own path is quiet (REFB moves 4.5e-5 of VDD while OUT mov
 the core, whose pairs run off balance with the DC difference (`doc/notes.md`). The VSS figures at the hot
 corners, which are worse at vcm 0.30 V than at 0.75 V, were not traced further.
 
-The planted fault `tests/faults/servo_hold_stuck.patch`, which leaves the hold switch on in DC mode, fails the
-`servo_offset` row.
+The planted fault `tests/faults/servo_hold_stuck.patch`, which leaves the hold switch on in DC mode, moves the
+servo offset to about 500 mV (-498.7 mV at tt in the fault's run at 4e34bc8) and leaves the response without a
+high-pass corner. The fault check aims it at `servo_corner_tt`, the shortest row that it fails.
 
 ### Servo range
 
@@ -307,8 +319,9 @@ model's bandwidth and noise at vcm 0.75 V, which no row judges. The transistor c
 
 The error is largest at fs_hot with vcm 0.30 V. The fit reads gm1 at both common-mode ends but gm2, the
 poles and the even-order term at 0.75 V only, and the cause of the 0.15 % there was not traced further. The
-planted fault `tests/faults/fb_wire_load_unit.patch` read -25.6 dB at tt in a single `signoff sim` run, and
-the whole run's fault check caught it.
+planted fault `tests/faults/fb_wire_load_unit.patch` read -25.6 dB at tt in a single `signoff sim` run. The
+whole run's fault check now aims it at the shorter `gain` row, which it fails too (189 V/V at tt, schematic
+blocks), so no planted fault of the whole run now stands on `model_agreement` alone.
 
 ## Operating point
 
@@ -320,18 +333,20 @@ its current at 0.6 V (the stack edge), and the table gives V(FOLD) and V(VCP) ab
 
 | Corner | vcm (V) | Worst device margin (mV) | Device | FOLD above edge (mV) | VCP above edge (mV) | Output quiescent (uA) | Replica P / N (uA) | Floating P / N (uA) | V(dp) - V(GP) (mV) | V(dn) - V(GN) (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.30 | 66 | tail xtb1 | 23 | 711 | 6.35 | 1.25 / 0.78 | 1.02 / 1.01 | 8 | 8 |
-| tt | 0.75 | 66 | tail xta1 | 23 | 711 | 6.35 | 1.24 / 0.78 | 1.02 / 1.01 | 7 | 8 |
-| sf_cold | 0.30 | 60 | tail xtb1 | 15 | 66 | 6.13 | 0.97 / 1.30 | 0.87 / 1.40 | 4 | 0 |
-| sf_cold | 0.75 | 53 | tail cascode xca1 | 14 | 66 | 6.12 | 0.96 / 1.31 | 0.88 / 1.40 | 3 | 0 |
-| ss_cold_lowbias | 0.30 | 60 | tail xtb1 | 15 | 242 | 4.26 | 0.68 / 0.82 | 0.55 / 0.95 | 7 | 3 |
-| ss_cold_lowbias | 0.75 | 60 | tail xta1 | 15 | 242 | 4.25 | 0.67 / 0.83 | 0.55 / 0.95 | 7 | 2 |
-| fs_hot | 0.30 | 48 | mirror cascode xcb | 40 | 924 | 10.11 | 2.19 / 0.87 | 1.86 / 1.21 | 7 | 12 |
-| fs_hot | 0.75 | 48 | mirror cascode xcb | 40 | 924 | 10.10 | 2.19 / 0.88 | 1.86 / 1.21 | 7 | 11 |
-| ff_hot_highbias | 0.30 | 72 | mirror xmb | 29 | 1167 | 9.97 | 2.28 / 0.62 | 1.85 / 1.05 | 9 | 20 |
-| ff_hot_highbias | 0.75 | 72 | mirror xmb | 29 | 1167 | 9.97 | 2.28 / 0.62 | 1.85 / 1.06 | 9 | 20 |
+| tt | 0.30 | 66 | tail xtb1 | 23 | 711 | 6.32 | 1.27 / 0.73 | 1.01 / 1.00 | 9 | 10 |
+| tt | 0.75 | 66 | tail xta1 | 23 | 711 | 6.31 | 1.27 / 0.73 | 1.01 / 1.00 | 8 | 10 |
+| sf_cold | 0.30 | 60 | tail xtb1 | 15 | 66 | 6.08 | 1.00 / 1.26 | 0.87 / 1.38 | 5 | 1 |
+| sf_cold | 0.75 | 53 | tail cascode xca1 | 15 | 66 | 6.07 | 0.99 / 1.27 | 0.87 / 1.39 | 4 | 1 |
+| ss_cold_lowbias | 0.30 | 60 | tail xtb1 | 16 | 242 | 4.24 | 0.70 / 0.79 | 0.55 / 0.94 | 8 | 4 |
+| ss_cold_lowbias | 0.75 | 59 | tail xta1 | 16 | 242 | 4.23 | 0.70 / 0.79 | 0.55 / 0.94 | 8 | 4 |
+| fs_hot | 0.30 | 47 | mirror cascode xcb | 41 | 924 | 10.03 | 2.24 / 0.81 | 1.85 / 1.20 | 8 | 14 |
+| fs_hot | 0.75 | 47 | mirror cascode xcb | 41 | 924 | 10.02 | 2.23 / 0.82 | 1.85 / 1.20 | 8 | 14 |
+| ff_hot_highbias | 0.30 | 72 | mirror xmb | 29 | 1167 | 9.91 | 2.32 / 0.57 | 1.84 / 1.05 | 10 | 23 |
+| ff_hot_highbias | 0.75 | 72 | mirror xmb | 29 | 1167 | 9.91 | 2.32 / 0.58 | 1.84 / 1.05 | 10 | 23 |
 
-The table above is from `make op-table` with the shutdown switches in place (SDN low). The worst device
+The table above is from `make op-table` at commit 4e34bc8, with the shutdown switches and the output stage's
+series cuts in place (SDN low). The cuts drop at most 0.58 mV (`xcut_op`), 0.41 mV (`xcut_ns`) and 1.78 mV
+(`xcut_fp`), and the output quiescent current is 0.5 to 0.9 % below the figures before them. The worst device
 margin is taken over the core and the output stage, without the sink and VCP stacks, which are judged by
 their edge. `doc/op_table.txt` also lists every `ina_bias` device. There the diode-side tail `xtail_right`
 has the least margin of the mirrors (33 to 34 mV at every corner), and the bias stacks are judged by the
@@ -339,8 +354,8 @@ rows `ref_stack_margin` and `casc_right_margin`. The replica `xreplica1`, which 
 stack's edge, the start-up devices and the shutdown switches are out of saturation by design.
 
 Both devices of the replica floating pair conduct and are saturated at every corner, and its drains sit
-within 20 mV of GP and GN. The replica PMOS carries 15 to 25 % more than the class-AB PMOS, because the
-mirror diode sits a few mV above V(GP). The output quiescent current at tt is 6.35 uA.
+within 25 mV of GP and GN. The replica PMOS carries 15 to 27 % more than the class-AB PMOS, because the
+mirror diode sits a few mV above V(GP). The output quiescent current at tt is 6.32 uA.
 
 ## Model check
 
