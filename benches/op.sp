@@ -319,9 +319,10 @@ foreach device xcore.xfc.xsa1 xcore.xfc.xsb1 xout.xps1
   echo "$device $&vds $&vdsat $&margin $&id $&gm"
 end
 
-* Bias generator, printed only
+* Bias generator and output stage cuts, printed only
 * The reference stack is judged by its edge below. The other stacks run at or below the fold sink density,
-* and the start-up and shutdown devices sit in triode or off by design.
+* and the start-up and shutdown devices sit in triode or off by design. The output stage's series cuts sit
+* in triode too, so their vds is the drop across each.
 foreach device xbias.xtail_left xbias.xcasc_left xbias.xtail_right xbias.xcasc_right xbias.xtail_vbn xbias.xcasc_vbn xbias.xtail_vbnc xbias.xcasc_vbnc xbias.xdiode_vbpc
   set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__pfet_01v8_lvt
   set vds_name = {$instance}[vds]
@@ -335,7 +336,7 @@ foreach device xbias.xtail_left xbias.xcasc_left xbias.xtail_right xbias.xcasc_r
   let gm = abs($gm_name) * 1e6
   echo "$device $&vds $&vdsat $&margin $&id $&gm"
 end
-foreach device xbias.xcasc_left_n xbias.xcasc_right_n xbias.xcasc_vbn_n xbias.xdiode_vbnc xbias.xcasc_vbpc_n xbias.xstack_left1 xbias.xstack_right1 xbias.xstack_vbn1 xbias.xreplica1 xbias.xstack_vbpc1 xbias.xsense xbias.xleg_vbp xbias.xleg_vbpc xbias.xleg_return xbias.xstart_off xbias.xsdn_n xbias.xoff_vbn xbias.xoff_vbnc
+foreach device xbias.xcasc_left_n xbias.xcasc_right_n xbias.xcasc_vbn_n xbias.xdiode_vbnc xbias.xcasc_vbpc_n xbias.xstack_left1 xbias.xstack_right1 xbias.xstack_vbn1 xbias.xreplica1 xbias.xstack_vbpc1 xbias.xsense xbias.xleg_vbp xbias.xleg_vbpc xbias.xleg_return xbias.xstart_off xbias.xsdn_n xbias.xoff_vbn xbias.xoff_vbnc xout.xcut_fp
   set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__nfet_01v8
   set vds_name = {$instance}[vds]
   set vdsat_name = {$instance}[vdsat]
@@ -348,37 +349,8 @@ foreach device xbias.xcasc_left_n xbias.xcasc_right_n xbias.xcasc_vbn_n xbias.xd
   let gm = abs($gm_name) * 1e6
   echo "$device $&vds $&vdsat $&margin $&id $&gm"
 end
-foreach device xbias.xpullup_cut xbias.xpullup1 xbias.xpullup2 xbias.xpullup3 xbias.xpullup4 xbias.xsdn_p xbias.xoff_vbp xbias.xoff_vbpc
+foreach device xbias.xpullup_cut xbias.xpullup1 xbias.xpullup2 xbias.xpullup3 xbias.xpullup4 xbias.xsdn_p xbias.xoff_vbp xbias.xoff_vbpc xout.xcut_op xout.xcut_ns
   set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__pfet_01v8
-  set vds_name = {$instance}[vds]
-  set vdsat_name = {$instance}[vdsat]
-  set id_name = {$instance}[id]
-  set gm_name = {$instance}[gm]
-  let vds = abs($vds_name)
-  let vdsat = abs($vdsat_name)
-  let margin = vds - vdsat
-  let id = abs($id_name) * 1e6
-  let gm = abs($gm_name) * 1e6
-  echo "$device $&vds $&vdsat $&margin $&id $&gm"
-end
-
-* Output stage cuts, printed only
-* They sit in triode by design, so vds is the drop across each.
-foreach device xout.xcut_op xout.xcut_ns
-  set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__pfet_01v8
-  set vds_name = {$instance}[vds]
-  set vdsat_name = {$instance}[vdsat]
-  set id_name = {$instance}[id]
-  set gm_name = {$instance}[gm]
-  let vds = abs($vds_name)
-  let vdsat = abs($vdsat_name)
-  let margin = vds - vdsat
-  let id = abs($id_name) * 1e6
-  let gm = abs($gm_name) * 1e6
-  echo "$device $&vds $&vdsat $&margin $&id $&gm"
-end
-foreach device xout.xcut_fp
-  set instance = @m.xdut.xamp.{$device}.msky130_fd_pr__nfet_01v8
   set vds_name = {$instance}[vds]
   set vdsat_name = {$instance}[vdsat]
   set id_name = {$instance}[id]
