@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv build layout model picture test signoff check op-table pending crossings mismatch modcheck model-thd \
-	model-yield ground-mismatch datasheet clean
+	model-yield ground-mismatch servo-cmrr datasheet clean
 
 all: check
 
@@ -111,6 +111,16 @@ ground-mismatch: build
 	@$(PYTHON) scripts/mismatch.py summary --samples $(SAMPLES) --limits signoff/ina.toml \
 		--group psrr_vss_50hz_samples psrr_vss_50hz build/ground_mismatch/psrr/spec/values.csv tt $(VCM_ENDS) \
 		--group psrr_vss_1khz_samples psrr_vss_1khz build/ground_mismatch/psrr/spec/values.csv tt $(VCM_ENDS)
+
+# The servo's common-mode rejection with 100 mV of electrode offset rests on how equal pair A's two halves stay
+# while they carry the difference, so its spread is recorded over the same fixed-seed samples.
+SERVO_DIFFS := -0.1,0.1
+
+servo-cmrr: build
+	@rm -rf build/servo_cmrr && mkdir -p build/servo_cmrr
+	@$(call RECORD,$(SIM) crossings/ina_mismatch.toml servo --corner tt --samples $(SAMPLES) --at vcm=$(VCM_ENDS) --at diff=$(SERVO_DIFFS) --out build/servo_cmrr/servo,build/servo_cmrr/servo.log)
+	@$(PYTHON) scripts/mismatch.py summary --samples $(SAMPLES) --limits signoff/ina.toml --diff=$(SERVO_DIFFS) \
+		--group servo_cmrr_samples servo_cmrr_50hz build/servo_cmrr/servo/spec/values.csv tt $(VCM_ENDS)
 
 # BSIM's parameter check depends on size, corner and temperature, not on bias, so one common mode serves.
 MODCHECK_VCM := 0.3

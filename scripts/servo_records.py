@@ -216,8 +216,9 @@ def read_text(path):
 def read_run(folder, difference_mv, vcm):
     """Gain and offset of one servo run, read from its log.
 
-    The corner measure fails once the servo saturates, and signoff then voids the whole run, so the figures
-    come from the log. Every other error in the log fails the record.
+    The figures come from the log. The servo bench now prints a corner of 0 Hz once the servo saturates, but
+    an earlier bench's corner measure failed there and signoff voided the whole run, so such a failure is
+    tolerated. Every other error in the log fails the record.
     """
     folder = pathlib.Path(folder)
     deck = read_text(folder / "run.sp")

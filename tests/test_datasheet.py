@@ -404,10 +404,17 @@ def test_servo_conditions():
     assert peaking["limit"] == "at most 1.2 (own target)"
 
 
+def test_servo_wide_rows_stand_alone():
+    lines = servo_lines()
+    assert lines["servo_offset"]["limit"] == "-10 to 10 (own target)"
+    assert lines["servo_offset_wide"]["limit"] == "stretch -10 to 10 (own target)"
+    assert "DC difference -300 and +300 mV" in lines["servo_gain_wide"]["conditions"]
+
+
 def test_servo_rows_joined():
     lines = servo_lines()
     assert "servo_corner_tt" not in lines and "servo_noise_stretch" not in lines
-    assert lines["servo_corner"]["limit"] == "0.05 to 1 (at most 0.5 at tt) (own target)"
+    assert lines["servo_corner"]["limit"] == "0.05 to 1 (0.05 to 0.5 at tt) (own target)"
     assert lines["servo_noise"]["limit"] == "at most 5 (stretch at most 3) (own target)"
     corner = lines["servo_corner"]
     assert (corner["least"], corner["greatest"]) == (0.28, 0.72)
@@ -468,7 +475,7 @@ def test_servo_section():
 
     conditions = " ".join(text[text.index("## Operating conditions"):text.index("## Electrical")].split())
     assert "With SERVO low, the inputs must be AC-coupled" in conditions
-    assert "DC-coupled within the same range, with up to 50 mV between them" in conditions
+    assert "The servo rows are read with up to 50 mV between them" in conditions
     assert "| `SERVO` | input |" in text
     assert "`ina_servo`" in text and "datasheet_servo.png" in text
 
@@ -621,3 +628,49 @@ def test_servo_settle_garbled(tmp_path, change, message):
     path.write_text(change((RECORDS / "servo_settle.csv").read_text()))
     with pytest.raises(SystemExit, match=message):
         datasheet.read_servo_settle(path)
+
+
+# CMRR AGAINST THE DC DIFFERENCE
+# The fixture has tt at -100, 0 and +100 mV (64.4, 137.0 and 64.5 dB, vcm 0.75 V) and one point at each other
+# corner, 49.3 dB at fs_hot being the lowest.
+
+def test_servo_cmrr_points():
+    points = datasheet.read_servo_cmrr(datasheet.read_values([VALUES]), CORNERS)
+    assert points[("tt", "0.75")] == [(-100.0, 64.4), (0.0, 137.0), (100.0, 64.5)]
+    assert points[("tt", "0.3")] == [(100.0, 65.7)]
+    assert min(value for found in points.values() for _, value in found) == 49.3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_servo_cmrr_points_in_either_order(tmp_path, order):
+    lines = ["servo_cmrr_50hz,tt diff=0.1 vcm=0.75,70.0,dB,schematic",
+             "servo_cmrr_50hz,tt diff=-0.1 vcm=0.75,60.0,dB,schematic"] + [
+             f"servo_cmrr_50hz,{corner} diff=0.0 vcm=0.75,120.0,dB,schematic" for corner in CORNERS]
+    values = write_values(tmp_path, "row,where,value,unit,netlist\n" + "\n".join(lines[::order]) + "\n")
+    assert datasheet.read_servo_cmrr(values, CORNERS)[("tt", "0.75")] == [(-100.0, 60.0), (0.0, 120.0),
+                                                                           (100.0, 70.0)]
+
+
+def test_servo_cmrr_missing_corner(tmp_path):
+    text = "".join(line + "\n" for line in VALUES.read_text().splitlines()
+                   if not line.startswith("servo_cmrr_50hz,fs_hot"))
+    values = write_values(tmp_path, text)
+    with pytest.raises(SystemExit, match="no servo_cmrr_50hz at fs_hot"):
+        datasheet.read_servo_cmrr(values, CORNERS)
+
+
+def test_servo_cmrr_without_a_difference(tmp_path):
+    values = write_values(tmp_path, VALUES.read_text().replace("servo_cmrr_50hz,tt diff=0.0 vcm=0.75",
+                                                                 "servo_cmrr_50hz,tt vcm=0.75"))
+    with pytest.raises(SystemExit, match="expected a locked corner, diff and vcm"):
+        datasheet.read_servo_cmrr(values, CORNERS)
+
+
+def test_servo_corner_of_zero_is_named():
+    lines = servo_lines()
+    corner = dict(lines["servo_corner"], least=0.0, least_positive=0.28)
+    text = " ".join(datasheet.servo_paragraphs(dict(lines, servo_corner=corner), "run", "schematic")[0].split())
+    assert "0.28 to 0.72 Hz over the locked corners wherever the servo holds OUT at REF" in text
+    assert "the response has no corner, which the row reads as 0 Hz" in text
+    plain = " ".join(datasheet.servo_paragraphs(lines, "run", "schematic")[0].split())
+    assert "0.28 to 0.72 Hz over the locked corners." in plain

@@ -39,6 +39,14 @@ def reversed_copy(source, folder):
     return copy
 
 
+def copy_without(source, folder, line):
+    text = source.read_text()
+    assert line + "\n" in text
+    copy = folder / "values.csv"
+    copy.write_text(text.replace(line + "\n", ""))
+    return copy
+
+
 def test_cmrr_statistics():
     row = rows(summary(SAMPLES))[("cmrr", "fs_hot", "0.3")]
     assert row["count"] == "4"
@@ -65,9 +73,7 @@ def test_sample_order_does_not_matter(tmp_path):
 
 
 def test_missing_sample_fails(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text(SAMPLES.read_text().replace("cmrr,fs_hot vcm=0.75 sample 3,97.0,dB,schematic\n", ""))
-    result = summary(values)
+    result = summary(copy_without(SAMPLES, tmp_path, "cmrr,fs_hot vcm=0.75 sample 3,97.0,dB,schematic"))
     assert result.returncode != 0
     assert "missing [3]" in result.stderr
 
@@ -120,3 +126,55 @@ def test_worst_order_does_not_matter(tmp_path):
 
 def test_worst_missing_corner_fails():
     assert run("worst", "--corners", CORNERS + ",sf_cold", "--vcm", "0.3,0.75", NOMINAL).returncode != 0
+
+
+# SERVO SAMPLES
+# Rows of the servo bench take a DC difference as well as a common mode.
+
+SERVO = CASES / "servo_cmrr_values.csv"
+OWN_LIMITS = ROOT / "signoff" / "ina.toml"
+
+
+def servo_summary(values, diff="-0.1,0.1", count=3):
+    return run("summary", "--samples", count, "--limits", OWN_LIMITS, f"--diff={diff}",
+               "--group", "servo_cmrr_samples", "servo_cmrr_50hz", values, "tt", "0.3")
+
+
+def servo_rows(result):
+    assert result.returncode == 0, result.stderr
+    lines = [[cell.strip() for cell in line.split("  ") if cell.strip()] for line in result.stdout.splitlines()]
+    return {line[3]: dict(zip(lines[0], line)) for line in lines[1:]}
+
+
+def test_servo_cmrr_statistics():
+    table = servo_rows(servo_summary(SERVO))
+    assert table["-0.1"]["min"] == "88.5"
+    assert table["-0.1"]["max"] == "101"
+    assert table["-0.1"]["misses"] == "1"
+    assert table["0.1"]["min"] == "91"
+    assert table["0.1"]["misses"] == "0"
+    assert table["0.1"]["limit"] == "at least 90"
+
+
+def test_servo_cmrr_order_does_not_matter(tmp_path):
+    assert servo_rows(servo_summary(reversed_copy(SERVO, tmp_path))) == servo_rows(servo_summary(SERVO))
+
+
+def test_servo_cmrr_swapped_difference(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(SERVO.read_text().replace("diff=-0.1", "diff=X").replace("diff=0.1", "diff=-0.1")
+                      .replace("diff=X", "diff=0.1"))
+    table = servo_rows(servo_summary(values))
+    assert table["0.1"]["min"] == "88.5"
+    assert table["-0.1"]["min"] == "91"
+
+
+def test_servo_cmrr_missing_sample_fails(tmp_path):
+    line = "servo_cmrr_samples,tt diff=0.1 vcm=0.3 sample 2,120.0,dB,extracted"
+    result = servo_summary(copy_without(SERVO, tmp_path, line))
+    assert result.returncode != 0
+    assert "missing [2]" in result.stderr
+
+
+def test_servo_cmrr_missing_difference_fails():
+    assert servo_summary(SERVO, diff="-0.1,0.1,0.3").returncode != 0

@@ -8,8 +8,9 @@ from standin import read_figures
 
 BOLTZMANN = 1.380649e-23
 SERVO = ("offset_mv", "idd_ua", "iservo_ua", "gain", "corner_hz", "psrr_50hz_db", "psrr_1khz_db",
-         "psrr_vss_50hz_db", "psrr_vss_1khz_db")
-DEFAULTS = dict(gain=10.0, corner_hz=0.44, offset=0.0, supply=1e-9, ground=1e-9, rnoise=1e3, quality=0.5)
+         "psrr_vss_50hz_db", "psrr_vss_1khz_db", "cmrr_50hz_db")
+DEFAULTS = dict(gain=10.0, corner_hz=0.44, offset=0.0, supply=1e-9, ground=1e-9, common=1e-9, rnoise=1e3,
+                quality=0.5)
 DEVICE_CURRENTS_UA = 1 + 2 + 4 + 8 + 16 + 32 + 64 + 128
 
 
@@ -40,6 +41,28 @@ def test_servo_known_answers(tmp_path):
                                       ("psrr_vss_50hz_db", 3e-4, 50.0), ("psrr_vss_1khz_db", 3e-4, 1e3)):
         expected = 20 * math.log10(10 * high_pass(frequency, 5.0) / coupling)
         assert figures[name] == pytest.approx(expected, abs=0.05), name
+
+
+def test_servo_common_mode_known_answer(tmp_path):
+    figures = run_bench(tmp_path, "servo.sp", SERVO, common=2e-4, corner_hz=5.0)
+    expected = 20 * math.log10(10 * high_pass(50.0, 5.0) / 2e-4)
+    assert figures["cmrr_50hz_db"] == pytest.approx(expected, abs=0.05)
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_servo_common_mode_rises_as_the_coupling_falls(tmp_path):
+    (tmp_path / "strong").mkdir()
+    (tmp_path / "weak").mkdir()
+    strong = run_bench(tmp_path / "strong", "servo.sp", SERVO, common=1e-3)["cmrr_50hz_db"]
+    weak = run_bench(tmp_path / "weak", "servo.sp", SERVO, common=1e-5)["cmrr_50hz_db"]
+    assert weak - strong == pytest.approx(40.0, abs=0.05)
+
+
+def test_servo_without_a_corner_prints_zero(tmp_path):
+    figures = run_bench(tmp_path, "servo.sp", SERVO, corner_hz=1e-6, offset=0.002)
+    assert figures["corner_hz"] == 0.0
+    assert figures["offset_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["gain"] == pytest.approx(10.0, rel=1e-3)
 
 
 def test_servo_corner_and_sign(tmp_path):

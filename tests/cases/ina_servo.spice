@@ -1,7 +1,7 @@
 * Stand-in for the servo benches. OUT - REF is {gain} times the input difference through a first-order
-* high-pass at {corner_hz}, plus {offset} V, plus {supply} times VDD - VSS and {ground} times VSS. The input
-* difference is taken across {rnoise} Ohm, whose noise is the only noise in the stand-in. The buffer's nodes
-* x and vs follow REF, vs through a series RLC low-pass of quality {quality} at 1 MHz. The servo draws
+* high-pass at {corner_hz}, plus {offset} V, plus {supply} times VDD - VSS, {ground} times VSS and {common}
+* times the pins' common mode away from {vcm}. The input difference is taken across {rnoise} Ohm, whose noise
+* is the only noise in the stand-in. The buffer's nodes x and vs follow REF, vs through a series RLC low-pass of quality {quality} at 1 MHz. The servo draws
 * 255 uA from VSERVO.
 .param inductance = 1m
 .param capacitance = {1 / (inductance * (6.283185307179586 * 1meg) ** 2)}
@@ -16,6 +16,7 @@ edrive amplified REF sense INN {gain}
 chp amplified hp {1 / (6.283185307179586 * corner_hz * 1meg)}
 rhp hp REF 1meg noisy=0
 bout OUT REF v = v(hp, REF) + {offset} + {supply} * v(VDD, VSS) + {ground} * v(VSS)
++ + {common} * ((v(INP) + v(INN)) / 2 - {vcm})
 xservo VSERVO VSS REF ina_servo
 .ends ina_amp
 
