@@ -26,7 +26,7 @@ README = ROOT / "README.md"
 DRAWN = ("ina_core", "ina_bias", "ina_out", "ina_div", "ina_servo")
 TYPICAL = "tt"
 PLOT_VCM = "0.75"                # common mode of the corner overlays, the THD row's own
-PLOT_DIFF = "0.05"               # DC difference of the servo curves
+PLOT_DIFF = "0.1"                # DC difference of the servo curves
 
 THD_HEADER = ["corner", "level_mvpp", "thd_db", "source"]
 YIELD_HEADER = ["corner", "vcm", "samples", "passed", "seed"]
@@ -40,8 +40,9 @@ THD_SOURCES = ("model", "extracted")
 OWN_ROWS = ("psrr_50hz", "psrr_1khz", "psrr_vss_50hz", "psrr_vss_1khz", "step_overshoot", "shutdown_current",
             "shutdown_current_corners", "shutdown_pin_current", "wake_gain", "wake_time",
             "servo_offset", "servo_gain", "servo_corner", "servo_corner_tt", "servo_current", "servo_supply",
-            "servo_buffer_peaking", "servo_psrr_50hz", "servo_psrr_1khz", "servo_psrr_vss_50hz", "servo_psrr_vss_1khz", "servo_noise",
-            "servo_noise_stretch")
+            "servo_buffer_peaking", "servo_cmrr_50hz", "servo_psrr_50hz", "servo_psrr_1khz", "servo_psrr_vss_50hz",
+            "servo_psrr_vss_1khz", "servo_noise", "servo_noise_stretch", "servo_offset_wide", "servo_gain_wide")
+SERVO_CMRR_ROW = "servo_cmrr_50hz"
 SERVO_BENCHES = ("servo", "servo_buffer", "servo_noise")  # benches that run with SERVO high
 SETTING_ORDER = ("vcm", "diff")
 EVERY_CORNER = {"shutdown_current": ("shutdown", "idd_sdn_na")}  # rows held at tt whose bench runs everywhere
@@ -54,7 +55,7 @@ PIN_TEXT = {
     "REF": ("input", "Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the "
                      "ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B "
                      "senses with SERVO low. With SERVO high it also takes the servo attenuator's current through "
-                     "that switch (at most about 0.33 uA at 50 mV of DC difference). The servo's 200 pF integrator "
+                     "that switch (about 0.67 uA at 100 mV of DC difference). The servo's 200 pF integrator "
                      "capacitor returns to REF"),
     "OUT": ("output", "Class-AB output, which also drives the feedback divider. High impedance in shutdown"),
     "SDN": ("input", "Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the "
@@ -330,6 +331,7 @@ class Characteristic:
         single_figure = len(figures) == 1
         self.least = None if single_figure else min(numbers)
         self.greatest = None if single_figure else max(numbers)
+        self.least_positive = min((value for value in numbers if value > 0), default=None)
 
 
 def characteristic(values, row):
@@ -341,13 +343,14 @@ def characteristic(values, row):
 
 
 def folded_rows(specs):
-    """Rows for the table. A stretch row, or one narrowed to fewer corners, joins the full row of its figure.
-    A joined row's limit is shown beside the full row's, unless the two rows have the same limits."""
+    """Rows for the table. A stretch row, or one narrowed to fewer corners, joins the full row of its figure
+    when both run at the same settings. A joined row's limit is shown beside the full row's, unless the two
+    rows have the same limits."""
     full = {spec["figure"]: spec for spec in specs if not spec.get("stretch") and "corners" not in spec}
     rows, joined = [], {}
     for spec in specs:
         owner = full.get(spec["figure"])
-        if owner is not None and owner is not spec:
+        if owner is not None and owner is not spec and spec.get("at") == owner.get("at"):
             if spec.get("stretch") or limits_of(spec) != limits_of(owner):
                 joined.setdefault(owner["name"], []).append(spec)
             continue
@@ -473,6 +476,8 @@ def spec_lines(values, specs, corners, source, with_model):
             continue
         found = characteristic(values, spec["name"])
         limit = limit_text(spec, marked=False)
+        if spec.get("stretch"):
+            limit = f"stretch {limit}"
         for other in joined.get(spec["name"], []):
             limit += f" ({'stretch ' if other.get('stretch') else ''}{limit_text(other, marked=False)})"
         if spec.get("own"):
@@ -484,6 +489,7 @@ def spec_lines(values, specs, corners, source, with_model):
         lines.append({"name": spec["name"], "parameter": spec.get("about", spec["name"]),
                       "conditions": conditions, "places": found.places,
                       "least": found.least, "typical": found.typical, "greatest": found.greatest,
+                      "least_positive": found.least_positive,
                       "unit": spec.get("unit", ""), "limit": limit, "source": f"{origin}, `{WHOLE_RUN}`"})
     return lines
 
@@ -697,6 +703,39 @@ def plot_psrr(curves, corners, targets, source, path):
     save(figure, path)
 
 
+def read_servo_cmrr(values, corners):
+    """{(corner, vcm): [(difference in mV, CMRR in dB)]} of the servo runs, in order of the difference."""
+    points = {}
+    for (row, corner, place_setting, sample), _ in values.items():
+        if row != SERVO_CMRR_ROW or sample is not None:
+            continue
+        settings = settings_of(place_setting)
+        if corner not in corners or set(settings) != {"diff", "vcm"}:
+            fail(f"{SERVO_CMRR_ROW} at {corner} {place_setting}: expected a locked corner, diff and vcm")
+        figure = single(values, row, corner, place_setting)
+        points.setdefault((corner, settings["vcm"]), []).append((1000 * float(settings["diff"]), figure))
+    for corner in corners:
+        if not any(key[0] == corner for key in points):
+            fail(f"no {SERVO_CMRR_ROW} at {corner}")
+    return {key: sorted(found) for key, found in points.items()}
+
+
+def plot_servo_cmrr(points, corners, limit, source, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(8, 5))
+    styles = {vcm: style for vcm, style in zip(sorted({vcm for _, vcm in points}, key=float), ("-o", "--s"))}
+    for (corner, vcm), found in sorted(points.items(), key=lambda item: (corners.index(item[0][0]), item[0][1])):
+        axes.plot(*zip(*found), styles[vcm], color=CORNER_COLOURS.get(corner), lw=1.6 if corner == TYPICAL else 0.9,
+                  ms=4, label=f"{corner}, vcm {float(vcm):.2f} V")
+    axes.axhline(limit, color="0.3", ls=":", lw=0.9, label=f"own target, {limit:g} dB")
+    axes.set_xlabel("DC difference between the pins (mV)")
+    axes.set_ylabel("CMRR at 50 Hz (dB)")
+    axes.set_title(f"CMRR with SERVO high against the DC difference, {source}")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7, loc="lower center", ncol=2)
+    save(figure, path)
+
+
 def plot_servo(curves, corners, source, path):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(8, 5))
@@ -796,11 +835,17 @@ def prose(text):
 def servo_paragraphs(lines, run, source):
     corner, offset = lines["servo_corner"], lines["servo_offset"]
     noise, current = lines["servo_noise"], lines["servo_current"]
+    if corner["least"] == 0:
+        spread = (f"""{number(corner["least_positive"])} to {number(corner["greatest"])} Hz over the locked corners
+            wherever the servo holds OUT at REF. Where it has reached the end of its range, the response has no
+            corner, which the row reads as 0 Hz""")
+    else:
+        spread = f"""{number(corner["least"])} to {number(corner["greatest"])} Hz over the locked corners"""
     return [prose(f"""With SERVO high, `ina_servo` integrates OUT - REF on 200 pF and moves pair B's reference gate
         until OUT sits at REF. A DC difference between the inputs is then carried by both pairs instead of being
         multiplied by ten, so the electrodes can be DC-coupled. Above the high-pass corner the gain is 10 as
         before. The corner, which follows the constant-gm bias, is {number(corner["typical"])} Hz at tt and
-        {number(corner["least"])} to {number(corner["greatest"])} Hz over the locked corners. With
+        {spread}. With
         {differences(row_settings(offset, "diff"), "or")} between the inputs, OUT - REF settles at
         {number(offset["least"])} to {number(offset["greatest"])} mV. The input-referred noise from 0.5 to 500 Hz,
         referred to the gain at 100 Hz, is {number(noise["typical"])} uVrms at tt and at most
@@ -823,8 +868,7 @@ def servo_record_parts(ranges, settles, corners):
     goal = (f"reached at {', '.join(reached)}" if reached else "not reached at any corner")
     parts = [prose(f"""The largest DC difference of either sign at which the 100 Hz gain stays within 1 % of 10
         and OUT within 10 mV of REF, with the THD of 5 mVpp at 200 Hz riding on it, is in the record
-        `doc/records/servo_range.csv` (`make servo-range`, vcm 0.75 V, extracted core, with the 100 pF integrator
-        of the design before the servo was drawn, not rerun since). The goal of
+        `doc/records/servo_range.csv` (`make servo-range`, vcm 0.75 V, every block extracted). The goal of
         {RANGE_GOAL_MV:g} mV of electrode offset either way is {goal}.""")]
     def pair(corner, index):
         return " / ".join("none" if ranges[(corner, sign)][index] is None else number(ranges[(corner, sign)][index])
@@ -881,8 +925,9 @@ def document(inputs, with_model):
     largest = largest_difference(lines["servo_offset"])
     parts.append(prose(f"""The load is {inputs["load_c"]} in parallel with {inputs["load_r"]}, from OUT to VSS. With
         SERVO low, the inputs must be AC-coupled and biased from outside within the common-mode range, because
-        `ina` has no input bias network. With SERVO high, they may be DC-coupled within the same range, with up to
-        {1000 * largest:g} mV between them. REF must come from a low-impedance source (the testbenches drive it
+        `ina` has no input bias network. With SERVO high, they may be DC-coupled within the same range. The servo
+        rows are read with up to {1000 * largest:g} mV between them, and the difference that the servo takes at
+        each corner is given under DC servo. REF must come from a low-impedance source (the testbenches drive it
         through 100 Ohm). There is no trim."""))
 
     parts.append("## Electrical characteristics")
@@ -950,6 +995,13 @@ def document(inputs, with_model):
     parts.append(prose(f"""V(OUT) - V(REF) over a 1 V differential input with SERVO high, from the `servo` runs of
         {run} ({source}) at every locked corner, vcm {vcm} and a DC difference of {differences([PLOT_DIFF])}, with
         tt in black."""))
+
+    parts.append("### CMRR against the DC difference")
+    parts.append("![CMRR with SERVO high against the DC difference](datasheet_servo_cmrr.png)")
+    parts.append(prose(f"""The common-mode rejection at 50 Hz with SERVO high, 1 V on both pins through 1 kOhm each,
+        from the `servo` runs of {run} ({source}) at every locked corner, both common modes and each DC difference
+        of the bench. Pair A carries the difference through Rdeg with its two devices at unequal currents, so the
+        rejection falls once the pins differ."""))
 
     parts.append("## Layout")
     parts.append(prose("""Every block is drawn. Each picture is rendered from `build/layout/BLOCK.gds` by
@@ -1030,6 +1082,8 @@ def gather(options):
     inputs["load_c"] = spice_quantity(bench_value(AC_BENCH, "cl"), "F")
     inputs["load_r"] = spice_quantity(bench_value(AC_BENCH, "rl"), "Ohm")
     inputs["cmrr_limit"] = spec_limit(limits, "cmrr", "min")
+    inputs["servo_cmrr"] = read_servo_cmrr(values, corners)
+    inputs["servo_cmrr_limit"] = spec_limit({"spec": specs}, SERVO_CMRR_ROW, "min")
     inputs["thd_limit"] = spec_limit(limits, "thd", "max")
     for block in DRAWN:
         if not (OUT / f"{block}_layout.png").exists():
@@ -1060,6 +1114,8 @@ def main(arguments):
     plot_cmrr(curves["cmrr"], inputs["cmrr_limit"], source, out / "datasheet_cmrr.png")
     plot_psrr(curves["psrr"], corners, inputs["psrr_targets"], source, out / "datasheet_psrr.png")
     plot_servo(curves["servo"], corners, source, out / "datasheet_servo.png")
+    plot_servo_cmrr(inputs["servo_cmrr"], corners, inputs["servo_cmrr_limit"], source,
+                    out / "datasheet_servo_cmrr.png")
     if with_model:
         plot_thd(inputs["thd"], corners, inputs["thd_limit"], out / "datasheet_thd.png")
     (out / "datasheet.md").write_text(document(inputs, with_model) + "\n")

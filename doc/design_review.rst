@@ -499,9 +499,11 @@ extracted blocks, one corner at a time. H1, H2 and H6 concern the DC-coupled mod
      - The servo covers about -156 to +119 mV at tt; ECG electrodes can bring +-300 mV. The correction is
        (VS - FOOT) / 4, and pair A carries the whole difference on 2.5 uA tails through 20 kOhm of Rdeg
      - serious
-     - Open. Keep the pairs balanced under an electrode offset (H6) and widen the correction's swing
-     - Open until built: servo rows at -100, 0 and +100 mV at every corner and both CM ends, and printed
-       stretch rows at +-300 mV
+     - Open. Keep the pairs balanced under an electrode offset (H6) and widen the correction's swing. Four
+       attempts at balanced pairs are recorded in ``doc/notes.md``, and none is kept
+     - Rows ``servo_offset``, ``servo_gain`` and ``servo_corner`` at -100 and +100 mV at every corner and both
+       CM ends, the printed rows ``servo_offset_wide`` and ``servo_gain_wide`` at +-300 mV, and ``make
+       servo-range``. ``servo_offset`` misses at ss_cold_lowbias and -100 mV and is in ``signoff/pending``
    * - H3
      - With SDN high the floating pfet (480/1 um, low threshold, Vgs = 0) holds the whole supply between GP
        and GN at 70 C: 877 nA at fs_hot and 299 nA at ff_hot_highbias; ``xop`` puts 64.5 nA into the load,
@@ -538,9 +540,11 @@ extracted blocks, one corner at a time. H1, H2 and H6 concern the DC-coupled mod
        once its two devices carry unequal currents
      - serious
      - Open. Return the offset current into the ends of pair A's Rdeg and cascode its drains to its source
-       common mode, or hold both its drains and its tails to that common mode
-     - Open until built: CMRR and rail-rejection rows with SERVO high at 0 and +-100 mV at every corner, and
-       a 30-sample record of the CMRR at +-100 mV
+       common mode, or hold both its drains and its tails to that common mode. Four attempts are recorded in
+       ``doc/notes.md``, and none is kept. At sf_cold and ss_cold_lowbias with vcm 0.75 V and +100 mV the
+       present input stage has no headroom for either
+     - Rows ``servo_cmrr_50hz`` and ``servo_psrr_*`` with SERVO high at -100, 0 and +100 mV at every corner and
+       both CM ends, all in ``signoff/pending``, and ``make servo-cmrr`` (30 samples at tt and +-100 mV)
    * - H7
      - A clean-clone ``.ci/run`` took 34 minutes, 836 s of it in the planted faults, each of which rebuilt
        every block

@@ -53,8 +53,8 @@ near the loop's crossover.
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V above VSS |
 | VSS | supply | ground and substrate |
-| INP, INN | input | electrode inputs at the gates of pair A, at 0.30 to 0.75 V. AC-coupled and biased from outside with SERVO low, DC-coupled with up to 50 mV between them with SERVO high |
-| REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current (at most 1 uA of signal) and, through the divider's switch, 10 pF of the ground-cancelling capacitor to FOLDB. With SERVO high it also takes the servo attenuator's current (about 0.33 uA at 50 mV of DC difference), and the servo's 200 pF integrator capacitor returns to it. It draws only leakage in shutdown |
+| INP, INN | input | electrode inputs at the gates of pair A, at 0.30 to 0.75 V. AC-coupled and biased from outside with SERVO low. With SERVO high they may be DC-coupled, and the servo holds OUT within 10 mV of REF with up to +150 / -120 mV between them at tt and at least +110 / -90 mV at every corner (vcm 0.75 V, `make servo-range`) |
+| REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current (at most 1 uA of signal) and, through the divider's switch, 10 pF of the ground-cancelling capacitor to FOLDB. With SERVO high it also takes the servo attenuator's current (about 0.67 uA at 100 mV of DC difference), and the servo's 200 pF integrator capacitor returns to it. It draws only leakage in shutdown |
 | OUT | output | OUT - REF = 10 (INP - INN), into 10 pF in parallel with 1 MOhm. High impedance in shutdown |
 | SDN | input | CMOS level referred to VDD. High shuts the amplifier down, low turns it on. It must not float |
 | SERVO | input | CMOS level referred to VDD. High turns the DC servo on, low holds it (the AC-coupled mode of the specification). It must not float |
@@ -103,13 +103,26 @@ REF, keeps its charge.
 The servo draws at most 1.9 uA and adds about 1.2 uA at tt. Its own rows are under Results, and the
 records of range and settling in `doc/results.md`.
 
+The DC difference that the mode takes is bounded by pair A, which carries the whole difference through
+20 kOhm of Rdeg, and by the buffer's swing, which must move four times the difference. Which of the two ends
+each edge was not traced. `make servo-range` (vcm 0.75 V, every block extracted, record
+`doc/records/servo_range.csv`) finds the largest difference of each sign at which OUT stays within 10 mV of
+REF and the gain within 1 % of 10:
+
+| Corner | tt | sf_cold | ss_cold_lowbias | fs_hot | ff_hot_highbias |
+|---|---|---|---|---|---|
+| Range, + / - (mV) | 150 / 120 | 160 / 110 | 160 / 90 | 110 / 150 | 130 / 150 |
+
+Every edge is set by the offset. The rows at -100 and +100 mV therefore miss at ss_cold_lowbias, and the
+goal of +-300 mV is reached at no corner.
+
 ## Results
 
-All figures are from `signoff run signoff/ina.toml` in the clean-clone `.ci/run` at commit 4e34bc8, with every
-block drawn and extracted (capacitance only), over the five locked corners (tt, sf_cold, ss_cold_lowbias,
+The figures are from `signoff run signoff/ina.toml` in the clean-clone `.ci/run` at commit 4e34bc8, and the servo
+rows from the same command at 7983d5f, with every block drawn and extracted (capacitance only), over the five locked corners (tt, sf_cold, ss_cold_lowbias,
 fs_hot, ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30 fixed-seed
-samples at tt. The locked rows run with SERVO low. Every row of the specification is met. Two rows of our own
-for the servo mode are not (below), so the run ends SIGNOFF OPEN with both in `signoff/pending`.
+samples at tt. The locked rows run with SERVO low. Every row of the specification is met. Eight rows of our own
+for the servo mode are not (below), so the run ends SIGNOFF OPEN with them in `signoff/pending`.
 
 | Row | Limit | Worst (extracted layout) | Where |
 |---|---|---|---|
@@ -161,32 +174,41 @@ removing both excesses from the netlists gives 90.75 dB at ss_cold_lowbias. Sinc
 shutdown current is at most 29.7 nA at every corner (877 nA at fs_hot before), and OUT held at 0.7 V draws at
 most 0.07 nA. `doc/results.md` gives every figure at every corner.
 
-The rows of the servo mode are our own too, from the same whole run with SERVO high and DC-coupled inputs.
-Offset, gain, corner and noise are read at DC differences of -50 and +50 mV, and rail rejection with none.
+The rows of the servo mode are our own too. They come from `signoff run signoff/ina.toml` at 7983d5f, with every
+block extracted, SERVO high and DC-coupled inputs. Offset, gain, corner and noise are read at DC differences of
+-100 and +100 mV, and the CMRR, the rail rejection and the servo's current at -100, 0 and +100 mV. The netlists
+have not changed since 4e34bc8, so every other row reads as in that run.
 
 | Row | Own target | Worst | Where |
 |---|---|---|---|
-| OUT - REF at the servo's equilibrium | within 10 mV | -4.53 mV | ff_hot_highbias, -50 mV, vcm 0.30 V |
-| Gain at 100 Hz on top of the DC difference, signed | 9.9 to 10.1 V/V | 10.043 V/V | sf_cold, -50 mV, vcm 0.30 V |
-| High-pass -3 dB corner | 0.05 to 1 Hz | 0.156 and 0.310 Hz | ss_cold_lowbias and fs_hot |
-| High-pass -3 dB corner at tt | at most 0.5 Hz | 0.215 Hz | tt, -50 mV |
-| Input-referred noise, 0.5 to 500 Hz, over the 100 Hz gain | at most 5 uVrms (stretch 3) | 3.08 uVrms | ss_cold_lowbias, +50 mV, vcm 0.75 V |
-| Servo current from VDD | at most 2 uA | 1.85 uA | fs_hot |
-| Total supply current with the servo on, tt | at most 35 uA | 29.6 uA | tt |
-| Closed-loop peak of the servo's buffer | at most 1.2 | 1.123 | ff_hot_highbias, -50 mV |
-| Rejection of VDD at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | 90.9 / 76.4 dB | fs_hot / ss_cold_lowbias |
-| Rejection of VSS at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | **75.7 / 69.0 dB, not met** | fs_hot |
+| OUT - REF at the servo's equilibrium | within 10 mV | **-30.6 mV, not met** | ss_cold_lowbias, -100 mV, vcm 0.30 V |
+| Gain at 100 Hz on top of the DC difference, signed | 9.9 to 10.1 V/V | 9.986 and 10.050 V/V | fs_hot, +100 mV and sf_cold, -100 mV, vcm 0.30 V |
+| High-pass -3 dB corner | 0.05 to 1 Hz | **0 Hz (no corner) at ss_cold_lowbias, -100 mV, not met**; 0.154 to 0.312 Hz elsewhere | ss_cold_lowbias |
+| High-pass -3 dB corner at tt | 0.05 to 0.5 Hz | 0.216 Hz | tt, -100 mV |
+| Input-referred noise, 0.5 to 500 Hz, over the 100 Hz gain | at most 5 uVrms (stretch 3) | **5.12 uVrms, not met** | ss_cold_lowbias, -100 mV, vcm 0.75 V |
+| Servo current from VDD | at most 2 uA | 1.86 uA | fs_hot |
+| Total supply current with the servo on, tt | at most 35 uA | 29.61 uA | tt |
+| Closed-loop peak of the servo's buffer | at most 1.2 | 1.146 | ff_hot_highbias, -100 mV |
+| CMRR at 50 Hz, servo on | at least 90 dB | **49.3 dB, not met** (104.7 dB with no difference) | fs_hot, +-100 mV, vcm 0.30 V |
+| Rejection of VDD at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | **54.9 / 41.7 dB, not met** (90.9 / 76.4 dB with no difference) | sf_cold, -100 mV, vcm 0.30 V |
+| Rejection of VSS at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | **18.8 / 18.8 dB, not met** (75.7 / 69.0 dB with no difference) | fs_hot, +100 mV, vcm 0.75 V |
+| OUT - REF and gain at +-300 mV, printed only | within 10 mV, 9.9 to 10.1 V/V | 0.69 to 1.28 V from REF, no gain | every corner |
 
-The two VSS rows are the open items of `signoff/pending`. With the servo drawn, about 75 fF from its integrator
-node to the supplies carries the chip's VSS onto pair B's reference at a quarter of Cp / C. The integrator is
-now 200 pF for that reason, which halves the corner of the earlier 100 pF design, and three recorded attempts
-(`doc/notes.md`) have not closed the last 4.3 and 1.0 dB. With the core alone extracted these rows read 87.9 and
-76.1 dB. The records below (`make servo-range`, `make servo-settle`) were taken with the 100 pF integrator and the
-core alone extracted. With a DC difference of 50 mV the rejection falls to 65 dB at sf_cold and 55 dB at fs_hot,
-which no row judges (see `doc/results.md`). `make servo-range` finds that the servo keeps the gain and the offset
-up to 90 to 160 mV of DC difference, against a goal of 300 mV, and `make servo-settle` that OUT is back within
-10 mV of REF 2.8 s after a 50 mV step at tt and 20 us after a 1 V overload of 10 ms. With the 200 pF integrator
-the review of the drawn amplifier read 5.86 s for that step at tt (design review H1).
+Eight servo rows miss and are in `signoff/pending`. With a DC difference d, pair A carries d through 20 kOhm of
+Rdeg on 2.5 uA tails, so its two devices run at about 4.5 and 0.5 uA at 100 mV. Its drains and tails then turn
+the common mode and either rail into a differential current, and at ss_cold_lowbias, where the tails carry
+1.86 uA, one device is nearly off before 100 mV. Returning d / Rdeg into the two ends of Rdeg keeps the devices
+at equal current and takes 100 mV at every corner on the schematic, but four recorded attempts (`doc/notes.md`)
+have not brought the rejection up. The correction current reaches the input through Rdeg, so it must move by
+under 0.05 % per volt of either rail or of the common mode, and at vcm 0.75 V, +100 mV and 1.62 V the balanced
+pair's source sits 0.18 V below VDD, too little for its tail and any source of correction current. With no DC
+difference only the VSS rows miss, by the 75 fF from the integrator node to the supplies, as before.
+`doc/results.md` gives every figure at every corner, the 30-sample record of the CMRR at +-100 mV (`make
+servo-cmrr`) and the range and settling records. `make servo-range`, rerun with every block extracted, finds that the servo holds OUT within 10 mV of REF up to
++150 / -120 mV at tt and +110 / -90 mV at the worst corners (fs_hot and ss_cold_lowbias), and `make servo-settle`,
+taken with the 100 pF integrator and not rerun, that OUT is back within 10 mV of REF 2.8 s after a 50 mV step at
+tt and 20 us after a 1 V overload of 10 ms. With the 200 pF integrator the review of the drawn amplifier read
+5.86 s for that step at tt (design review H1).
 
 Two records use the Verilog-A model, fitted at each corner from the same blocks before the shutdown switches
 were added. A 200-sample yield sweep at each locked corner and both common-mode ends (`make model-yield`, seed
@@ -195,8 +217,8 @@ were added. A 200-sample yield sweep at each locked corner and both common-mode 
 THD at 50 mVpp is within 0.52 dB of the extracted core's at every corner, and it is -80.4 dB at 100 mVpp at
 tt (`make model-thd`).
 
-The CMRR figures are true scale, each output divided by its own input amplitude. `signoff/pending` holds the two
-servo VSS rows, and every row of the specification is met. The datasheet is `doc/datasheet.md`. The operating-point
+The CMRR figures are true scale, each output divided by its own input amplitude. `signoff/pending` holds the eight
+servo rows, and every row of the specification is met. The datasheet is `doc/datasheet.md`. The operating-point
 table, the crossing, mismatch and model records, the model check and the loop checks are in
 `doc/results.md`, and design failures met on the way in `doc/notes.md`.
 
@@ -299,8 +321,8 @@ on PATH for the scripts that `signoff` calls.
 
 `make check` runs the unit tests of the project's own measurement code, then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this project's 8-core machine a clean-clone
-`.ci/run` with an empty HOME took 18.4 minutes (1103 s) at commit 4e34bc8. Of that, `signoff/ina.toml` spent
-673 s on its rows and 168 s on its seven planted faults. signoff runs the faults at once, each in a copy of
+`.ci/run` with an empty HOME took 17.8 minutes (1069 s) at commit 0eab5d7. Of that, `signoff/ina.toml` spent
+657 s on its rows and 169 s on its seven planted faults. signoff runs the faults at once, each in a copy of
 its own on one core, and extracts every drawn block again in each copy. Each fault's build redraws only the
 block that its patch changes, and each fault is aimed at a short row: an `.op`, an `.ac` or a typical-corner
 row where one catches it.
@@ -308,7 +330,7 @@ row where one catches it.
 `make op-table` prints the operating-point margins of every device at every corner (recorded in
 `doc/op_table.txt`). While designing, a single bench runs with `signoff sim signoff/ina.toml BENCH --corner tt`.
 
-Six record runs stand outside `make check`, because no locked row depends on them. Each empties its own
+Seven record runs stand outside `make check`, because no locked row depends on them. Each empties its own
 folder under `build/` first and fails when a run or a figure is missing. The two model records also rewrite
 their files in `doc/records/`, which `make datasheet` reads.
 
@@ -319,4 +341,5 @@ their files in `doc/records/`, which `make datasheet` reads.
 | `make modcheck` | the op deck at the five locked corners, rerun without `ng_nomodcheck` | BSIM's fatal parameter errors, or that the check passed; fails on any |
 | `make model-thd` | the model fit and the thd bench at the five locked corners, then the fitted model (`benches/thd_model.sp`) at 1 to 100 mVpp | THD, HD2 and HD3 of the model at each level beside the extracted core's at 50 mVpp; writes `thd_level.csv` and `model_fit.csv` |
 | `make ground-mismatch` | 30 samples of the psrr bench at tt, vcm 0.30 and 0.75 V | count, range, mean, sigma and misses of the VSS rejection at 50 Hz and 1 kHz |
+| `make servo-cmrr` | 30 samples of the servo bench at tt, vcm 0.30 and 0.75 V, -100 and +100 mV | count, range, mean, sigma and misses of the CMRR at 50 Hz with SERVO high |
 | `make model-yield` | the model fit at the five locked corners, 30 samples of offset, cmrr and ac at tt, then 200 model samples at each corner and common mode | passed samples, seed and the worst gain, offset and CMRR; writes `yield.csv` |

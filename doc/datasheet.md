@@ -45,7 +45,7 @@ The pins are those of the top cell `ina` in `cells/ina.spice`, in order.
 | `VSS` | supply | Ground and substrate |
 | `INP` | input | Non-inverting input, at the gate of pair A |
 | `INN` | input | Inverting input, at the gate of pair A |
-| `REF` | input | Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B senses with SERVO low. With SERVO high it also takes the servo attenuator's current through that switch (at most about 0.33 uA at 50 mV of DC difference). The servo's 200 pF integrator capacitor returns to REF |
+| `REF` | input | Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B senses with SERVO low. With SERVO high it also takes the servo attenuator's current through that switch (about 0.67 uA at 100 mV of DC difference). The servo's 200 pF integrator capacitor returns to REF |
 | `OUT` | output | Class-AB output, which also drives the feedback divider. High impedance in shutdown |
 | `SDN` | input | Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the amplifier on |
 | `SERVO` | input | DC servo, a CMOS level referred to VDD. High turns the servo on, low holds it, which is the AC-coupled mode of the specification |
@@ -61,8 +61,9 @@ The pins are those of the top cell `ina` in `cells/ina.spice`, in order.
 
 The load is 10 pF in parallel with 1 MOhm, from OUT to VSS. With SERVO low, the inputs must be AC-coupled and
 biased from outside within the common-mode range, because `ina` has no input bias network. With SERVO high,
-they may be DC-coupled within the same range, with up to 50 mV between them. REF must come from a
-low-impedance source (the testbenches drive it through 100 Ohm). There is no trim.
+they may be DC-coupled within the same range. The servo rows are read with up to 100 mV between them, and the
+difference that the servo takes at each corner is given under DC servo. REF must come from a low-impedance
+source (the testbenches drive it through 100 Ohm). There is no trim.
 
 ## Electrical characteristics
 
@@ -76,7 +77,7 @@ blocks from their schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
-| Closed-loop gain at 100 Hz, signed | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 | extracted layout, `signoff run signoff/ina.toml` |
+| Closed-loop gain at 100 Hz, signed | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.031 | V/V | 9.9 to 10.1 | extracted layout, `signoff run signoff/ina.toml` |
 | -3 dB bandwidth of the closed-loop gain | 5 corners, vcm 0.30 and 0.75 V | 37.37 | 51.64 | 77.74 | kHz | at least 2 | extracted layout, `signoff run signoff/ina.toml` |
 | Input-referred noise from 0.5 to 500 Hz, from .noise | 5 corners, vcm 0.30 and 0.75 V | 2.318 | 2.547 | 2.58 | uVrms | at most 5 (stretch at most 3) | extracted layout, `signoff run signoff/ina.toml` |
 | THD for 50 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners, vcm 0.75 V | -92.64 | -87.41 | -82.64 | dB | at most -60 | extracted layout, `signoff run signoff/ina.toml` |
@@ -99,17 +100,20 @@ blocks from their schematics.
 | Largest of the INP, INN, REF and OUT currents with SDN high and OUT held at 0.7 V, from .op | 5 corners, vcm 0.30 and 0.75 V | 0.007355 | 0.007355 | 0.1607 | nA | at most 1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Signed gain to a 10 mV differential step applied in shutdown, 1 ms after SDN falls | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Time from SDN falling until the step gain stays within 1 % of its final value | 5 corners, vcm 0.30 and 0.75 V | 122.4 | 194.1 | 214.1 | us | at most 1000 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| OUT - REF at the servo's equilibrium, from .op | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | -4.532 | -2.586 | -1.192 | mV | -10 to 10 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Signed gain at 100 Hz on top of the DC difference | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 9.998 | 10.018 | 10.043 | V/V | 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| High-pass -3 dB corner against the 100 Hz gain, from .ac | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 0.1556 | 0.2136 | 0.31 | Hz | 0.05 to 1 (at most 0.5 at tt) (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Current that the servo draws from VDD | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 0.8904 | 1.221 | 1.853 | uA | at most 2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Total supply current with the servo on | tt, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 29.6 | 29.6 | 29.61 | uA | at most 35 at tt (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Peak of the servo buffer's closed-loop response, at most 1.2 for a phase margin near 50 deg | 5 corners, vcm 0.75 V, DC difference -50, 0 and +50 mV, SERVO high | 1.067 | 1.093 | 1.123 | – | at most 1.2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 90.94 | 95.77 | 96.6 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 76.35 | 78.5 | 80.02 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of the chip's VSS at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 75.7 | 76.81 | 77.55 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of the chip's VSS at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, no DC difference, SERVO high | 69 | 69.22 | 72.31 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred noise from 0.5 to 500 Hz with the servo on, referred to the 100 Hz gain | 5 corners, vcm 0.30 and 0.75 V, DC difference -50 and +50 mV, SERVO high | 2.762 | 3.024 | 3.079 | uVrms | at most 5 (stretch at most 3) (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| OUT - REF at the servo's equilibrium, from .op | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | -30.61 | -2.545 | -0.155 | mV | -10 to 10 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Signed gain at 100 Hz on top of the DC difference | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | 9.986 | 10.019 | 10.050 | V/V | 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| High-pass -3 dB corner against the 100 Hz gain, from .ac | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | 0 | 0.2132 | 0.3117 | Hz | 0.05 to 1 (0.05 to 0.5 at tt) (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Current that the servo draws from VDD | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 0.683 | 1.221 | 1.856 | uA | at most 2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Total supply current with the servo on | tt, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 29.59 | 29.6 | 29.61 | uA | at most 35 at tt (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Peak of the servo buffer's closed-loop response, at most 1.2 for a phase margin near 50 deg | 5 corners, vcm 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 0.547 | 1.099 | 1.146 | – | at most 1.2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Common-mode rejection at 50 Hz with the servo on, 1 V on both pins through 1 kOhm each | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 49.27 | 87.05 | 133.2 | dB | at least 90 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 54.91 | 93.77 | 96.6 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 41.67 | 77.98 | 80.27 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 18.81 | 74.6 | 85.27 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 18.81 | 67.96 | 72.31 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred noise from 0.5 to 500 Hz with the servo on, referred to the 100 Hz gain | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | 3.129 | 3.352 | 5.117 | uVrms | at most 5 (stretch at most 3) (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| OUT - REF at the servo's equilibrium with 300 mV of electrode offset, stretch | 5 corners, vcm 0.30 and 0.75 V, DC difference -300 and +300 mV, SERVO high | -695.9 | 201.4 | 1279 | mV | stretch -10 to 10 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Signed gain at 100 Hz with 300 mV of electrode offset, stretch | 5 corners, vcm 0.30 and 0.75 V, DC difference -300 and +300 mV, SERVO high | 4.83e-8 | 0.000386 | 0.010 | V/V | stretch 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | THD for 100 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners | -85.93 | -80.39 | -76.23 | dB | none | model, `doc/records/thd_level.csv` |
 | Yield against the gain, offset and CMRR limits, mismatch sweep | 5 corners, vcm 0.30 and 0.75 V, 200 samples each, seed 1308, 1995 of 2000 passed | 99 | 99.75 | 100 | % | none | model, `doc/records/yield.csv` |
 
@@ -128,25 +132,26 @@ value in at most 214.1 us. These figures come from the `shutdown` and `shutdown_
 With SERVO high, `ina_servo` integrates OUT - REF on 200 pF and moves pair B's reference gate until OUT sits
 at REF. A DC difference between the inputs is then carried by both pairs instead of being multiplied by ten,
 so the electrodes can be DC-coupled. Above the high-pass corner the gain is 10 as before. The corner, which
-follows the constant-gm bias, is 0.2136 Hz at tt and 0.1556 to 0.31 Hz over the locked corners. With -50 or
-+50 mV between the inputs, OUT - REF settles at -4.532 to -1.192 mV. The input-referred noise from 0.5 to
-500 Hz, referred to the gain at 100 Hz, is 3.024 uVrms at tt and at most 3.079 uVrms, and the servo draws at
-most 1.853 uA. With SERVO low, pair B's reference gate is tied to the foot of the divider and the integrator
-is held at REF, so a mode change starts from no step. These figures come from the `servo` and `servo_noise`
-runs of `signoff run signoff/ina.toml` (extracted layout).
+follows the constant-gm bias, is 0.2132 Hz at tt and 0.1541 to 0.3117 Hz over the locked corners wherever the
+servo holds OUT at REF. Where it has reached the end of its range, the response has no corner, which the row
+reads as 0 Hz. With -100 or +100 mV between the inputs, OUT - REF settles at -30.61 to -0.155 mV. The
+input-referred noise from 0.5 to 500 Hz, referred to the gain at 100 Hz, is 3.352 uVrms at tt and at most
+5.117 uVrms, and the servo draws at most 1.856 uA. With SERVO low, pair B's reference gate is tied to the foot
+of the divider and the integrator is held at REF, so a mode change starts from no step. These figures come
+from the `servo` and `servo_noise` runs of `signoff run signoff/ina.toml` (extracted layout).
 
 The largest DC difference of either sign at which the 100 Hz gain stays within 1 % of 10 and OUT within 10 mV
 of REF, with the THD of 5 mVpp at 200 Hz riding on it, is in the record `doc/records/servo_range.csv`
-(`make servo-range`, vcm 0.75 V, extracted core, with the 100 pF integrator of the design before the servo was
-drawn, not rerun since). The goal of 300 mV of electrode offset either way is not reached at any corner.
+(`make servo-range`, vcm 0.75 V, every block extracted). The goal of 300 mV of electrode offset either way is
+not reached at any corner.
 
 | Corner | Range, + / - (mV) | THD at the edge, + / - (dB) | Set by, + / - |
 |---|---|---|---|
-| tt | 150 / 120 | -82.74 / -79.92 | offset / offset |
-| sf_cold | 160 / 110 | -81.43 / -77.04 | offset / offset |
-| ss_cold_lowbias | 160 / 90 | -73.5 / -82.36 | offset / offset |
-| fs_hot | 110 / 150 | -98.44 / -78.76 | offset / offset |
-| ff_hot_highbias | 130 / 150 | -98.16 / -77.68 | offset / offset |
+| tt | 150 / 120 | -81.07 / -86.66 | offset / offset |
+| sf_cold | 160 / 110 | -78.51 / -86.15 | offset / offset |
+| ss_cold_lowbias | 160 / 90 | -73.24 / -85.73 | offset / offset |
+| fs_hot | 110 / 150 | -95.62 / -87.9 | offset / offset |
+| ff_hot_highbias | 130 / 150 | -90.7 / -87.1 | offset / offset |
 
 The time until OUT is back within 10 mV of REF for good, from the record `doc/records/servo_settle.csv`
 (`make servo-settle`, vcm 0.75 V, extracted core, with the 100 pF integrator of the design before the servo
@@ -206,7 +211,16 @@ markers are our own targets, which are not part of the specification.
 
 V(OUT) - V(REF) over a 1 V differential input with SERVO high, from the `servo` runs of
 `signoff run signoff/ina.toml` (extracted layout) at every locked corner, vcm 0.75 V and a DC difference of
-+50 mV, with tt in black.
++100 mV, with tt in black.
+
+### CMRR against the DC difference
+
+![CMRR with SERVO high against the DC difference](datasheet_servo_cmrr.png)
+
+The common-mode rejection at 50 Hz with SERVO high, 1 V on both pins through 1 kOhm each, from the `servo`
+runs of `signoff run signoff/ina.toml` (extracted layout) at every locked corner, both common modes and each
+DC difference of the bench. Pair A carries the difference through Rdeg with its two devices at unequal
+currents, so the rejection falls once the pins differ.
 
 ## Layout
 

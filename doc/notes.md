@@ -275,6 +275,60 @@ extracted core and the other blocks from their netlists.
   redesigned here, so the servo's rejection rows are held with no DC difference, and the figures at +-50 mV are
   recorded in `doc/results.md`.
 
+## DC servo with 100 mV of electrode offset
+
+The servo rows now run at -100, 0 and +100 mV of DC difference, and the servo bench also reads the CMRR at 50 Hz
+with SERVO high. With the design as it stands, pair A carries the difference through 20 kOhm of Rdeg on
+2.5 uA tails, so its two devices run at about 4.5 and 0.5 uA, and its drains and tails turn the common mode
+into a differential current. The extracted figures are in `doc/results.md`. The fixes below were tried on the
+schematic cells with the `servo` bench at tt first and then at the five corners. None was kept, so the rows
+that they aimed at are in `signoff/pending`.
+
+- Correction current into Rdeg, first form. The integrator node X drove a pfet pair with 600 kOhm between its
+  split tails (0.5 uA each), each device split in two so that two nfet nodes carry (I1 - I2) / 2 or nothing,
+  and mirrors 20 times that size sourced the current into pair A's tail node on one side and sank it from the
+  other end of Rdeg. At +-100 mV, tt: gain 9.52 to 9.57 V/V, VDD rejection 43.5 dB, CMRR 47.5 and 60.4 dB (vcm 0.30
+  and 0.75 V). The source and the sink, one pfet and one nfet mirror, differed by 6 % (3.87 and 4.13 uA), so
+  pair A lost 0.19 uA a device against pair B and its transconductance fell. The source into the tail node
+  also left the tail within 23 mV of its Vdsat.
+- Second form. Each source copied its own sink through a replica at a quarter of the size, both were
+  cascoded and met the two ends of Rdeg, and pair A's drains had cascodes whose gates sat a diode stack below
+  each device's own source. Gain 10.01 V/V and CMRR 76 dB at +-100 mV, tt. The VDD rejection was 55.6 dB
+  until a series switch in the correction's tails was removed: its drop moved by 2.2 mV per volt of VDD and
+  the tails' current with it. Then 72 to 74 dB.
+- Third form. The correction pair got cascodes of its own, its mirror diodes became low-threshold devices, and
+  the sinks' cascodes took a bias on VSS. At tt, +-100 mV: VSS rejection 76 to 80 dB, VDD 72 to 74 dB, CMRR 76 dB. Over
+  the corners the rejection ran from 16 to 90 dB, and at -100 mV and vcm 0.30 V ngspice found no operating
+  point at tt, fs_hot and ff_hot_highbias. The offset was within 5.7 mV and the gain 9.99 to 10.09 V/V
+  wherever it converged, so the balanced pairs do take 100 mV at every corner.
+- Cascodes gated from each device's own input. Pair A's cascodes take INP and INN, pair B's FB and FOOT, so
+  every device keeps the difference of two |Vgs| (0.15 to 0.20 V at every corner) with no bias current. With
+  the present servo, CMRR at +-100 mV and tt rose from 65.7 and 64.4 dB to 73.6 and 89.1 dB (vcm 0.30 and
+  0.75 V). The worst of the 30-sample run with SERVO low fell from 106.3 to 85.0 dB (tt, vcm 0.30 V), below the
+  specification's stretch of 90 dB, so it was not kept.
+
+Two bench failures met on the way:
+- The servo bench's `meas ... when` for the corner found no crossing where the servo had left its range, and
+  signoff then voided every figure of the run, offset and gain included, so the rows at +-300 mV read nothing.
+  The bench now interpolates the corner between the two sweep points around the -3 dB level, which reads the
+  same as the `meas` to the printed digits, and prints 0 Hz where the response is above the level at 1 mHz.
+- With that, the planted `servo_hold_stuck` fault read a corner of 0 Hz, which `servo_corner_tt` (at most
+  0.5 Hz) passed. The row now also needs 0.05 Hz, the lower limit that `servo_corner` holds at every corner,
+  and the fault fails it again (0 Hz at tt on the schematic cells).
+
+What limits the correction current: it reaches the input through Rdeg, so 80 dB of rail rejection needs it
+to move by less than 2.5 nA per volt of VDD, VSS or common mode while it carries 5 uA, 0.05 % per volt. A
+stage of 0.5 uA behind mirrors of 20 multiplies every error of its branches by ten, and its inputs, X and
+REF, move against the chip with both rails. A correction whose X and zero both sit on VSS, or a transconductor
+closed around a resistor with no mirror gain after it, would remove that. Either also changes the budget for
+X: with 0.55 V at the input per volt of X, as in these trials, 80 dB at 50 Hz needs at most 36 fF from X to a
+rail against 200 pF, and the drawn servo has about 75 fF.
+
+What limits every form at the 1.62 V corners: at vcm 0.75 V and +100 mV, INP sits at 0.80 V, and with pair
+A's devices at equal current its source is 0.18 V below VDD at sf_cold and ss_cold_lowbias. The tail's cascode
+and any source of correction current then leave saturation, and CMRR and rail rejection fall to 38 to 57 dB in
+the third form. The present input stage cannot hold 90 dB there.
+
 ## Drawing every block
 
 - The core, at 377,368 um2, took 78 um of its width for 39 metal3 spines at a 2 um pitch, each running the full

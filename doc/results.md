@@ -8,8 +8,9 @@ blocks from their schematics, as every run was before all blocks were drawn.
 ## Rows on the fully drawn amplifier
 
 From `signoff run signoff/ina.toml` (extracted layout) in the clean-clone `.ci/run` at commit 4e34bc8, at the
-five locked corners and both input common modes. 38 of 40 rows are met. The two servo rows for the chip's VSS
-are not, and stand in `signoff/pending` (see `doc/notes.md` for the three attempts).
+five locked corners and both input common modes, and the servo rows from the same command at 7983d5f, whose
+netlists are the same and whose other rows read the same. 33 of 41 rows are met. Eight servo rows are not,
+and stand in `signoff/pending` (see DC servo below and `doc/notes.md` for the attempts).
 
 | Row | Limit | Min | Max | Worst at |
 |---|---|---|---|---|
@@ -34,16 +35,17 @@ are not, and stand in `signoff/pending` (see `doc/notes.md` for the three attemp
 | INP, INN, REF and OUT current with SDN high, OUT at 0.7 V | at most 1 nA | 0.007 nA | 0.161 nA | ff_hot_highbias |
 | Gain 1 ms after SDN falls | 9.9 to 10.1 V/V | 9.991 | 10.032 | fs_hot and ss_cold_lowbias |
 | Time from SDN falling to 1 % of the final gain | at most 1000 us | 122 us | 214 us | ss_cold_lowbias, vcm 0.75 V |
-| Servo offset, +-50 mV | within 10 mV | -4.53 mV | -1.19 mV | ff_hot_highbias, -50 mV, vcm 0.30 V |
-| Servo gain at 100 Hz | 9.9 to 10.1 V/V | 9.998 | 10.043 | sf_cold, -50 mV, vcm 0.30 V |
-| Servo high-pass corner | 0.05 to 1 Hz | 0.156 Hz | 0.310 Hz | ss_cold_lowbias |
-| Servo high-pass corner at tt | at most 0.5 Hz | 0.212 Hz | 0.215 Hz | tt |
-| Servo current | at most 2 uA | 0.89 uA | 1.85 uA | fs_hot |
-| Supply current with the servo on, tt | at most 35 uA | 29.60 uA | 29.61 uA | tt |
-| Servo buffer peak | at most 1.2 | 1.067 | 1.123 | ff_hot_highbias, -50 mV |
-| Servo rejection of VDD, 50 Hz / 1 kHz | at least 80 / 70 dB | 90.9 / 76.4 | 96.6 / 80.0 | fs_hot / ss_cold_lowbias |
-| Servo rejection of VSS, 50 Hz / 1 kHz | at least 80 / 70 dB | 75.7 / 69.0 | 77.6 / 72.3 | fs_hot, not met |
-| Servo noise, 0.5 to 500 Hz | at most 5 uVrms (stretch 3) | 2.76 | 3.08 | ss_cold_lowbias, +50 mV, vcm 0.75 V |
+| Servo offset, -100 and +100 mV | within 10 mV | -30.6 mV | -0.16 mV | ss_cold_lowbias, -100 mV, not met |
+| Servo gain at 100 Hz | 9.9 to 10.1 V/V | 9.986 | 10.050 | sf_cold, -100 mV, vcm 0.30 V |
+| Servo high-pass corner | 0.05 to 1 Hz | 0 Hz | 0.312 Hz | ss_cold_lowbias, -100 mV, no corner, not met |
+| Servo high-pass corner at tt | 0.05 to 0.5 Hz | 0.210 Hz | 0.216 Hz | tt |
+| Servo current | at most 2 uA | 0.68 uA | 1.86 uA | fs_hot |
+| Supply current with the servo on, tt | at most 35 uA | 29.59 uA | 29.61 uA | tt |
+| Servo buffer peak | at most 1.2 | 0.547 | 1.146 | ff_hot_highbias, -100 mV |
+| Servo CMRR at 50 Hz, 0 and +-100 mV | at least 90 dB | 49.3 | 133.2 | fs_hot, vcm 0.30 V, +-100 mV, not met |
+| Servo rejection of VDD, 50 Hz / 1 kHz | at least 80 / 70 dB | 54.9 / 41.7 | 96.6 / 80.3 | sf_cold, -100 mV, not met |
+| Servo rejection of VSS, 50 Hz / 1 kHz | at least 80 / 70 dB | 18.8 / 18.8 | 85.3 / 72.3 | fs_hot, +100 mV, not met |
+| Servo noise, 0.5 to 500 Hz | at most 5 uVrms (stretch 3) | 3.13 | 5.12 | ss_cold_lowbias, -100 mV, vcm 0.75 V, not met |
 
 Against the run with the core alone extracted below, the drawn blocks move the main rows by little: the
 bandwidth falls from 39.0 to 37.4 kHz and the VSS rejection at 1 kHz rises from 76.2 to 92.9 dB (see Rail
@@ -223,64 +225,86 @@ of the bias uncut, and `tests/faults/floating_cut_on.patch`, which ties the floa
 
 ## DC servo
 
-Rows of our own, from the `servo`, `servo_buffer` and `servo_noise` runs of the whole run (extracted core,
-`ina_servo` and the other blocks from their schematics), with SERVO high and DC-coupled inputs. The offset,
-gain, corner and noise are read at DC differences of -50 and +50 mV and both common modes, the rail rejection
-with no DC difference, and the buffer's peaking at vcm 0.75 V and all three differences.
+Rows of our own, from the `servo`, `servo_buffer` and `servo_noise` runs of `signoff run signoff/ina.toml` at
+7983d5f, with every block extracted, SERVO high and DC-coupled inputs. The offset, gain, corner and noise are
+read at DC differences of -100 and +100 mV and both common modes, the CMRR, rail rejection and servo current
+at -100, 0 and +100 mV, and the buffer's peaking at vcm 0.75 V and all three differences.
 
-| Corner | Corner (Hz) | Offset at -50 / +50 mV, worst (mV) | Gain at 100 Hz (V/V) | Noise, worst (uVrms) | Servo current (uA) | Buffer peaking | Rejection VDD 50 Hz / 1 kHz / VSS 50 Hz / 1 kHz, no DC difference (dB) |
+| Corner | Corner (Hz) | Offset at -100 / +100 mV, worst (mV) | Gain at 100 Hz (V/V) | Noise, worst (uVrms) | Servo current (uA) | Buffer peaking | CMRR at 50 Hz, no difference / +-100 mV (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.439 to 0.446 | -3.55 / -1.62 | 10.007 to 10.033 | 3.08 | 1.23 | 1.081 | 106.9 / 81.4 / 89.3 / 78.8 |
-| sf_cold | 0.595 to 0.605 | -3.27 / -1.37 | 10.001 to 10.044 | 2.85 | 1.39 | 1.092 | 107.7 / 83.0 / 88.6 / 85.7 |
-| ss_cold_lowbias | 0.275 to 0.279 | -3.17 / -1.22 | 10.001 to 10.040 | 3.10 | 0.91 | 1.062 | 104.5 / 79.2 / 89.1 / 84.2 |
-| fs_hot | 0.656 to 0.667 | -3.82 / -1.86 | 10.000 to 10.008 | 3.10 | 1.86 | 1.108 | 91.0 / 80.7 / 87.9 / 76.1 |
-| ff_hot_highbias | 0.715 to 0.725 | -4.39 / -2.47 | 10.010 to 10.020 | 3.12 | 1.78 | 1.107 | 101.3 / 83.0 / 89.1 / 76.9 |
+| tt | 0.210 to 0.216 | -4.49 / -0.60 | 10.003 to 10.034 | 3.36 | 1.23 | 1.144 | 130.6 / 64.4 |
+| sf_cold | 0.282 to 0.291 | -4.25 / -0.38 | 9.995 to 10.050 | 3.46 | 1.38 | 1.114 | 116.3 / 52.5 |
+| ss_cold_lowbias | 0.154, none at -100 mV | **-30.61** / -0.16 | 9.994 to 10.040 | **5.12** | 0.90 | 1.078 | 128.6 / 58.9 |
+| fs_hot | 0.155 to 0.312 | -4.80 / -0.72 | 9.986 to 10.005 | 3.42 | 1.86 | 1.139 | 104.7 / 49.3 |
+| ff_hot_highbias | 0.297 to 0.309 | -5.47 / -1.56 | 10.007 to 10.020 | 3.18 | 1.78 | 1.146 | 112.7 / 64.2 |
 
-The total supply current with the servo on is 29.70 uA at tt. The noise misses the stretch target of 3 uVrms
-at most corners. The attenuator's 112.5 kOhm gives about 1 uVrms of it, the buffer about 0.6 uVrms.
+At ss_cold_lowbias the servo is at the end of its range at -100 mV: OUT stays 30.6 mV from REF, the response
+has no -3 dB point in the sweep (the row reads 0 Hz), and the noise there is 5.12 uVrms. The range record below
+ends at -90 mV at that corner.
+The total supply current with the servo on is 29.59 to 29.61 uA at tt.
 
-With a DC difference the rejection is lower, and no row judges it. The `servo` bench prints it at -50 and
-+50 mV, and the worst of the two common modes and both signs is:
+Rail rejection, worst of both common modes, with no DC difference and at -100 or +100 mV:
 
-| Corner | VDD 50 Hz (dB) | VDD 1 kHz (dB) | VSS 50 Hz (dB) | VSS 1 kHz (dB) |
+| Corner | VDD 50 Hz / 1 kHz, none (dB) | VSS 50 Hz / 1 kHz, none (dB) | VDD 50 Hz / 1 kHz, +-100 mV (dB) | VSS 50 Hz / 1 kHz, +-100 mV (dB) |
 |---|---|---|---|---|
-| tt | 98.2 | 80.8 | 81.4 | 76.6 |
-| sf_cold | 66.5 | 66.4 | 65.0 | 65.1 |
-| ss_cold_lowbias | 77.8 | 75.1 | 71.4 | 71.6 |
-| fs_hot | 84.2 | 79.4 | 54.8 | 54.8 |
-| ff_hot_highbias | 98.1 | 82.7 | 65.9 | 65.6 |
+| tt | 95.8 / 78.5 | 76.8 / 69.2 | 88.7 / 76.9 | 71.8 / 66.5 |
+| sf_cold | 96.4 / 79.5 | 76.0 / 72.2 | 54.9 / 41.7 | 53.6 / 41.4 |
+| ss_cold_lowbias | 94.9 / 76.4 | 77.5 / 69.5 | 64.6 / 54.6 | 64.7 / 53.8 |
+| fs_hot | 90.9 / 78.5 | 75.7 / 69.0 | 70.1 / 69.9 | 18.8 / 18.8 |
+| ff_hot_highbias | 96.4 / 80.0 | 76.0 / 69.4 | 92.6 / 79.3 | 50.3 / 49.9 |
 
-At sf_cold the servo's own path is quiet (REFB moves 4.5e-5 of VDD while OUT moves 4.6e-3), so the loss is in
-the core, whose pairs run off balance with the DC difference (`doc/notes.md`). The VSS figures at the hot
-corners, which are worse at vcm 0.30 V than at 0.75 V, were not traced further.
+With no DC difference only the VSS figures miss, by the integrator node's coupling to the supplies
+(`doc/notes.md`, section Drawing every block). With 100 mV of difference, pair A runs with its devices at
+about 4.5 and 0.5 uA, and its drains and tails turn the common mode and both rails into a differential
+current. At fs_hot and +100 mV, where the VSS rejection is 18.8 dB, the rejection is the same at 50 Hz and
+1 kHz, so it is a conductance and not a capacitance, but it was not traced further. The attempts at keeping
+the pairs balanced are in `doc/notes.md`. Every CMRR, rail-rejection, offset, corner and noise row that
+misses is in `signoff/pending`.
 
-The planted fault `tests/faults/servo_hold_stuck.patch`, which leaves the hold switch on in DC mode, moves the
-servo offset to about 500 mV (-498.7 mV at tt in the fault's run at 4e34bc8) and leaves the response without a
-high-pass corner. The fault check aims it at `servo_corner_tt`, the shortest row that it fails.
+The printed rows at +-300 mV read OUT 0.69 to 1.28 V from REF at every corner, with no gain left: the servo
+covers neither.
+
+The planted fault `tests/faults/servo_hold_stuck.patch`, which leaves the hold switch on in DC mode, puts OUT
+about 0.7 to 1 V from REF at +-100 mV (-695.9 and +998.4 mV at tt on the schematic cells) and leaves the
+response without a high-pass corner. The servo bench then prints a corner of 0 Hz, and the fault check aims
+the fault at `servo_corner_tt`, whose lower limit of 0.05 Hz it fails.
+
+### Servo CMRR over mismatch
+
+From `make servo-cmrr` at 7983d5f (30 fixed-seed samples of the `servo` bench at tt, every block extracted,
+-100 and +100 mV, vcm 0.30 and 0.75 V), against the row's 90 dB:
+
+| vcm (V) | DC difference (mV) | Min (dB) | Max (dB) | Mean (dB) | Sigma (dB) | Misses |
+|---|---|---|---|---|---|---|
+| 0.30 | -100 | 65.55 | 65.88 | 65.69 | 0.084 | 30 of 30 |
+| 0.30 | +100 | 65.54 | 65.83 | 65.67 | 0.070 | 30 of 30 |
+| 0.75 | -100 | 64.30 | 64.52 | 64.40 | 0.057 | 30 of 30 |
+| 0.75 | +100 | 64.29 | 64.50 | 64.39 | 0.049 | 30 of 30 |
+
+The worst sample reads 64.29 dB. The spread is under 0.4 dB, because the conversion from the pairs running off
+balance is about 40 dB larger than that from mismatch.
 
 ### Servo range
 
-From `make servo-range` (record `doc/records/servo_range.csv`, extracted core, vcm 0.75 V only), after the
-buffer was given its cascodes and indirect compensation. This record was taken with the earlier 100 pF
-integrator and the servo from its schematic, and it was not rerun with the drawn servo and its 200 pF
-integrator. The `servo` bench runs on a 50 mV grid from 0 to
-300 mV of either sign, then in 10 mV steps between the last pass and the first failure. The range is the
-largest difference up to which every point keeps the 100 Hz gain within 1 % of 10 and OUT within 10 mV of REF.
-The THD is that of 5 mVpp at 200 Hz on top of that difference, from harmonics 2 to 5.
+From `make servo-range` (record `doc/records/servo_range.csv`, every block extracted, vcm 0.75 V only), rerun
+with the drawn servo and its 200 pF integrator. The `servo` bench runs on a 50 mV grid from 0 to 300 mV of
+either sign, then in 10 mV steps between the last pass and the first failure. The range is the largest
+difference up to which every point keeps the 100 Hz gain within 1 % of 10 and OUT within 10 mV of REF. The
+THD is that of 5 mVpp at 200 Hz on top of that difference, from harmonics 2 to 5.
 
 | Corner | Range + / - (mV) | Gain at the edge, + / - | THD at the edge, + / - (dB) | Failed at, + / - (mV) |
 |---|---|---|---|---|
-| tt | 150 / 120 | 9.9959 / 10.0068 | -82.74 / -79.92 | 160 / 130 |
-| sf_cold | 160 / 110 | 9.9818 / 9.9974 | -81.43 / -77.04 | 170 / 120 |
-| ss_cold_lowbias | 160 / 90 | 9.9886 / 10.0013 | -73.50 / -82.36 | 170 / 100 |
-| fs_hot | 110 / 150 | 9.9877 / 10.0083 | -98.44 / -78.76 | 120 / 160 |
-| ff_hot_highbias | 130 / 150 | 9.9954 / 10.0109 | -98.16 / -77.68 | 140 / 160 |
+| tt | 150 / 120 | 9.9947 / 9.9965 | -81.07 / -86.66 | 160 / 130 |
+| sf_cold | 160 / 110 | 9.9810 / 9.9965 | -78.51 / -86.15 | 170 / 120 |
+| ss_cold_lowbias | 160 / 90 | 9.9865 / 9.9988 | -73.24 / -85.73 | 170 / 100 |
+| fs_hot | 110 / 150 | 9.9872 / 10.0056 | -95.62 / -87.90 | 120 / 160 |
+| ff_hot_highbias | 130 / 150 | 9.9948 / 10.0088 | -90.70 / -87.10 | 140 / 160 |
 
-Every edge is set by the output offset, and the gain stays within 1 % up to it. No corner reaches the goal of
-300 mV. The servo must move VS by four times the difference, so at 150 mV VS is 0.6 V from REF, near the
-buffer's swing. Which of the buffer's swing and the pairs' linear range ends each edge was not traced. A
-first run of this record, with the buffer before its cascodes, read 90 to 160 mV as well, but its fs_hot and
-ff_hot_highbias figures are void, because that buffer oscillated there.
+Every edge is set by the output offset, and the gain stays within 1 % up to it. The edges are those of the
+earlier record with the 100 pF integrator and the servo from its schematic, which the integrator does not set.
+No corner reaches the goal of 300 mV, and ss_cold_lowbias does not reach -100 mV. The servo must move VS by
+four times the difference, so at 150 mV VS is 0.6 V from REF, near the buffer's swing, and pair A carries the
+whole difference through Rdeg. Which of the two ends each edge was not traced.
 
 ### Servo settling
 
