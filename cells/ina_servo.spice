@@ -13,19 +13,21 @@ xbias_n bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=20 ad=2.9 as=
 * Both branches are mirrored down by 16 onto X, so the output carries (I_ref - I_sense) / 16 and the
 * transconductance seen from OUT is about 110 pS at tt. The mirrors are regular-threshold pfets, because a
 * low-threshold one leaks 56 pA/um with no gate drive at ff and 70 C.
+* Their unit finger is 0.84 um wide, because the kit's ss bin for 1 um fingers at L = 8 um and over has a
+* negative Pclm, which BSIM's parameter check rejects.
 xtail tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit finger
 xin_ref drain_ref REF tail VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 100 um2 for offset and flicker
 xin_sense drain_sense sense tail VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xload_ref drain_ref drain_ref VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=10 nf=16 ad=2.32 as=4.64 pd=20.64 ps=41.28  $ 16 unit fingers
-xload_sense drain_sense drain_sense VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=10 nf=16 ad=2.32 as=4.64 pd=20.64 ps=41.28
-xsource x drain_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy flip drain_sense VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_ref drain_ref drain_ref VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=3.8976 pd=18.08 ps=36.16  $ 16 unit fingers
+xload_sense drain_sense drain_sense VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=3.8976 pd=18.08 ps=36.16
+xsource x drain_ref VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=10 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcopy flip drain_sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=10 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xflip flip flip VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink x flip VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INTEGRATOR
 * The capacitor returns to REF, not to FOOT, because FOOT floats in shutdown and X must keep its charge.
-* Every fF from X to a supply carries that supply onto REFB at Cp / 4 C, and the drawn block has about 75 fF,
+* Every fF from X to a supply carries that supply onto REFB at Cp / 3 C, and the drawn block has about 75 fF,
 * so the integrator is 200 pF, drawn as one plate because the plate's edge couples to the substrate too.
 xci x REF sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2  $ 200 pF
 
@@ -53,9 +55,11 @@ xbuffer_drive vs stage VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45
 xbuffer_cc in_drain vs sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, for the 1.6 pF that the drawn well puts on buffer_tail
 
 * ATTENUATOR
-* REFB moves a quarter of VS against FOOT, so a DC difference d between the inputs needs 4 d on VS and
-* on X. The 112.5 kOhm seen from REFB adds about 1 uVrms from 0.5 to 500 Hz. The units sit in a well on
-* REF, so that their capacitance to the substrate does not carry VSS onto REFB.
+* REFB moves a third of VS against FOOT, so a DC difference d between the inputs needs 3 d on VS and on
+* X, 0.3 V at 100 mV. At a quarter, X had to reach 0.3 V below REF, where the buffer's input cascode leaves
+* saturation at the 1.62 V corners, and the servo's range ended near -90 mV. The 133 kOhm seen from REFB
+* adds about 1 uVrms from 0.5 to 500 Hz. The units sit in a well on REF, so that their capacitance to the
+* substrate does not carry VSS onto REFB.
 xatt1 vs att1 REF sky130_fd_pr__res_high_po w=1.41 l=214.6  $ 50 kOhm units of the divider
 xatt2 att1 att2 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
 xatt3 att2 att3 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
@@ -63,9 +67,9 @@ xatt4 att3 att4 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
 xatt5 att4 att5 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
 xatt6 att5 att6 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
 xatt7 att6 att7 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
-xatt8 att7 att8 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
-xatt9 att8 connect REF sky130_fd_pr__res_high_po w=1.41 l=214.6
-xatt10 REFB att10 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt8 att7 connect REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt9 REFB att9 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
+xatt10 att9 att10 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
 xatt11 att10 att11 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
 xatt12 att11 FOOT REF sky130_fd_pr__res_high_po w=1.41 l=214.6
 
@@ -75,7 +79,7 @@ xatt12 att11 FOOT REF sky130_fd_pr__res_high_po w=1.41 l=214.6
 * the hold switch, whose gate follows VDD, would carry VDD onto REFB through its resistance.
 xservo_p servob SERVO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xservo_n servob SERVO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold REFB servob FOOT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ 200 to 700 Ohm, against 112.5 kOhm of attenuator
+xhold REFB servob FOOT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ 200 to 700 Ohm, against 133 kOhm of attenuator
 xconnect_n connect SERVO REFB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ 60 to 110 Ohm, so the attenuator current turns little of the gate's swing into a voltage on REFB
 xconnect_p connect servob REFB VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
 xsense_n sense SERVO OUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

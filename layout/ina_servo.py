@@ -18,10 +18,10 @@ MOS = {
     "xtail": (N, 1, 10, 1, "tail", "bias_n", "VSS", "VSS"),
     "xin_ref": (N, 10, 10, 2, "drain_ref", "REF", "tail", "VSS"),
     "xin_sense": (N, 10, 10, 2, "drain_sense", "sense", "tail", "VSS"),
-    "xload_ref": (P, 16, 10, 16, "drain_ref", "drain_ref", "VDD", "VDD"),
-    "xload_sense": (P, 16, 10, 16, "drain_sense", "drain_sense", "VDD", "VDD"),
-    "xsource": (P, 1, 10, 1, "x", "drain_ref", "VDD", "VDD"),
-    "xcopy": (P, 1, 10, 1, "flip", "drain_sense", "VDD", "VDD"),
+    "xload_ref": (P, 13.44, 10, 16, "drain_ref", "drain_ref", "VDD", "VDD"),
+    "xload_sense": (P, 13.44, 10, 16, "drain_sense", "drain_sense", "VDD", "VDD"),
+    "xsource": (P, 0.84, 10, 1, "x", "drain_ref", "VDD", "VDD"),
+    "xcopy": (P, 0.84, 10, 1, "flip", "drain_sense", "VDD", "VDD"),
     "xflip": (N, 1, 10, 1, "flip", "flip", "VSS", "VSS"),
     "xsink": (N, 1, 10, 1, "x", "flip", "VSS", "VSS"),
     "xbuffer_tail": (PL, 64, 10, 4, "buffer_tail", "VBP", "VDD", "VDD"),
@@ -62,11 +62,11 @@ RESISTORS = {
     "xatt5": ("att4", "att5"),
     "xatt6": ("att6", "att5"),
     "xatt7": ("att6", "att7"),
-    "xatt8": ("att8", "att7"),
-    "xatt9": ("att8", "connect"),
-    "xatt10": ("REFB", "att10"),
-    "xatt11": ("att11", "att10"),
-    "xatt12": ("att11", "FOOT"),
+    "xatt8": ("connect", "att7"),
+    "xatt9": ("REFB", "att9"),
+    "xatt10": ("att10", "att9"),
+    "xatt11": ("att10", "att11"),
+    "xatt12": ("FOOT", "att11"),
 }
 RESISTOR_LENGTH = 214.6
 
@@ -309,7 +309,7 @@ def build():
     spine_nets = PORTS + sorted(net for net in count if net not in PORTS and (count[net] > 1 or net in plates))
 
     # The integrator node and REF take the first two slots, nearest the groups, and the attenuator's nets,
-    # which sit at 112.5 kOhm, follow them. The supplies and the nets referred to
+    # which sit at up to 133 kOhm, follow them. The supplies and the nets referred to
     # them take the last slots. FLIP, the sense mirror's nmos diode at a few picoamperes, lies between VSS
     # and BIAS_N, both referred to VSS like itself, because a few fF to a node that stays with REF moves its
     # current against X.

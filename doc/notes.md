@@ -94,6 +94,16 @@ The pull-ups were pfet_01v8 0.42/20 um, whose ss bin has a negative Pclm. signof
 the runs went on. They are 0.55/20 um now, and `make modcheck` reruns the op deck at every locked corner with
 the check on.
 
+## Servo mirrors on a rejected model bin
+
+The servo's transconductor mirrors (`xload_ref`, `xload_sense`, `xsource`, `xcopy`) had 1 um fingers of
+pfet_01v8 at L = 10 um, and the kit's ss bin for 1 um at L = 8 um and over has a negative Pclm. The op deck at
+ss_cold_lowbias, run by hand without `ng_nomodcheck` at 14f495a, stopped with `Fatal: Pclm = -0.00876203 is
+not positive` for `xservo.xcopy`, so the servo had been simulated on a rejected bin at that corner since it
+was added, and the record of `make modcheck` was older than the servo. A single-device deck at each locked
+corner passed 0.84, 1.26, 1.5 and 2 um and failed 1 um at L = 8, 10 and 20 um, at ss only. The fingers are
+0.84 um now, with the ratio of 16 kept, and `make modcheck` passes at every corner.
+
 ## Model fit: held-output sweeps fell back to gmin stepping
 
 The transconductance fit first swept each input port with `dc` while GP, GN, FB and OUT were held at their
@@ -306,6 +316,31 @@ that they aimed at are in `signoff/pending`.
   the present servo, CMRR at +-100 mV and tt rose from 65.7 and 64.4 dB to 73.6 and 89.1 dB (vcm 0.30 and
   0.75 V). The worst of the 30-sample run with SERVO low fell from 106.3 to 85.0 dB (tt, vcm 0.30 V), below the
   specification's stretch of 90 dB, so it was not kept.
+- Cascodes whose gates follow pair A's source common mode, with the present servo. Each pair's drains got
+  low-threshold pfet cascodes with their wells on their own sources, and their gate came from a pfet diode off
+  the pair's well (the middle of Rdeg) into a sink. Runs: `signoff sim signoff/ina.toml servo --corner tt
+  --schematic --at diff=-0.1,0.1`, CMRR at 50 Hz at vcm 0.30 and 0.75 V against 65.7 and 64.4 dB before:
+  - cascodes w = 100, l = 1, sink on VBN: 92.9 to 94.5 and 83.6 dB. At vcm 0.30 V the gate sits at 0.13 V
+    and the sink, in strong inversion on VBN, leaves saturation, so the gate no longer follows the common
+    mode there and the figure at vcm 0.30 V rests on two errors of opposite sign;
+  - gates on INP and INN (pair B's on FB and REF), cascodes w = 800, l = 0.35, so that pair A keeps 0.31 to
+    0.36 V: 87.5 and 76.7 dB. The short cascodes pass 4.7 to 14 % of the common mode on to the pair's Vsd;
+  - the gate from a weak-inversion sink of its own (two l = 20 devices in series, 30 nA mirrored from VBP),
+    a diode w = 2, l = 20, cascodes w = 1600, l = 4, and every tail cascode at w = 800, l = 2: 88.3 and
+    84.3 dB at tt. At the other corners (the same command with every locked corner) it read 48.6 dB at
+    fs_hot and 68.3 dB at ff_hot_highbias (vcm 0.30 V), and 52.6 dB at sf_cold and 68.1 dB at
+    ss_cold_lowbias (vcm 0.75 V). The figure moved by up to 15 dB as the diode's width went from 1 to 4 um,
+    because the pair's Vsd (0.10 to 0.24 V at vcm 0.30 V) sets how much of the remaining 1 to 3 % reaches
+    its current, and the drains' and the tails' conversions have opposite signs.
+
+  With the tails replaced by ideal sources of the same current, the last form read 83.4 and 100.5 dB, so the
+  drains alone still convert at vcm 0.30 V: there is 0.50 V between pair A's source and the fold at tt, which
+  must hold the pair's Vsd, the cascode's Vsd and, below the cascode's gate (0.13 to 0.19 V), a sink, and
+  the sink's and the cascode's finite gains leave 2.5 to 4 % of the common mode on the pair's Vsd. Pair A's
+  tail device sits at a Vsd of 0.13 V at tt, so the tails' output resistance is only about 160 MOhm with any
+  of the cascodes tried, and the tail current that the common mode moves splits unequally between the
+  unequal devices. At fs_hot, 100 mV leaves pair A at 0.9 and 5.5 uA, and no cascode mends a pair that far
+  apart. Each conversion has to stay below -96 dB for 90 dB. Not kept.
 
 Two bench failures met on the way:
 - The servo bench's `meas ... when` for the corner found no crossing where the servo had left its range, and
@@ -328,6 +363,26 @@ What limits every form at the 1.62 V corners: at vcm 0.75 V and +100 mV, INP sit
 A's devices at equal current its source is 0.18 V below VDD at sf_cold and ss_cold_lowbias. The tail's cascode
 and any source of correction current then leave saturation, and CMRR and rail rejection fall to 38 to 57 dB in
 the third form. The present input stage cannot hold 90 dB there.
+
+Where this leaves the fix: the trials with ideal elements give over 200 dB with pair A's drains held and its
+tails ideal, and 114.7 dB with the offset current returned into Rdeg and the drains held, so either way needs
+drain cascodes that pass less than about 0.3 % of the common mode on to the pair's Vsd. The five forms built
+so far reached 73 to 95 dB at one common-mode end at tt and not at the other, and none has the headroom at the
+1.62 V corners. No fix of the conversion is built yet, and the CMRR and rail rows stay in `signoff/pending`.
+
+The range is mended on its own. The attenuator now divides VS by 3 instead of 4: the same twelve units, tapped
+with eight above REFB and four below. A DC difference d then needs 3 d on X, 0.3 V at 100 mV, and X stays
+where the buffer follows it at every corner. On the schematic cells (`signoff sim signoff/ina.toml servo
+--schematic --at diff=-0.1,0.1` at the five corners) the offset at ss_cold_lowbias and -100 mV went from
+-23.3 mV with no high-pass corner to -3.7 mV with a corner of 0.19 Hz, and the worst VSS rejection at fs_hot
+and +100 mV from 19.0 to 46.6 dB. The whole run of `signoff/ina.toml` with every block extracted then met
+`servo_offset` (-5.24 to -0.69 mV), `servo_corner` (0.207 to 0.415 Hz, and 0.281 to 0.288 Hz at tt) and
+`servo_noise` (3.27 to 3.74 uVrms), which leave `signoff/pending`. What it costs: every fF from X to a rail
+now reaches REFB at Cp / 3 C, and the VSS rejection with no DC difference fell from 75.7 to 73.4 dB at 50 Hz
+and from 69.0 to 67.3 dB at 1 kHz (fs_hot), against 2.5 dB expected. The loop's corner rises by 4 / 3 with
+the same transconductor. A third of the way also raised the worst rail figures at +-100 mV: VDD at 1 kHz from
+41.7 to 52.4 dB and VSS from 18.8 to 46.0 dB at 50 Hz. A half would need only 2 d on X, but it doubles the
+coupling from X and puts the tt corner at about 0.45 Hz against the row's 0.5 Hz, so it was not taken.
 
 ## Drawing every block
 
