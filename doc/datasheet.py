@@ -55,7 +55,7 @@ PIN_TEXT = {
     "REF": ("input", "Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the "
                      "ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B "
                      "senses with SERVO low. With SERVO high it also takes the servo attenuator's current through "
-                     "that switch (about 0.67 uA at 100 mV of DC difference). The servo's 200 pF integrator "
+                     "that switch (about 0.5 uA at 100 mV of DC difference). The servo's 200 pF integrator "
                      "capacitor returns to REF"),
     "OUT": ("output", "Class-AB output, which also drives the feedback divider. High impedance in shutdown"),
     "SDN": ("input", "Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the "
@@ -78,7 +78,7 @@ BLOCKS = [
                 "in shutdown"),
     ("ina_div", "Nine-to-one divider of ten matched 50 kOhm res_high_po units, opened by a switch in shutdown"),
     ("ina_servo", "DC servo. A picoampere transconductor integrates OUT - REF onto 200 pF of cap_mim_m3_1, and a "
-                  "two-stage buffer drives a 4:1 attenuator onto pair B's reference gate. Hold and mode switches "
+                  "two-stage buffer drives a 3:1 attenuator onto pair B's reference gate. Hold and mode switches "
                   "set by SERVO tie that gate to the foot of the divider and hold the integrator"),
     ("ina", "Top cell"),
 ]

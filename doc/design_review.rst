@@ -169,6 +169,12 @@ locked corners had not reached the PMOS extremes. The findings and what covers e
      - Every core device carries the finger count of the layout and the junction areas of two-finger units
      - LVS of ``signoff/ina_core.toml``; the planted fault ``tests/faults/pair_a_drain_on_folda.patch`` fails
        ``lvs``
+   * - D10
+     - The servo's transconductor mirrors (pfet_01v8, 1 um fingers at L = 10 um) had a negative Pclm at ss,
+       hidden by ``ng_nomodcheck``; the last ``make modcheck`` record was older than the servo
+     - minor
+     - Fingers of 0.84 um with the mirror ratio of 16 kept; the block's area fell by 308 um2
+     - ``make modcheck`` at the five locked corners, rerun with the cells of 94ba198
 
 Model checks
 ============
@@ -471,7 +477,8 @@ Review of the drawn amplifier and its modes
 ===========================================
 
 The drawn amplifier and its shutdown and servo modes were read again on the schematic cells and on the
-extracted blocks, one corner at a time. H1, H2 and H6 concern the DC-coupled mode and are open.
+extracted blocks, one corner at a time. H1, H2 and H6 concern the DC-coupled mode: H1 and H6 are open, and H2
+is fixed for +-100 mV but not for the +-300 mV that electrodes can bring.
 
 .. list-table::
    :header-rows: 1
@@ -493,17 +500,20 @@ extracted blocks, one corner at a time. H1, H2 and H6 concern the DC-coupled mod
        REF, and a clamp that keeps X within the buffer's swing
      - Open until built: a power-up row with SERVO high and 100 mV of DC difference at every corner, a row
        that the restore stays idle under 50 mVpp at 10 Hz, and ``make servo-settle`` records of a release
-       from +-300 mV. ``make servo-settle`` and ``make servo-range`` in ``doc/results.md`` are from the
-       earlier 100 pF integrator
+       from +-300 mV. ``make servo-settle`` in ``doc/results.md`` is from the earlier 100 pF integrator
    * - H2
      - The servo covers about -156 to +119 mV at tt; ECG electrodes can bring +-300 mV. The correction is
        (VS - FOOT) / 4, and pair A carries the whole difference on 2.5 uA tails through 20 kOhm of Rdeg
      - serious
-     - Open. Keep the pairs balanced under an electrode offset (H6) and widen the correction's swing. Four
-       attempts at balanced pairs are recorded in ``doc/notes.md``, and none is kept
-     - Rows ``servo_offset``, ``servo_gain`` and ``servo_corner`` at -100 and +100 mV at every corner and both
-       CM ends, the printed rows ``servo_offset_wide`` and ``servo_gain_wide`` at +-300 mV, and ``make
-       servo-range``. ``servo_offset`` misses at ss_cold_lowbias and -100 mV and is in ``signoff/pending``
+     - Partly fixed. The attenuator divides by 3 instead of 4, so X moves 3 d and stays within the buffer's
+       range at +-100 mV at every corner. The pairs still carry the difference unbalanced (H6), and +-300 mV
+       is reached at no corner. Five attempts at balanced pairs are recorded in ``doc/notes.md``, and none is
+       kept
+     - Rows ``servo_offset``, ``servo_gain``, ``servo_corner`` and ``servo_noise`` at -100 and +100 mV at every
+       corner and both CM ends, all met with every block extracted; the printed rows ``servo_offset_wide``
+       and ``servo_gain_wide`` at +-300 mV; ``make servo-range``; the planted fault
+       ``tests/faults/servo_tap_9_3.patch`` (the drawn tap back at a quarter) fails LVS of
+       ``signoff/ina_servo.toml``
    * - H3
      - With SDN high the floating pfet (480/1 um, low threshold, Vgs = 0) holds the whole supply between GP
        and GN at 70 C: 877 nA at fs_hot and 299 nA at ff_hot_highbias; ``xop`` puts 64.5 nA into the load,
@@ -540,7 +550,7 @@ extracted blocks, one corner at a time. H1, H2 and H6 concern the DC-coupled mod
        once its two devices carry unequal currents
      - serious
      - Open. Return the offset current into the ends of pair A's Rdeg and cascode its drains to its source
-       common mode, or hold both its drains and its tails to that common mode. Four attempts are recorded in
+       common mode, or hold both its drains and its tails to that common mode. Five attempts are recorded in
        ``doc/notes.md``, and none is kept. At sf_cold and ss_cold_lowbias with vcm 0.75 V and +100 mV the
        present input stage has no headroom for either
      - Rows ``servo_cmrr_50hz`` and ``servo_psrr_*`` with SERVO high at -100, 0 and +100 mV at every corner and

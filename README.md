@@ -19,7 +19,7 @@ electrodes can be DC-coupled.
         +---- REF <-- switch --- FOOT <-- 1 x Ru --- FB <-- 9 x Ru --- ina_div <-----------------------------+
                                   |                                                                          |
                  pair B's REFB <--+-- hold switch (SERVO low)                                                |
-                 pair B's REFB <----- ina_servo: 1:4 attenuator <-- buffer <-- 200 pF integrator <-- OUT - REF -+
+                 pair B's REFB <----- ina_servo: 1:3 attenuator <-- buffer <-- 200 pF integrator <-- OUT - REF -+
                                       (SERVO high)
 ```
 
@@ -33,7 +33,7 @@ electrodes can be DC-coupled.
 | `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core. Its REF port is pair B's reference gate, which `ina` drives from `ina_servo`, and REFC returns the copy of Cc, which `ina` ties to the divider's foot | VDD VSS INP INN FB REF REFC GP GN VBP VBPC VBN VBNC VCP VCN |
 | `ina_out` | `cells/ina_out.spice` | Monticelli floating class-AB control with translinear stacks, common-source output, 2 x 5 pF Miller Cc on cap_mim_m3_1, both from GN to OUT, shutdown switches on GP, GN, VCP and VCN, and series cuts in the output pfet, the floating pfet and the VCN source | VDD VSS GP GN OUT VBP VBN VCP VCN SDN SDNB |
 | `ina_div` | `cells/ina_div.spice` | ten 50 kOhm res_high_po units (1.41/214.6 um), nine to one, with dummies, and a 200/0.5 um nfet switch from the foot to REF | OUT FB FOOT REF VSS SDNB |
-| `ina_servo` | `cells/ina_servo.spice` | DC servo: picoampere transconductor from OUT - REF onto 200 pF of cap_mim_m3_1, two-stage buffer, 4:1 attenuator of 50 kOhm units onto pair B's reference gate, hold and mode switches | VDD VSS OUT REF FOOT REFB VBP VBPC SERVO |
+| `ina_servo` | `cells/ina_servo.spice` | DC servo: picoampere transconductor from OUT - REF onto 200 pF of cap_mim_m3_1, two-stage buffer, 3:1 attenuator of 50 kOhm units onto pair B's reference gate, hold and mode switches | VDD VSS OUT REF FOOT REFB VBP VBPC SERVO |
 | `ina` | `cells/ina.spice` | top level (`ina_amp` brings out the output-stage drains apart from the feedback node, and the servo's supply apart from VDD, for the loop and servo benches) | VDD VSS INP INN REF OUT SDN SERVO |
 
 The fold voltage is set from a replica of the sink stack, so V(FOLD) follows the stack's own saturation edge
@@ -53,8 +53,8 @@ near the loop's crossover.
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V above VSS |
 | VSS | supply | ground and substrate |
-| INP, INN | input | electrode inputs at the gates of pair A, at 0.30 to 0.75 V. AC-coupled and biased from outside with SERVO low. With SERVO high they may be DC-coupled, and the servo holds OUT within 10 mV of REF with up to +150 / -120 mV between them at tt and at least +110 / -90 mV at every corner (vcm 0.75 V, `make servo-range`) |
-| REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current (at most 1 uA of signal) and, through the divider's switch, 10 pF of the ground-cancelling capacitor to FOLDB. With SERVO high it also takes the servo attenuator's current (about 0.67 uA at 100 mV of DC difference), and the servo's 200 pF integrator capacitor returns to it. It draws only leakage in shutdown |
+| INP, INN | input | electrode inputs at the gates of pair A, at 0.30 to 0.75 V. AC-coupled and biased from outside with SERVO low. With SERVO high they may be DC-coupled, and the servo holds OUT within 10 mV of REF with up to +200 / -150 mV between them at tt and at least +140 / -130 mV at every corner (vcm 0.75 V, `make servo-range`) |
+| REF | input | output reference, 0.70 V from a low-impedance source. It carries the divider current (at most 1 uA of signal) and, through the divider's switch, 10 pF of the ground-cancelling capacitor to FOLDB. With SERVO high it also takes the servo attenuator's current (about 0.5 uA at 100 mV of DC difference), and the servo's 200 pF integrator capacitor returns to it. It draws only leakage in shutdown |
 | OUT | output | OUT - REF = 10 (INP - INN), into 10 pF in parallel with 1 MOhm. High impedance in shutdown |
 | SDN | input | CMOS level referred to VDD. High shuts the amplifier down, low turns it on. It must not float |
 | SERVO | input | CMOS level referred to VDD. High turns the DC servo on, low holds it (the AC-coupled mode of the specification). It must not float |
@@ -88,12 +88,13 @@ never multiplied by ten. This is how current-feedback instrumentation amplifiers
 feedback transconductor (the AD8232 datasheet, section "Eliminating electrode offsets"). Above the high-pass
 corner, OUT - REF = 10 (INP - INN) as before.
 
-The loop gain from REFB to OUT is 10, and the attenuator divides the servo's output by 4, so the corner is 2.5
+The loop gain from REFB to OUT is 10, and the attenuator divides the servo's output by 3, so the corner is 3.3
 times the integrator's unity-gain frequency. The integrator is a transconductor of about 110 pS on 200 pF of
 cap_mim_m3_1. Its input pair runs at about 125 pA from a stack of the bias generator's VBP unit and a 20:1
 mirror, and both branches are mirrored down by 16 onto the integrator node, so the corner follows the
 constant-gm bias. A two-stage buffer copies the integrator node onto the attenuator with no level shift. The
-attenuator's 112.5 kOhm at REFB keeps the rails off REFB, and its units sit in a well on REF.
+attenuator's 133 kOhm at REFB keeps the rails off REFB, and its units sit in a well on REF. The attenuator
+divided by 4 until the range at the 1.62 V corners ended near -90 mV (`doc/notes.md`).
 
 With SERVO low, the hold switch ties REFB to FOOT, a second switch cuts the attenuator from REFB, and the
 transconductor senses the buffer's output instead of OUT, so the integrator is held at REF and a mode change
@@ -104,24 +105,26 @@ The servo draws at most 1.9 uA and adds about 1.2 uA at tt. Its own rows are und
 records of range and settling in `doc/results.md`.
 
 The DC difference that the mode takes is bounded by pair A, which carries the whole difference through
-20 kOhm of Rdeg, and by the buffer's swing, which must move four times the difference. Which of the two ends
-each edge was not traced. `make servo-range` (vcm 0.75 V, every block extracted, record
+20 kOhm of Rdeg, and by the buffer's swing, which must move three times the difference. Which of the two ends
+each edge was not traced. `make servo-range` (at 94ba198, vcm 0.75 V, every block extracted, record
 `doc/records/servo_range.csv`) finds the largest difference of each sign at which OUT stays within 10 mV of
 REF and the gain within 1 % of 10:
 
 | Corner | tt | sf_cold | ss_cold_lowbias | fs_hot | ff_hot_highbias |
 |---|---|---|---|---|---|
-| Range, + / - (mV) | 150 / 120 | 160 / 110 | 160 / 90 | 110 / 150 | 130 / 150 |
+| Range, + / - (mV) | 200 / 150 | 220 / 150 | 220 / 130 | 140 / 210 | 180 / 200 |
 
-Every edge is set by the offset. The rows at -100 and +100 mV therefore miss at ss_cold_lowbias, and the
-goal of +-300 mV is reached at no corner.
+Every edge is set by the offset, and at ss_cold_lowbias the gain leaves 1 % at +230 mV as well. With the
+attenuator at a quarter the range was +110 / -90 mV at worst, so the rows at -100 mV missed at
+ss_cold_lowbias. The mode now takes +-100 mV at every corner, and the goal of +-300 mV is reached at no
+corner.
 
 ## Results
 
-The figures are from `signoff run signoff/ina.toml` in the clean-clone `.ci/run` at commit 4e34bc8, and the servo
-rows from the same command at 7983d5f, with every block drawn and extracted (capacitance only), over the five locked corners (tt, sf_cold, ss_cold_lowbias,
+The figures are from `signoff run signoff/ina.toml` in the clean-clone `.ci/run` at commit 94ba198, with every
+block drawn and extracted (capacitance only), over the five locked corners (tt, sf_cold, ss_cold_lowbias,
 fs_hot, ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30 fixed-seed
-samples at tt. The locked rows run with SERVO low. Every row of the specification is met. Eight rows of our own
+samples at tt. The locked rows run with SERVO low. Every row of the specification is met. Five rows of our own
 for the servo mode are not (below), so the run ends SIGNOFF OPEN with them in `signoff/pending`.
 
 | Row | Limit | Worst (extracted layout) | Where |
@@ -159,9 +162,9 @@ common modes (extracted layout):
 | Overshoot of a 0.5 V output step, either edge | at most 5 % | 0.002 % | ff_hot_highbias |
 | Supply current with SDN high, tt | at most 50 nA | 0.39 nA | tt |
 | Supply current with SDN high, every corner | at most 100 nA | 29.7 nA | fs_hot |
-| INP, INN, REF and OUT current with SDN high | at most 1 nA | 0.16 nA | ff_hot_highbias |
+| INP, INN, REF and OUT current with SDN high | at most 1 nA | 0.19 nA | ff_hot_highbias |
 | Gain 1 ms after SDN falls, signed | 9.9 to 10.1 V/V | 9.991 and 10.032 V/V | fs_hot and ss_cold_lowbias, vcm 0.30 V |
-| Time from SDN falling to within 1 % of the final gain | at most 1000 us | 214 us | ss_cold_lowbias, vcm 0.75 V |
+| Time from SDN falling to within 1 % of the final gain | at most 1000 us | 207 us | ss_cold_lowbias, vcm 0.30 V |
 | Bias current after a wake over forced on | 0.95 to 1.05 | 1.000 | every corner |
 | Start-up leg current over bias current after a wake | at most 0.01 | 1.6e-6 | ff_hot_highbias |
 
@@ -174,38 +177,41 @@ removing both excesses from the netlists gives 90.75 dB at ss_cold_lowbias. Sinc
 shutdown current is at most 29.7 nA at every corner (877 nA at fs_hot before), and OUT held at 0.7 V draws at
 most 0.07 nA. `doc/results.md` gives every figure at every corner.
 
-The rows of the servo mode are our own too. They come from `signoff run signoff/ina.toml` at 7983d5f, with every
-block extracted, SERVO high and DC-coupled inputs. Offset, gain, corner and noise are read at DC differences of
--100 and +100 mV, and the CMRR, the rail rejection and the servo's current at -100, 0 and +100 mV. The netlists
-have not changed since 4e34bc8, so every other row reads as in that run.
+The rows of the servo mode are our own too. They come from the same whole run at 94ba198, with every block
+extracted, SERVO high and DC-coupled inputs. Offset, gain, corner and noise are read at DC differences of -100
+and +100 mV, and the CMRR, the rail rejection and the servo's current at -100, 0 and +100 mV.
 
 | Row | Own target | Worst | Where |
 |---|---|---|---|
-| OUT - REF at the servo's equilibrium | within 10 mV | **-30.6 mV, not met** | ss_cold_lowbias, -100 mV, vcm 0.30 V |
-| Gain at 100 Hz on top of the DC difference, signed | 9.9 to 10.1 V/V | 9.986 and 10.050 V/V | fs_hot, +100 mV and sf_cold, -100 mV, vcm 0.30 V |
-| High-pass -3 dB corner | 0.05 to 1 Hz | **0 Hz (no corner) at ss_cold_lowbias, -100 mV, not met**; 0.154 to 0.312 Hz elsewhere | ss_cold_lowbias |
-| High-pass -3 dB corner at tt | 0.05 to 0.5 Hz | 0.216 Hz | tt, -100 mV |
-| Input-referred noise, 0.5 to 500 Hz, over the 100 Hz gain | at most 5 uVrms (stretch 3) | **5.12 uVrms, not met** | ss_cold_lowbias, -100 mV, vcm 0.75 V |
-| Servo current from VDD | at most 2 uA | 1.86 uA | fs_hot |
+| OUT - REF at the servo's equilibrium | within 10 mV | -5.24 mV | ff_hot_highbias, -100 mV, vcm 0.30 V |
+| Gain at 100 Hz on top of the DC difference, signed | 9.9 to 10.1 V/V | 9.997 and 10.052 V/V | fs_hot, +100 mV and sf_cold, -100 mV, vcm 0.30 V |
+| High-pass -3 dB corner | 0.05 to 1 Hz | 0.207 to 0.415 Hz | ss_cold_lowbias and fs_hot |
+| High-pass -3 dB corner at tt | 0.05 to 0.5 Hz | 0.288 Hz | tt, -100 mV |
+| Input-referred noise, 0.5 to 500 Hz, over the 100 Hz gain | at most 5 uVrms (stretch 3) | 3.74 uVrms (stretch not met) | ss_cold_lowbias, -100 mV, vcm 0.75 V |
+| Servo current from VDD | at most 2 uA | 1.85 uA | fs_hot |
 | Total supply current with the servo on, tt | at most 35 uA | 29.61 uA | tt |
-| Closed-loop peak of the servo's buffer | at most 1.2 | 1.146 | ff_hot_highbias, -100 mV |
+| Closed-loop peak of the servo's buffer | at most 1.2 | 1.130 | ff_hot_highbias, -100 mV |
 | CMRR at 50 Hz, servo on | at least 90 dB | **49.3 dB, not met** (104.7 dB with no difference) | fs_hot, +-100 mV, vcm 0.30 V |
-| Rejection of VDD at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | **54.9 / 41.7 dB, not met** (90.9 / 76.4 dB with no difference) | sf_cold, -100 mV, vcm 0.30 V |
-| Rejection of VSS at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | **18.8 / 18.8 dB, not met** (75.7 / 69.0 dB with no difference) | fs_hot, +100 mV, vcm 0.75 V |
-| OUT - REF and gain at +-300 mV, printed only | within 10 mV, 9.9 to 10.1 V/V | 0.69 to 1.28 V from REF, no gain | every corner |
+| Rejection of VDD at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | **54.2 / 52.4 dB, not met** (90.9 / 75.4 dB with no difference) | sf_cold, -100 mV, vcm 0.30 V |
+| Rejection of VSS at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | **46.0 / 45.7 dB, not met** (73.4 / 67.3 dB with no difference) | fs_hot, +100 mV, vcm 0.75 V |
+| OUT - REF and gain at +-300 mV, printed only | within 10 mV, 9.9 to 10.1 V/V | 0.60 to 1.18 V from REF; gain near 0, or 9.39 to 10.24 V/V where OUT is still within its swing | every corner |
 
-Eight servo rows miss and are in `signoff/pending`. With a DC difference d, pair A carries d through 20 kOhm of
+Five servo rows miss and are in `signoff/pending`. With a DC difference d, pair A carries d through 20 kOhm of
 Rdeg on 2.5 uA tails, so its two devices run at about 4.5 and 0.5 uA at 100 mV. Its drains and tails then turn
-the common mode and either rail into a differential current, and at ss_cold_lowbias, where the tails carry
-1.86 uA, one device is nearly off before 100 mV. Returning d / Rdeg into the two ends of Rdeg keeps the devices
-at equal current and takes 100 mV at every corner on the schematic, but four recorded attempts (`doc/notes.md`)
-have not brought the rejection up. The correction current reaches the input through Rdeg, so it must move by
-under 0.05 % per volt of either rail or of the common mode, and at vcm 0.75 V, +100 mV and 1.62 V the balanced
+the common mode and either rail into a differential current. Returning d / Rdeg into the two ends of Rdeg keeps
+the devices at equal current, and cascodes whose gates follow the pair's source common mode hold their Vsd,
+but five recorded attempts (`doc/notes.md`) have not brought the rejection up to 90 dB at both common-mode
+ends of even one corner. The correction current reaches the input through Rdeg, so it must move by under
+0.05 % per volt of either rail or of the common mode, and at vcm 0.75 V, +100 mV and 1.62 V the balanced
 pair's source sits 0.18 V below VDD, too little for its tail and any source of correction current. With no DC
-difference only the VSS rows miss, by the 75 fF from the integrator node to the supplies, as before.
+difference only the VSS rows miss, by the 75 fF from the integrator node to the supplies, which reach REFB at
+Cp / 3 C since the attenuator divides by 3. Dividing by 3 instead of 4 took the offset, corner and noise rows
+at ss_cold_lowbias and -100 mV, where the servo had reached the end of its range, into their limits, and cost
+2.3 dB of that VSS rejection.
 `doc/results.md` gives every figure at every corner, the 30-sample record of the CMRR at +-100 mV (`make
-servo-cmrr`) and the range and settling records. `make servo-range`, rerun with every block extracted, finds that the servo holds OUT within 10 mV of REF up to
-+150 / -120 mV at tt and +110 / -90 mV at the worst corners (fs_hot and ss_cold_lowbias), and `make servo-settle`,
+servo-cmrr`) and the range and settling records. `make servo-range`, rerun with every block extracted at
+94ba198, finds that the servo holds OUT within 10 mV of REF up to +200 / -150 mV at tt and +140 / -130 mV at
+the worst corners (fs_hot and ss_cold_lowbias), and `make servo-settle`,
 taken with the 100 pF integrator and not rerun, that OUT is back within 10 mV of REF 2.8 s after a 50 mV step at
 tt and 20 us after a 1 V overload of 10 ms. With the 200 pF integrator the review of the drawn amplifier read
 5.86 s for that step at tt (design review H1).
@@ -281,8 +287,9 @@ The blocks differ as follows.
   others at -5 to -1, +2, +3, +4 and +6, which sum to zero, so a linear gradient leaves the 9:1 ratio
   unchanged to first order. Two dummies fill the holes. The chain runs as a serpentine and the switch sits
   beside the row in the same substrate ring.
-- `ina_servo`: the integrator's twenty 5 pF units and Cc form a 3 x 7 MIM array. The attenuator's twelve
-  units and their dummies stand in one row over an n-well tied to REF. The buffer's input pair and
+- `ina_servo`: the integrator is one MIM plate of 316.2 um, whose edge couples least to the substrate, with
+  Cc below it. The attenuator's twelve units and their dummies stand in one row over an n-well tied to REF,
+  tapped with eight units above REFB and four below. The buffer's input pair and
   cascodes have their own n-well on the tail, and the transconductor's pair is interdigitated.
 
 Each block has a configuration of its own, `signoff/BLOCK.toml` (kind analog), which holds it to DRC, LVS and
@@ -297,9 +304,9 @@ rendered from the GDS by `layout/picture.py` (`make picture`, with KLayout's Pyt
 | `ina_bias` | clean | match | 143,667 | 9.991 to 10.032 | none |
 | `ina_out` | clean | match | 64,013 | 9.991 to 10.032 | none |
 | `ina_div` | clean | match | 23,729 | 9.991 to 10.032 | `div_tap_8_2` (FB tapped at 8:2), caught by LVS |
-| `ina_servo` | clean | match | 248,884 | 9.991 to 10.032 | none |
+| `ina_servo` | clean | match | 248,576 | 9.991 to 10.032 | `servo_tap_9_3` (attenuator tapped at a quarter), caught by LVS |
 
-All five are from `signoff run signoff/BLOCK.toml` in the clean-clone `.ci/run` at commit 4e34bc8, each SIGNOFF PASS, at the five corners and
+All five are from `signoff run signoff/BLOCK.toml` in the clean-clone `.ci/run` at commit 94ba198, each SIGNOFF PASS, at the five corners and
 both common-mode ends. The wiring capacitance of each block and the coupling in the redrawn core are in
 `doc/results.md`.
 
@@ -321,8 +328,8 @@ on PATH for the scripts that `signoff` calls.
 
 `make check` runs the unit tests of the project's own measurement code, then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this project's 8-core machine a clean-clone
-`.ci/run` with an empty HOME took 17.8 minutes (1069 s) at commit 0eab5d7. Of that, `signoff/ina.toml` spent
-657 s on its rows and 169 s on its seven planted faults. signoff runs the faults at once, each in a copy of
+`.ci/run` with an empty HOME took 17.2 minutes (1030 s) at commit 94ba198. Of that, `signoff/ina.toml` spent
+647 s on its rows and 154 s on its seven planted faults. signoff runs the faults at once, each in a copy of
 its own on one core, and extracts every drawn block again in each copy. Each fault's build redraws only the
 block that its patch changes, and each fault is aimed at a short row: an `.op`, an `.ac` or a typical-corner
 row where one catches it.

@@ -20,7 +20,7 @@ the electrode offset on pair B, so the electrodes can be DC-coupled.
         +---- REF <-- switch --- FOOT <-- 1 x Ru --- FB <-- 9 x Ru --- ina_div <-----------------------------+
                                   |                                                                          |
                  pair B's REFB <--+-- hold switch (SERVO low)                                                |
-                 pair B's REFB <----- ina_servo: 1:4 attenuator <-- buffer <-- 200 pF integrator <-- OUT - REF -+
+                 pair B's REFB <----- ina_servo: 1:3 attenuator <-- buffer <-- 200 pF integrator <-- OUT - REF -+
                                       (SERVO high)
 ```
 
@@ -32,7 +32,7 @@ the electrode offset on pair B, so the electrodes can be DC-coupled.
 | `ina_core` | `cells/ina_core.spice` | `ina_gm` and `ina_fc`, drawn as one matched core. Its port REF is pair B's reference gate, which `ina_servo` drives, and REFC returns the copy of Cc |
 | `ina_out` | `cells/ina_out.spice` | Monticelli class-AB output stage with 2 x 5 pF Miller compensation, whose gates are pulled off in shutdown |
 | `ina_div` | `cells/ina_div.spice` | Nine-to-one divider of ten matched 50 kOhm res_high_po units, opened by a switch in shutdown |
-| `ina_servo` | `cells/ina_servo.spice` | DC servo. A picoampere transconductor integrates OUT - REF onto 200 pF of cap_mim_m3_1, and a two-stage buffer drives a 4:1 attenuator onto pair B's reference gate. Hold and mode switches set by SERVO tie that gate to the foot of the divider and hold the integrator |
+| `ina_servo` | `cells/ina_servo.spice` | DC servo. A picoampere transconductor integrates OUT - REF onto 200 pF of cap_mim_m3_1, and a two-stage buffer drives a 3:1 attenuator onto pair B's reference gate. Hold and mode switches set by SERVO tie that gate to the foot of the divider and hold the integrator |
 | `ina` | `cells/ina.spice` | Top cell |
 
 ## Pins
@@ -45,7 +45,7 @@ The pins are those of the top cell `ina` in `cells/ina.spice`, in order.
 | `VSS` | supply | Ground and substrate |
 | `INP` | input | Non-inverting input, at the gate of pair A |
 | `INN` | input | Inverting input, at the gate of pair A |
-| `REF` | input | Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B senses with SERVO low. With SERVO high it also takes the servo attenuator's current through that switch (about 0.67 uA at 100 mV of DC difference). The servo's 200 pF integrator capacitor returns to REF |
+| `REF` | input | Output reference. OUT - REF = 10 (INP - INN). It takes the divider current and 10 pF of the ground-cancelling capacitor through the divider's switch, whose divider side (FOOT) pair B senses with SERVO low. With SERVO high it also takes the servo attenuator's current through that switch (about 0.5 uA at 100 mV of DC difference). The servo's 200 pF integrator capacitor returns to REF |
 | `OUT` | output | Class-AB output, which also drives the feedback divider. High impedance in shutdown |
 | `SDN` | input | Shutdown, a CMOS level referred to VDD. High turns every branch off, low turns the amplifier on |
 | `SERVO` | input | DC servo, a CMOS level referred to VDD. High turns the servo on, low holds it, which is the AC-coupled mode of the specification |
@@ -88,32 +88,32 @@ blocks from their schematics.
 | Signed transient gain for 50 mVpp differential at 100 Hz | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 | extracted layout, `signoff run signoff/ina.toml` |
 | Signed gain to a 20 mV differential step after VDD ramps from 0 in 1 us or 1 ms | 5 corners, VDD ramp 1 us and 1 ms | 10.004 | 10.011 | 10.018 | V/V | 9.9 to 10.1 | extracted layout, `signoff run signoff/ina.toml` |
 | Bias reference current after the ramp over its value with the bias forced on | 5 corners, VDD ramp 1 us and 1 ms | 1.000 | 1.000 | 1.000 | – | 0.95 to 1.05 | extracted layout, `signoff run signoff/ina.toml` |
-| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | -2.35e-7 | -5.18e-8 | 1.08e-6 | – | at most 0.01 | extracted layout, `signoff run signoff/ina.toml` |
+| Start-up leg current over the bias reference current after the ramp | 5 corners, VDD ramp 1 us and 1 ms | -2.32e-7 | -4.4e-8 | 1.08e-6 | – | at most 0.01 | extracted layout, `signoff run signoff/ina.toml` |
 | Model's closed-loop gain at 100 Hz minus the transistors', signed | 5 corners | -0.01261 | 0.00058 | 0.00069 | dB | -0.1 to 0.1 | model minus extracted layout, `signoff run signoff/ina.toml` |
 | Input-referred rejection of VDD at 50 Hz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 89.75 | 105.1 | 105.2 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Input-referred rejection of VDD at 1 kHz: differential gain over OUT - REF per volt on VDD | 5 corners, vcm 0.30 and 0.75 V | 83.85 | 88.73 | 91 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Input-referred rejection of the chip's VSS at 50 Hz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 102.4 | 112.7 | 118.6 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Input-referred rejection of the chip's VSS at 1 kHz, with REF, inputs and load on the outside ground | 5 corners, vcm 0.30 and 0.75 V | 92.88 | 97.49 | 104.2 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Overshoot of a 0.5 V output step, the larger of the rising and the falling edge | 5 corners, vcm 0.30 and 0.75 V | 0.000259 | 0.000759 | 0.00228 | % | at most 5 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Supply current with SDN high, from a transient | 5 corners, vcm 0.30 and 0.75 V | 0.1279 | 0.3834 | 29.47 | nA | at most 50 at tt (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Supply current with SDN high, from .op | 5 corners, vcm 0.30 and 0.75 V | 0.1073 | 0.2231 | 29.7 | nA | at most 100 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Largest of the INP, INN, REF and OUT currents with SDN high and OUT held at 0.7 V, from .op | 5 corners, vcm 0.30 and 0.75 V | 0.007355 | 0.007355 | 0.1607 | nA | at most 1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Supply current with SDN high, from a transient | 5 corners, vcm 0.30 and 0.75 V | 0.1283 | 0.3835 | 29.47 | nA | at most 50 at tt (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Supply current with SDN high, from .op | 5 corners, vcm 0.30 and 0.75 V | 0.1075 | 0.2232 | 29.7 | nA | at most 100 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Largest of the INP, INN, REF and OUT currents with SDN high and OUT held at 0.7 V, from .op | 5 corners, vcm 0.30 and 0.75 V | 0.007377 | 0.007377 | 0.195 | nA | at most 1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Signed gain to a 10 mV differential step applied in shutdown, 1 ms after SDN falls | 5 corners, vcm 0.30 and 0.75 V | 9.991 | 10.009 | 10.032 | V/V | 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Time from SDN falling until the step gain stays within 1 % of its final value | 5 corners, vcm 0.30 and 0.75 V | 122.4 | 194.1 | 214.1 | us | at most 1000 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| OUT - REF at the servo's equilibrium, from .op | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | -30.61 | -2.545 | -0.155 | mV | -10 to 10 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Signed gain at 100 Hz on top of the DC difference | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | 9.986 | 10.019 | 10.050 | V/V | 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| High-pass -3 dB corner against the 100 Hz gain, from .ac | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | 0 | 0.2132 | 0.3117 | Hz | 0.05 to 1 (0.05 to 0.5 at tt) (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Current that the servo draws from VDD | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 0.683 | 1.221 | 1.856 | uA | at most 2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Time from SDN falling until the step gain stays within 1 % of its final value | 5 corners, vcm 0.30 and 0.75 V | 118.1 | 174.3 | 206.9 | us | at most 1000 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| OUT - REF at the servo's equilibrium, from .op | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | -5.241 | -2.616 | -0.6915 | mV | -10 to 10 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Signed gain at 100 Hz on top of the DC difference | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | 9.997 | 10.021 | 10.052 | V/V | 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| High-pass -3 dB corner against the 100 Hz gain, from .ac | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | 0.2069 | 0.2846 | 0.4152 | Hz | 0.05 to 1 (0.05 to 0.5 at tt) (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Current that the servo draws from VDD | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 0.8733 | 1.221 | 1.854 | uA | at most 2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | Total supply current with the servo on | tt, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 29.59 | 29.6 | 29.61 | uA | at most 35 at tt (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Peak of the servo buffer's closed-loop response, at most 1.2 for a phase margin near 50 deg | 5 corners, vcm 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 0.547 | 1.099 | 1.146 | – | at most 1.2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Common-mode rejection at 50 Hz with the servo on, 1 V on both pins through 1 kOhm each | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 49.27 | 87.05 | 133.2 | dB | at least 90 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 54.91 | 93.77 | 96.6 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of VDD at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 41.67 | 77.98 | 80.27 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of the chip's VSS at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 18.81 | 74.6 | 85.27 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred rejection of the chip's VSS at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 18.81 | 67.96 | 72.31 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Input-referred noise from 0.5 to 500 Hz with the servo on, referred to the 100 Hz gain | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | 3.129 | 3.352 | 5.117 | uVrms | at most 5 (stretch at most 3) (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| OUT - REF at the servo's equilibrium with 300 mV of electrode offset, stretch | 5 corners, vcm 0.30 and 0.75 V, DC difference -300 and +300 mV, SERVO high | -695.9 | 201.4 | 1279 | mV | stretch -10 to 10 (own target) | extracted layout, `signoff run signoff/ina.toml` |
-| Signed gain at 100 Hz with 300 mV of electrode offset, stretch | 5 corners, vcm 0.30 and 0.75 V, DC difference -300 and +300 mV, SERVO high | 4.83e-8 | 0.000386 | 0.010 | V/V | stretch 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Peak of the servo buffer's closed-loop response, at most 1.2 for a phase margin near 50 deg | 5 corners, vcm 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 0.986 | 1.094 | 1.130 | – | at most 1.2 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Common-mode rejection at 50 Hz with the servo on, 1 V on both pins through 1 kOhm each | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 49.27 | 87.13 | 133.5 | dB | at least 90 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 54.2 | 92.1 | 94.41 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of VDD at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 52.38 | 76.91 | 78.94 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 50 Hz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 46.01 | 74.25 | 89.8 | dB | at least 80 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred rejection of the chip's VSS at 1 kHz with the servo on | 5 corners, vcm 0.30 and 0.75 V, DC difference -100, 0 and +100 mV, SERVO high | 45.74 | 67.14 | 70.44 | dB | at least 70 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Input-referred noise from 0.5 to 500 Hz with the servo on, referred to the 100 Hz gain | 5 corners, vcm 0.30 and 0.75 V, DC difference -100 and +100 mV, SERVO high | 3.273 | 3.513 | 3.738 | uVrms | at most 5 (stretch at most 3) (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| OUT - REF at the servo's equilibrium with 300 mV of electrode offset, stretch | 5 corners, vcm 0.30 and 0.75 V, DC difference -300 and +300 mV, SERVO high | -695.9 | 111 | 1181 | mV | stretch -10 to 10 (own target) | extracted layout, `signoff run signoff/ina.toml` |
+| Signed gain at 100 Hz with 300 mV of electrode offset, stretch | 5 corners, vcm 0.30 and 0.75 V, DC difference -300 and +300 mV, SERVO high | 5.67e-8 | 5.024 | 10.243 | V/V | stretch 9.9 to 10.1 (own target) | extracted layout, `signoff run signoff/ina.toml` |
 | THD for 100 mVpp differential at 200 Hz and 0.75 V common mode | 5 corners | -85.93 | -80.39 | -76.23 | dB | none | model, `doc/records/thd_level.csv` |
 | Yield against the gain, offset and CMRR limits, mismatch sweep | 5 corners, vcm 0.30 and 0.75 V, 200 samples each, seed 1308, 1995 of 2000 passed | 99 | 99.75 | 100 | % | none | model, `doc/records/yield.csv` |
 
@@ -122,9 +122,9 @@ blocks from their schematics.
 SDN high turns off the bias generator, the output stage and the divider. OUT is then high impedance, and INP,
 INN, REF and OUT draw only junction leakage. Regular-threshold switches in series with the output stage's
 low-threshold devices keep them from leaking across the supply at 70 C. The supply current in shutdown is
-0.3834 nA at tt after 11.8 ms of shutdown, and at most 29.7 nA over the locked corners at the operating point.
+0.3835 nA at tt after 11.8 ms of shutdown, and at most 29.7 nA over the locked corners at the operating point.
 After SDN falls, the bias restarts through its start-up leg, and the gain settles within 1 % of its final
-value in at most 214.1 us. These figures come from the `shutdown` and `shutdown_op` runs of
+value in at most 206.9 us. These figures come from the `shutdown` and `shutdown_op` runs of
 `signoff run signoff/ina.toml` (extracted layout).
 
 ## DC servo
@@ -132,13 +132,12 @@ value in at most 214.1 us. These figures come from the `shutdown` and `shutdown_
 With SERVO high, `ina_servo` integrates OUT - REF on 200 pF and moves pair B's reference gate until OUT sits
 at REF. A DC difference between the inputs is then carried by both pairs instead of being multiplied by ten,
 so the electrodes can be DC-coupled. Above the high-pass corner the gain is 10 as before. The corner, which
-follows the constant-gm bias, is 0.2132 Hz at tt and 0.1541 to 0.3117 Hz over the locked corners wherever the
-servo holds OUT at REF. Where it has reached the end of its range, the response has no corner, which the row
-reads as 0 Hz. With -100 or +100 mV between the inputs, OUT - REF settles at -30.61 to -0.155 mV. The
-input-referred noise from 0.5 to 500 Hz, referred to the gain at 100 Hz, is 3.352 uVrms at tt and at most
-5.117 uVrms, and the servo draws at most 1.856 uA. With SERVO low, pair B's reference gate is tied to the foot
-of the divider and the integrator is held at REF, so a mode change starts from no step. These figures come
-from the `servo` and `servo_noise` runs of `signoff run signoff/ina.toml` (extracted layout).
+follows the constant-gm bias, is 0.2846 Hz at tt and 0.2069 to 0.4152 Hz over the locked corners. With -100 or
++100 mV between the inputs, OUT - REF settles at -5.241 to -0.6915 mV. The input-referred noise from 0.5 to
+500 Hz, referred to the gain at 100 Hz, is 3.513 uVrms at tt and at most 3.738 uVrms, and the servo draws at
+most 1.854 uA. With SERVO low, pair B's reference gate is tied to the foot of the divider and the integrator
+is held at REF, so a mode change starts from no step. These figures come from the `servo` and `servo_noise`
+runs of `signoff run signoff/ina.toml` (extracted layout).
 
 The largest DC difference of either sign at which the 100 Hz gain stays within 1 % of 10 and OUT within 10 mV
 of REF, with the THD of 5 mVpp at 200 Hz riding on it, is in the record `doc/records/servo_range.csv`
@@ -147,11 +146,11 @@ not reached at any corner.
 
 | Corner | Range, + / - (mV) | THD at the edge, + / - (dB) | Set by, + / - |
 |---|---|---|---|
-| tt | 150 / 120 | -81.07 / -86.66 | offset / offset |
-| sf_cold | 160 / 110 | -78.51 / -86.15 | offset / offset |
-| ss_cold_lowbias | 160 / 90 | -73.24 / -85.73 | offset / offset |
-| fs_hot | 110 / 150 | -95.62 / -87.9 | offset / offset |
-| ff_hot_highbias | 130 / 150 | -90.7 / -87.1 | offset / offset |
+| tt | 200 / 150 | -73.6 / -82.27 | offset / offset |
+| sf_cold | 220 / 150 | -69.11 / -81.81 | offset / offset |
+| ss_cold_lowbias | 220 / 130 | -62.28 / -78.96 | gain and offset / offset |
+| fs_hot | 140 / 210 | -90.45 / -81.48 | offset / offset |
+| ff_hot_highbias | 180 / 200 | -85.3 / -81.39 | offset / offset |
 
 The time until OUT is back within 10 mV of REF for good, from the record `doc/records/servo_settle.csv`
 (`make servo-settle`, vcm 0.75 V, extracted core, with the 100 pF integrator of the design before the servo

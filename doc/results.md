@@ -7,10 +7,11 @@ blocks from their schematics, as every run was before all blocks were drawn.
 
 ## Rows on the fully drawn amplifier
 
-From `signoff run signoff/ina.toml` (extracted layout) in the clean-clone `.ci/run` at commit 4e34bc8, at the
-five locked corners and both input common modes, and the servo rows from the same command at 7983d5f, whose
-netlists are the same and whose other rows read the same. 33 of 41 rows are met. Eight servo rows are not,
-and stand in `signoff/pending` (see DC servo below and `doc/notes.md` for the attempts).
+From `signoff run signoff/ina.toml` (extracted layout) in the clean-clone `.ci/run` at commit 94ba198, at the
+five locked corners and both input common modes. 36 of 41 rows are met. Five servo rows are not, and stand in
+`signoff/pending` (see DC servo below and `doc/notes.md` for the attempts). Against the run at 4e34bc8, the
+servo's attenuator and mirrors changed, and of the rows with SERVO low only the pin current in shutdown (0.161
+to 0.195 nA at ff_hot_highbias) and the wake time (214 to 207 us at worst) moved.
 
 | Row | Limit | Min | Max | Worst at |
 |---|---|---|---|---|
@@ -32,20 +33,20 @@ and stand in `signoff/pending` (see DC servo below and `doc/notes.md` for the at
 | Diode-side cascode margin over 4 Ut | at least 0 mV | 29.2 mV | 496 mV | fs_hot |
 | Supply current with SDN high, tt | at most 50 nA | 0.38 nA | 0.39 nA | tt |
 | Supply current with SDN high, every corner | at most 100 nA | 0.107 nA | 29.7 nA | fs_hot |
-| INP, INN, REF and OUT current with SDN high, OUT at 0.7 V | at most 1 nA | 0.007 nA | 0.161 nA | ff_hot_highbias |
+| INP, INN, REF and OUT current with SDN high, OUT at 0.7 V | at most 1 nA | 0.007 nA | 0.195 nA | ff_hot_highbias |
 | Gain 1 ms after SDN falls | 9.9 to 10.1 V/V | 9.991 | 10.032 | fs_hot and ss_cold_lowbias |
-| Time from SDN falling to 1 % of the final gain | at most 1000 us | 122 us | 214 us | ss_cold_lowbias, vcm 0.75 V |
-| Servo offset, -100 and +100 mV | within 10 mV | -30.6 mV | -0.16 mV | ss_cold_lowbias, -100 mV, not met |
-| Servo gain at 100 Hz | 9.9 to 10.1 V/V | 9.986 | 10.050 | sf_cold, -100 mV, vcm 0.30 V |
-| Servo high-pass corner | 0.05 to 1 Hz | 0 Hz | 0.312 Hz | ss_cold_lowbias, -100 mV, no corner, not met |
-| Servo high-pass corner at tt | 0.05 to 0.5 Hz | 0.210 Hz | 0.216 Hz | tt |
-| Servo current | at most 2 uA | 0.68 uA | 1.86 uA | fs_hot |
+| Time from SDN falling to 1 % of the final gain | at most 1000 us | 118 us | 207 us | ss_cold_lowbias, vcm 0.30 V |
+| Servo offset, -100 and +100 mV | within 10 mV | -5.24 mV | -0.69 mV | ff_hot_highbias, -100 mV, vcm 0.30 V |
+| Servo gain at 100 Hz | 9.9 to 10.1 V/V | 9.997 | 10.052 | sf_cold, -100 mV, vcm 0.30 V |
+| Servo high-pass corner | 0.05 to 1 Hz | 0.207 Hz | 0.415 Hz | ss_cold_lowbias and fs_hot |
+| Servo high-pass corner at tt | 0.05 to 0.5 Hz | 0.281 Hz | 0.288 Hz | tt |
+| Servo current | at most 2 uA | 0.87 uA | 1.85 uA | fs_hot |
 | Supply current with the servo on, tt | at most 35 uA | 29.59 uA | 29.61 uA | tt |
-| Servo buffer peak | at most 1.2 | 0.547 | 1.146 | ff_hot_highbias, -100 mV |
-| Servo CMRR at 50 Hz, 0 and +-100 mV | at least 90 dB | 49.3 | 133.2 | fs_hot, vcm 0.30 V, +-100 mV, not met |
-| Servo rejection of VDD, 50 Hz / 1 kHz | at least 80 / 70 dB | 54.9 / 41.7 | 96.6 / 80.3 | sf_cold, -100 mV, not met |
-| Servo rejection of VSS, 50 Hz / 1 kHz | at least 80 / 70 dB | 18.8 / 18.8 | 85.3 / 72.3 | fs_hot, +100 mV, not met |
-| Servo noise, 0.5 to 500 Hz | at most 5 uVrms (stretch 3) | 3.13 | 5.12 | ss_cold_lowbias, -100 mV, vcm 0.75 V, not met |
+| Servo buffer peak | at most 1.2 | 0.986 | 1.130 | ff_hot_highbias, -100 mV |
+| Servo CMRR at 50 Hz, 0 and +-100 mV | at least 90 dB | 49.3 | 133.5 | fs_hot, vcm 0.30 V, +-100 mV, not met |
+| Servo rejection of VDD, 50 Hz / 1 kHz | at least 80 / 70 dB | 54.2 / 52.4 | 94.4 / 78.9 | sf_cold, -100 mV, not met |
+| Servo rejection of VSS, 50 Hz / 1 kHz | at least 80 / 70 dB | 46.0 / 45.7 | 89.8 / 70.4 | fs_hot, +100 mV, not met |
+| Servo noise, 0.5 to 500 Hz | at most 5 uVrms (stretch 3) | 3.27 | 3.74 | ss_cold_lowbias, -100 mV, vcm 0.75 V |
 
 Against the run with the core alone extracted below, the drawn blocks move the main rows by little: the
 bandwidth falls from 39.0 to 37.4 kHz and the VSS rejection at 1 kHz rises from 76.2 to 92.9 dB (see Rail
@@ -59,7 +60,7 @@ read 106.2 dB.
 
 ## Drawn blocks
 
-From `signoff run signoff/BLOCK.toml` for each block in the clean-clone `.ci/run` at commit 4e34bc8 (each
+From `signoff run signoff/BLOCK.toml` for each block in the clean-clone `.ci/run` at commit 94ba198 (each
 SIGNOFF PASS). Each run checks DRC in
 the KLayout deck and in Magic's full rules, LVS, and the whole amplifier's signed transient gain with that block
 extracted and the other blocks from their schematics, at the five corners and both common-mode ends. The
@@ -71,10 +72,11 @@ wiring capacitance is `BLOCK.wiring_fF`, the sum of every extracted capacitor th
 | `ina_bias` | 143,667 | 6.3 | 9.991 to 10.032 |
 | `ina_out` | 64,013 | 4.3 | 9.991 to 10.032 |
 | `ina_div` | 23,729 | 0.2 | 9.991 to 10.032 |
-| `ina_servo` | 248,884 | 19.6 | 9.991 to 10.032 |
+| `ina_servo` | 248,576 | 19.5 | 9.991 to 10.032 |
 
 The core was 377,368 um2 before it was first redrawn and 253,673 um2 before its inputs were shielded alike. The
-output stage grew from 61,464 um2 with its series cuts. Most of the servo's area is its 200 pF integrator, one MIM
+output stage grew from 61,464 um2 with its series cuts, and the servo shrank from 248,884 um2 with its mirrors on
+0.84 um fingers. Most of the servo's area is its 200 pF integrator, one MIM
 plate of 316.2 um. Much of each block's wiring capacitance is between VDD and VSS, and in the core and the servo
 the MIM units add about 4 % of their value between their plates (0.44 pF on FOLDB, 8.5 pF on X), which Magic
 extracts although the capm plate lies between the metal4 contact and the bottom plate.
@@ -199,7 +201,7 @@ read 77.05 dB worst, because only the copy carried the excess MIM capacitance th
 
 ## Shutdown
 
-Rows of our own, from the whole run at 4e34bc8 (extracted layout). The `shutdown` bench averages the supply
+Rows of our own, from the whole run at 94ba198 (extracted layout). The `shutdown` bench averages the supply
 current over the last millisecond of an 11.8 ms shutdown in a transient, and steps the inputs by 10 mV while
 the amplifier is off. The wake gain is the signed gain to that step 1 ms after SDN falls, and the wake time is
 the time from SDN falling until that gain stays within 1 % of its final value. The `shutdown_op` bench reads
@@ -208,11 +210,11 @@ held at 0.7 V by a source of its own.
 
 | Corner | Supply current, transient, vcm 0.30 / 0.75 V (nA) | Supply current, operating point (nA) | Pin current, worst (nA) | Wake gain, vcm 0.30 / 0.75 V | Wake time, worst (us) |
 |---|---|---|---|---|---|
-| tt | 0.386 / 0.381 | 0.223 | 0.007 (OUT) | 10.02 / 9.997 | 213 |
-| sf_cold | 0.131 / 0.128 | 0.109 | 0.009 (OUT) | 10.03 / 9.994 | 147 |
-| ss_cold_lowbias | 0.137 / 0.133 | 0.109 | 0.009 (OUT) | 10.03 / 9.996 | 214 |
-| fs_hot | 29.47 / 29.47 | 29.70 | 0.034 (OUT) | 9.991 / 9.997 | 147 |
-| ff_hot_highbias | 10.60 / 10.53 | 8.456 | 0.161 (OUT) | 10.01 / 9.997 | 126 |
+| tt | 0.386 / 0.381 | 0.223 | 0.007 (OUT) | 10.02 / 9.997 | 174 |
+| sf_cold | 0.132 / 0.128 | 0.109 | 0.009 (OUT) | 10.03 / 9.994 | 146 |
+| ss_cold_lowbias | 0.137 / 0.133 | 0.109 | 0.009 (OUT) | 10.03 / 9.996 | 207 |
+| fs_hot | 29.47 / 29.47 | 29.70 | 0.034 (OUT) | 9.991 / 9.997 | 150 |
+| ff_hot_highbias | 10.60 / 10.53 | 8.456 | 0.195 (OUT) | 10.01 / 9.997 | 128 |
 
 The tighter limit of 50 nA is held at tt (1.8 V, 27 C), the limit of 100 nA at every corner. Before the output
 stage's series cuts, the floating pair's 480 um low-threshold pfet leaked across the whole supply at 70 C, and
@@ -225,53 +227,61 @@ of the bias uncut, and `tests/faults/floating_cut_on.patch`, which ties the floa
 
 ## DC servo
 
-Rows of our own, from the `servo`, `servo_buffer` and `servo_noise` runs of `signoff run signoff/ina.toml` at
-7983d5f, with every block extracted, SERVO high and DC-coupled inputs. The offset, gain, corner and noise are
-read at DC differences of -100 and +100 mV and both common modes, the CMRR, rail rejection and servo current
-at -100, 0 and +100 mV, and the buffer's peaking at vcm 0.75 V and all three differences.
+Rows of our own, from the `servo`, `servo_buffer` and `servo_noise` runs of `signoff run signoff/ina.toml` in
+the clean-clone `.ci/run` at 94ba198, with every block extracted, SERVO high and DC-coupled inputs. The offset,
+gain, corner and noise are read at DC differences of -100 and +100 mV and both common modes, the CMRR, rail
+rejection and servo current at -100, 0 and +100 mV, and the buffer's peaking at vcm 0.75 V and all three
+differences. The attenuator divides by 3 since 94ba198, and by 4 before.
 
 | Corner | Corner (Hz) | Offset at -100 / +100 mV, worst (mV) | Gain at 100 Hz (V/V) | Noise, worst (uVrms) | Servo current (uA) | Buffer peaking | CMRR at 50 Hz, no difference / +-100 mV (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.210 to 0.216 | -4.49 / -0.60 | 10.003 to 10.034 | 3.36 | 1.23 | 1.144 | 130.6 / 64.4 |
-| sf_cold | 0.282 to 0.291 | -4.25 / -0.38 | 9.995 to 10.050 | 3.46 | 1.38 | 1.114 | 116.3 / 52.5 |
-| ss_cold_lowbias | 0.154, none at -100 mV | **-30.61** / -0.16 | 9.994 to 10.040 | **5.12** | 0.90 | 1.078 | 128.6 / 58.9 |
-| fs_hot | 0.155 to 0.312 | -4.80 / -0.72 | 9.986 to 10.005 | 3.42 | 1.86 | 1.139 | 104.7 / 49.3 |
-| ff_hot_highbias | 0.297 to 0.309 | -5.47 / -1.56 | 10.007 to 10.020 | 3.18 | 1.78 | 1.146 | 112.7 / 64.2 |
+| tt | 0.281 to 0.288 | -4.10 / -1.14 | 10.006 to 10.037 | 3.52 | 1.23 | 1.106 | 130.8 / 64.4 |
+| sf_cold | 0.379 to 0.387 | -3.85 / -0.91 | 9.998 to 10.052 | 3.34 | 1.38 | 1.114 | 116.3 / 52.5 |
+| ss_cold_lowbias | 0.207 to 0.212 | -3.70 / -0.70 | 9.998 to 10.043 | 3.74 | 0.90 | 1.078 | 128.7 / 58.9 |
+| fs_hot | 0.399 to 0.415 | -4.39 / -1.39 | 9.997 to 10.008 | 3.36 | 1.85 | 1.127 | 104.7 / 49.3 |
+| ff_hot_highbias | 0.402 to 0.411 | -5.24 / -2.27 | 10.010 to 10.024 | 3.37 | 1.78 | 1.130 | 112.7 / 64.2 |
 
-At ss_cold_lowbias the servo is at the end of its range at -100 mV: OUT stays 30.6 mV from REF, the response
-has no -3 dB point in the sweep (the row reads 0 Hz), and the noise there is 5.12 uVrms. The range record below
-ends at -90 mV at that corner.
-The total supply current with the servo on is 29.59 to 29.61 uA at tt.
+With the attenuator at a quarter (whole run at 7983d5f), ss_cold_lowbias at -100 mV was at the end of the
+servo's range: OUT stayed 30.6 mV from REF, the response had no -3 dB point in the sweep, and the noise there
+was 5.12 uVrms. The corners are 4 / 3 of what they were, as the loop gain from X to OUT is. The total supply
+current with the servo on is 29.59 to 29.61 uA at tt.
 
 Rail rejection, worst of both common modes, with no DC difference and at -100 or +100 mV:
 
 | Corner | VDD 50 Hz / 1 kHz, none (dB) | VSS 50 Hz / 1 kHz, none (dB) | VDD 50 Hz / 1 kHz, +-100 mV (dB) | VSS 50 Hz / 1 kHz, +-100 mV (dB) |
 |---|---|---|---|---|
-| tt | 95.8 / 78.5 | 76.8 / 69.2 | 88.7 / 76.9 | 71.8 / 66.5 |
-| sf_cold | 96.4 / 79.5 | 76.0 / 72.2 | 54.9 / 41.7 | 53.6 / 41.4 |
-| ss_cold_lowbias | 94.9 / 76.4 | 77.5 / 69.5 | 64.6 / 54.6 | 64.7 / 53.8 |
-| fs_hot | 90.9 / 78.5 | 75.7 / 69.0 | 70.1 / 69.9 | 18.8 / 18.8 |
-| ff_hot_highbias | 96.4 / 80.0 | 76.0 / 69.4 | 92.6 / 79.3 | 50.3 / 49.9 |
+| tt | 93.6 / 77.3 | 74.4 / 67.5 | 87.6 / 75.9 | 70.4 / 66.1 |
+| sf_cold | 94.2 / 78.4 | 73.6 / 70.3 | 54.2 / 52.4 | 52.8 / 51.4 |
+| ss_cold_lowbias | 92.9 / 75.4 | 75.1 / 67.7 | 67.5 / 63.7 | 61.7 / 59.8 |
+| fs_hot | 90.9 / 77.5 | 73.4 / 67.3 | 79.2 / 75.6 | 46.0 / 45.7 |
+| ff_hot_highbias | 94.2 / 78.7 | 73.6 / 67.7 | 93.1 / 78.1 | 58.2 / 58.2 |
 
 With no DC difference only the VSS figures miss, by the integrator node's coupling to the supplies
-(`doc/notes.md`, section Drawing every block). With 100 mV of difference, pair A runs with its devices at
-about 4.5 and 0.5 uA, and its drains and tails turn the common mode and both rails into a differential
-current. At fs_hot and +100 mV, where the VSS rejection is 18.8 dB, the rejection is the same at 50 Hz and
-1 kHz, so it is a conductance and not a capacitance, but it was not traced further. The attempts at keeping
-the pairs balanced are in `doc/notes.md`. Every CMRR, rail-rejection, offset, corner and noise row that
-misses is in `signoff/pending`.
+(`doc/notes.md`, section Drawing every block), which now reaches REFB at Cp / 3 C: 73.4 dB at 50 Hz and
+67.3 dB at 1 kHz at worst, against 75.7 and 69.0 dB at a quarter. With 100 mV of difference, pair A runs with
+its devices at about 4.5 and 0.5 uA (0.9 and 5.5 uA at fs_hot on the schematic cells), and its drains and
+tails turn the common mode and both rails into a differential current. At a third the worst VSS figure at
++-100 mV rose from 18.8 to 46.0 dB and the worst VDD figure at 1 kHz from 41.7 to 52.4 dB; both are still the
+same at 50 Hz and 1 kHz at their worst corner, so they come from a conductance and not a capacitance. The
+attempts at keeping the pairs balanced are in `doc/notes.md`. Every CMRR and rail-rejection row that misses is
+in `signoff/pending`.
 
-The printed rows at +-300 mV read OUT 0.69 to 1.28 V from REF at every corner, with no gain left: the servo
-covers neither.
+The printed rows at +-300 mV read OUT 0.60 to 1.18 V from REF at every corner. The 100 Hz gain there is near 0
+where OUT has reached a rail and 9.39 to 10.24 V/V where it has not (+300 mV at tt, ss_cold_lowbias and
+ff_hot_highbias): the servo covers neither row.
 
 The planted fault `tests/faults/servo_hold_stuck.patch`, which leaves the hold switch on in DC mode, puts OUT
-about 0.7 to 1 V from REF at +-100 mV (-695.9 and +998.4 mV at tt on the schematic cells) and leaves the
-response without a high-pass corner. The servo bench then prints a corner of 0 Hz, and the fault check aims
-the fault at `servo_corner_tt`, whose lower limit of 0.05 Hz it fails.
+about 0.7 to 1 V from REF at +-100 mV (-695.9 and +997.9 mV at tt and vcm 0.30 V on the schematic cells of
+94ba198) and leaves the response without a high-pass corner. The servo bench then prints a corner of 0 Hz, and
+the fault check aims the fault at `servo_corner_tt`, whose lower limit of 0.05 Hz it fails.
+
+The planted fault `tests/faults/servo_tap_9_3.patch` draws the attenuator's tap back at a quarter, nine units
+above REFB and three below, while the schematic takes a third, and LVS of `signoff/ina_servo.toml` fails on
+it.
 
 ### Servo CMRR over mismatch
 
-From `make servo-cmrr` at 7983d5f (30 fixed-seed samples of the `servo` bench at tt, every block extracted,
+From `make servo-cmrr` at 94ba198 (30 fixed-seed samples of the `servo` bench at tt, every block extracted,
 -100 and +100 mV, vcm 0.30 and 0.75 V), against the row's 90 dB:
 
 | vcm (V) | DC difference (mV) | Min (dB) | Max (dB) | Mean (dB) | Sigma (dB) | Misses |
@@ -282,29 +292,31 @@ From `make servo-cmrr` at 7983d5f (30 fixed-seed samples of the `servo` bench at
 | 0.75 | +100 | 64.29 | 64.50 | 64.39 | 0.049 | 30 of 30 |
 
 The worst sample reads 64.29 dB. The spread is under 0.4 dB, because the conversion from the pairs running off
-balance is about 40 dB larger than that from mismatch.
+balance is about 40 dB larger than that from mismatch. The record at 7983d5f, with the attenuator at a
+quarter, read the same to the printed digits: the pairs, not the servo, set it.
 
 ### Servo range
 
-From `make servo-range` (record `doc/records/servo_range.csv`, every block extracted, vcm 0.75 V only), rerun
-with the drawn servo and its 200 pF integrator. The `servo` bench runs on a 50 mV grid from 0 to 300 mV of
-either sign, then in 10 mV steps between the last pass and the first failure. The range is the largest
-difference up to which every point keeps the 100 Hz gain within 1 % of 10 and OUT within 10 mV of REF. The
-THD is that of 5 mVpp at 200 Hz on top of that difference, from harmonics 2 to 5.
+From `make servo-range` at 94ba198 (record `doc/records/servo_range.csv`, every block extracted, vcm 0.75 V
+only), with the attenuator dividing by 3. The `servo` bench runs on a 50 mV grid from 0 to 300 mV of either
+sign, then in 10 mV steps between the last pass and the first failure. The range is the largest difference up
+to which every point keeps the 100 Hz gain within 1 % of 10 and OUT within 10 mV of REF. The THD is that of
+5 mVpp at 200 Hz on top of that difference, from harmonics 2 to 5.
 
 | Corner | Range + / - (mV) | Gain at the edge, + / - | THD at the edge, + / - (dB) | Failed at, + / - (mV) |
 |---|---|---|---|---|
-| tt | 150 / 120 | 9.9947 / 9.9965 | -81.07 / -86.66 | 160 / 130 |
-| sf_cold | 160 / 110 | 9.9810 / 9.9965 | -78.51 / -86.15 | 170 / 120 |
-| ss_cold_lowbias | 160 / 90 | 9.9865 / 9.9988 | -73.24 / -85.73 | 170 / 100 |
-| fs_hot | 110 / 150 | 9.9872 / 10.0056 | -95.62 / -87.90 | 120 / 160 |
-| ff_hot_highbias | 130 / 150 | 9.9948 / 10.0088 | -90.70 / -87.10 | 140 / 160 |
+| tt | 200 / 150 | 9.9874 / 10.0076 | -73.60 / -82.27 | 210 / 160 |
+| sf_cold | 220 / 150 | 9.9355 / 9.9897 | -69.11 / -81.81 | 230 / 160 |
+| ss_cold_lowbias | 220 / 130 | 9.9299 / 9.9973 | -62.28 / -78.96 | 230 / 140 |
+| fs_hot | 140 / 210 | 9.9875 / 10.0082 | -90.45 / -81.48 | 150 / 220 |
+| ff_hot_highbias | 180 / 200 | 9.9866 / 10.0130 | -85.30 / -81.39 | 190 / 210 |
 
-Every edge is set by the output offset, and the gain stays within 1 % up to it. The edges are those of the
-earlier record with the 100 pF integrator and the servo from its schematic, which the integrator does not set.
-No corner reaches the goal of 300 mV, and ss_cold_lowbias does not reach -100 mV. The servo must move VS by
-four times the difference, so at 150 mV VS is 0.6 V from REF, near the buffer's swing, and pair A carries the
-whole difference through Rdeg. Which of the two ends each edge was not traced.
+Every edge is set by the output offset; at ss_cold_lowbias the gain leaves 1 % at +230 mV as well. With the
+attenuator at a quarter (the record at 7983d5f) the range was 150 / 120 mV at tt and 110 / 90 mV at worst, and
+ss_cold_lowbias did not reach -100 mV. Now every corner takes +-130 mV, and no corner reaches the goal of
+300 mV. The servo moves VS by three times the difference, so at 200 mV VS is 0.6 V from REF, near the
+buffer's swing, and pair A carries the whole difference through Rdeg. Which of the two ends each edge was not
+traced.
 
 ### Servo settling
 
@@ -383,9 +395,10 @@ mirror diode sits a few mV above V(GP). The output quiescent current at tt is 6.
 
 ## Model check
 
-`make modcheck` reran the op deck at the five locked corners without `ng_nomodcheck`, at commit 587221d with
-the shutdown switches in every block. Every corner passed. It was not rerun with the cancelling capacitor,
-which is not a BSIM device.
+`make modcheck` reran the op deck at the five locked corners without `ng_nomodcheck` with the cells of commit
+94ba198. Every corner passed. The record before it, at 587221d, was older than the servo: with the servo's
+mirrors on 1 um fingers of pfet_01v8 at L = 10 um, the op deck at ss_cold_lowbias stops with `Fatal: Pclm =
+-0.00876203 is not positive` for `xservo.xcopy` (run by hand at 14f495a), and those fingers are 0.84 um now.
 With the former 0.42/20 um start-up pull-ups the same run stopped at ss_cold_lowbias with
 `Fatal: Pclm = -0.00102272 is not positive` for `xbias.xpullup4`. The crossing corners were not model-checked.
 
