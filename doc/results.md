@@ -74,12 +74,12 @@ wiring capacitance is `BLOCK.wiring_fF`, the sum of every extracted capacitor th
 | `ina_div` | 23,729 | 0.2 | 9.991 to 10.032 |
 | `ina_servo` | 248,576 | 19.5 | 9.991 to 10.032 |
 
-The core was 377,368 um2 before it was first redrawn and 253,673 um2 before its inputs were shielded alike. The
-output stage grew from 61,464 um2 with its series cuts, and the servo shrank from 248,884 um2 with its mirrors on
-0.84 um fingers. Most of the servo's area is its 200 pF integrator, one MIM
-plate of 316.2 um. Much of each block's wiring capacitance is between VDD and VSS, and in the core and the servo
-the MIM units add about 4 % of their value between their plates (0.44 pF on FOLDB, 8.5 pF on X), which Magic
-extracts although the capm plate lies between the metal4 contact and the bottom plate.
+The core was 377,368 um2 before it was first redrawn and 253,673 um2 before its inputs were shielded alike.
+The output stage grew from 61,464 um2 with its series cuts, and the servo shrank from 248,884 um2 with its
+mirrors on 0.84 um fingers. Most of the servo's area is its 200 pF integrator, one MIM plate of 316.2 um. Much
+of each block's wiring capacitance is between VDD and VSS, and in the core and the servo the MIM units add
+about 4 % of their value between their plates (0.44 pF on FOLDB, 8.5 pF on X), which Magic extracts although
+the capm plate lies between the metal4 contact and the bottom plate.
 
 Extracted coupling in the redrawn core (`signoff extract signoff/ina_core.toml ina_core`, same commit), against
 the drawn core before (design review E4):
@@ -241,10 +241,10 @@ differences. The attenuator divides by 3 since 94ba198, and by 4 before.
 | fs_hot | 0.399 to 0.415 | -4.39 / -1.39 | 9.997 to 10.008 | 3.36 | 1.85 | 1.127 | 104.7 / 49.3 |
 | ff_hot_highbias | 0.402 to 0.411 | -5.24 / -2.27 | 10.010 to 10.024 | 3.37 | 1.78 | 1.130 | 112.7 / 64.2 |
 
-With the attenuator at a quarter (whole run at 7983d5f), ss_cold_lowbias at -100 mV was at the end of the
-servo's range: OUT stayed 30.6 mV from REF, the response had no -3 dB point in the sweep, and the noise there
-was 5.12 uVrms. The corners are 4 / 3 of what they were, as the loop gain from X to OUT is. The total supply
-current with the servo on is 29.59 to 29.61 uA at tt.
+With the attenuator at a quarter (whole run on the netlists of 6d25a27), ss_cold_lowbias at -100 mV was at the
+end of the servo's range: OUT stayed 30.6 mV from REF, the response had no -3 dB point in the sweep, and the
+noise there was 5.12 uVrms. The corners are 4 / 3 of what they were, as the loop gain from X to OUT is. The
+total supply current with the servo on is 29.59 to 29.61 uA at tt.
 
 Rail rejection, worst of both common modes, with no DC difference and at -100 or +100 mV:
 
@@ -292,8 +292,8 @@ From `make servo-cmrr` at 94ba198 (30 fixed-seed samples of the `servo` bench at
 | 0.75 | +100 | 64.29 | 64.50 | 64.39 | 0.049 | 30 of 30 |
 
 The worst sample reads 64.29 dB. The spread is under 0.4 dB, because the conversion from the pairs running off
-balance is about 40 dB larger than that from mismatch. The record at 7983d5f, with the attenuator at a
-quarter, read the same to the printed digits: the pairs, not the servo, set it.
+balance is about 40 dB larger than that from mismatch. The record on the netlists of 6d25a27, with the
+attenuator at a quarter, read the same to the printed digits: the pairs, not the servo, set it.
 
 ### Servo range
 
@@ -312,11 +312,11 @@ to which every point keeps the 100 Hz gain within 1 % of 10 and OUT within 10 mV
 | ff_hot_highbias | 180 / 200 | 9.9866 / 10.0130 | -85.30 / -81.39 | 190 / 210 |
 
 Every edge is set by the output offset; at ss_cold_lowbias the gain leaves 1 % at +230 mV as well. With the
-attenuator at a quarter (the record at 7983d5f) the range was 150 / 120 mV at tt and 110 / 90 mV at worst, and
-ss_cold_lowbias did not reach -100 mV. Now every corner takes +-130 mV, and no corner reaches the goal of
-300 mV. The servo moves VS by three times the difference, so at 200 mV VS is 0.6 V from REF, near the
-buffer's swing, and pair A carries the whole difference through Rdeg. Which of the two ends each edge was not
-traced.
+attenuator at a quarter (the record on the netlists of 6d25a27) the range was 150 / 120 mV at tt and 110 /
+90 mV at worst, and ss_cold_lowbias did not reach -100 mV. Now every corner takes +-130 mV, and no corner
+reaches the goal of 300 mV. The servo moves VS by three times the difference, so at 200 mV VS is 0.6 V from
+REF, near the buffer's swing, and pair A carries the whole difference through Rdeg. Which of the two ends each
+edge was not traced.
 
 ### Servo settling
 
