@@ -197,24 +197,23 @@ and +100 mV, and the CMRR, the rail rejection and the servo's current at -100, 0
 | OUT - REF and gain at +-300 mV, printed only | within 10 mV, 9.9 to 10.1 V/V | 0.60 to 1.18 V from REF; gain near 0, or 9.39 to 10.24 V/V where OUT is still within its swing | every corner |
 
 Five servo rows miss and are in `signoff/pending`. With a DC difference d, pair A carries d through 20 kOhm of
-Rdeg on 2.5 uA tails, so its two devices run at about 4.5 and 0.5 uA at 100 mV. Its drains and tails then turn
-the common mode and either rail into a differential current. Returning d / Rdeg into the two ends of Rdeg keeps
-the devices at equal current, and cascodes whose gates follow the pair's source common mode hold their Vsd,
-but five recorded attempts (`doc/notes.md`) have not brought the rejection up to 90 dB at both common-mode
-ends of even one corner. The correction current reaches the input through Rdeg, so it must move by under
-0.05 % per volt of either rail or of the common mode, and at vcm 0.75 V, +100 mV and 1.62 V the balanced
-pair's source sits 0.18 V below VDD, too little for its tail and any source of correction current. With no DC
-difference only the VSS rows miss, by the 75 fF from the integrator node to the supplies, which reach REFB at
-Cp / 3 C since the attenuator divides by 3. Dividing by 3 instead of 4 took the offset, corner and noise rows
-at ss_cold_lowbias and -100 mV, where the servo had reached the end of its range, into their limits, and cost
-2.3 dB of that VSS rejection.
-`doc/results.md` gives every figure at every corner, the 30-sample record of the CMRR at +-100 mV (`make
-servo-cmrr`) and the range and settling records. `make servo-range`, rerun with every block extracted at
-94ba198, finds that the servo holds OUT within 10 mV of REF up to +200 / -150 mV at tt and +140 / -130 mV at
-the worst corners (fs_hot and ss_cold_lowbias), and `make servo-settle`,
-taken with the 100 pF integrator and not rerun, that OUT is back within 10 mV of REF 2.8 s after a 50 mV step at
-tt and 20 us after a 1 V overload of 10 ms. With the 200 pF integrator the review of the drawn amplifier read
-5.86 s for that step at tt (design review H1).
+Rdeg on 2.5 uA tails, so at 100 mV its two devices run at 3.9 and 1.2 uA at tt (schematic cells). Its drains
+and tails then turn the common mode and either rail into a differential current. Returning d / Rdeg into the
+two ends of Rdeg keeps the devices at equal current, and cascodes whose gates follow the pair's source common
+mode hold their Vsd, but five recorded attempts (`doc/notes.md`) have not brought the rejection up to 90 dB at
+both common-mode ends of even one corner. The correction current reaches the input through Rdeg, so it must
+move by under 0.05 % per volt of either rail or of the common mode, and at vcm 0.75 V, +100 mV and 1.62 V the
+balanced pair's source sits 0.18 V below VDD, too little for its tail and any source of correction current.
+With no DC difference only the VSS rows miss, by the 75 fF from the integrator node to the supplies, which
+reach REFB at Cp / 3 C since the attenuator divides by 3. Dividing by 3 instead of 4 took the offset, corner
+and noise rows at ss_cold_lowbias and -100 mV, where the servo had reached the end of its range, into their
+limits, and cost 2.3 dB of that VSS rejection. `doc/results.md` gives every figure at every corner, the
+30-sample record of the CMRR at +-100 mV (`make servo-cmrr`) and the range and settling records. `make
+servo-range`, rerun with every block extracted at 94ba198, finds that the servo holds OUT within 10 mV of REF
+up to +200 / -150 mV at tt and +140 / -130 mV at the worst corners (fs_hot and ss_cold_lowbias), and `make
+servo-settle`, taken with the 100 pF integrator and not rerun, that OUT is back within 10 mV of REF 2.8 s
+after a 50 mV step at tt and 20 us after a 1 V overload of 10 ms. With the 200 pF integrator the review of the
+drawn amplifier read 5.86 s for that step at tt (design review H1).
 
 Two records use the Verilog-A model, fitted at each corner from the same blocks before the shutdown switches
 were added. A 200-sample yield sweep at each locked corner and both common-mode ends (`make model-yield`, seed

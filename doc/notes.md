@@ -287,10 +287,11 @@ extracted core and the other blocks from their netlists.
 
 ## DC servo with 100 mV of electrode offset
 
-The servo rows now run at -100, 0 and +100 mV of DC difference, and the servo bench also reads the CMRR at 50 Hz
-with SERVO high. With the design as it stands, pair A carries the difference through 20 kOhm of Rdeg on
-2.5 uA tails, so its two devices run at about 4.5 and 0.5 uA, and its drains and tails turn the common mode
-into a differential current. The extracted figures are in `doc/results.md`. The fixes below were tried on the
+The servo rows now run at -100, 0 and +100 mV of DC difference, and the servo bench also reads the CMRR at
+50 Hz with SERVO high. With the design as it stands, pair A carries the difference through 20 kOhm of Rdeg on
+2.5 uA tails, so at 100 mV its two devices run at 3.9 and 1.2 uA at tt and 3.0 and 0.76 uA at ss_cold_lowbias
+(operating point of the servo bench, schematic cells), and its drains and tails turn the common mode into a
+differential current. The extracted figures are in `doc/results.md`. The fixes below were tried on the
 schematic cells with the `servo` bench at tt first and then at the five corners. None was kept, so the rows
 that they aimed at are in `signoff/pending`.
 
@@ -339,8 +340,10 @@ that they aimed at are in `signoff/pending`.
   the sink's and the cascode's finite gains leave 2.5 to 4 % of the common mode on the pair's Vsd. Pair A's
   tail device sits at a Vsd of 0.13 V at tt, so the tails' output resistance is only about 160 MOhm with any
   of the cascodes tried, and the tail current that the common mode moves splits unequally between the
-  unequal devices. At fs_hot, 100 mV leaves pair A at 0.9 and 5.5 uA, and no cascode mends a pair that far
-  apart. Each conversion has to stay below -96 dB for 90 dB. Not kept.
+  unequal devices. At fs_hot and vcm 0.30 V, where the last form read 48.6 dB and the design without
+  cascodes 49.3 dB, pair A runs at 5.5 and 2.1 uA, no further apart than at tt, so something else converts
+  there; it was not traced. Each conversion
+  has to stay below -96 dB for 90 dB. Not kept.
 
 Two bench failures met on the way:
 - The servo bench's `meas ... when` for the corner found no crossing where the servo had left its range, and

@@ -259,12 +259,12 @@ Rail rejection, worst of both common modes, with no DC difference and at -100 or
 With no DC difference only the VSS figures miss, by the integrator node's coupling to the supplies
 (`doc/notes.md`, section Drawing every block), which now reaches REFB at Cp / 3 C: 73.4 dB at 50 Hz and
 67.3 dB at 1 kHz at worst, against 75.7 and 69.0 dB at a quarter. With 100 mV of difference, pair A runs with
-its devices at about 4.5 and 0.5 uA (0.9 and 5.5 uA at fs_hot on the schematic cells), and its drains and
-tails turn the common mode and both rails into a differential current. At a third the worst VSS figure at
-+-100 mV rose from 18.8 to 46.0 dB and the worst VDD figure at 1 kHz from 41.7 to 52.4 dB; both are still the
-same at 50 Hz and 1 kHz at their worst corner, so they come from a conductance and not a capacitance. The
-attempts at keeping the pairs balanced are in `doc/notes.md`. Every CMRR and rail-rejection row that misses is
-in `signoff/pending`.
+its devices at 3.9 and 1.2 uA at tt (5.5 and 2.1 uA at fs_hot, schematic cells), and its drains and tails turn
+the common mode and both rails into a differential current. At a third the worst VSS figure at +-100 mV rose
+from 18.8 to 46.0 dB and the worst VDD figure at 1 kHz from 41.7 to 52.4 dB; both are still the same at 50 Hz
+and 1 kHz at their worst corner, so they come from a conductance and not a capacitance. The attempts at
+keeping the pairs balanced are in `doc/notes.md`. Every CMRR and rail-rejection row that misses is in
+`signoff/pending`.
 
 The printed rows at +-300 mV read OUT 0.60 to 1.18 V from REF at every corner. The 100 Hz gain there is near 0
 where OUT has reached a rail and 9.39 to 10.24 V/V where it has not (+300 mV at tt, ss_cold_lowbias and
