@@ -341,8 +341,11 @@ that they aimed at are in `signoff/pending`.
   tail device sits at a Vsd of 0.13 V at tt, so the tails' output resistance is only about 160 MOhm with any
   of the cascodes tried, and the tail current that the common mode moves splits unequally between the
   unequal devices. At fs_hot and vcm 0.30 V, where the last form read 48.6 dB and the design without
-  cascodes 49.3 dB, pair A runs at 5.5 and 2.1 uA, no further apart than at tt, so something else converts
-  there; it was not traced. Each conversion
+  cascodes 49.3 dB, pair A runs at 5.5 and 2.1 uA, no further apart than at tt, but hot its devices' gain
+  from Vsd is low: at 50 Hz and +100 mV (schematic cells of 94ba198, no cascodes) their |Vgs| move by 7.5 and
+  6.5 mV per volt of common mode, against 2.7 and 2.8 mV at tt, and the difference, 0.94 mV per volt against
+  0.12 mV at tt, lands across Rdeg. The cascodes' gate generator has no headroom there, so the last form did
+  not change it. Each conversion
   has to stay below -96 dB for 90 dB. Not kept.
 
 Two bench failures met on the way:
