@@ -148,7 +148,11 @@ def settle_time(time, error, start, band):
 
 
 def wave_settling(path, band):
-    """Settling time and end error in V from a settle.txt (time, difference, SDN, OUT - REF, X)."""
+    """Settling time and end error in V from a settle.txt (time, difference or supply, SDN, OUT - REF, X).
+
+    The event ends when both stimuli have reached their final values: the DC difference or, in
+    servo_powerup, the supply, and SDN.
+    """
     table = read_wave(path, 5)
     time = table[:, 0]
     start = event_end(time, [table[:, 1], table[:, 2]])
@@ -375,7 +379,7 @@ def main(arguments):
     thd.add_argument("frequency", type=float)
     thd.add_argument("periods", type=int)
 
-    commands.add_parser("settle", help="post of servo_settle: print settle_s and end_mv from settle.txt")
+    commands.add_parser("settle", help="post of servo_settle and servo_powerup: print settle_s and end_mv from settle.txt")
 
     for name, text in (("refine", "print the refining differences of each corner, in V"),
                        ("edges", "print the largest passing difference of each sign and corner, in V"),

@@ -119,6 +119,19 @@ def test_shutdown_is_timed_from_the_wake(tmp_path):
     assert time == pytest.approx(0.1 * math.log(20), abs=2e-3)
 
 
+def test_power_up_is_timed_from_the_end_of_the_supply_ramp(tmp_path):
+    # servo_powerup writes VDD where servo_settle writes the difference. VDD ramps to 1.8 V by 10 ms, and OUT
+    # starts 0.7 V below REF and decays with 0.2 s from the end of the ramp.
+    def supply(time):
+        return numpy.minimum(time / 0.01, 1.0) * 1.8
+
+    wave = settle_wave(tmp_path / "settle.txt", lambda time: numpy.where(time > 0.01, 0.0, -0.7)
+                       + decay(time, 0.01, -0.7, 0.2), difference=supply)
+    time, end = servo_records.wave_settling(wave, 0.010)
+    assert time == pytest.approx(0.2 * math.log(70), abs=2e-3)
+    assert end == pytest.approx(-0.7 * math.exp(-2.99 / 0.2), abs=1e-9)
+
+
 def test_a_late_excursion_restarts_the_time(tmp_path):
     def error(time):
         bump = numpy.where((time > 2.0) & (time < 2.1), 0.015, 0.0)
