@@ -498,9 +498,11 @@ is fixed for +-100 mV but not for the +-300 mV that electrodes can bring.
      - serious
      - Open. A fast restore that raises the integrator current about a hundredfold while OUT is far from
        REF, and a clamp that keeps X within the buffer's swing
-     - Open until built: a power-up row with SERVO high and 100 mV of DC difference at every corner, a row
-       that the restore stays idle under 50 mVpp at 10 Hz, and ``make servo-settle`` records of a release
-       from +-300 mV. ``make servo-settle`` in ``doc/results.md`` is from the earlier 100 pF integrator
+     - Row ``servo_powerup_time`` (``servo_powerup`` bench: a 1 ms VDD ramp with SERVO high, REF present and
+       100 mV of DC difference, OUT within 10 mV of REF within 1 s at every corner), in ``signoff/pending``:
+       OUT is still 470 to 696 mV from REF at the end of the 1.5 s run. Still to come: a row that the restore
+       stays idle under 50 mVpp at 10 Hz, and ``make servo-settle`` records of a release from +-300 mV.
+       ``make servo-settle`` in ``doc/results.md`` is from the earlier 100 pF integrator
    * - H2
      - The servo covers about -156 to +119 mV at tt; ECG electrodes can bring +-300 mV. The correction is
        (VS - FOOT) / 4, and pair A carries the whole difference on 2.5 uA tails through 20 kOhm of Rdeg

@@ -102,7 +102,10 @@ starts from no step. Every locked row runs in this mode. In shutdown the integra
 REF, keeps its charge.
 
 The servo draws at most 1.9 uA and adds about 1.2 uA at tt. Its own rows are under Results, and the
-records of range and settling in `doc/results.md`.
+records of range and settling in `doc/results.md`. After power-up the integrator starts at VSS and winds at the
+transconductor's few pA, so OUT takes many seconds to reach REF: the `servo_powerup` bench (a 1 ms VDD ramp
+with SERVO high and 100 mV of DC difference) finds OUT still 470 to 696 mV from REF 1.5 s after the ramp at
+every corner. No fast restore is built yet.
 
 The DC difference that the mode takes is bounded by pair A, which carries the whole difference through
 20 kOhm of Rdeg, and by the buffer's swing, which must move three times the difference. Which of the two ends
@@ -121,11 +124,12 @@ corner.
 
 ## Results
 
-The figures are from `signoff run signoff/ina.toml` in the clean-clone `.ci/run` at commit 94ba198, with every
-block drawn and extracted (capacitance only), over the five locked corners (tt, sf_cold, ss_cold_lowbias,
-fs_hot, ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30 fixed-seed
-samples at tt. The locked rows run with SERVO low. Every row of the specification is met. Five rows of our own
-for the servo mode are not (below), so the run ends SIGNOFF OPEN with them in `signoff/pending`.
+The figures are from `signoff run signoff/ina.toml` in the clean-clone `.ci/run` at commit 94ba198, and the
+power-up row from the same command at 46a780c, which read every other figure the same, with every block drawn
+and extracted (capacitance only), over the five locked corners (tt, sf_cold, ss_cold_lowbias, fs_hot,
+ff_hot_highbias) and input common modes of 0.30 and 0.75 V. The mismatch rows use 30 fixed-seed samples at tt.
+The locked rows run with SERVO low. Every row of the specification is met. Six rows of our own for the servo
+mode are not (below), so the run ends SIGNOFF OPEN with them in `signoff/pending`.
 
 | Row | Limit | Worst (extracted layout) | Where |
 |---|---|---|---|
@@ -194,26 +198,28 @@ and +100 mV, and the CMRR, the rail rejection and the servo's current at -100, 0
 | CMRR at 50 Hz, servo on | at least 90 dB | **49.3 dB, not met** (104.7 dB with no difference) | fs_hot, +-100 mV, vcm 0.30 V |
 | Rejection of VDD at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | **54.2 / 52.4 dB, not met** (90.9 / 75.4 dB with no difference) | sf_cold, -100 mV, vcm 0.30 V |
 | Rejection of VSS at 50 Hz / 1 kHz, servo on | at least 80 / 70 dB | **46.0 / 45.7 dB, not met** (73.4 / 67.3 dB with no difference) | fs_hot, +100 mV, vcm 0.75 V |
+| OUT within 10 mV of REF after a 1 ms VDD ramp, SERVO high, 100 mV of DC difference | within 1 s | **not within the 1.5 s run, not met** (OUT - REF -470 to -696 mV at its end) | every corner, vcm 0.75 V |
 | OUT - REF and gain at +-300 mV, printed only | within 10 mV, 9.9 to 10.1 V/V | 0.60 to 1.18 V from REF; gain near 0, or 9.39 to 10.24 V/V where OUT is still within its swing | every corner |
 
-Five servo rows miss and are in `signoff/pending`. With a DC difference d, pair A carries d through 20 kOhm of
-Rdeg on 2.5 uA tails, so at 100 mV its two devices run at 3.9 and 1.2 uA at tt (schematic cells). Its drains
-and tails then turn the common mode and either rail into a differential current. Returning d / Rdeg into the
-two ends of Rdeg keeps the devices at equal current, and cascodes whose gates follow the pair's source common
-mode hold their Vsd, but five recorded attempts (`doc/notes.md`) have not brought the rejection up to 90 dB at
-both common-mode ends of even one corner. The correction current reaches the input through Rdeg, so it must
-move by under 0.05 % per volt of either rail or of the common mode, and at vcm 0.75 V, +100 mV and 1.62 V the
-balanced pair's source sits 0.18 V below VDD, too little for its tail and any source of correction current.
-With no DC difference only the VSS rows miss, by the 75 fF from the integrator node to the supplies, which
-reach REFB at Cp / 3 C since the attenuator divides by 3. Dividing by 3 instead of 4 took the offset, corner
-and noise rows at ss_cold_lowbias and -100 mV, where the servo had reached the end of its range, into their
-limits, and cost 2.3 dB of that VSS rejection. `doc/results.md` gives every figure at every corner, the
-30-sample record of the CMRR at +-100 mV (`make servo-cmrr`) and the range and settling records. `make
-servo-range`, rerun with every block extracted at 94ba198, finds that the servo holds OUT within 10 mV of REF
-up to +200 / -150 mV at tt and +140 / -130 mV at the worst corners (fs_hot and ss_cold_lowbias), and `make
-servo-settle`, taken with the 100 pF integrator and not rerun, that OUT is back within 10 mV of REF 2.8 s
-after a 50 mV step at tt and 20 us after a 1 V overload of 10 ms. With the 200 pF integrator the review of the
-drawn amplifier read 5.86 s for that step at tt (design review H1).
+Six servo rows miss and are in `signoff/pending`. The integrator winds from VSS after power-up at the
+transconductor's few pA, and no fast restore is built yet (design review H1). With a DC difference d, pair A
+carries d through 20 kOhm of Rdeg on 2.5 uA tails, so at 100 mV its two devices run at 3.9 and 1.2 uA at tt
+(schematic cells). Its drains and tails then turn the common mode and either rail into a differential current.
+Returning d / Rdeg into the two ends of Rdeg keeps the devices at equal current, and cascodes whose gates
+follow the pair's source common mode hold their Vsd, but five recorded attempts (`doc/notes.md`) have not
+brought the rejection up to 90 dB at both common-mode ends of even one corner. The correction current reaches
+the input through Rdeg, so it must move by under 0.05 % per volt of either rail or of the common mode, and at
+vcm 0.75 V, +100 mV and 1.62 V the balanced pair's source sits 0.18 V below VDD, too little for its tail and
+any source of correction current. With no DC difference only the VSS rows miss, by the 75 fF from the
+integrator node to the supplies, which reach REFB at Cp / 3 C since the attenuator divides by 3. Dividing by 3
+instead of 4 took the offset, corner and noise rows at ss_cold_lowbias and -100 mV, where the servo had
+reached the end of its range, into their limits, and cost 2.3 dB of that VSS rejection. `doc/results.md` gives
+every figure at every corner, the 30-sample record of the CMRR at +-100 mV (`make servo-cmrr`) and the range
+and settling records. `make servo-range`, rerun with every block extracted at 94ba198, finds that the servo
+holds OUT within 10 mV of REF up to +200 / -150 mV at tt and +140 / -130 mV at the worst corners (fs_hot and
+ss_cold_lowbias), and `make servo-settle`, taken with the 100 pF integrator and not rerun, that OUT is back
+within 10 mV of REF 2.8 s after a 50 mV step at tt and 20 us after a 1 V overload of 10 ms. With the 200 pF
+integrator the review of the drawn amplifier read 5.86 s for that step at tt (design review H1).
 
 Two records use the Verilog-A model, fitted at each corner from the same blocks before the shutdown switches
 were added. A 200-sample yield sweep at each locked corner and both common-mode ends (`make model-yield`, seed
@@ -327,8 +333,8 @@ on PATH for the scripts that `signoff` calls.
 
 `make check` runs the unit tests of the project's own measurement code, then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this project's 8-core machine a clean-clone
-`.ci/run` with an empty HOME took 17.2 minutes (1030 s) at commit 94ba198. Of that, `signoff/ina.toml` spent
-647 s on its rows and 154 s on its seven planted faults. signoff runs the faults at once, each in a copy of
+`.ci/run` with an empty HOME took 17.3 minutes (1037 s) at commit 46a780c. Of that, `signoff/ina.toml` spent
+657 s on its rows and 153 s on its seven planted faults. signoff runs the faults at once, each in a copy of
 its own on one core, and extracts every drawn block again in each copy. Each fault's build redraws only the
 block that its patch changes, and each fault is aimed at a short row: an `.op`, an `.ac` or a typical-corner
 row where one catches it.

@@ -9,9 +9,10 @@ blocks from their schematics, as every run was before all blocks were drawn.
 
 From `signoff run signoff/ina.toml` (extracted layout) in the clean-clone `.ci/run` at commit 94ba198, at the
 five locked corners and both input common modes. 36 of 41 rows are met. Five servo rows are not, and stand in
-`signoff/pending` (see DC servo below and `doc/notes.md` for the attempts). Against the run at 4e34bc8, the
-servo's attenuator and mirrors changed, and of the rows with SERVO low only the pin current in shutdown (0.161
-to 0.195 nA at ff_hot_highbias) and the wake time (214 to 207 us at worst) moved.
+`signoff/pending` (see DC servo below and `doc/notes.md` for the attempts). The same run at 46a780c, which
+adds the power-up row, read every other figure the same and misses that row too (36 of 42). Against the run at
+4e34bc8, the servo's attenuator and mirrors changed, and of the rows with SERVO low only the pin current in
+shutdown (0.161 to 0.195 nA at ff_hot_highbias) and the wake time (214 to 207 us at worst) moved.
 
 | Row | Limit | Min | Max | Worst at |
 |---|---|---|---|---|
@@ -265,6 +266,13 @@ from 18.8 to 46.0 dB and the worst VDD figure at 1 kHz from 41.7 to 52.4 dB; bot
 and 1 kHz at their worst corner, so they come from a conductance and not a capacitance. The attempts at
 keeping the pairs balanced are in `doc/notes.md`. Every CMRR and rail-rejection row that misses is in
 `signoff/pending`.
+
+The `servo_powerup` bench ramps VDD from 0 in 1 ms with SERVO high, REF present, 100 mV of DC difference at
+vcm 0.75 V and the integrator starting at VSS. In the whole run at 46a780c (clean-clone `.ci/run`, every block
+extracted), OUT - REF still reads -695.8 mV at tt, -694.4 mV at sf_cold, -694.8 mV at ss_cold_lowbias,
+-470.2 mV at fs_hot and -695.2 mV at ff_hot_highbias 1.5 s after the ramp, so `servo_powerup_time` (within
+1 s) has no figure at any corner and is in `signoff/pending`. The integrator winds from VSS at the
+transconductor's few pA; no fast restore is built yet.
 
 The printed rows at +-300 mV read OUT 0.60 to 1.18 V from REF at every corner. The 100 Hz gain there is near 0
 where OUT has reached a rail and 9.39 to 10.24 V/V where it has not (+300 mV at tt, ss_cold_lowbias and
