@@ -56,8 +56,8 @@ xbuffer_cc in_drain vs sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, for the 1.6
 
 * ATTENUATOR
 * REFB moves a third of VS against FOOT, so a DC difference d between the inputs needs 3 d on VS and on
-* X, 0.3 V at 100 mV. At a quarter, X had to reach 0.3 V below REF, where the buffer's input cascode leaves
-* saturation at the 1.62 V corners, and the servo's range ended near -90 mV. The 133 kOhm seen from REFB
+* X, 0.3 V at 100 mV. At a quarter, -100 mV needed VS at 1.1 V, above the swing of the buffer, whose tail
+* ran out of headroom at ss_cold_lowbias, and the servo's range ended near -90 mV. The 133 kOhm seen from REFB
 * adds about 1 uVrms from 0.5 to 500 Hz. The units sit in a well on REF, so that their capacitance to the
 * substrate does not carry VSS onto REFB.
 xatt1 vs att1 REF sky130_fd_pr__res_high_po w=1.41 l=214.6  $ 50 kOhm units of the divider

@@ -507,8 +507,8 @@ is fixed for +-100 mV but not for the +-300 mV that electrodes can bring.
      - The servo covers about -156 to +119 mV at tt; ECG electrodes can bring +-300 mV. The correction is
        (VS - FOOT) / 4, and pair A carries the whole difference on 2.5 uA tails through 20 kOhm of Rdeg
      - serious
-     - Partly fixed. The attenuator divides by 3 instead of 4, so X moves 3 d and stays within the buffer's
-       range at +-100 mV at every corner. The pairs still carry the difference unbalanced (H6), and +-300 mV
+     - Partly fixed. The attenuator divides by 3 instead of 4, so VS moves 3 d and no longer leaves the
+       buffer's swing at -100 mV at the 1.62 V corners. The pairs still carry the difference unbalanced (H6), and +-300 mV
        is reached at no corner. Five attempts at balanced pairs are recorded in ``doc/notes.md``, and none is
        kept
      - Rows ``servo_offset``, ``servo_gain``, ``servo_corner`` and ``servo_noise`` at -100 and +100 mV at every

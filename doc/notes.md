@@ -377,20 +377,23 @@ so far reached 73 to 95 dB at one common-mode end at tt and not at the other, an
 1.62 V corners. No fix of the conversion is built yet, and the CMRR and rail rows stay in `signoff/pending`.
 
 The range is mended on its own. The attenuator now divides VS by 3 instead of 4: the same twelve units, tapped
-with eight above REFB and four below. A DC difference d then needs 3 d on X, 0.3 V at 100 mV, and X stays
-where the buffer follows it at every corner. On the schematic cells (`signoff sim signoff/ina.toml servo
---schematic --at diff=-0.1,0.1` at the five corners) the offset at ss_cold_lowbias and -100 mV went from
--23.3 mV with no high-pass corner to -3.7 mV with a corner of 0.19 Hz, and the worst VSS rejection at fs_hot
-and +100 mV from 19.0 to 46.6 dB. The whole run of `signoff/ina.toml` in the clean-clone `.ci/run` at 94ba198,
-every block extracted, met `servo_offset` (-5.24 to -0.69 mV), `servo_corner` (0.207 to 0.415 Hz, and 0.281 to
-0.288 Hz at tt) and `servo_noise` (3.27 to 3.74 uVrms), which leave `signoff/pending`, and `make servo-range`
-at 94ba198 found +140 / -130 mV at the worst corners against +110 / -90 mV before. What it costs: every fF
-from X to a rail now reaches REFB at Cp / 3 C, and the VSS rejection with no DC difference fell from 75.7 to
-73.4 dB at 50 Hz and from 69.0 to 67.3 dB at 1 kHz (fs_hot), against 2.5 dB expected. The loop's corner rises
-by 4 / 3 with the same transconductor. Dividing by 3 also raised the worst rail figures at +-100 mV: VDD at
-1 kHz from 41.7 to 52.4 dB and VSS from 18.8 to 46.0 dB at 50 Hz. A half would need only 2 d on X, but it
-doubles the coupling from X and puts the tt corner at about 0.43 Hz against the row's 0.5 Hz, so it was not
-taken.
+with eight above REFB and four below. A DC difference d then needs 3 d on X, 0.3 V at 100 mV. At a quarter,
+-100 mV at ss_cold_lowbias needed VS at 1.1 V: X wound up to 1.60 V while VS stopped at 1.09 V, with the
+buffer's tail left 11 mV (operating point of the servo bench, schematic cells of 6d25a27). At a third and
+fs_hot, +100 mV puts X at 0.40 V: VS still follows it within 1 mV, but the buffer's input cascodes keep only
+18 and 31 mV, below their saturation, and the VSS rejection there is the 46 dB that stays in
+`signoff/pending`. On the schematic cells (`signoff sim signoff/ina.toml servo --schematic --at diff=-0.1,0.1`
+at the five corners) the offset at ss_cold_lowbias and -100 mV went from -23.3 mV with no high-pass corner to
+-3.7 mV with a corner of 0.19 Hz, and the worst VSS rejection at fs_hot and +100 mV from 19.0 to 46.6 dB. The
+whole run of `signoff/ina.toml` in the clean-clone `.ci/run` at 94ba198, every block extracted, met
+`servo_offset` (-5.24 to -0.69 mV), `servo_corner` (0.207 to 0.415 Hz, and 0.281 to 0.288 Hz at tt) and
+`servo_noise` (3.27 to 3.74 uVrms), which leave `signoff/pending`, and `make servo-range` at 94ba198 found
++140 / -130 mV at the worst corners against +110 / -90 mV before. What it costs: every fF from X to a rail now
+reaches REFB at Cp / 3 C, and the VSS rejection with no DC difference fell from 75.7 to 73.4 dB at 50 Hz and
+from 69.0 to 67.3 dB at 1 kHz (fs_hot), against 2.5 dB expected. The loop's corner rises by 4 / 3 with the
+same transconductor. Dividing by 3 also raised the worst rail figures at +-100 mV: VDD at 1 kHz from 41.7 to
+52.4 dB and VSS from 18.8 to 46.0 dB at 50 Hz. A half would need only 2 d on X, but it doubles the coupling
+from X and puts the tt corner at about 0.43 Hz against the row's 0.5 Hz, so it was not taken.
 
 ## Drawing every block
 
