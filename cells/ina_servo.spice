@@ -74,9 +74,10 @@ xatt11 att10 att11 REF sky130_fd_pr__res_high_po w=1.41 l=214.6
 xatt12 att11 FOOT REF sky130_fd_pr__res_high_po w=1.41 l=214.6
 
 * MODE SWITCHES
-* With SERVO low, REFB sits on FOOT and the transconductor senses VS, so the loop holds VS at REF and the
-* mode change starts from no step. The attenuator is cut from REFB as well, because any current through
-* the hold switch, whose gate follows VDD, would carry VDD onto REFB through its resistance.
+* With SERVO low, REFB sits on FOOT and the transconductor senses VS, so the loop holds VS near REF, off it
+* by the transconductor's offset, and raising SERVO steps OUT by ten thirds of that offset. The attenuator is
+* cut from REFB as well, because any current through the hold switch, whose gate follows VDD, would carry VDD
+* onto REFB through its resistance.
 xservo_p servob SERVO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xservo_n servob SERVO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold REFB servob FOOT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ 200 to 700 Ohm, against 133 kOhm of attenuator

@@ -849,10 +849,13 @@ def servo_paragraphs(lines, run, source):
         {differences(row_settings(offset, "diff"), "or")} between the inputs, OUT - REF settles at
         {number(offset["least"])} to {number(offset["greatest"])} mV. The input-referred noise from 0.5 to 500 Hz,
         referred to the gain at 100 Hz, is {number(noise["typical"])} uVrms at tt and at most
-        {number(noise["greatest"])} uVrms, and the servo draws at most {number(current["greatest"])} uA. With SERVO
-        low, pair B's reference gate is tied to the foot of the divider and the integrator is held at REF, so a
-        mode change starts from no step. These figures come from the `servo` and `servo_noise` runs of {run}
-        ({source}).""")]
+        {number(noise["greatest"])} uVrms, and the servo draws at most {number(current["greatest"])} uA. These
+        figures come from the `servo` and `servo_noise` runs of {run} ({source}). With SERVO low, pair B's
+        reference gate is tied to the foot of the divider and the integrator is held near REF, off it by the
+        transconductor's own offset, so raising SERVO steps OUT by ten thirds of that offset until the servo
+        removes the step at its corner. After a power-up with REF already present, the integrator starts at VSS
+        and takes many seconds to reach REF in either mode, and raising SERVO in that time drives OUT to a
+        rail.""")]
 
 
 def settle_text(time):

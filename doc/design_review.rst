@@ -565,3 +565,9 @@ is fixed for +-100 mV but not for the +-300 mV that electrodes can bring.
        / 2000; the rail and CMRR benches solve one operating point per excitation instead of one per
        frequency
      - The time of a clean-clone ``.ci/run`` in the README's Running section
+   * - H8
+     - Raising SERVO from hold steps OUT by ten thirds of the transconductor's offset; raising it within
+       seconds of a power-up with REF present drives OUT to a rail
+     - moderate
+     - Open; documented
+     - No row; locked rows run with SERVO low

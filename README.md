@@ -97,15 +97,17 @@ attenuator's 133 kOhm at REFB keeps the rails off REFB, and its units sit in a w
 divided by 4 until the range at the 1.62 V corners ended near -90 mV (`doc/notes.md`).
 
 With SERVO low, the hold switch ties REFB to FOOT, a second switch cuts the attenuator from REFB, and the
-transconductor senses the buffer's output instead of OUT, so the integrator is held at REF and a mode change
-starts from no step. Every locked row runs in this mode. In shutdown the integrator capacitor, which returns to
-REF, keeps its charge.
+transconductor senses the buffer's output instead of OUT, so the integrator is held near REF, off it by the
+transconductor's own offset. When SERVO rises, the attenuator puts a third of that offset on REFB, so OUT
+steps by ten thirds of it, and the servo removes the step at its corner. Every locked row runs in this mode.
+In shutdown the integrator capacitor, which returns to REF, keeps its charge.
 
-The servo draws at most 1.9 uA and adds about 1.2 uA at tt. Its own rows are under Results, and the
-records of range and settling in `doc/results.md`. After power-up the integrator starts at VSS and winds at the
-transconductor's few pA, so OUT takes many seconds to reach REF: the `servo_powerup` bench (a 1 ms VDD ramp
-with SERVO high and 100 mV of DC difference) finds OUT still 470 to 696 mV from REF 1.5 s after the ramp at
-every corner. No fast restore is built yet.
+The servo draws at most 1.9 uA and adds about 1.2 uA at tt. Its own rows are under Results, and the records of
+range and settling in `doc/results.md`. After a power-up with REF already present, the integrator starts at
+VSS in either mode and winds at the transconductor's few pA, so it takes many seconds to reach REF. Raising
+SERVO in that time drives OUT to a rail. With SERVO high from the start, OUT stays far from REF for seconds as
+well: the `servo_powerup` bench (a 1 ms VDD ramp with REF present, SERVO high and 100 mV of DC difference)
+finds OUT still 470 to 696 mV from REF 1.5 s after the ramp at every corner. No fast restore is built yet.
 
 The DC difference that the mode takes is bounded by pair A, which carries the whole difference through
 20 kOhm of Rdeg, and by the buffer's swing, which must move three times the difference. Which of the two ends

@@ -135,9 +135,12 @@ so the electrodes can be DC-coupled. Above the high-pass corner the gain is 10 a
 follows the constant-gm bias, is 0.2846 Hz at tt and 0.2069 to 0.4152 Hz over the locked corners. With -100 or
 +100 mV between the inputs, OUT - REF settles at -5.241 to -0.6915 mV. The input-referred noise from 0.5 to
 500 Hz, referred to the gain at 100 Hz, is 3.513 uVrms at tt and at most 3.738 uVrms, and the servo draws at
-most 1.854 uA. With SERVO low, pair B's reference gate is tied to the foot of the divider and the integrator
-is held at REF, so a mode change starts from no step. These figures come from the `servo` and `servo_noise`
-runs of `signoff run signoff/ina.toml` (extracted layout).
+most 1.854 uA. These figures come from the `servo` and `servo_noise` runs of `signoff run signoff/ina.toml`
+(extracted layout). With SERVO low, pair B's reference gate is tied to the foot of the divider and the
+integrator is held near REF, off it by the transconductor's own offset, so raising SERVO steps OUT by ten
+thirds of that offset until the servo removes the step at its corner. After a power-up with REF already
+present, the integrator starts at VSS and takes many seconds to reach REF in either mode, and raising SERVO in
+that time drives OUT to a rail.
 
 The largest DC difference of either sign at which the 100 Hz gain stays within 1 % of 10 and OUT within 10 mV
 of REF, with the THD of 5 mVpp at 200 Hz riding on it, is in the record `doc/records/servo_range.csv`
