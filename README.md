@@ -335,8 +335,8 @@ on PATH for the scripts that `signoff` calls.
 
 `make check` runs the unit tests of the project's own measurement code, then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On this project's 8-core machine a clean-clone
-`.ci/run` with an empty HOME took 17.3 minutes (1037 s) at commit 46a780c. Of that, `signoff/ina.toml` spent
-657 s on its rows and 153 s on its seven planted faults. signoff runs the faults at once, each in a copy of
+`.ci/run` with an empty HOME took 20.1 minutes (1206 s) at commit fa17dac. Of that, `signoff/ina.toml` spent
+786 s on its rows and 178 s on its seven planted faults. signoff runs the faults at once, each in a copy of
 its own on one core, and extracts every drawn block again in each copy. Each fault's build redraws only the
 block that its patch changes, and each fault is aimed at a short row: an `.op`, an `.ac` or a typical-corner
 row where one catches it.
